@@ -1,0 +1,32 @@
+# Kemflux: build, simulate and sign off.
+#   make sim     the main job: the mission-mode sweep at typical, and its plot in docs/
+#   make test    what CI runs: the measurement tests, then signoff run on each configuration
+# One bench at one corner while designing: make bench B=sweep C=tt
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+B ?= sweep
+C ?= tt
+
+.PHONY: sim test pytest signoff bench sweep top startup divider div_idle plots clean
+
+sim:
+	signoff sim signoff/kemflux.toml sweep --corner tt
+	$(PYTHON) docs/plot_sweep.py build/signoff/kemflux.sim.sweep/spec/sweep/tt/sweep_steps.csv docs/sweep_tt.png
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+bench:
+	signoff sim signoff/kemflux.toml $(B) --corner $(C)
+
+sweep top startup divider div_idle:
+	signoff sim signoff/kemflux.toml $@ --corner $(C)
+
+clean:
+	rm -rf build

@@ -1,0 +1,119 @@
+Kemflux start-up: en stepped at vtune 0.1 V, 1.0 V and the lowest-Q tuning
+* The mission-mode IP built as the top cell builds it (same blocks and wire loads), with
+* the tank nodes p/n brought out so that a noise current can start the oscillation and
+* an AC source can find the lowest-Q tuning. The divider is idle in mission mode; its
+* input coupling is kept as B2's load.
+* 1. en = 0 (core off): for vtune = 0.1 to 1.0 V in 0.05 V steps, the segmenter's
+*    operating point and an .ac of the loaded tank give the resonance and its Q
+*    (3 dB bandwidth); the deck picks the lowest-Q vtune at this corner.
+* 2. .noise of the tank's differential voltage at that resonance gives the noise current
+*    density that starts the oscillator; a seeded trrandom current of that density
+*    (gaussian, 5 ps samples) is injected across p/n. ngspice's devices are silent in
+*    transient, so this stands in for their noise, sized from .noise.
+* 3. Three transients (vtune 0.1, lowest-Q, 1.0): en rises at 0.5 ns through kf_bias's
+*    pin (the core's series switch and the buffer); the post script gives t90, the time
+*    from the en edge to 90% of the settled swing, and prints the worst, startup.t90_ns.
+.include $ROOT/ip/kf_div2_hbt.spice
+.include $ROOT/ip/kf_div2_cml.spice
+.include $ROOT/ip/kf_div.spice
+
+Vdd  vdds 0 {vdd}
+Rdd  vdds vdd 0.1
+Vtst vtsts 0 {vtest}
+Rtst vtsts vtest 0.1
+Ibias vdd ibias 100u
+Rbias vdd ibias 10meg
+Ven ens 0 pwl(0 0 0.5n 0 0.55n {vdd})
+Ren ens en 1k
+Rten 0 test_en 1k
+Vtune vts 0 dc 0.1
+Rtune vts vtune 2k
+
+* ---- the top cell's blocks and wire loads (as in ip/kemflux.spice)
+xbias ibias en test_en icore ibuf iseg idiv vdd 0 kf_bias
+xseg  vtune vg1 vg2 vg3 iseg vdd 0 kf_seg
+xcore p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore en vdd 0 kf_core
+xtank p n vdd s1a s1b s2a s2b s3a s3b 0 kf_tank
+xbuf  p n lop lon divp divn ibuf en vdd 0 kf_buf
+xdiv  divp divn div_out idiv vtest vdd 0 kf_div
+xcw_p p 0 cparasitic c=3f
+xcw_n n 0 cparasitic c=3f
+xcw_s1a s1a 0 cparasitic c=2f
+xcw_s1b s1b 0 cparasitic c=2f
+xcw_s2a s2a 0 cparasitic c=2f
+xcw_s2b s2b 0 cparasitic c=2f
+xcw_s3a s3a 0 cparasitic c=2f
+xcw_s3b s3b 0 cparasitic c=2f
+xcw_vg1 vg1 0 cparasitic c=10f
+xcw_vg2 vg2 0 cparasitic c=10f
+xcw_vg3 vg3 0 cparasitic c=10f
+xcw_lop lop 0 cparasitic c=6f
+xcw_lon lon 0 cparasitic c=6f
+xcw_divp divp 0 cparasitic c=4f
+xcw_divn divn 0 cparasitic c=4f
+XCmp lop 0 cap_cmim w=5.16u l=5.16u
+XCmn lon 0 cap_cmim w=5.16u l=5.16u
+XCdo div_out 0 cparasitic c=5f
+
+* AC probe of the tank (zero in transient) and the start-up noise current
+Iac p n dc 0 ac 1
+.param inoise_sigma=1u
+Inz n p dc 0 trrandom(2 5p 0 {inoise_sigma} 0)
+
+.control
+* ---- 1. lowest-Q tuning, core off
+let qbest = 1e9
+let vbest = 0
+let fbest = 0
+let rbest = 0
+foreach vt 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00
+  alter vtune dc = $vt
+  ac lin 801 15e9 35e9
+  let zm = mag(v(n) - v(p))
+  let zi = imag(v(n) - v(p))
+  let rpk = vecmax(zm)
+  let zlim = rpk / sqrt(2)
+  meas ac f0 when zi=0 cross=1
+  meas ac flo when zm=zlim cross=1
+  meas ac fhi when zm=zlim cross=2
+  let q = f0 / (fhi - flo)
+  echo "QSCAN vtune=$vt f0=$&f0 rp=$&rpk q=$&q"
+  if q < qbest
+    let qbest = q
+    let vbest = $vt
+    let fbest = f0
+    let rbest = rpk
+  end
+end
+echo "q_low = $&qbest"
+echo "vtune_low_q_v = $&vbest"
+* ---- 2. noise current density at that resonance, core off
+alter vtune dc = $&vbest
+setplot const
+let fna = fbest * 0.999
+let fnb = fbest * 1.001
+noise v(n,p) Iac lin 5 $&fna $&fnb
+* the integrated output noise over that 0.2% band, as a density, divided by the tank's
+* peak impedance: the equivalent noise current density across p/n (A/sqrt(Hz))
+let in_density = sqrt(onoise_total^2 / (fnb - fna)) / rbest
+* gaussian samples every 5 ps: bandwidth 100 GHz
+let sigma = in_density * sqrt(100e9)
+echo "noise_in_pa_rthz = $&in_density"
+alterparam inoise_sigma = $&sigma
+reset
+* ---- 3. three start-ups
+save v(p) v(n)
+alter vtune dc = 0.1
+tran 1p 8n 0 1p
+let vd = v(p) - v(n)
+wrdata startup_vt0p1.dat vd
+alter vtune dc = $&vbest
+tran 1p 8n 0 1p
+let vd = v(p) - v(n)
+wrdata startup_lowq.dat vd
+alter vtune dc = 1.0
+tran 1p 8n 0 1p
+let vd = v(p) - v(n)
+wrdata startup_vt1p0.dat vd
+.endc
+.end

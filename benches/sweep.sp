@@ -1,0 +1,58 @@
+Kemflux sweep: mission mode, vtune staircase 0.1 to 1.0 V in 0.05 V steps
+* The whole IP (kemflux top, every block as transistors, estimated wire loads) in mission
+* mode: en = 1, test_en = 0, so the divider's tails are off and only its input coupling
+* loads the buffer's second stage. The mixer's inputs are 40 fF per side (kit MIM).
+* vtune comes from the PLL loop filter: a staircase through 2 kohm, 100 ps ramps, each
+* level held 4 ns (the first 6 ns, for start-up); the post script measures frequency and
+* swing over the last 2 ns of each level and checks that the two halves of that window
+* agree (settled). Figures: f_low_ghz, f_high_ghz, rise_min_mhz, kvco_ratio,
+* swing_min_v, swing_max_v (across 22.5 to 25.5 GHz), p_mw, lo_min_mv, vds_pair_max_v.
+.include $ROOT/ip/kf_div2_hbt.spice
+.include $ROOT/ip/kf_div2_cml.spice
+.include $ROOT/ip/kf_div.spice
+.include $ROOT/ip/kemflux.spice
+
+* supplies: bench sources behind 0.1 ohm (package and on-chip grid)
+Vdd  vdds 0 {vdd}
+Rdd  vdds vdd 0.1
+Vtst vtsts 0 {vtest}
+Rtst vtsts vtest 0.1
+* bias current from the bench: 100 uA with 10 Mohm output resistance
+Ibias vdd ibias 100u
+Rbias vdd ibias 10meg
+* enables: CMOS levels through 1 kohm with 50 ps edges; en rises at 0.5 ns
+Ven ens 0 pwl(0 0 0.5n 0 0.55n {vdd})
+Ren ens en 1k
+Vten tens 0 0
+Rten tens test_en 1k
+* tuning voltage: loop filter output through 2 kohm
+Vtune vts 0 pwl(
++ 0 0.1  6n 0.1  6.1n 0.15  10n 0.15  10.1n 0.20  14n 0.20  14.1n 0.25  18n 0.25
++ 18.1n 0.30  22n 0.30  22.1n 0.35  26n 0.35  26.1n 0.40  30n 0.40  30.1n 0.45
++ 34n 0.45  34.1n 0.50  38n 0.50  38.1n 0.55  42n 0.55  42.1n 0.60  46n 0.60
++ 46.1n 0.65  50n 0.65  50.1n 0.70  54n 0.70  54.1n 0.75  58n 0.75  58.1n 0.80
++ 62n 0.80  62.1n 0.85  66n 0.85  66.1n 0.90  70n 0.90  70.1n 0.95  74n 0.95
++ 74.1n 1.00  78n 1.00 )
+Rtune vts vtune 2k
+
+xi vdd 0 vtest vtune ibias en test_en lop lon div_out kemflux
+* mixer inputs: 40 fF per side, kit MIM (5.16 um square)
+XCmp lop 0 cap_cmim w=5.16u l=5.16u
+XCmn lon 0 cap_cmim w=5.16u l=5.16u
+* the counter's input on div_out: a CMOS gate, ~5 fF
+XCdo div_out 0 cparasitic c=5f
+
+.ic v(xi.p)=1.25 v(xi.n)=1.15
+.control
+save v(xi.p) v(xi.n) v(lop) v(lon) v(xi.xcore.tail) i(vdd) i(vtst) v(vtune)
+tran 1p 78n 0 1p
+let vd = v(xi.p) - v(xi.n)
+let vlo = v(lop) - v(lon)
+let isup = -i(vdd)
+let itst = -i(vtst)
+* largest drain-source voltage across the core pair (drains swing above vdd)
+let vdsa = v(xi.p) - v(xi.xcore.tail)
+let vdsb = v(xi.n) - v(xi.xcore.tail)
+wrdata sweep.dat vd vlo isup itst vdsa vdsb
+.endc
+.end

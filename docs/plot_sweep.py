@@ -1,0 +1,39 @@
+"""Plot of the sweep bench: frequency and tuning gain against vtune (docs/sweep_tt.png).
+
+Usage: python3 docs/plot_sweep.py STEPS_CSV OUT_PNG
+STEPS_CSV is the sweep_steps.csv that meas/sweep_post.py writes in the run's folder
+(`make sim` runs the sweep at typical and then this script).
+"""
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def main(src, out):
+    d = np.genfromtxt(src, delimiter=",", names=True)
+    vt, f, sw = d["vtune_v"], d["f_ghz"], d["swing_v"]
+    vm = 0.5 * (vt[:-1] + vt[1:])
+    k = np.diff(f) / np.diff(vt)
+    fig, ax = plt.subplots(3, 1, figsize=(6, 7), sharex=True)
+    ax[0].plot(vt, f, "o-")
+    ax[0].axhspan(22.5, 25.5, color="g", alpha=0.1, label="band 22.5 to 25.5 GHz")
+    ax[0].set_ylabel("f (GHz)")
+    ax[0].legend(loc="upper left")
+    ax[1].step(vm, k, where="mid")
+    ax[1].set_ylabel("Kvco (GHz/V)")
+    ax[2].plot(vt, sw, "s-")
+    ax[2].axhspan(0.4, 0.9, color="g", alpha=0.1)
+    ax[2].set_ylabel("core swing (V pk diff)")
+    ax[2].set_xlabel("vtune (V)")
+    fig.suptitle("Kemflux sweep bench, schematic, tt (signoff sim ... sweep --corner tt)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    main(sys.argv[1], sys.argv[2])

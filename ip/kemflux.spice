@@ -1,0 +1,41 @@
+* kemflux: top of the Kemflux K-band LO (parent; .include'd by the benches)
+*
+* Ports: vdd vss vtest vtune ibias en test_en lop lon div_out
+*   vdd     main supply, 1.08 to 1.32 V       vtest   test supply, 2.375 to 2.625 V
+*   vtune   tuning voltage, 0.1 to 1.0 V, from the PLL loop filter (reaches gates only)
+*   ibias   100 uA into the pin from the bench
+*   en      CMOS enable of core and buffer    test_en CMOS enable of the divider
+*   lop/lon LO to the mixer (40 fF per side)  div_out f_LO / 128, CMOS, to the counter
+*
+* Block diagram: Kemflux architecture, first figure. Wire loads are estimates of the routes
+* between blocks (named cw_*), drawn from the kit's parasitic capacitor; they live here,
+* never in a leaf, and a leaf's own go when it is drawn and extracted.
+.subckt kemflux vdd vss vtest vtune ibias en test_en lop lon div_out
+xbias ibias en test_en icore ibuf iseg idiv vdd vss kf_bias
+xseg  vtune vg1 vg2 vg3 iseg vdd vss kf_seg
+xcore p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore en vdd vss kf_core
+xtank p n vdd s1a s1b s2a s2b s3a s3b vss kf_tank
+xbuf  p n lop lon divp divn ibuf en vdd vss kf_buf
+xdiv  divp divn div_out idiv vtest vdd vss kf_div
+* ---- estimated wire loads
+* core drains to the primary and to B1's gates: ~60 um of top metal each side, 0.05 fF/um
+xcw_p p vss cparasitic c=3f
+xcw_n n vss cparasitic c=3f
+* switch drains to the secondaries: ~40 um each end
+xcw_s1a s1a vss cparasitic c=2f
+xcw_s1b s1b vss cparasitic c=2f
+xcw_s2a s2a vss cparasitic c=2f
+xcw_s2b s2b vss cparasitic c=2f
+xcw_s3a s3a vss cparasitic c=2f
+xcw_s3b s3b vss cparasitic c=2f
+* segmenter to switch gates: ~150 um each
+xcw_vg1 vg1 vss cparasitic c=10f
+xcw_vg2 vg2 vss cparasitic c=10f
+xcw_vg3 vg3 vss cparasitic c=10f
+* B3 to the mixer's inputs: ~100 um each side
+xcw_lop lop vss cparasitic c=6f
+xcw_lon lon vss cparasitic c=6f
+* B2 to the divider's input coupling: ~80 um each side
+xcw_divp divp vss cparasitic c=4f
+xcw_divn divn vss cparasitic c=4f
+.ends kemflux

@@ -1,0 +1,31 @@
+* kf_bias: mirrors the bench's ibias to every block, with the enables
+*
+* Ports: ibias en test_en icore ibuf iseg idiv vdd vss
+*   ibias    100 uA into the pin from the bench
+*   en       CMOS: ibuf on with en = 1
+*   test_en  CMOS: idiv on with test_en = 1
+*   icore, iseg  100 uA sourced while vdd is up; ibuf, idiv 100 uA sourced when enabled
+* Each receiving block sinks its current into its own diode-connected NMOS (about 0.45 to
+* 0.7 V), so every output needs its PMOS mirror to stay saturated up to about 0.7 V at
+* 1.08 V (Kemflux architecture, Blocks/kf_bias and the Modes table).
+.subckt kf_bias ibias en test_en icore ibuf iseg idiv vdd vss
+* ---- input: NMOS diode and a 1:1 copy that feeds the PMOS reference
+* 4u / 1u: long for matching; ~0.55 V at 100 uA
+XMn0 ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMn1 pg ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* ---- PMOS reference and four 1:1 outputs
+* 16u / 0.5u, 4 fingers: Vsd,sat ~ 0.15 V at 100 uA, leaving compliance to ~0.75 V at 1.08 V
+XMp0 pg pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.4u ps=25.4u
+XMpc icore pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.4u ps=25.4u
+XMps iseg pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.4u ps=25.4u
+XMpb xb pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.4u ps=25.4u
+XMpd xd pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.4u ps=25.4u
+* ---- series switches: PMOS 8u / 0.13u, ~10 mV at 100 uA when on
+XMsb ibuf enb xb vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.04p pd=9.4u ps=14u
+XMsd idiv tenb xd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.04p pd=9.4u ps=14u
+* ---- enable inverters, minimum CMOS (PMOS 1u, NMOS 0.5u, L 0.13u)
+XMie1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMie2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMit1 tenb test_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMit2 tenb test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+.ends kf_bias

@@ -1,0 +1,87 @@
+* kf_div: the test-mode divide-by-128.
+* Kemflux architecture, sections Cells, Blocks (kf_div) and Modes.
+* Ports: inp inn div_out idiv vtest vdd vss, parameter selft (HBT self-heating).
+* Chain: input coupling (cap_cmim, rppd bias from vtest) > HBT /2 > emitter
+* followers > HBT /2 > kf_lvl > 5 x CML /2 > kf_cml2cmos: 2^7 = 128.
+* idiv: 100 uA sourced into the pin by the bias block in test mode only. It sinks
+* into the diode XMD here, and every tail of the divider is a mirror of it, so
+* with idiv = 0 (mission mode) every tail is off and no HBT carries current.
+* The HBT clock bases are biased from vtest by a resistor divider (0.54 vtest),
+* which holds every HBT's Vce near vtest - 0.54 vtest = 1.2 V at most with the
+* tails off, and near 1.1 V in test mode.
+.subckt kf_div inp inn div_out idiv vtest vdd vss selft=1
+* ---- bias: the idiv pin's own diode and its mirrors
+* diode: 4u/0.5u, Vgs about 0.5 V at 100 uA leaves the bias block's PMOS headroom
+XMD idiv idiv vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* copy for the sg13_hv reference: 100 uA into a PMOS mirror on vdd
+XMN1 pb idiv vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* PMOS mirror 1:1, 8u/0.5u: Vsg about 0.5 V, 0.2 V Vsd headroom over the hv diode at 1.08 V
+XMP1 pb pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMP2 nbh pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* hv diode, 12u/0.45u at 100 uA: reference of every HBT tail and follower sink
+XMDH nbh nbh vss vss sg13_hv_nmos w=12u l=0.45u ng=2 ad=2.9p as=2.9p pd=14u ps=14u
+* ---- input coupling from B2 (common mode about vdd - 0.2 V)
+* series cap 8.2u x 8.2u = 100 fF: about 7x the clock pair's input, small loss
+XCI1 inp ck1 cap_cmim w=8.2u l=8.2u
+XCI2 inn ck1b cap_cmim w=8.2u l=8.2u
+* base bias 2 kohm: 2k x 100 fF = 0.2 ns (0.8 GHz corner); base current 5 uA drops 10 mV
+XRI1 ck1 vcb vss rppd w=0.5u l=3.8u b=0
+XRI2 ck1b vcb vss rppd w=0.5u l=3.8u b=0
+* clock-base bias vcb = 0.54 vtest: 9.3 k over 10.7 k (125 uA from vtest in every mode),
+* defined with the tails off too, so the clock pair's Vce stays vtest - vcb = 1.2 V
+XRV1 vtest vcb vss rppd w=0.5u l=17.5u b=0
+XRV2 vcb vss vss rppd w=0.5u l=20.2u b=0
+* ---- first HBT /2 (clock 22 to 26 GHz)
+XD1 ck1 ck1b q1 q1b nbh vtest vss kf_div2_hbt selft={selft}
+* emitter followers: move the second /2's clock one Vbe down, under its data pair;
+* Nx=1 at 0.6 mA, collector on vtest: Vce = vtest - (q1 - Vbe) = about 1.0 V
+XQF1 vtest q1 ck2 vss npn13G2 Nx=1 selft={selft}
+XQF2 vtest q1b ck2b vss npn13G2 Nx=1 selft={selft}
+* follower sinks: 6 x the hv diode, 0.6 mA; sg13_hv since with idiv = 0 they see 2.3 V
+XMF1 ck2 nbh vss vss sg13_hv_nmos w=72u l=0.45u ng=8 ad=17.3p as=17.3p pd=81u ps=81u
+XMF2 ck2b nbh vss vss sg13_hv_nmos w=72u l=0.45u ng=8 ad=17.3p as=17.3p pd=81u ps=81u
+* ---- second HBT /2 (clock 11 to 13 GHz)
+XD2 ck2 ck2b q2 q2b nbh vtest vss kf_div2_hbt selft={selft}
+* ---- to the vdd domain
+XLV q2 q2b c3 c3b ilvl vtest vdd vss kf_lvl
+* kf_lvl tail: 4 x the diode, 400 uA
+XMTL ilvl idiv vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.7u ps=18.7u
+* ---- five CML /2 (clock 5.5 to 6.5 GHz down to 340 to 410 MHz)
+XD3 c3 c3b c4 c4b idiv vdd vss kf_div2_cml
+XD4 c4 c4b c5 c5b idiv vdd vss kf_div2_cml
+XD5 c5 c5b c6 c6b idiv vdd vss kf_div2_cml
+XD6 c6 c6b c7 c7b idiv vdd vss kf_div2_cml
+XD7 c7 c7b c8 c8b idiv vdd vss kf_div2_cml
+* ---- to CMOS: div_out at fin / 128, 172 to 203 MHz
+XCC c8 c8b div_out ic2c vdd vss kf_cml2cmos
+* kf_cml2cmos tail: 1 x the diode, 100 uA
+XMTC ic2c idiv vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* ---- wire loads (estimates, not kit devices): 0.1 fF/um
+* input lines from the coupling caps to the first /2, 20 um
+Ccw_ck1 ck1 vss 2f
+Ccw_ck1b ck1b vss 2f
+* first /2 outputs to the followers, 20 um
+Ccw_q1 q1 vss 2f
+Ccw_q1b q1b vss 2f
+* followers to the second /2, 20 um
+Ccw_ck2 ck2 vss 2f
+Ccw_ck2b ck2b vss 2f
+* second /2 to kf_lvl, 30 um
+Ccw_q2 q2 vss 3f
+Ccw_q2b q2b vss 3f
+* kf_lvl to the first CML /2, 20 um
+Ccw_c3 c3 vss 2f
+Ccw_c3b c3b vss 2f
+* CML /2 to the next, 20 um each
+Ccw_c4 c4 vss 2f
+Ccw_c4b c4b vss 2f
+Ccw_c5 c5 vss 2f
+Ccw_c5b c5b vss 2f
+Ccw_c6 c6 vss 2f
+Ccw_c6b c6b vss 2f
+Ccw_c7 c7 vss 2f
+Ccw_c7b c7b vss 2f
+* last CML /2 to kf_cml2cmos, 20 um
+Ccw_c8 c8 vss 2f
+Ccw_c8b c8b vss 2f
+.ends kf_div

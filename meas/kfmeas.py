@@ -1,0 +1,176 @@
+"""Kemflux measurements: frequency, swing, tuning gain, start-up time and division ratio.
+
+Product code used by the benches' post scripts. Every function raises MeasError when its
+input is missing, garbled or too short to give the figure: a figure that can't be measured
+is never a zero or a pass.
+"""
+import math
+import numpy as np
+
+
+class MeasError(Exception):
+    """The input cannot give the figure asked for."""
+
+
+def read_wrdata(path, ncols):
+    """Read an ngspice `wrdata` file of ncols vectors: columns t v1 t v2 ... (pairs).
+
+    Returns (t, [v1, v2, ...]). Raises MeasError on a missing file, a line that does not
+    parse, a wrong column count, non-finite values or time that does not rise.
+    """
+    try:
+        with open(path) as fh:
+            lines = fh.read().split("\n")
+    except OSError as exc:
+        raise MeasError(f"cannot read {path}: {exc}") from exc
+    rows = []
+    for num, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != 2 * ncols:
+            raise MeasError(f"{path}:{num}: {len(parts)} columns, expected {2 * ncols}")
+        try:
+            rows.append([float(x) for x in parts])
+        except ValueError as exc:
+            raise MeasError(f"{path}:{num}: unparsed line: {line[:60]!r}") from exc
+    if len(rows) < 3:
+        raise MeasError(f"{path}: only {len(rows)} data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasError(f"{path}: non-finite values")
+    t = data[:, 0]
+    if np.any(np.diff(t) < 0):
+        raise MeasError(f"{path}: time does not rise")
+    return t, [data[:, 2 * k + 1] for k in range(ncols)]
+
+
+def _window(t, v, t0, t1):
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise MeasError("time and value differ in shape")
+    if not (t1 > t0):
+        raise MeasError(f"empty window {t0}..{t1}")
+    if t0 < t[0] or t1 > t[-1] * (1 + 1e-12):
+        raise MeasError(f"window {t0:.4g}..{t1:.4g} outside the record {t[0]:.4g}..{t[-1]:.4g}")
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 3:
+        raise MeasError("fewer than 3 points in the window")
+    return t[sel], v[sel]
+
+
+def crossings(t, v, level=0.0, edge="rise"):
+    """Times where v crosses level, linearly interpolated. edge: 'rise' or 'fall'."""
+    if edge not in ("rise", "fall"):
+        raise MeasError(f"unknown edge {edge!r}")
+    t = np.asarray(t, float)
+    d = np.asarray(v, float) - level
+    if edge == "rise":
+        idx = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((d[:-1] > 0) & (d[1:] <= 0))[0]
+    frac = d[idx] / (d[idx] - d[idx + 1])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def frequency(t, v, t0, t1, level=0.0, min_cycles=4):
+    """Mean frequency of v in [t0, t1] from its rising crossings of level (Hz)."""
+    tw, vw = _window(t, v, t0, t1)
+    tc = crossings(tw, vw, level, "rise")
+    if len(tc) < min_cycles + 1:
+        raise MeasError(f"only {len(tc)} rising crossings in {t0:.4g}..{t1:.4g}")
+    return (len(tc) - 1) / (tc[-1] - tc[0])
+
+
+def peak_swing(t, v, t0, t1):
+    """Peak amplitude of v in [t0, t1]: half its peak-to-peak (V)."""
+    _, vw = _window(t, v, t0, t1)
+    return 0.5 * (float(np.max(vw)) - float(np.min(vw)))
+
+
+def settled(t, v, t0, t1, tol, level=0.0):
+    """Frequency of v over [t0, t1], checked as settled: the two halves of the window
+    must agree within tol (relative). Returns (f, relative difference)."""
+    tm = 0.5 * (t0 + t1)
+    fa = frequency(t, v, t0, tm, level)
+    fb = frequency(t, v, tm, t1, level)
+    diff = abs(fb - fa) / fb
+    if diff > tol:
+        raise MeasError(f"not settled in {t0:.4g}..{t1:.4g}: halves {fa:.6g} and {fb:.6g} Hz")
+    return frequency(t, v, t0, t1, level), diff
+
+
+def tuning_figures(vt, f, band=(22.5e9, 25.5e9)):
+    """Figures of a tuning curve f(vt) sampled in rising vt.
+
+    rise_min: least frequency rise between adjacent points (Hz; negative if it falls).
+    kvco_ratio: largest over smallest tuning gain of the intervals that lie in the band
+    (an interval counts where its midpoint frequency is inside the band).
+    Returns dict(rise_min, kvco_max, kvco_min, kvco_ratio, n_band).
+    """
+    vt = np.asarray(vt, float)
+    f = np.asarray(f, float)
+    if vt.shape != f.shape or len(vt) < 3:
+        raise MeasError("tuning curve needs at least 3 points of equal length")
+    if np.any(np.diff(vt) <= 0):
+        raise MeasError("tuning voltage must rise")
+    if not np.all(np.isfinite(f)):
+        raise MeasError("non-finite frequency")
+    df = np.diff(f)
+    k = df / np.diff(vt)
+    fmid = 0.5 * (f[:-1] + f[1:])
+    inb = (fmid >= band[0]) & (fmid <= band[1])
+    if np.count_nonzero(inb) < 2:
+        raise MeasError(f"only {np.count_nonzero(inb)} tuning intervals inside the band")
+    kb = k[inb]
+    kmax, kmin = float(np.max(kb)), float(np.min(kb))
+    ratio = kmax / kmin if kmin > 0 else math.inf
+    return dict(rise_min=float(np.min(df)), kvco_max=kmax, kvco_min=kmin,
+                kvco_ratio=ratio, n_band=int(np.count_nonzero(inb)))
+
+
+def envelope(t, v, period):
+    """Peak envelope of v: the largest |v| in each sliding window of one period,
+    sampled at the window ends. Returns (te, env)."""
+    t = np.asarray(t, float)
+    v = np.abs(np.asarray(v, float))
+    if period <= 0:
+        raise MeasError("period must be positive")
+    edges = np.arange(t[0] + period, t[-1], period / 4)
+    if len(edges) < 2:
+        raise MeasError("record shorter than two periods")
+    env = np.empty(len(edges))
+    for i, te in enumerate(edges):
+        sel = (t > te - period) & (t <= te)
+        if not np.any(sel):
+            raise MeasError("time step longer than a period")
+        env[i] = np.max(v[sel])
+    return edges, env
+
+
+def t90(t, v, t_enable, t_settle, period, frac=0.9):
+    """Start-up time: from t_enable to the first time that the envelope of v reaches frac
+    of its settled value (the mean envelope after t_settle). Raises if it never does, or
+    if the swing is not settled (the last quarter differs from the settled mean by >5%)."""
+    te, env = envelope(t, v, period)
+    late = te >= t_settle
+    if np.count_nonzero(late) < 4:
+        raise MeasError("settling window too short")
+    a_set = float(np.mean(env[late]))
+    if a_set <= 0:
+        raise MeasError("no swing")
+    last = env[late][-max(1, np.count_nonzero(late) // 4):]
+    if abs(float(np.mean(last)) - a_set) > 0.05 * a_set:
+        raise MeasError("swing still moving at the end of the record")
+    after = (te >= t_enable) & (env >= frac * a_set)
+    if not np.any(after):
+        raise MeasError(f"envelope never reaches {frac:.0%} of its settled value")
+    return float(te[np.argmax(after)] - t_enable), a_set
+
+
+def division_ratio(t, vin, vout, t0, t1, in_level=0.0, out_level=0.6):
+    """Input over output frequency in [t0, t1], each from its rising crossings."""
+    fin = frequency(t, vin, t0, t1, in_level)
+    fout = frequency(t, vout, t0, t1, out_level, min_cycles=2)
+    return fin / fout

@@ -1,0 +1,90 @@
+"""Post script of the sweep bench: figures of the vtune staircase from sweep.dat.
+
+Reads $SIGNOFF_DIR/sweep.dat (columns written by benches/sweep.sp: core differential
+voltage, LO differential voltage, vdd current, vtest current, the two pair drain-source
+voltages) and prints the sweep's figures as "name = value". Writes sweep_steps.csv, one
+row per tuning level, beside it. Exits non-zero if any level cannot be measured or has
+not settled.
+"""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kfmeas as km  # noqa: E402
+
+# the staircase of benches/sweep.sp
+FIRST_END = 6e-9      # level 0 (0.1 V) is held from 0 to 6 ns
+STEP = 4e-9           # each later level is held 4 ns
+LEVELS = 19           # 0.1 to 1.0 V in 0.05 V
+WINDOW = 2e-9         # measured over the last 2 ns of each level
+SETTLE_TOL = 5e-4     # the two halves of the window agree within 0.05% (12 MHz at 24 GHz)
+SWING_TOL = 0.03     # and their swings within 3%
+BAND = (22.5e9, 25.5e9)
+
+
+def level_windows():
+    ends = [FIRST_END + k * STEP for k in range(LEVELS)]
+    return [(e - WINDOW, e) for e in ends]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sweep.dat"))
+    ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    args = ap.parse_args(argv)
+    if not np.isfinite(args.vdd):
+        raise km.MeasError("supply voltage unknown (SIGNOFF_VDD unset)")
+    t, (vd, vlo, isup, itst, vdsa, vdsb) = km.read_wrdata(args.data, 6)
+    vt = np.round(0.1 + 0.05 * np.arange(LEVELS), 3)
+    f, sw, lo, pw, dset = [], [], [], [], []
+    for (t0, t1) in level_windows():
+        fk, dk = km.settled(t, vd, t0, t1, SETTLE_TOL)
+        f.append(fk)
+        dset.append(dk)
+        sw.append(km.peak_swing(t, vd, t0, t1))
+        sa = km.peak_swing(t, vd, t0, 0.5 * (t0 + t1))
+        sb = km.peak_swing(t, vd, 0.5 * (t0 + t1), t1)
+        if abs(sb - sa) > SWING_TOL * sb:
+            raise km.MeasError(f"swing not settled in {t0:.4g}..{t1:.4g}: halves {sa:.4f} and {sb:.4f} V")
+        lo.append(km.peak_swing(t, vlo, t0, t1))
+        sel = (t >= t0) & (t <= t1)
+        # mean power from both supplies over the window (trapezoidal average)
+        p = args.vdd * np.trapezoid(isup[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+        p += float(os.environ.get("SIGNOFF_VTEST", "2.5")) * np.trapezoid(itst[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+        pw.append(p)
+    f = np.array(f)
+    sw = np.array(sw)
+    fig = km.tuning_figures(vt, f, BAND)
+    inb = (f >= BAND[0]) & (f <= BAND[1])
+    if np.count_nonzero(inb) < 2:
+        raise km.MeasError("fewer than two tuning levels inside the band")
+    out = os.path.join(os.path.dirname(os.path.abspath(args.data)), "sweep_steps.csv")
+    with open(out, "w") as fh:
+        fh.write("vtune_v,f_ghz,swing_v,lo_mv,p_mw,settle_pct\n")
+        for k in range(LEVELS):
+            fh.write(f"{vt[k]:.2f},{f[k]/1e9:.5f},{sw[k]:.4f},{lo[k]*1e3:.1f},{pw[k]*1e3:.3f},{dset[k]*100:.4f}\n")
+    late = t >= FIRST_END
+    print(f"f_low_ghz = {f[0] / 1e9:.5f}")
+    print(f"f_high_ghz = {f[-1] / 1e9:.5f}")
+    print(f"rise_min_mhz = {fig['rise_min'] / 1e6:.3f}")
+    print(f"kvco_ratio = {fig['kvco_ratio']:.4f}")
+    print(f"kvco_max_ghz_per_v = {fig['kvco_max'] / 1e9:.4f}")
+    print(f"kvco_min_ghz_per_v = {fig['kvco_min'] / 1e9:.4f}")
+    print(f"swing_min_v = {np.min(sw[inb]):.4f}")
+    print(f"swing_max_v = {np.max(sw[inb]):.4f}")
+    print(f"p_mw = {max(pw) * 1e3:.4f}")
+    print(f"lo_min_mv = {min(lo) * 1e3:.2f}")
+    print(f"settle_max_pct = {max(dset) * 100:.5f}")
+    print(f"vds_pair_max_v = {max(np.max(vdsa[late]), np.max(vdsb[late])):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except km.MeasError as exc:
+        print(f"sweep_post: {exc}", file=sys.stderr)
+        sys.exit(1)

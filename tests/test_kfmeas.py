@@ -1,0 +1,139 @@
+"""Short tests of the measurement code on signals with known answers."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "meas"))
+import kfmeas as km  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def sine(f, a, tend, dt=0.5e-12, phase=0.3):
+    t = np.arange(0, tend, dt)
+    return t, a * np.sin(2 * math.pi * f * t + phase)
+
+
+def test_frequency_of_known_sine():
+    t, v = sine(24.1e9, 0.4, 2e-9)
+    f = km.frequency(t, v, 0.1e-9, 1.9e-9)
+    assert abs(f / 24.1e9 - 1) < 1e-4          # a factor of 2 or a harmonic is far outside
+
+
+def test_frequency_ignores_dc_offset_of_level():
+    t, v = sine(22.0e9, 0.3, 2e-9)
+    f = km.frequency(t, v + 0.6, 0.1e-9, 1.9e-9, level=0.6)
+    assert abs(f / 22.0e9 - 1) < 1e-4
+
+
+def test_crossing_edges_are_not_swapped():
+    t = np.linspace(0, 1, 1001)
+    v = np.where(t < 0.3, -1.0, 1.0) * np.where(t < 0.7, 1.0, -1.0)   # rises at 0.3, falls at 0.7
+    r = km.crossings(t, v, 0.0, "rise")
+    fl = km.crossings(t, v, 0.0, "fall")
+    assert len(r) == 1 and abs(r[0] - 0.3) < 2e-3
+    assert len(fl) == 1 and abs(fl[0] - 0.7) < 2e-3
+
+
+def test_swing_is_half_peak_to_peak_not_peak_to_peak():
+    t, v = sine(24e9, 0.55, 1e-9)
+    assert abs(km.peak_swing(t, v + 1.2, 0.1e-9, 0.9e-9) - 0.55) < 2e-3
+
+
+def test_tuning_figures_rising_and_falling_curve():
+    vt = np.arange(0.1, 1.0001, 0.05)
+    f = 21.5e9 + 6e9 * (vt - 0.1)                       # 6 GHz/V, flat
+    r = km.tuning_figures(vt, f)
+    assert abs(r["kvco_ratio"] - 1) < 1e-9
+    assert abs(r["rise_min"] - 0.3e9) < 1e3
+    f2 = f.copy()
+    f2[8] = f2[7] - 10e6                                 # a 10 MHz reversal
+    r2 = km.tuning_figures(vt, f2)
+    assert r2["rise_min"] == pytest.approx(-10e6, abs=1e3)   # the sign is kept
+
+
+def test_kvco_ratio_worst_picked_in_both_orders():
+    vt = np.arange(0.1, 1.0001, 0.05)
+    slopes = np.full(len(vt) - 1, 5e9)
+    slopes[6] = 10e9          # a steep interval early ...
+    slopes[12] = 2.5e9        # ... and a shallow one late
+    f = 21.8e9 + np.concatenate([[0], np.cumsum(slopes * 0.05)])
+    r = km.tuning_figures(vt, f)
+    assert r["kvco_ratio"] == pytest.approx(4.0, rel=1e-6)
+    slopes2 = slopes.copy()
+    slopes2[6], slopes2[12] = 2.5e9, 10e9     # the same values in the other order
+    f2 = 21.8e9 + np.concatenate([[0], np.cumsum(slopes2 * 0.05)])
+    assert km.tuning_figures(vt, f2)["kvco_ratio"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_kvco_only_counts_band():
+    vt = np.arange(0.1, 1.0001, 0.05)
+    f = 20.0e9 + 8e9 * (vt - 0.1)      # crosses 22.5 to 25.5 GHz in mid sweep
+    f[1] = f[0] + 1e6                  # a flat step at 20 GHz, outside the band
+    r = km.tuning_figures(vt, f)
+    assert r["kvco_ratio"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_settled_rejects_a_moving_frequency():
+    t = np.arange(0, 4e-9, 0.5e-12)
+    f_inst = 22e9 + 1e9 * t / 4e-9                     # chirp: 22 to 23 GHz
+    v = np.sin(2 * math.pi * np.cumsum(f_inst) * 0.5e-12)
+    with pytest.raises(km.MeasError):
+        km.settled(t, v, 0.0, 4e-9, tol=1e-3)
+    t2, v2 = sine(22e9, 0.5, 4e-9)
+    f, d = km.settled(t2, v2, 0.0, 4e-9, tol=1e-3)
+    assert abs(f / 22e9 - 1) < 1e-4 and d < 1e-3
+
+
+def test_t90_of_known_exponential_growth():
+    dt = 0.5e-12
+    t = np.arange(0, 8e-9, dt)
+    ten = 1e-9
+    tau = 0.4e-9
+    a = np.where(t < ten, 0.0, 0.6 * (1 - np.exp(-(t - ten) / tau)))
+    v = a * np.sin(2 * math.pi * 24e9 * t)
+    tt, aset = km.t90(t, v, ten, 5e-9, 1 / 24e9)
+    assert abs(aset - 0.6) < 0.01
+    assert tt == pytest.approx(tau * math.log(10), abs=0.06e-9)   # 0.92 ns
+
+
+def test_t90_fails_when_no_growth():
+    t, v = sine(24e9, 1e-3, 8e-9)
+    v = v * (t / 8e-9) ** 3             # still growing at the end
+    with pytest.raises(km.MeasError):
+        km.t90(t, v, 1e-9, 5e-9, 1 / 24e9)
+
+
+def test_division_ratio_of_known_pair():
+    dt = 0.5e-12
+    t = np.arange(0, 60e-9, dt)
+    vin = np.sin(2 * math.pi * 24e9 * t)
+    vout = 0.6 + 0.6 * np.sign(np.sin(2 * math.pi * 24e9 / 128 * t + 0.1))
+    r = km.division_ratio(t, vin, vout, 2e-9, 58e-9)
+    assert r == pytest.approx(128, abs=0.05)
+    vout64 = 0.6 + 0.6 * np.sign(np.sin(2 * math.pi * 24e9 / 64 * t + 0.1))
+    assert km.division_ratio(t, vin, vout64, 2e-9, 58e-9) == pytest.approx(64, abs=0.05)
+
+
+def test_read_wrdata_good_and_garbled():
+    t, (a, b) = km.read_wrdata(os.path.join(CASES, "wrdata_good.dat"), 2)
+    assert len(t) == 4 and a[2] == pytest.approx(0.25) and b[3] == pytest.approx(-1.0)
+    with pytest.raises(km.MeasError):
+        km.read_wrdata(os.path.join(CASES, "wrdata_garbled.dat"), 2)
+    with pytest.raises(km.MeasError):
+        km.read_wrdata(os.path.join(CASES, "wrdata_short_row.dat"), 2)
+    with pytest.raises(km.MeasError):
+        km.read_wrdata(os.path.join(CASES, "no_such_file.dat"), 2)
+
+
+def test_missing_signal_fails():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(km.MeasError):
+        km.frequency(t, np.zeros_like(t), 0.1e-9, 0.9e-9)          # no crossing
+    with pytest.raises(km.MeasError):
+        km.frequency(t, np.sin(t), 0.5e-9, 2e-9)                    # window off the record
+    with pytest.raises(km.MeasError):
+        km.tuning_figures([0.1, 0.2], [22e9, 23e9])                 # too short

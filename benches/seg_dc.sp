@@ -79,6 +79,10 @@ end
 if on3 < on_min_v
   let on_min_v = on3
 end
+* a step inside +-1 uV (the solver's voltage tolerance, vntol) is flat, not a fall
+if abs(rmin) < 1e-6
+  let rmin = 0
+end
 let rise_min_mv = rmin * 1000
 let i_ma = imax * 1000
 let vth_v = vthv

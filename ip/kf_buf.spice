@@ -16,10 +16,10 @@
 * ---- reference and tail mirror (unit 2u / 0.26u: Vdsat ~ 0.15 V leaves the tail its
 * headroom with the pairs' gates at vdd = 1.08 V; L 0.26u for some output resistance)
 XMref ibuf ibuf vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* ---- B1: 1.5 mA; 12u pair keeps <= 15 fF per side on the tank
-* 12u / 0.13u, 4 fingers: ~9 fF gate per side; the tank's 0.4 V swing all but switches it
-XM1a o1n inp t1 vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20u
-XM1b o1p inn t1 vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.4u ps=20u
+* ---- B1: 1.5 mA; 8u pair keeps <= 15 fF per side on the tank
+* 8u / 0.13u, 4 fingers: ~12 fF per side with Miller; the 0.4 V tank swing all but switches it
+XM1a o1n inp t1 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.4u ps=14u
+XM1b o1p inn t1 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.4u ps=14u
 * 1u x 1.5u rppd, 460 ohm: largest load whose pole with B2's input stays near 26 GHz
 XR1a vdd o1n vss rppd w=1u l=1.5u b=0
 XR1b vdd o1p vss rppd w=1u l=1.5u b=0

@@ -15,9 +15,9 @@ XRG2 gn vbl vss rppd w=0.5u l=9.5u b=0
 * gate bias 0.7 vdd: 6 k over 14 k (20 kohm, 60 uA at 1.2 V), leaves 0.3 V on the tail
 XRB1 vdd vbl vss rppd w=0.5u l=11.5u b=0
 XRB2 vbl vss vss rppd w=0.5u l=27u b=0
-* pair: 4u/0.13u, 0.3 V input steers 400 uA fully
-XM1 outn gp ilvl vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XM2 outp gn ilvl vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* pair: 8u/0.13u, low Vgs keeps its 400 uA tail out of triode at 0.7 vdd gate bias
+XM1 outn gp ilvl vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=9.4u ps=9.4u
+XM2 outp gn ilvl vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=9.4u ps=9.4u
 * loads: 1 kohm for 0.4 V, the CML latches' own level
 XRL1 vdd outn vss rppd w=1u l=4u b=0
 XRL2 vdd outp vss rppd w=1u l=4u b=0

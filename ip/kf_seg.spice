@@ -53,19 +53,19 @@ XMbl lt pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 ad=6p as=6p pd=32u ps=32u
 * ---- the ladder: one rppd string, all segments w = 2 um (matching), ~0.11 mA
 * rppd at w = 2 um: ~129 ohm per um of length plus ~35 ohm of ends
 * XRL4: t3 - t2n (s3's window start, less t2n)
-XRL4 lt t2n vss rppd w=2u l=4u b=0
+XRL4 lt t2n vss rppd w=2u l=2.1u b=0
 * XRL3: t2n - t2 (where s2's NMOS half takes over from its PMOS half)
-XRL3 t2n t2 vss rppd w=2u l=12u b=0
+XRL3 t2n t2 vss rppd w=2u l=9u b=0
 * XRL2: t2 - t1 (s2's window start, less t1)
-XRL2 t2 t1 vss rppd w=2u l=12u b=0
+XRL2 t2 t1 vss rppd w=2u l=13.4u b=0
 * XRL1: t1 = 0.06 V: s1's window starts at vtune = 0.1 V
-XRL1 t1 vss vss rppd w=2u l=7.8u b=0
+XRL1 t1 vss vss rppd w=2u l=6.5u b=0
 * (the ladder top is t3: XMbl feeds it directly)
 *
 * ==== stage s1: PMOS pseudo-differential pair on t1
 * Rs: 26 kohm each; ~20 uA per side at the tap, gm_eff ~ 1/Rs sets the window width
-XR1pt vdd s1t vss rppd w=1u l=85u b=0
-XR1pv vdd s1v vss rppd w=1u l=85u b=0
+XR1pt vdd s1t vss rppd w=1u l=72u b=0
+XR1pv vdd s1v vss rppd w=1u l=72u b=0
 * input pair, 8 x 2u/1u: low Vsg (headroom at 1.08 V), 16 um2 each for ~2 mV sigma
 XM1pt z1 t1 s1t vdd sg13_lv_pmos w=16u l=1u ng=8 ad=4.8p as=4.8p pd=25.2u ps=25.2u
 XM1pv d1v vtune s1v vdd sg13_lv_pmos w=16u l=1u ng=8 ad=4.8p as=4.8p pd=25.2u ps=25.2u
@@ -106,8 +106,8 @@ XM2o2 vg2 y2 vdd vdd sg13_lv_pmos w=32u l=1u ng=16 ad=9.6p as=9.6p pd=50.4u ps=5
 *
 * ==== stage s3: NMOS pseudo-differential pair on t3 (= the ladder top)
 * Rs: 26 kohm each
-XR3nt s3nt vss vss rppd w=1u l=66u b=0
-XR3nv s3nv vss vss rppd w=1u l=66u b=0
+XR3nt s3nt vss vss rppd w=1u l=70u b=0
+XR3nv s3nv vss vss rppd w=1u l=70u b=0
 * input pair, 4 x 2u/1u, 8 um2 each
 XM3nt d3t lt s3nt vss sg13_lv_nmos w=8u l=1u ng=4 ad=2.4p as=2.4p pd=12u ps=12u
 XM3nv y3 vtune s3nv vss sg13_lv_nmos w=8u l=1u ng=4 ad=2.4p as=2.4p pd=12u ps=12u
@@ -124,12 +124,12 @@ XM3o vg3 y3 vdd vdd sg13_lv_pmos w=32u l=1u ng=16 ad=9.6p as=9.6p pd=50.4u ps=50
 * replica: one finger of the switch (2.5u / 0.13u): its Vgs at ~3 uA is Vth - 0.05 V
 * Rb 142 kohm (0.5u x 280u): holds vg at 0 V with no stage current (off-level)
 XRg1 vg1 r1 vss rppd w=1u l=60u b=0
-XMr1 r1 r1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.7u ps=5.7u
+XMr1 r1 r1 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=3p as=3p pd=16.4u ps=16.4u
 XRb1 vg1 vss vss rppd w=0.5u l=280u b=0
 XRg2 vg2 r2 vss rppd w=1u l=60u b=0
-XMr2 r2 r2 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.7u ps=5.7u
+XMr2 r2 r2 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=3p as=3p pd=16.4u ps=16.4u
 XRb2 vg2 vss vss rppd w=0.5u l=280u b=0
 XRg3 vg3 r3 vss rppd w=1u l=60u b=0
-XMr3 r3 r3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.7u ps=5.7u
+XMr3 r3 r3 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=3p as=3p pd=16.4u ps=16.4u
 XRb3 vg3 vss vss rppd w=0.5u l=280u b=0
 .ends kf_seg

@@ -137,3 +137,17 @@ def test_missing_signal_fails():
         km.frequency(t, np.sin(t), 0.5e-9, 2e-9)                    # window off the record
     with pytest.raises(km.MeasError):
         km.tuning_figures([0.1, 0.2], [22e9, 23e9])                 # too short
+
+
+def test_leeson_known_answer_and_scaling():
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "meas"))
+    import noise_post as npost
+    # F = 2, T = 300 K, A = 0.5 V, Rp = 500 ohm (Ps = 250 uW), f0 = 24 GHz, Q = 4, 10 MHz
+    pn, fn, ps = npost.leeson(24e9, 4.0, 500.0, 0.5, 2e-23, 1e-23, 300 - 273.15)
+    expect = 10 * math.log10(2 * 2 * 1.380649e-23 * 300 / 250e-6 * (24e9 / (2 * 4 * 10e6)) ** 2)
+    assert fn == pytest.approx(2.0) and ps == pytest.approx(250e-6)
+    assert pn == pytest.approx(expect, abs=1e-9)
+    pn2, _, _ = npost.leeson(24e9, 8.0, 500.0, 0.5, 2e-23, 1e-23, 27)
+    assert pn2 == pytest.approx(pn - 20 * math.log10(2) + 10 * math.log10(300.15 / 300), abs=1e-6)
+    with pytest.raises(km.MeasError):
+        npost.leeson(24e9, 0.0, 500.0, 0.5, 2e-23, 1e-23, 27)

@@ -18,7 +18,8 @@ Vtst vtsts 0 {vtest}
 Rtst vtsts vtest 0.1
 Ibias vdd ibias 100u
 Rbias vdd ibias 10meg
-Ven en 0 dc {vdd}
+Ven ens 0 dc {vdd}
+Ren ens en 1k
 Rten 0 test_en 1k
 Vtune vts 0 dc 0.55
 Rtune vts vtune 2k

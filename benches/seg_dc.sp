@@ -1,13 +1,25 @@
 seg_dc: kf_seg transfer, vtune 0 to 1.0 V, loaded by three tuning-switch replicas
 * kf_seg is fed by a 100 uA iseg source from vdd (a PMOS-like 50 kohm in parallel) and
 * loads three sg13_lv_nmos switches of kf_core's size (70u / 0.13u, 28 fingers), source and
-* drain at 0 V. vtune comes from a loop filter's 10 kohm. Vth is taken as the gate voltage of
-* a one-finger replica (2.5u / 0.13u) at 1 uA/um, at this bench's own corner.
+* drain at 0 V. vtune comes through 2 kohm, as in the sweep bench. Vth is taken as the
+* gate voltage of a one-finger replica (2.5u / 0.13u) at 1 uA/um, at this bench's corner.
 * Prints: off_max_v (largest of vg2, vg3 at vtune 0.1 V), on_min_v (least of vg1..vg3 at
 * vtune 1.0 V), wN_lo / wN_hi (vtune where vgN crosses Vth - 0.05 V and Vth + 0.35 V),
 * slopeN_max (largest dvgN/dvtune inside window N), rise_min_mv (least step of any vgN over
 * the 5 mV steps of the sweep, 0.1 to 1.0 V), i_ma (largest kf_seg supply current), vth_v.
-.include $ROOT/ip/kf_seg.spice
+* Stage currents (design review: a tailed pair starves at a middle tap at ss_cold): each
+* stage's output current into its gate load, iN = |Id| of its output PMOS (s1: with its
+* top-up from s2's NMOS half; s2: both, the PMOS half's and the NMOS half's, summed), and
+* s2's input current, the four input devices of its two pairs summed. Inside window N: sN_i_lo_ua / sN_i_hi_ua at its ends,
+* sN_di_min_ua_per_v (least dIN/dvtune: > 0 is monotonic), sN_di_ratio (largest dIN/dvtune
+* over the window's mean: a jump or a dead zone shows as a large ratio), slopeN_min (least
+* dvgN/dvtune), s2_in_i_min_ua (least input current of s2 over its window). These probe
+* devices by their schematic names (xdut.xm2o ...): on an extracted netlist they need
+* --schematic or new names.
+* Speed (the sweep bench's staircase): after the .dc, a transient of the same staircase
+* with the gates loaded as in kf_core and the top cell. seg_lag_mv is the largest |vgN -
+* its .dc value| at the end of a level; seg_drift_mv the largest change of any vgN over a
+* level's last 2 ns (the window in which the sweep bench checks that f has settled).
 
 Vdd vdd 0 {vdd}
 * the bias block's supply, apart so that i_ma is kf_seg's own current
@@ -15,8 +27,15 @@ Vdb vdb 0 {vdd}
 Iseg vdb iseg 100u
 Rseg vdb iseg 50k
 
-Vt vts 0 0.5
-Rt vts vtune 10k
+* vtune: a DC source for the .dc; for the transient, the sweep bench's staircase (0.1 to
+* 1.0 V in 50 mV levels, the first held 6 ns, then 4 ns each, 100 ps ramps), through 2 kohm
+Vt vts 0 dc 0.5 pwl(0 0.1 6n 0.1 6.1n 0.15 10.0n 0.15 10.1n 0.20 14.0n 0.20 14.1n 0.25 
++ 18.0n 0.25 18.1n 0.30 22.0n 0.30 22.1n 0.35 26.0n 0.35 26.1n 0.40 30.0n 0.40 
++ 30.1n 0.45 34.0n 0.45 34.1n 0.50 38.0n 0.50 38.1n 0.55 42.0n 0.55 42.1n 0.60 
++ 46.0n 0.60 46.1n 0.65 50.0n 0.65 50.1n 0.70 54.0n 0.70 54.1n 0.75 58.0n 0.75 
++ 58.1n 0.80 62.0n 0.80 62.1n 0.85 66.0n 0.85 66.1n 0.90 70.0n 0.90 70.1n 0.95 
++ 74.0n 0.95 74.1n 1.00 78.0n 1.00)
+Rt vts vtune 2k
 
 Xdut vtune vg1 vg2 vg3 iseg vdd 0 kf_seg
 
@@ -25,12 +44,21 @@ XMs1 0 vg1 0 0 sg13_lv_nmos w=70u l=0.13u ng=28 ad=20.3p as=20.3p pd=140u ps=140
 XMs2 0 vg2 0 0 sg13_lv_nmos w=70u l=0.13u ng=28 ad=20.3p as=20.3p pd=140u ps=140u
 XMs3 0 vg3 0 0 sg13_lv_nmos w=70u l=0.13u ng=28 ad=20.3p as=20.3p pd=140u ps=140u
 
+* gate wires, as in the top cell (cw_vg*)
+XCw1 vg1 0 cparasitic c=10f
+XCw2 vg2 0 cparasitic c=10f
+XCw3 vg3 0 cparasitic c=10f
+
 * threshold probe: one switch finger at 1 uA/um
 XMth vth vth 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.7u ps=5.7u
 Ith vdd vth 2.5u
 
 .control
 save v(vg1) v(vg2) v(vg3) v(vth) v(vtune) i(vdd)
+save @n.xdut.xm1o.nsg13_lv_pmos[ids] @n.xdut.xm2o.nsg13_lv_pmos[ids] @n.xdut.xm2o2.nsg13_lv_pmos[ids]
+save @n.xdut.xm3o.nsg13_lv_pmos[ids] @n.xdut.xm1o2.nsg13_lv_pmos[ids]
+save @n.xdut.xm2pt.nsg13_lv_pmos[ids] @n.xdut.xm2pv.nsg13_lv_pmos[ids]
+save @n.xdut.xm2nt.nsg13_lv_nmos[ids] @n.xdut.xm2nv.nsg13_lv_nmos[ids]
 dc vt 0 1.0 0.005
 let vthv = v(vth)[0]
 let va = vthv - 0.05
@@ -52,6 +80,43 @@ let d3 = deriv(v(vg3))
 meas dc slope1_max max d1 from=$&w1_lo to=$&w1_hi
 meas dc slope2_max max d2 from=$&w2_lo to=$&w2_hi
 meas dc slope3_max max d3 from=$&w3_lo to=$&w3_hi
+meas dc slope1_min min d1 from=$&w1_lo to=$&w1_hi
+meas dc slope2_min min d2 from=$&w2_lo to=$&w2_hi
+meas dc slope3_min min d3 from=$&w3_lo to=$&w3_hi
+* ---- stage currents through each window
+let i1 = abs(@n.xdut.xm1o.nsg13_lv_pmos[ids]) + abs(@n.xdut.xm1o2.nsg13_lv_pmos[ids])
+let i2 = abs(@n.xdut.xm2o.nsg13_lv_pmos[ids]) + abs(@n.xdut.xm2o2.nsg13_lv_pmos[ids])
+let i3 = abs(@n.xdut.xm3o.nsg13_lv_pmos[ids])
+let i2in = abs(@n.xdut.xm2pt.nsg13_lv_pmos[ids]) + abs(@n.xdut.xm2pv.nsg13_lv_pmos[ids]) + abs(@n.xdut.xm2nt.nsg13_lv_nmos[ids]) + abs(@n.xdut.xm2nv.nsg13_lv_nmos[ids])
+let di1 = deriv(i1)
+let di2 = deriv(i2)
+let di3 = deriv(i3)
+meas dc s1_i_lo find i1 at=$&w1_lo
+meas dc s1_i_hi find i1 at=$&w1_hi
+meas dc s2_i_lo find i2 at=$&w2_lo
+meas dc s2_i_hi find i2 at=$&w2_hi
+meas dc s3_i_lo find i3 at=$&w3_lo
+meas dc s3_i_hi find i3 at=$&w3_hi
+meas dc s1_di_min min di1 from=$&w1_lo to=$&w1_hi
+meas dc s2_di_min min di2 from=$&w2_lo to=$&w2_hi
+meas dc s3_di_min min di3 from=$&w3_lo to=$&w3_hi
+meas dc s1_di_max max di1 from=$&w1_lo to=$&w1_hi
+meas dc s2_di_max max di2 from=$&w2_lo to=$&w2_hi
+meas dc s3_di_max max di3 from=$&w3_lo to=$&w3_hi
+meas dc s2_in_i_min min i2in from=$&w2_lo to=$&w2_hi
+let s1_i_lo_ua = s1_i_lo * 1e6
+let s1_i_hi_ua = s1_i_hi * 1e6
+let s2_i_lo_ua = s2_i_lo * 1e6
+let s2_i_hi_ua = s2_i_hi * 1e6
+let s3_i_lo_ua = s3_i_lo * 1e6
+let s3_i_hi_ua = s3_i_hi * 1e6
+let s1_di_min_ua_per_v = s1_di_min * 1e6
+let s2_di_min_ua_per_v = s2_di_min * 1e6
+let s3_di_min_ua_per_v = s3_di_min * 1e6
+let s1_di_ratio = s1_di_max * (w1_hi - w1_lo) / (s1_i_hi - s1_i_lo)
+let s2_di_ratio = s2_di_max * (w2_hi - w2_lo) / (s2_i_hi - s2_i_lo)
+let s3_di_ratio = s3_di_max * (w3_hi - w3_lo) / (s3_i_hi - s3_i_lo)
+let s2_in_i_min_ua = s2_in_i_min * 1e6
 let idd = -i(vdd)
 meas dc imax max idd
 * steps over 0.1 to 1.0 V: points 20 to 200 of the 5 mV sweep
@@ -89,5 +154,62 @@ let vth_v = vthv
 print vth_v off_max_v on_min_v w1_lo w1_hi w2_lo w2_hi w3_lo w3_hi
 print slope1_max slope2_max slope3_max rise_min_mv i_ma
 print off2 off3 on1 on2 on3
+print slope1_min slope2_min slope3_min
+print s1_i_lo_ua s1_i_hi_ua s2_i_lo_ua s2_i_hi_ua s3_i_lo_ua s3_i_hi_ua
+print s1_di_min_ua_per_v s2_di_min_ua_per_v s3_di_min_ua_per_v s1_di_ratio s2_di_ratio s3_di_ratio
+print s2_in_i_min_ua
+* ---- speed: the staircase in transient against the .dc above (dc1, 5 mV grid: the level
+* at 0.1 + 0.05 k V is point 20 + 10 k)
+setplot const
+let lag = 0
+let drift = 0
+let kk = 0
+let nfail = 0
+let gd1 = dc1.vg1
+let gd2 = dc1.vg2
+let gd3 = dc1.vg3
+tran 10p 78n
+set trplot = $curplot
+while kk < 19
+  setplot $trplot
+  let te = 6e-9 + 4e-9 * const.kk - 10e-12
+  let th = te - 2e-9
+  let a1 = -99
+  let a2 = -99
+  let a3 = -99
+  let h1 = -99
+  let h2 = -99
+  let h3 = -99
+  meas tran a1 find v(vg1) at=$&te
+  meas tran a2 find v(vg2) at=$&te
+  meas tran a3 find v(vg3) at=$&te
+  meas tran h1 find v(vg1) at=$&th
+  meas tran h2 find v(vg2) at=$&th
+  meas tran h3 find v(vg3) at=$&th
+  set sa1 = "$&a1"
+  set sa2 = "$&a2"
+  set sa3 = "$&a3"
+  set sh1 = "$&h1"
+  set sh2 = "$&h2"
+  set sh3 = "$&h3"
+  setplot const
+  if $sa1 < -90 | $sa2 < -90 | $sa3 < -90 | $sh1 < -90 | $sh2 < -90 | $sh3 < -90
+    let nfail = nfail + 1
+  end
+  let ix = 20 + 10 * kk
+  let lag = max(lag, abs($sa1 - gd1[ix]))
+  let lag = max(lag, abs($sa2 - gd2[ix]))
+  let lag = max(lag, abs($sa3 - gd3[ix]))
+  let drift = max(drift, abs($sa1 - $sh1))
+  let drift = max(drift, abs($sa2 - $sh2))
+  let drift = max(drift, abs($sa3 - $sh3))
+  let kk = kk + 1
+end
+if nfail > 0
+  echo "error: $&nfail staircase levels of seg_dc's transient were not measured"
+end
+let seg_lag_mv = lag * 1000
+let seg_drift_mv = drift * 1000
+print seg_lag_mv seg_drift_mv
 .endc
 .end

@@ -1,4 +1,5 @@
-"""Plot of the sweep bench: frequency and tuning gain against vtune (docs/sweep_tt.png).
+"""Plot of the sweep bench: frequency, tuning gain, swing and the three gate drives against
+vtune (docs/sweep_tt.png).
 
 Usage: python3 docs/plot_sweep.py STEPS_CSV OUT_PNG
 STEPS_CSV is the sweep_steps.csv that meas/sweep_post.py writes in the run's folder
@@ -17,7 +18,7 @@ def main(src, out):
     vt, f, sw = d["vtune_v"], d["f_ghz"], d["swing_v"]
     vm = 0.5 * (vt[:-1] + vt[1:])
     k = np.diff(f) / np.diff(vt)
-    fig, ax = plt.subplots(3, 1, figsize=(6, 7), sharex=True)
+    fig, ax = plt.subplots(4, 1, figsize=(6, 8.5), sharex=True)
     ax[0].plot(vt, f, "o-")
     ax[0].axhspan(22.5, 25.5, color="g", alpha=0.1, label="band 22.5 to 25.5 GHz")
     ax[0].set_ylabel("f (GHz)")
@@ -27,7 +28,11 @@ def main(src, out):
     ax[2].plot(vt, sw, "s-")
     ax[2].axhspan(0.4, 0.9, color="g", alpha=0.1)
     ax[2].set_ylabel("core swing (V pk diff)")
-    ax[2].set_xlabel("vtune (V)")
+    for n in (1, 2, 3):
+        ax[3].plot(vt, d[f"vg{n}_v"], "o-", ms=3, label=f"vg{n} (switch s{n})")
+    ax[3].set_ylabel("gate drive (V)")
+    ax[3].legend(loc="upper left", fontsize=7)
+    ax[3].set_xlabel("vtune (V)")
     fig.suptitle("Kemflux sweep bench, schematic, tt (signoff sim ... sweep --corner tt)", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=80)

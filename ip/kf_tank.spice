@@ -18,16 +18,17 @@
 * common mode. The half-to-half couplings are scaled so that the differential-mode coupling
 * between the primary and secondary N is KN (cross halves get KN*KH), and so on for the
 * secondary-to-secondary coupling KSS. The coupling matrix was checked positive definite
-* (smallest eigenvalue 0.24 for these values).
+* (smallest eigenvalue 0.22 for the values below).
 *
 * Values (Kemflux architecture, section Tank and tuning; design review DR-1):
-*   L1 = 0.84 nH differential: centres the band with about 58 fF differential on p/n
+*   L1 = 1.0 nH differential: centres the band with the core, buffer input, wires and
+*        winding on p/n (about 50 fF differential)
 *   L2 = 0.40 nH differential per secondary: wL2 = 60 ohm at 24 GHz, which the switch's
 *        on-resistance (about 10 ohm) is well below and its off-state resistance well above
-*   K1 0.46, K2 0.35, K3 0.26: non-uniform, largest range tuned first (s1), smallest last (s3).
-*        The plan's starting point (0.40/0.30/0.22) tuned only 1.15x with the 70u switches
-*        once losses were in (tank .ac, Im(Z) = 0); these give 1.27x (20.6 to 26.1 GHz at
-*        58 fF differential, switches' gates at 0 and 1.08 V)
+*   K1 0.43, K2 0.32, K3 0.24: non-uniform, largest range tuned first (s1), smallest last (s3).
+*        The plan's starting point (0.40/0.30/0.22) tuned only 1.15 to 1.19x with the 70u
+*        switches once losses were in (tank .ac, Im(Z) = 0); these, a little above it, reach
+*        the design range in the whole-IP transient sweep (see the sweep bench)
 *   KSS 0.04: the split keeps the secondaries apart, but never to zero
 *   Q = 10 at 24 GHz on every coil: series loss R = w*Lhalf*(1+KH)/10 per half
 *   winding capacitance: 6 fF across the primary, 3 fF across each secondary

@@ -2,7 +2,7 @@
 
 Reads $SIGNOFF_DIR/sweep.dat (columns written by benches/sweep.sp: core differential
 voltage, LO differential voltage, vdd current, vtest current, the two pair drain-source
-voltages) and prints the sweep's figures as "name = value". Writes sweep_steps.csv, one
+voltages, the three switch gate drives) and prints the sweep's figures as "name = value". Writes sweep_steps.csv, one
 row per tuning level, beside it. Exits non-zero if any level cannot be measured or has
 not settled.
 """
@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kfmeas as km  # noqa: E402
 
 # the staircase of benches/sweep.sp
-FIRST_END = 6e-9      # level 0 (0.1 V) is held from 0 to 6 ns
+FIRST_END = 8e-9      # level 0 (0.1 V) is held from 0 to 8 ns
 STEP = 4e-9           # each later level is held 4 ns
 LEVELS = 19           # 0.1 to 1.0 V in 0.05 V
 WINDOW = 2e-9         # measured over the last 2 ns of each level
@@ -37,9 +37,9 @@ def main(argv=None):
     args = ap.parse_args(argv)
     if not np.isfinite(args.vdd):
         raise km.MeasError("supply voltage unknown (SIGNOFF_VDD unset)")
-    t, (vd, vlo, isup, itst, vdsa, vdsb) = km.read_wrdata(args.data, 6)
+    t, (vd, vlo, isup, itst, vdsa, vdsb, vg1, vg2, vg3) = km.read_wrdata(args.data, 9)
     vt = np.round(0.1 + 0.05 * np.arange(LEVELS), 3)
-    f, sw, lo, pw, dset = [], [], [], [], []
+    f, sw, lo, pw, dset, vgs = [], [], [], [], [], []
     for (t0, t1) in level_windows():
         fk, dk = km.settled(t, vd, t0, t1, SETTLE_TOL)
         f.append(fk)
@@ -55,6 +55,7 @@ def main(argv=None):
         p = args.vdd * np.trapezoid(isup[sel], t[sel]) / (t[sel][-1] - t[sel][0])
         p += float(os.environ.get("SIGNOFF_VTEST", "2.5")) * np.trapezoid(itst[sel], t[sel]) / (t[sel][-1] - t[sel][0])
         pw.append(p)
+        vgs.append([float(np.mean(v[sel])) for v in (vg1, vg2, vg3)])
     f = np.array(f)
     sw = np.array(sw)
     fig = km.tuning_figures(vt, f, BAND)
@@ -63,9 +64,9 @@ def main(argv=None):
         raise km.MeasError("fewer than two tuning levels inside the band")
     out = os.path.join(os.path.dirname(os.path.abspath(args.data)), "sweep_steps.csv")
     with open(out, "w") as fh:
-        fh.write("vtune_v,f_ghz,swing_v,lo_mv,p_mw,settle_pct\n")
+        fh.write("vtune_v,f_ghz,swing_v,lo_mv,p_mw,settle_pct,vg1_v,vg2_v,vg3_v\n")
         for k in range(LEVELS):
-            fh.write(f"{vt[k]:.2f},{f[k]/1e9:.5f},{sw[k]:.4f},{lo[k]*1e3:.1f},{pw[k]*1e3:.3f},{dset[k]*100:.4f}\n")
+            fh.write(f"{vt[k]:.2f},{f[k]/1e9:.5f},{sw[k]:.4f},{lo[k]*1e3:.1f},{pw[k]*1e3:.3f},{dset[k]*100:.4f},{vgs[k][0]:.4f},{vgs[k][1]:.4f},{vgs[k][2]:.4f}\n")
     late = t >= FIRST_END
     print(f"f_low_ghz = {f[0] / 1e9:.5f}")
     print(f"f_high_ghz = {f[-1] / 1e9:.5f}")

@@ -1,0 +1,169 @@
+"""Post script of the fine bench: the tank's resonance and Q along the segmenter's trajectory.
+
+Reads $SIGNOFF_DIR/fine_ac.dat, written by benches/fine.sp: for each tuning point (vtune
+0.1 to 1.0 V in 5 mV steps) a block of rows "freq vtune Re(Z_pn) Im(Z_pn)" around the
+resonance, and fine_seg.dat (the segmenter's gate voltages, wrdata pairs). At each point
+the resonance f0 is the falling zero of Im(Z_pn), linearly interpolated, and Q is half
+f0 times the phase slope there, Q = f0/2 |dphi/df|. It prints, as "name = value":
+  fine_rise_min_mhz   least rise of f0 between adjacent 5 mV points (negative: a reversal)
+  fine_rise_min_vt_v  the lower vtune of that step
+  fine_kvco_ratio     largest over smallest tuning gain across 22.5 to 25.5 GHz, the gain
+                      taken over 25 mV (five 5 mV steps: the mean of five adjacent 5 mV
+                      slopes, a boxcar), counted where the span's mid frequency is in band
+  fine_kvco_max_ghz_per_v, fine_kvco_min_ghz_per_v
+  f_fine_low_ghz, f_fine_high_ghz   f0 at vtune 0.1 and 1.0 V
+  fine_q_min, fine_q_min_vt_v       least Q along the tuning and where
+and writes fine_curve.csv beside the data. Exits non-zero when an input is missing,
+garbled or incomplete, or a resonance can't be found: such a figure is never printed.
+"""
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kfmeas as km  # noqa: E402
+
+VT0, VT1, VSTEP = 0.1, 1.0, 0.005    # the bench's tuning grid
+SPAN = 5                             # tuning gain over 5 steps = 25 mV
+BAND = (22.5e9, 25.5e9)
+
+
+def read_ac_blocks(path):
+    """Blocks of the fine .ac scans: returns a list of (vtune, f, zr, zi), in file order.
+
+    Rows are "freq vtune Re Im"; a block is a run of rows with one vtune. Raises
+    MeasError on a missing file, a row that doesn't parse or has the wrong column count,
+    a non-finite value, a block shorter than 5 points or with frequency not rising."""
+    try:
+        with open(path) as fh:
+            text = fh.read()
+    except OSError as exc:
+        raise km.MeasError(f"cannot read {path}: {exc}") from exc
+    rows = []
+    for num, line in enumerate(text.split("\n"), 1):
+        if not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != 4:
+            raise km.MeasError(f"{path}:{num}: {len(parts)} columns, expected 4")
+        try:
+            vals = [float(x) for x in parts]
+        except ValueError as exc:
+            raise km.MeasError(f"{path}:{num}: unparsed line: {line[:60]!r}") from exc
+        if not all(math.isfinite(x) for x in vals):
+            raise km.MeasError(f"{path}:{num}: non-finite value")
+        rows.append(vals)
+    if not rows:
+        raise km.MeasError(f"{path}: no data")
+    d = np.array(rows)
+    cut = np.nonzero(np.abs(np.diff(d[:, 1])) > 1e-9)[0] + 1
+    blocks = []
+    for blk in np.split(d, cut):
+        if len(blk) < 5:
+            raise km.MeasError(f"{path}: block at vtune {blk[0, 1]:.4f} has {len(blk)} points")
+        if np.any(np.diff(blk[:, 0]) <= 0):
+            raise km.MeasError(f"{path}: frequency does not rise in the block at vtune {blk[0, 1]:.4f}")
+        blocks.append((float(blk[0, 1]), blk[:, 0], blk[:, 2], blk[:, 3]))
+    return blocks
+
+
+def resonance(f, zr, zi):
+    """(f0, Q, Rp) of one scan: f0 at the falling zero of Im(Z), Q = f0/2 |dphi/df| there,
+    Rp = Re(Z) there. Exactly one falling zero must lie inside the scan."""
+    f = np.asarray(f, float)
+    zr = np.asarray(zr, float)
+    zi = np.asarray(zi, float)
+    idx = np.nonzero((zi[:-1] > 0) & (zi[1:] <= 0))[0]
+    if len(idx) != 1:
+        raise km.MeasError(f"{len(idx)} falling zeros of Im(Z) in {f[0]:.6g}..{f[-1]:.6g} Hz, expected 1")
+    i = int(idx[0])
+    a = zi[i] / (zi[i] - zi[i + 1])
+    f0 = f[i] + a * (f[i + 1] - f[i])
+    rp = zr[i] + a * (zr[i + 1] - zr[i])
+    if rp <= 0:
+        raise km.MeasError(f"Re(Z) = {rp:.4g} ohm at the resonance: not a parallel resonance")
+    phi = np.unwrap(np.arctan2(zi, zr))
+    dphi = np.gradient(phi, f)
+    slope = dphi[i] + a * (dphi[i + 1] - dphi[i])
+    return float(f0), float(0.5 * f0 * abs(slope)), float(rp)
+
+
+def check_grid(vt):
+    """The tuning points must be the bench's whole grid, in order."""
+    vt = np.asarray(vt, float)
+    want = VT0 + VSTEP * np.arange(int(round((VT1 - VT0) / VSTEP)) + 1)
+    if len(vt) != len(want):
+        raise km.MeasError(f"{len(vt)} tuning points, expected {len(want)} ({VT0} to {VT1} V in {VSTEP} V)")
+    if np.max(np.abs(vt - want)) > 1e-6:
+        raise km.MeasError("tuning points are not the bench's grid")
+
+
+def curve_figures(vt, f0, span=SPAN, band=BAND):
+    """Figures of a fine tuning curve f0(vt) on a uniform grid.
+
+    rise_min: least f0 step between adjacent points (Hz; keeps its sign), rise_min_vt: the
+    lower vtune of that step. The tuning gain is taken over `span` steps, (f[i+span] -
+    f[i]) / (vt[i+span] - vt[i]), i.e. the mean of `span` adjacent one-step slopes; a span
+    counts where its mid frequency lies in the band. Returns a dict with kvco_max,
+    kvco_min, kvco_ratio (inf when a span in band has no rise), n_band."""
+    vt = np.asarray(vt, float)
+    f0 = np.asarray(f0, float)
+    if vt.shape != f0.shape or vt.ndim != 1 or len(vt) < span + 2:
+        raise km.MeasError("tuning curve too short or of unequal length")
+    if np.any(np.diff(vt) <= 0):
+        raise km.MeasError("tuning voltage must rise")
+    if not np.all(np.isfinite(f0)):
+        raise km.MeasError("non-finite frequency")
+    df = np.diff(f0)
+    j = int(np.argmin(df))
+    k = (f0[span:] - f0[:-span]) / (vt[span:] - vt[:-span])
+    fmid = 0.5 * (f0[span:] + f0[:-span])
+    inb = (fmid >= band[0]) & (fmid <= band[1])
+    if np.count_nonzero(inb) < 2:
+        raise km.MeasError(f"only {np.count_nonzero(inb)} tuning spans inside the band")
+    kb = k[inb]
+    kmax, kmin = float(np.max(kb)), float(np.min(kb))
+    ratio = kmax / kmin if kmin > 0 else math.inf
+    return dict(rise_min=float(df[j]), rise_min_vt=float(vt[j]), kvco_max=kmax, kvco_min=kmin,
+                kvco_ratio=ratio, n_band=int(np.count_nonzero(inb)))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = ap.parse_args(argv)
+    blocks = read_ac_blocks(os.path.join(args.dir, "fine_ac.dat"))
+    vt = np.array([b[0] for b in blocks])
+    check_grid(vt)
+    res = np.array([resonance(f, zr, zi) for (_, f, zr, zi) in blocks])
+    f0, q, rp = res[:, 0], res[:, 1], res[:, 2]
+    tseg, (vg1, vg2, vg3) = km.read_wrdata(os.path.join(args.dir, "fine_seg.dat"), 3)
+    if len(tseg) != len(vt) or np.max(np.abs(tseg - vt)) > 1e-6:
+        raise km.MeasError("fine_seg.dat is not on the tuning grid of fine_ac.dat")
+    fig = curve_figures(vt, f0)
+    with open(os.path.join(args.dir, "fine_curve.csv"), "w") as fh:
+        fh.write("vtune_v,vg1_v,vg2_v,vg3_v,f0_ghz,q,rp_ohm\n")
+        for i in range(len(vt)):
+            fh.write(f"{vt[i]:.3f},{vg1[i]:.5f},{vg2[i]:.5f},{vg3[i]:.5f},{f0[i]/1e9:.6f},{q[i]:.4f},{rp[i]:.2f}\n")
+    iq = int(np.argmin(q))
+    print(f"fine_rise_min_mhz = {fig['rise_min'] / 1e6:.4f}")
+    print(f"fine_rise_min_vt_v = {fig['rise_min_vt']:.3f}")
+    print(f"fine_kvco_ratio = {fig['kvco_ratio']:.4f}")
+    print(f"fine_kvco_max_ghz_per_v = {fig['kvco_max'] / 1e9:.4f}")
+    print(f"fine_kvco_min_ghz_per_v = {fig['kvco_min'] / 1e9:.4f}")
+    print(f"f_fine_low_ghz = {f0[0] / 1e9:.5f}")
+    print(f"f_fine_high_ghz = {f0[-1] / 1e9:.5f}")
+    print(f"fine_q_min = {q[iq]:.4f}")
+    print(f"fine_q_min_vt_v = {vt[iq]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except km.MeasError as exc:
+        print(f"fine_post: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,45 @@
+# Design failures met, with cause and fix
+
+Each entry says what failed, in which run, why, and what was changed. Runs are
+`signoff sim signoff/kemflux.toml BENCH --corner CORNER` unless said otherwise.
+
+## Tank coupling too low for the band (design review DR-1)
+- Seen: a tank .ac study (Im(Z) = 0 with every loss, switch gates at 0 and 1.08 V) on the
+  plan's starting couplings K 0.40/0.30/0.22 with 70u switches tuned only 1.15 to 1.19x,
+  against the 1.227x design range (21.6 to 26.5 GHz).
+- Cause: the off-state switch capacitance reflects into the primary and the loaded Q pulls the
+  resonance down; the lossless L_eq estimate overstates the range.
+- Fix: K 0.43/0.32/0.24 and L1 = 1.0 nH (ip/kf_tank.spice). The whole-IP transient sweep at
+  typical then runs about 21.9 to 26.8 GHz; the small-signal .ac still reads a smaller range
+  than the large-signal transient, so the range is judged on the transient.
+
+## Tail mirror behind an RC gate filter: frequency drift after enable
+- Seen: sweep at typical, first cut: the frequency was still moving 5 ns after en rose, and
+  the first tuning levels failed the settle check.
+- Cause: a 20 kohm / 1 pF (then 3.9 kohm / 0.25 pF) filter on the tail gate, plus the 0.9 pF
+  gate of a long-channel tail, settled in several ns from the 100 uA reference.
+- Fix: no gate filter; tail L 0.25 um (about 0.3 pF of gate) driven straight from the
+  reference diode (ip/kf_core.spice).
+
+## Fixed tail: swing spread wider than the swing window
+- Seen: sweep with a fixed 1.5 mA tail: swing about 2.4x apart from the bottom to the top of
+  the band (Rp falls from about 1.1 kohm with every switch off to about 450 ohm with all on),
+  against the 0.4 to 0.9 V window (2.25x).
+- Fix: a feed-forward tail boost: small long-channel replicas of the three switches on the same
+  gate drives add current to the tail's reference as each switch turns on (kf_core). No loop
+  is formed, so no stability bench is owed for it; it is listed for review in signoff/pending.
+
+## ngspice control sections: vectors lost between analyses
+- Seen: startup and noise benches printed stale or missing figures after a second analysis.
+- Cause: vectors made by `let` live in the plot that is current when they are made; a new
+  analysis makes a new current plot.
+- Fix: the vectors that carry results are made in the const plot (`setplot const`) before the
+  analyses, then assigned; the integrated noise is taken as onoise_total from the noise2 plot.
+
+## First sweep level not settled (CI, typical)
+- Seen: the CI run's sweep at typical stopped at the settle check of the first level
+  (vtune 0.1 V, 4 to 6 ns): the two halves of the window differed by 0.14%.
+- Cause: after the start-up kick the core's swing overshoots (1.08 V) and decays to about
+  0.91 V over 5 ns; the frequency follows the swing.
+- Fix: the first level is held 8 ns (benches/sweep.sp, meas/sweep_post.py).
+

@@ -1,7 +1,7 @@
 Kemflux kf_bias: output currents in each mode, and the enables' settling
 * 100 uA from a bench source (50 kohm in parallel) into ibias. Each output is loaded as its
-* receiving block loads it: icore by kf_core's 10u / 0.5u diode; ibuf by kf_buf's 2u / 0.26u
-* diode plus a gate replica of its tail mirror (140 units, 280u / 0.26u), the ammeter in the
+* receiving block loads it: icore by kf_core's 10u / 0.5u diode; ibuf by kf_buf's 2u / 0.13u
+* diode plus a gate replica of its tail mirror (145 units, 290u / 0.13u), the ammeter in the
 * diode's drain so that it reads the current the mirror copies; iseg and idiv by
 * a 4u / 0.5u diode. Zero-volt sources read the currents. Transient, not .op.
 * Timeline: 0-20 ns en = test_en = 0; en rises at 20 ns; test_en rises at 60 ns; 100 ns.
@@ -22,8 +22,8 @@ Vmb lb lbd 0
 Vms iseg ls 0
 Vmd idiv ld 0
 XMlc lc lc 0 0 sg13_lv_nmos w=10u l=0.5u ng=5 ad=3p as=3p pd=20u ps=20u
-XMlb lbd lb 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMlg 0 lb 0 0 sg13_lv_nmos w=280u l=0.26u ng=140 ad=47.6p as=47.6p pd=280u ps=280u
+XMlb lbd lb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.68u ps=2.68u
+XMlg 0 lb 0 0 sg13_lv_nmos w=290u l=0.13u ng=116 ad=49.3p as=49.3p pd=197u ps=197u
 XMls ls ls 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMld ld ld 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 .save i(vmc) i(vmb) i(vms) i(vmd) v(lb) v(ld)

@@ -23,23 +23,26 @@ XMb n p tail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=7.2p as=7.2p pd=48u ps=48u
 * enable switch: 40u / 0.13u, ~ 20 mV drop at 1.6 mA with en at vdd, leaving the
 * mirror its headroom at 1.08 V
 XMen tail en tm vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=12p as=12p pd=80u ps=80u
-* mirror 63:5 in 2u/0.25u fingers: 100 uA -> 1.6 mA in the oscillating core (1.26 mA by
-* ratio; the tail node's swing at 2f raises the mean). Set from the swing: 0.45 to 0.8 V
-* peak differential across the band at tt. L 0.25u, not longer, and no gate filter: the
+* mirror 78:5 in 2u/0.25u fingers: 100 uA -> 1.56 mA by ratio, about 1.65 to 2.0 mA in the
+* oscillating core across the band at tt (the tail node's swing at 2f raises the mean). Set
+* from the swing at the corners: more base current and less boost than a first cut (63:5
+* with 0.6u replicas), whose boost grew 3x from ss_hot to ff_cold and left the swing
+* 0.2 V at ss_hot and near 0.9 V at ff_cold (docs/failures.md). L 0.25u, not longer, and no gate filter: the
 * tail's gate (~0.3 pF) must settle from the reference's 1/gm within a fraction of a 4 ns
 * tuning step and of the start-up (a 0.5u tail behind an RC filter took 5 ns; failures)
 XMref icore icore vss vss sg13_lv_nmos w=10u l=0.25u ng=5 ad=3p as=3p pd=20u ps=20u
-XMtail tm icore vss vss sg13_lv_nmos w=126u l=0.25u ng=63 ad=37.8p as=37.8p pd=252u ps=252u
+XMtail tm icore vss vss sg13_lv_nmos w=156u l=0.25u ng=78 ad=46.8p as=46.8p pd=312u ps=312u
 * ---- tail boost that follows the tuning (feedforward, no loop)
 * Each secondary that turns on lowers the tank's parallel resistance (from ~1.1 kohm with
 * all three off to ~450 ohm with all on), so a fixed tail would leave the swing 2.4x apart
 * across the band against the 2.25x window. A small long-channel replica of each switch,
 * on the same gate drive, adds current to the mirror's reference as its switch turns on:
 * the tail rises with the tuning and the swing stays inside the window.
-* replicas 0.6u/1u: ~50 uA each at a 1.08 V gate, ~0 below 0.3 V (off level)
-XMr1 rd vg1 vss vss sg13_lv_nmos w=0.6u l=1u ad=0.18p as=0.18p pd=1.8u ps=1.8u
-XMr2 rd vg2 vss vss sg13_lv_nmos w=0.6u l=1u ad=0.18p as=0.18p pd=1.8u ps=1.8u
-XMr3 rd vg3 vss vss sg13_lv_nmos w=0.6u l=1u ad=0.18p as=0.18p pd=1.8u ps=1.8u
+* replicas 0.4u/1u: ~30 uA each at a 1.08 V gate at tt, ~0 below 0.3 V (off level); small,
+* since a square-law replica's current moves about 3x from ss_hot to ff_cold
+XMr1 rd vg1 vss vss sg13_lv_nmos w=0.4u l=1u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XMr2 rd vg2 vss vss sg13_lv_nmos w=0.4u l=1u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XMr3 rd vg3 vss vss sg13_lv_nmos w=0.4u l=1u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 * 1:1 PMOS mirror into the reference diode; 4u/0.5u keeps its Vsg ~0.55 V at 150 uA
 XMpd rd rd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=1.2p as=1.2p pd=8u ps=8u
 XMpo icore rd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=1.2p as=1.2p pd=8u ps=8u

@@ -2,26 +2,31 @@
 * Kemflux architecture, sections Cells, Blocks (kf_div) and Modes.
 * Ports: inp inn div_out idiv vtest vdd vss, parameter selft (HBT self-heating).
 * Chain: input coupling (cap_cmim, rppd bias from vtest) > HBT /2 > emitter
-* followers > HBT /2 > kf_lvl > 5 x CML /2 > kf_cml2cmos: 2^7 = 128.
+* followers > HBT /2 > emitter followers > HBT /2 > kf_lvl > 4 x CML /2 >
+* kf_cml2cmos: 2^7 = 128.
+* Three HBT /2, not two: an sg13_lv CML latch cannot toggle at 5.5 to 6.5 GHz at
+* 1.08 V, slow and cold (the three-high stack leaves it too little gain and speed),
+* so the vdd domain starts at 2.75 to 3.25 GHz (design failures, divider chain).
 * idiv: 100 uA sourced into the pin by the bias block in test mode only. It sinks
 * into the diode XMD here, and every tail of the divider is a mirror of it, so
 * with idiv = 0 (mission mode) every tail is off and no HBT carries current.
-* The HBT clock bases are biased from vtest by a resistor divider (0.54 vtest),
-* which holds every HBT's Vce near vtest - 0.54 vtest = 1.2 V at most with the
-* tails off, and near 1.1 V in test mode.
+* The first HBT /2's clock bases are biased from vtest by a resistor divider
+* (0.54 vtest); the later clock bases hang from the followers, whose bleed
+* resistors hold them one Vbe under vtest when the tails are off.
 .subckt kf_div inp inn div_out idiv vtest vdd vss selft=1
 * ---- bias: the idiv pin's own diode and its mirrors
-* diode: 4u/0.5u, Vgs about 0.5 V at 100 uA leaves the bias block's PMOS headroom
-XMD idiv idiv vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* diode: 8u/0.5u (4u fingers), 12.5 uA/um: the unit of every sg13_lv tail; about
+* 0.5 V gate-source at 100 uA leaves the bias block's PMOS its headroom
+XMD idiv idiv vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.4u ps=9.4u
 * copy for the sg13_hv reference: 100 uA into a PMOS mirror on vdd
-XMN1 pb idiv vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN1 pb idiv vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.4u ps=9.4u
 * PMOS mirror 1:1, 8u/0.5u: Vsg about 0.5 V, 0.2 V Vsd headroom over the hv diode at 1.08 V
 XMP1 pb pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMP2 nbh pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * hv diode, 12u/0.45u at 100 uA: reference of every HBT tail and follower sink
 XMDH nbh nbh vss vss sg13_hv_nmos w=12u l=0.45u ng=2 ad=2.9p as=2.9p pd=14u ps=14u
 * ---- input coupling from B2 (common mode about vdd - 0.2 V)
-* series cap 8.2u x 8.2u = 100 fF: about 7x the clock pair's input, small loss
+* series cap 8.2u x 8.2u = 100 fF: about 3x the two clock-pair bases it drives
 XCI1 inp ck1 cap_cmim w=8.2u l=8.2u
 XCI2 inn ck1b cap_cmim w=8.2u l=8.2u
 * base bias 2 kohm: 2k x 100 fF = 0.2 ns (0.8 GHz corner); base current 5 uA drops 10 mV
@@ -40,14 +45,27 @@ XQF2 vtest q1b ck2b vss npn13G2 Nx=1 selft={selft}
 * follower sinks: 6 x the hv diode, 0.6 mA; sg13_hv since with idiv = 0 they see 2.3 V
 XMF1 ck2 nbh vss vss sg13_hv_nmos w=72u l=0.45u ng=8 ad=17.3p as=17.3p pd=81u ps=81u
 XMF2 ck2b nbh vss vss sg13_hv_nmos w=72u l=0.45u ng=8 ad=17.3p as=17.3p pd=81u ps=81u
+* bleeds: 40 kohm keeps each follower just on (about 40 uA) with the sinks off, so the
+* next clock bases sit one Vbe under vtest instead of floating
+XRF1 ck2 vss vss rppd w=0.5u l=77u b=0
+XRF2 ck2b vss vss rppd w=0.5u l=77u b=0
 * ---- second HBT /2 (clock 11 to 13 GHz)
 XD2 ck2 ck2b q2 q2b nbh vtest vss kf_div2_hbt selft={selft}
+* followers and bleeds as above, for the third /2's clock (5.5 to 6.5 GHz)
+XQF3 vtest q2 ck3 vss npn13G2 Nx=1 selft={selft}
+XQF4 vtest q2b ck3b vss npn13G2 Nx=1 selft={selft}
+* sinks: 3 x the hv diode, 0.3 mA: 1/gm = 90 ohm into about 60 fF of clock bases, 5 ps
+XMF3 ck3 nbh vss vss sg13_hv_nmos w=36u l=0.45u ng=4 ad=8.6p as=8.6p pd=40.5u ps=40.5u
+XMF4 ck3b nbh vss vss sg13_hv_nmos w=36u l=0.45u ng=4 ad=8.6p as=8.6p pd=40.5u ps=40.5u
+XRF3 ck3 vss vss rppd w=0.5u l=77u b=0
+XRF4 ck3b vss vss rppd w=0.5u l=77u b=0
+* ---- third HBT /2 (clock 5.5 to 6.5 GHz)
+XD3 ck3 ck3b q3 q3b nbh vtest vss kf_div2_hbt selft={selft}
 * ---- to the vdd domain
-XLV q2 q2b c3 c3b ilvl vtest vdd vss kf_lvl
-* kf_lvl tail: 4 x the diode, 400 uA
-XMTL ilvl idiv vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.7u ps=18.7u
-* ---- five CML /2 (clock 5.5 to 6.5 GHz down to 340 to 410 MHz)
-XD3 c3 c3b c4 c4b idiv vdd vss kf_div2_cml
+XLV q3 q3b c4 c4b ilvl vtest vdd vss kf_lvl
+* kf_lvl tail: 10 x the diode (80u/0.5u, 4u fingers), 1 mA
+XMTL ilvl idiv vss vss sg13_lv_nmos w=80u l=0.5u ng=20 ad=13.6p as=13.6p pd=86.8u ps=86.8u
+* ---- four CML /2 (clock 2.75 to 3.25 GHz down to 340 to 410 MHz), tails 500 uA each
 XD4 c4 c4b c5 c5b idiv vdd vss kf_div2_cml
 XD5 c5 c5b c6 c6b idiv vdd vss kf_div2_cml
 XD6 c6 c6b c7 c7b idiv vdd vss kf_div2_cml
@@ -55,7 +73,7 @@ XD7 c7 c7b c8 c8b idiv vdd vss kf_div2_cml
 * ---- to CMOS: div_out at fin / 128, 172 to 203 MHz
 XCC c8 c8b div_out ic2c vdd vss kf_cml2cmos
 * kf_cml2cmos tail: 1 x the diode, 100 uA
-XMTC ic2c idiv vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMTC ic2c idiv vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.4u ps=9.4u
 * ---- wire loads (estimates, not kit devices): 0.1 fF/um
 * input lines from the coupling caps to the first /2, 20 um
 Ccw_ck1 ck1 vss 2f
@@ -66,15 +84,19 @@ Ccw_q1b q1b vss 2f
 * followers to the second /2, 20 um
 Ccw_ck2 ck2 vss 2f
 Ccw_ck2b ck2b vss 2f
-* second /2 to kf_lvl, 30 um
-Ccw_q2 q2 vss 3f
-Ccw_q2b q2b vss 3f
+* second /2 outputs to the followers, 20 um
+Ccw_q2 q2 vss 2f
+Ccw_q2b q2b vss 2f
+* followers to the third /2, 20 um
+Ccw_ck3 ck3 vss 2f
+Ccw_ck3b ck3b vss 2f
+* third /2 to kf_lvl, 30 um
+Ccw_q3 q3 vss 3f
+Ccw_q3b q3b vss 3f
 * kf_lvl to the first CML /2, 20 um
-Ccw_c3 c3 vss 2f
-Ccw_c3b c3b vss 2f
-* CML /2 to the next, 20 um each
 Ccw_c4 c4 vss 2f
 Ccw_c4b c4b vss 2f
+* CML /2 to the next, 20 um each
 Ccw_c5 c5 vss 2f
 Ccw_c5b c5b vss 2f
 Ccw_c6 c6 vss 2f

@@ -43,3 +43,15 @@ Each entry says what failed, in which run, why, and what was changed. Runs are
   0.91 V over 5 ns; the frequency follows the swing.
 - Fix: the first level is held 8 ns (benches/sweep.sp, meas/sweep_post.py).
 
+## Core swing collapsed at ss_hot and neared the limit at ff_cold
+- Seen: sweep at ss_hot (first cut): in-band swing 0.18 to 0.44 V, against at least 0.4 V;
+  at ff_cold 0.66 to 0.84 V. A core-and-tank study at fixed gate drives (tt, ss_hot, ff_cold)
+  gave core currents of 1.4 to 1.7 mA at ss_hot against 2.1 to 4.3 mA at ff_cold.
+- Cause: the tail boost's replicas are square-law devices on gate drives that are themselves
+  higher at ff_cold (1.17 V) than at ss_hot (0.95 V), so the boost grew about 3x from slow-hot
+  to fast-cold, while at ss_hot the pair's gm left the loop gain near 1 at mid-window.
+- Fix: base tail 63:5 -> 78:5 and replicas 0.6u -> 0.4u wide (kf_core). In the study the
+  in-band swing then spans about 0.47 to 0.64 V at ss_hot and 0.81 to 0.86 V at ff_cold.
+  A wider pair (32u) was tried and rejected: its capacitance pulled f(1.0 V) to 23.7 GHz.
+- kf_buf first cut (three sg13_lv CML stages, 8u > 20u > 40u): buf_tran at tt gave lo_mv = 103, div_mv = 118 from 0.4 V peak differential at 26 GHz. Cause: the chain is bandwidth-bound, not just one pole. Each resistor-loaded lv stage gains about gm / (2 pi f C), and C holds the next stage's input (lv fT only 65 to 80 GHz; Cgd about a third of Cgg). The 2.5x taper left every stage below unity (small-signal .ac at 26 GHz: 0.69, 0.64 and 1.16, and 0.76 at each AC coupling). A search over sizes, currents, coupling caps and Cgd neutralisation within 14 to 18 mA reached only 0.48 V/V at best, against about 1.25 needed. Larger coupling caps or neutralisation made it worse, because with stage gain near 1 they only add load. Fix: B2 and B3 became npn13G2 CML pairs (Nx = 3 and 2) on the same rppd loads and AC couplings, with a 6 fF / 3 fF cross-coupled cmim on each pair's Cbc. B1 stays an 8u lv pair. buf_tran at tt now gives lo_mv = 544 and div_mv = 490 at 13.7 mA, with cin 13.3 fF.
+- kf_buf tails with low-Vov 10u / 0.26u units (for the HBT emitters' ~0.15 V at ss_cold): the LO took about 20 ns to appear after en. Cause: kf_bias's 100 uA charged about 3 pF of tail gate. Fix: 2u / 0.13u units, a quarter of the gate area. The tails run near triode at ss_cold and still meet the figures there. LO is at 90% about 4.5 ns after en at ss_cold, and bias_dc's t_ibuf_ns fell from 6.1 to 3.2 ns at tt.

@@ -4,7 +4,10 @@
 * 2.625 V), vdd = {vdd}, and B2 driving the input as in mission mode (0.3 V peak
 * differential at 24 GHz through 200 ohm). At ton test_en rises and idiv turns on through
 * a PMOS source and series switch like the bias block's idiv branch; at toff it falls
-* again, and the run ends in mission mode, so both edges are covered.
+* again, and the run ends in mission mode, so both edges are covered. The divider's
+* bias lines carry about 2 pF of mirror gates each (idiv: the sg13_lv tails, nbh: the
+* sg13_hv ones), so from 100 uA the tails take about 20 ns to come fully on: the test
+* interval is 30 ns, and the run ends 12 ns after test_en falls.
 * Figures, from the transient (no operating point is used):
 *   vce_idle_max_v      largest collector-emitter voltage of any of the 40 HBTs of kf_div,
 *                       whole run (idle, both edges, the test interval)
@@ -25,7 +28,7 @@
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
 
-.param ton=4n toff=12n tstop=24n fidle=24e9
+.param ton=4n toff=34n tstop=46n fidle=24e9
 * supplies
 VDD vdd 0 {vdd}
 VTEST vtest 0 {vtest}
@@ -52,9 +55,12 @@ CLOAD div_out 0 10f
 
 .control
 run
+* resample on the 2 ps grid first (ton = 4 ns is point 2000); every figure below is
+* taken from this plot
+linearize
 * the run must reach tstop: an aborted transient would leave partial vectors
 let tlast = time[length(time)-1]
-if tlast < 23.9e-9
+if tlast < 45.9e-9
   echo "Error: div_idle transient stopped at $&tlast s"
 end
 * HBT collector-emitter voltages, whole run
@@ -553,8 +559,7 @@ let lvm = (lvm+x+abs(lvm-x))/2
 let x = vecmax(abs(v(xdut.xd7.ts)-v(xdut.xd7.xls.e2)))
 let lvm = (lvm+x+abs(lvm-x))/2
 echo "lv_max_v = $&lvm"
-* mission mode before ton: resample on the 2 ps grid, ton = 4 ns is point 2000
-linearize
+* mission mode before ton (points 0 to 2000)
 let lvmi = 0
 let x = vecmax(abs(v(div_out)[0,2000]))
 let lvmi = (lvmi+x+abs(lvmi-x))/2

@@ -10,7 +10,8 @@
 *              (3 HBT /2 of 6 devices a latch, and 4 emitter followers).
 * signoff sets vdd, vtest, fin, temperature and the models.
 * Self-heating: on (selft = 1, the cell's default); test mode carries current in every
-* HBT from the start, so the thermal nodes never sit at zero current.
+* HBT from the start, so the thermal nodes never sit at zero current; the run converges
+* with it on at ss_cold and ff_cold (-40 C).
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
@@ -44,9 +45,9 @@ CLOAD div_out 0 10f
 .ic v(xdut.xd6.mq)={vdd} v(xdut.xd6.mqb)={vdd-0.5} v(xdut.c7)={vdd} v(xdut.c7b)={vdd-0.5}
 .ic v(xdut.xd7.mq)={vdd} v(xdut.xd7.mqb)={vdd-0.5} v(xdut.c8)={vdd} v(xdut.c8b)={vdd-0.5}
 
-* 5 ns to settle (coupling time constants 0.2 and 0.75 ns, HBT thermal about 5 ns), then four rising edges of
-* div_out: the first within one output period, the fourth three periods later, and
-* 0.2 periods of margin; 2 ps steps resolve the 26 GHz input
+* 5 ns to settle (coupling time constants 0.2 and 0.75 ns, HBT thermal about 5 ns),
+* then four rising edges of div_out: the first within one output period, the fourth
+* three periods later, and 0.2 periods of margin; 2 ps steps resolve the 26 GHz input
 .param tsettle=5n
 .param vmid={vdd/2}
 .param tstop={tsettle + 4.2*128/fin}

@@ -1,20 +1,25 @@
-seg_dc: kf_seg transfer, vtune 0 to 1.0 V, loaded by three tuning-switch replicas
+seg_dc: kf_seg transfer, vtune -0.3 to 1.0 V, loaded by three tuning-switch replicas
 * kf_seg is fed by a 100 uA iseg source from vdd (a PMOS-like 50 kohm in parallel) and
 * loads three sg13_lv_nmos switches of kf_core's size (70u / 0.13u, 28 fingers), source and
 * drain at 0 V. vtune comes through 2 kohm, as in the sweep bench. Vth is taken as the
 * gate voltage of a one-finger replica (2.5u / 0.13u) at 1 uA/um, at this bench's corner.
+* The .dc runs from -0.3 V so that a crossing just below the tuning range is still found;
+* every level and step figure is read over 0.1 to 1.0 V.
 * Prints: off_max_v (largest of vg2, vg3 at vtune 0.1 V), on_min_v (least of vg1..vg3 at
-* vtune 1.0 V), wN_lo / wN_hi (vtune where vgN crosses Vth - 0.05 V and Vth + 0.35 V),
-* slopeN_max (largest dvgN/dvtune inside window N), rise_min_mv (least step of any vgN over
-* the 5 mV steps of the sweep, 0.1 to 1.0 V), i_ma (largest kf_seg supply current), vth_v.
-* Stage currents (design review: a tailed pair starves at a middle tap at ss_cold): each
-* stage's output current into its gate load, iN = |Id| of its output PMOS (s1: with its
-* top-up from s2's NMOS half; s2: both, the PMOS half's and the NMOS half's, summed), and
-* s2's input current, the four input devices of its two pairs summed. Inside window N: sN_i_lo_ua / sN_i_hi_ua at its ends,
-* sN_di_min_ua_per_v (least dIN/dvtune: > 0 is monotonic), sN_di_ratio (largest dIN/dvtune
-* over the window's mean: a jump or a dead zone shows as a large ratio), slopeN_min (least
-* dvgN/dvtune), s2_in_i_min_ua (least input current of s2 over its window). These probe
-* devices by their schematic names (xdut.xm2o ...): on an extracted netlist they need
+* vtune 1.0 V), xN_lo / xN_hi (vtune where vgN crosses 0.45 V and 0.80 V: at tt, where
+* switch N does its tuning in the whole-IP transient), wN_lo / wN_hi (the same window
+* referenced to this corner's threshold: vtune where vgN crosses Vth + 0.04 V and
+* Vth + 0.39 V), slopeN_max / slopeN_min (largest / least dvgN/dvtune inside wN),
+* rise_min_mv (least step of any vgN over the 5 mV steps of the sweep, 0.1 to 1.0 V), i_ma
+* (largest kf_seg supply current over 0.1 to 1.0 V), vth_v, off2, off3, on1..on3.
+* Stage currents (design review: a starved middle tap at ss_cold): iN is stage N's drive,
+* the net current its transconductor draws out of its driver's input xN (vgN - Vgs of
+* the driver, over Rf): s1 XM1k less XM1v; s2 XM2nk and XM2pk less XM2tk and XM2pv; s3
+* XM3nk less XM3tk. Inside window wN: sN_i_lo_ua / sN_i_hi_ua at its ends,
+* sN_di_min_ua_per_v (least dIN/dvtune: > 0 is monotonic), sN_di_ratio (largest
+* dIN/dvtune over the window's mean: a jump or a dead zone shows as a large ratio), and
+* s2_in_i_min_ua (least current of s2's four input devices over w2). These probe devices
+* by their schematic names (xdut.xm2nk ...): on an extracted netlist they need
 * --schematic or new names.
 * Speed (the sweep bench's staircase): after the .dc, a transient of the same staircase
 * with the gates loaded as in kf_core and the top cell. seg_lag_mv is the largest |vgN -
@@ -55,14 +60,28 @@ Ith vdd vth 2.5u
 
 .control
 save v(vg1) v(vg2) v(vg3) v(vth) v(vtune) i(vdd)
-save @n.xdut.xm1o.nsg13_lv_pmos[ids] @n.xdut.xm2o.nsg13_lv_pmos[ids] @n.xdut.xm2o2.nsg13_lv_pmos[ids]
-save @n.xdut.xm3o.nsg13_lv_pmos[ids] @n.xdut.xm1o2.nsg13_lv_pmos[ids]
-save @n.xdut.xm2pt.nsg13_lv_pmos[ids] @n.xdut.xm2pv.nsg13_lv_pmos[ids]
-save @n.xdut.xm2nt.nsg13_lv_nmos[ids] @n.xdut.xm2nv.nsg13_lv_nmos[ids]
-dc vt 0 1.0 0.005
+save @n.xdut.xm1k.nsg13_lv_nmos[ids] @n.xdut.xm1v.nsg13_lv_pmos[ids]
+save @n.xdut.xm2nk.nsg13_lv_nmos[ids] @n.xdut.xm2pk.nsg13_lv_nmos[ids]
+save @n.xdut.xm2tk.nsg13_lv_pmos[ids] @n.xdut.xm2pv.nsg13_lv_pmos[ids]
+save @n.xdut.xm3nk.nsg13_lv_nmos[ids] @n.xdut.xm3tk.nsg13_lv_pmos[ids]
+save @n.xdut.xm2t.nsg13_lv_nmos[ids] @n.xdut.xm2v.nsg13_lv_nmos[ids]
+save @n.xdut.xm2pt.nsg13_lv_pmos[ids]
+* every measure starts from a value that cannot pass, and is checked after
+setplot const
+let nbad = 0
+dc vt -0.3 1.0 0.005
 let vthv = v(vth)[0]
-let va = vthv - 0.05
-let vb = vthv + 0.35
+let va = vthv + 0.04
+let vb = vthv + 0.39
+foreach nm x1_lo x1_hi x2_lo x2_hi x3_lo x3_hi w1_lo w1_hi w2_lo w2_hi w3_lo w3_hi off2 off3 on1 on2 on3
+  let $nm = -99
+end
+meas dc x1_lo when v(vg1)=0.45 rise=1
+meas dc x1_hi when v(vg1)=0.80 rise=1
+meas dc x2_lo when v(vg2)=0.45 rise=1
+meas dc x2_hi when v(vg2)=0.80 rise=1
+meas dc x3_lo when v(vg3)=0.45 rise=1
+meas dc x3_hi when v(vg3)=0.80 rise=1
 meas dc w1_lo when v(vg1)=$&va rise=1
 meas dc w1_hi when v(vg1)=$&vb rise=1
 meas dc w2_lo when v(vg2)=$&va rise=1
@@ -74,23 +93,94 @@ meas dc off3 find v(vg3) at=0.1
 meas dc on1 find v(vg1) at=1.0
 meas dc on2 find v(vg2) at=1.0
 meas dc on3 find v(vg3) at=1.0
+if x1_lo < -90
+  echo "error: seg_dc measure x1_lo did not run"
+  let nbad = nbad + 1
+end
+if x1_hi < -90
+  echo "error: seg_dc measure x1_hi did not run"
+  let nbad = nbad + 1
+end
+if x2_lo < -90
+  echo "error: seg_dc measure x2_lo did not run"
+  let nbad = nbad + 1
+end
+if x2_hi < -90
+  echo "error: seg_dc measure x2_hi did not run"
+  let nbad = nbad + 1
+end
+if x3_lo < -90
+  echo "error: seg_dc measure x3_lo did not run"
+  let nbad = nbad + 1
+end
+if x3_hi < -90
+  echo "error: seg_dc measure x3_hi did not run"
+  let nbad = nbad + 1
+end
+if w1_lo < -90
+  echo "error: seg_dc measure w1_lo did not run"
+  let nbad = nbad + 1
+end
+if w1_hi < -90
+  echo "error: seg_dc measure w1_hi did not run"
+  let nbad = nbad + 1
+end
+if w2_lo < -90
+  echo "error: seg_dc measure w2_lo did not run"
+  let nbad = nbad + 1
+end
+if w2_hi < -90
+  echo "error: seg_dc measure w2_hi did not run"
+  let nbad = nbad + 1
+end
+if w3_lo < -90
+  echo "error: seg_dc measure w3_lo did not run"
+  let nbad = nbad + 1
+end
+if w3_hi < -90
+  echo "error: seg_dc measure w3_hi did not run"
+  let nbad = nbad + 1
+end
+if off2 < -90
+  echo "error: seg_dc measure off2 did not run"
+  let nbad = nbad + 1
+end
+if off3 < -90
+  echo "error: seg_dc measure off3 did not run"
+  let nbad = nbad + 1
+end
+if on1 < -90
+  echo "error: seg_dc measure on1 did not run"
+  let nbad = nbad + 1
+end
+if on2 < -90
+  echo "error: seg_dc measure on2 did not run"
+  let nbad = nbad + 1
+end
+if on3 < -90
+  echo "error: seg_dc measure on3 did not run"
+  let nbad = nbad + 1
+end
 let d1 = deriv(v(vg1))
 let d2 = deriv(v(vg2))
 let d3 = deriv(v(vg3))
+* ---- stage drives: net current out of each driver input xN
+let i1 = @n.xdut.xm1k.nsg13_lv_nmos[ids] - abs(@n.xdut.xm1v.nsg13_lv_pmos[ids])
+let i2 = @n.xdut.xm2nk.nsg13_lv_nmos[ids] + @n.xdut.xm2pk.nsg13_lv_nmos[ids] - abs(@n.xdut.xm2tk.nsg13_lv_pmos[ids]) - abs(@n.xdut.xm2pv.nsg13_lv_pmos[ids])
+let i3 = @n.xdut.xm3nk.nsg13_lv_nmos[ids] - abs(@n.xdut.xm3tk.nsg13_lv_pmos[ids])
+let i2in = abs(@n.xdut.xm2t.nsg13_lv_nmos[ids]) + abs(@n.xdut.xm2v.nsg13_lv_nmos[ids]) + abs(@n.xdut.xm2pt.nsg13_lv_pmos[ids]) + abs(@n.xdut.xm2pv.nsg13_lv_pmos[ids])
+let di1 = deriv(i1)
+let di2 = deriv(i2)
+let di3 = deriv(i3)
+foreach nm slope1_max slope2_max slope3_max slope1_min slope2_min slope3_min s1_i_lo s1_i_hi s2_i_lo s2_i_hi s3_i_lo s3_i_hi s1_di_min s2_di_min s3_di_min s1_di_max s2_di_max s3_di_max s2_in_i_min imax
+  let $nm = -99
+end
 meas dc slope1_max max d1 from=$&w1_lo to=$&w1_hi
 meas dc slope2_max max d2 from=$&w2_lo to=$&w2_hi
 meas dc slope3_max max d3 from=$&w3_lo to=$&w3_hi
 meas dc slope1_min min d1 from=$&w1_lo to=$&w1_hi
 meas dc slope2_min min d2 from=$&w2_lo to=$&w2_hi
 meas dc slope3_min min d3 from=$&w3_lo to=$&w3_hi
-* ---- stage currents through each window
-let i1 = abs(@n.xdut.xm1o.nsg13_lv_pmos[ids]) + abs(@n.xdut.xm1o2.nsg13_lv_pmos[ids])
-let i2 = abs(@n.xdut.xm2o.nsg13_lv_pmos[ids]) + abs(@n.xdut.xm2o2.nsg13_lv_pmos[ids])
-let i3 = abs(@n.xdut.xm3o.nsg13_lv_pmos[ids])
-let i2in = abs(@n.xdut.xm2pt.nsg13_lv_pmos[ids]) + abs(@n.xdut.xm2pv.nsg13_lv_pmos[ids]) + abs(@n.xdut.xm2nt.nsg13_lv_nmos[ids]) + abs(@n.xdut.xm2nv.nsg13_lv_nmos[ids])
-let di1 = deriv(i1)
-let di2 = deriv(i2)
-let di3 = deriv(i3)
 meas dc s1_i_lo find i1 at=$&w1_lo
 meas dc s1_i_hi find i1 at=$&w1_hi
 meas dc s2_i_lo find i2 at=$&w2_lo
@@ -104,6 +194,89 @@ meas dc s1_di_max max di1 from=$&w1_lo to=$&w1_hi
 meas dc s2_di_max max di2 from=$&w2_lo to=$&w2_hi
 meas dc s3_di_max max di3 from=$&w3_lo to=$&w3_hi
 meas dc s2_in_i_min min i2in from=$&w2_lo to=$&w2_hi
+let idd = -i(vdd)
+meas dc imax max idd from=0.1 to=1.0
+* (currents may be negative: a measure that did not run keeps -99, below any of them)
+if slope1_max < -90
+  echo "error: seg_dc measure slope1_max did not run"
+  let nbad = nbad + 1
+end
+if slope2_max < -90
+  echo "error: seg_dc measure slope2_max did not run"
+  let nbad = nbad + 1
+end
+if slope3_max < -90
+  echo "error: seg_dc measure slope3_max did not run"
+  let nbad = nbad + 1
+end
+if slope1_min < -90
+  echo "error: seg_dc measure slope1_min did not run"
+  let nbad = nbad + 1
+end
+if slope2_min < -90
+  echo "error: seg_dc measure slope2_min did not run"
+  let nbad = nbad + 1
+end
+if slope3_min < -90
+  echo "error: seg_dc measure slope3_min did not run"
+  let nbad = nbad + 1
+end
+if s1_i_lo < -90
+  echo "error: seg_dc measure s1_i_lo did not run"
+  let nbad = nbad + 1
+end
+if s1_i_hi < -90
+  echo "error: seg_dc measure s1_i_hi did not run"
+  let nbad = nbad + 1
+end
+if s2_i_lo < -90
+  echo "error: seg_dc measure s2_i_lo did not run"
+  let nbad = nbad + 1
+end
+if s2_i_hi < -90
+  echo "error: seg_dc measure s2_i_hi did not run"
+  let nbad = nbad + 1
+end
+if s3_i_lo < -90
+  echo "error: seg_dc measure s3_i_lo did not run"
+  let nbad = nbad + 1
+end
+if s3_i_hi < -90
+  echo "error: seg_dc measure s3_i_hi did not run"
+  let nbad = nbad + 1
+end
+if s1_di_min < -90
+  echo "error: seg_dc measure s1_di_min did not run"
+  let nbad = nbad + 1
+end
+if s2_di_min < -90
+  echo "error: seg_dc measure s2_di_min did not run"
+  let nbad = nbad + 1
+end
+if s3_di_min < -90
+  echo "error: seg_dc measure s3_di_min did not run"
+  let nbad = nbad + 1
+end
+if s1_di_max < -90
+  echo "error: seg_dc measure s1_di_max did not run"
+  let nbad = nbad + 1
+end
+if s2_di_max < -90
+  echo "error: seg_dc measure s2_di_max did not run"
+  let nbad = nbad + 1
+end
+if s3_di_max < -90
+  echo "error: seg_dc measure s3_di_max did not run"
+  let nbad = nbad + 1
+end
+if s2_in_i_min < -90
+  echo "error: seg_dc measure s2_in_i_min did not run"
+  let nbad = nbad + 1
+end
+if imax < -90
+  echo "error: seg_dc measure imax did not run"
+  let nbad = nbad + 1
+end
 let s1_i_lo_ua = s1_i_lo * 1e6
 let s1_i_hi_ua = s1_i_hi * 1e6
 let s2_i_lo_ua = s2_i_lo * 1e6
@@ -117,15 +290,13 @@ let s1_di_ratio = s1_di_max * (w1_hi - w1_lo) / (s1_i_hi - s1_i_lo)
 let s2_di_ratio = s2_di_max * (w2_hi - w2_lo) / (s2_i_hi - s2_i_lo)
 let s3_di_ratio = s3_di_max * (w3_hi - w3_lo) / (s3_i_hi - s3_i_lo)
 let s2_in_i_min_ua = s2_in_i_min * 1e6
-let idd = -i(vdd)
-meas dc imax max idd
-* steps over 0.1 to 1.0 V: points 20 to 200 of the 5 mV sweep
+* steps over 0.1 to 1.0 V: points 80 to 260 of the 5 mV sweep from -0.3 V
 let g1 = v(vg1)
 let g2 = v(vg2)
 let g3 = v(vg3)
-let r1 = g1[21,200] - g1[20,199]
-let r2 = g2[21,200] - g2[20,199]
-let r3 = g3[21,200] - g3[20,199]
+let r1 = g1[81,260] - g1[80,259]
+let r2 = g2[81,260] - g2[80,259]
+let r3 = g3[81,260] - g3[80,259]
 let rmin = vecmin(r1)
 if vecmin(r2) < rmin
   let rmin = vecmin(r2)
@@ -151,15 +322,16 @@ end
 let rise_min_mv = rmin * 1000
 let i_ma = imax * 1000
 let vth_v = vthv
-print vth_v off_max_v on_min_v w1_lo w1_hi w2_lo w2_hi w3_lo w3_hi
+print vth_v off_max_v on_min_v x1_lo x1_hi x2_lo x2_hi x3_lo x3_hi
+print w1_lo w1_hi w2_lo w2_hi w3_lo w3_hi
 print slope1_max slope2_max slope3_max rise_min_mv i_ma
 print off2 off3 on1 on2 on3
 print slope1_min slope2_min slope3_min
 print s1_i_lo_ua s1_i_hi_ua s2_i_lo_ua s2_i_hi_ua s3_i_lo_ua s3_i_hi_ua
 print s1_di_min_ua_per_v s2_di_min_ua_per_v s3_di_min_ua_per_v s1_di_ratio s2_di_ratio s3_di_ratio
 print s2_in_i_min_ua
-* ---- speed: the staircase in transient against the .dc above (dc1, 5 mV grid: the level
-* at 0.1 + 0.05 k V is point 20 + 10 k)
+* ---- speed: the staircase in transient against the .dc above (dc1, 5 mV grid from
+* -0.3 V: the level at 0.1 + 0.05 k V is point 80 + 10 k)
 setplot const
 let lag = 0
 let drift = 0
@@ -196,7 +368,7 @@ while kk < 19
   if $sa1 < -90 | $sa2 < -90 | $sa3 < -90 | $sh1 < -90 | $sh2 < -90 | $sh3 < -90
     let nfail = nfail + 1
   end
-  let ix = 20 + 10 * kk
+  let ix = 80 + 10 * kk
   let lag = max(lag, abs($sa1 - gd1[ix]))
   let lag = max(lag, abs($sa2 - gd2[ix]))
   let lag = max(lag, abs($sa3 - gd3[ix]))
@@ -207,6 +379,9 @@ while kk < 19
 end
 if nfail > 0
   echo "error: $&nfail staircase levels of seg_dc's transient were not measured"
+end
+if nbad > 0
+  echo "error: $&nbad of seg_dc's .dc measures did not run"
 end
 let seg_lag_mv = lag * 1000
 let seg_drift_mv = drift * 1000

@@ -1,4 +1,4 @@
-* kf_cml2cmos: CML (0.4 V swing near vdd) to rail-to-rail CMOS, 172 to 203 MHz.
+* kf_cml2cmos: CML (0.5 V swing from vdd) to rail-to-rail CMOS, 172 to 203 MHz.
 * Kemflux architecture, section Cells. Ports: inp inn out ic2c vdd vss.
 * A differential pair with a PMOS mirror load gives a single-ended swing near the
 * rails; two inverters square it. ic2c is the pair's common source: the parent sinks

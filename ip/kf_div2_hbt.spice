@@ -2,8 +2,9 @@
 * Kemflux architecture, section Cells. Ports: ck ckb q qb nbh vtest vss, parameter selft.
 * nbh is the gate line of the sg13_hv tail mirror (its diode in kf_div, 100 uA);
 * each tail is 12 times the diode: 1.2 mA. The tails are sg13_hv because with
-* idiv = 0 the emitter nodes float up towards the clock bases (up to about 2.3 V
-* behind the followers). The slave's outputs q/qb are the /2 outputs.
+* idiv = 0 the emitter nodes float up towards the clock bases (about 1.3 to 1.9 V,
+* the followers' bleeds holding the later bases one Vbe under vtest).
+* The slave's outputs q/qb are the /2 outputs.
 .subckt kf_div2_hbt ck ckb q qb nbh vtest vss selft=1
 * master tracks on ck, slave on ckb; slave outputs fed back crossed: a toggle
 XLM qb q ck ckb mq mqb tm vtest vss kf_latch_hbt selft={selft}

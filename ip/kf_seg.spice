@@ -2,163 +2,183 @@
 *
 * Ports: vtune vg1 vg2 vg3 iseg vdd vss
 *   vtune  0.1 to 1.0 V from the PLL loop filter; it reaches gates only
-*   vgN    gate of tuning switch N in kf_core (a capacitive load, ~100 fF); s1 turns on first
+*   vgN    gate of tuning switch N in kf_core (70u / 0.13u, 65 to 110 fF, plus ~10 fF of
+*          wire); s1 turns on first
 *   iseg   100 uA sourced into this pin by kf_bias while vdd is up; sunk here by a diode
 *
 * (Kemflux architecture, sections Blocks/kf_seg and Tank and tuning; design review DR-2,
 * DR-6, DR-7.)
 *
-* How it works. A copy of iseg runs through one rppd ladder, so the taps t1 < t2 < t3 are
-* I * R: they move with the resistor corner, not with vdd. Each stage is a tail-less,
-* source-degenerated pseudo-differential pair: one device gated by vtune, its twin by the
-* tap, each with its own rppd source resistor Rs. Their current difference is rectified
-* (a diode takes only the positive part) and mirrored into vgN, so the stage's current is
-* zero below its tap and grows at about N / Rs above it. Having no tail, the pair works
-* at any common-mode level the device itself can pass, which a tailed pair cannot at
-* 1.08 V and -40 C for a tap near 0.3 to 0.6 V.
-*   s1  PMOS pair on t1 (low tap)
-*   s2  PMOS pair and NMOS pair, both on t2 (middle tap), each rectified, summed at vg2:
-*       the PMOS pair carries the lower half of the window, the NMOS pair the upper half
-*       and the run on to the on-level
-*   s3  NMOS pair on t3 (high tap)
-* s1's output also takes a 1:1 copy of s2's NMOS half (XM1o2): s1's PMOS pair alone runs
-* out of headroom at 1.08 V before vg1 reaches 0.9 V once its window is 0.44 V wide, so
-* the NMOS half, which starts past s1's window, carries vg1 on to its on-level.
-* Each vgN is loaded by rppd Rl in series with a diode-connected replica of the switch
-* (sg13_lv_nmos, four 2.5 um fingers, L = 0.13 um), with a bleed rppd Rb to vss. With no
-* stage current the bleed holds vgN at 0 V (off); once the replica conducts, vgN =
-* Vgs(replica) + I * Rl, so the window is referenced to the switch's own threshold: about
-* 4 uA puts vgN at Vth - 0.05 V and 26 uA at Vth + 0.35 V, at every corner.
+* How it works. A copy of iseg runs through one rppd ladder, so the taps t1 < t2p < t2 < t3
+* are I * R: they move with the resistor corner, not with vdd. Each stage is a linear,
+* source-degenerated pseudo-differential transconductor (one device on vtune, its twin on
+* a tap, each with its own rppd source resistor Rs) whose two currents are summed, with
+* opposite signs, at the input xN of a shunt-feedback gate driver:
 *
-* Windows (seg_dc, vtune where vgN crosses Vth - 0.05 V and Vth + 0.35 V), at tt:
-*   w1 0.030..0.485, w2 0.420..0.690, w3 0.631..0.880 (taps t1 0.028, t2 0.392,
-*   t2n 0.513, t3 0.597 V; ladder ~120 uA). They follow the whole-IP study's ideal drive,
-*   vgN = 0.15 + 0.95 / (1 + exp(-(vtune - cN) / sN)), c = 0.347/0.61/0.80 V,
-*   s = 0.24/0.155/0.139 V, which puts the same crossings at 0.05..0.49, 0.42..0.70 and
-*   0.63..0.88 V; s1 starts 0.02 V earlier than that, so that its entry dip (rising loss
-*   before falling inductance) lies below vtune = 0.1 V at tt (fine bench). Overlaps about
-*   a quarter of the later window (0.065 and 0.059 V).
+*     vgN = Vgs(MaN) + S_N * Rf,   S_N = net current drawn out of xN, linear in vtune
 *
-* Knobs (where each window sits, and how to move it):
-*   - window start of stage N ~ its tap (s1: t1, s2: t2 + 0.03 V, s3: t3 + 0.03 V). Move it with
-*     the ladder segment(s) below the tap: XRL1 sets t1 and moves every tap; XRL2 moves
-*     t2, t2n and t3; XRL3 t2n and t3; XRL4 t3 alone. ~120 uA * R; rppd at w = 2 um is
-*     ~130 ohm per um of length, ~15 mV per um. To move s2 alone, change XRL2 and take the
-*     same length off XRL4.
-*   - window width (vtune span from Vth - 0.05 to Vth + 0.35) ~ 22 uA * Rs / N_out: set by
-*     the source resistors (Rs, both of a pair, equal) and the output mirror ratio N_out
-*     (2). rppd at w = 1 um: ~258 ohm per um of length. s1: XR1pt/XR1pv (110u, 28 kohm);
-*     s3: XR3nt/XR3nv (61u, 16 kohm).
-*   - s2's width and blend: the PMOS half (XR2pt/XR2pv, 100u, 26 kohm) sets the lower part
-*     of the window, the NMOS half (XR2nt/XR2nv, 122u, 31 kohm) how steeply vg2 goes on
-*     once the PMOS half runs out of headroom, and XRL3 (t2n - t2) where it takes over.
-*     At ss_cold the PMOS half saturates near 12 uA, so w2 widens there (0.44..0.79).
-*   - gate span inside the window (Vth - 0.05 to Vth + 0.35 V): Rl (XRg*) and Rb (XRb*).
-*   - the seg_dc bench prints the windows, levels and stage currents at each corner.
+* The driver is an NMOS MaN (drain vgN, gate xN; same L as the switch, so its Vgs follows
+* the switch threshold: the drive is referenced to the switch's Vth at every corner), a
+* PMOS current source MbN into vgN, and Rf with Cf from vgN to xN. Its loop holds vgN at a
+* low impedance (about 1/gm of MaN, ~1.5 kohm) across the whole range, so the switch gate
+* settles in well under 2 ns; S_N * Rf sets the level, Cf the loop's damping. The driver
+* clamps by itself: at the bottom MaN goes into triode (off-level), at the top MbN does
+* (on-level). No current is rectified, so there are no slow diode knees inside the range.
+* Input types follow the taps (PMOS low, NMOS high):
+*   s1  PMOS pair on t1; its vtune device's drain feeds x1 directly
+*   s2  NMOS pair on t2 (the window and the run to the on-level) plus a weaker PMOS pair on
+*       t2p (the foot: it pulls vg2 down at low vtune, towards the off-level)
+*   s3  NMOS pair on t3 (the ladder top), mirrored 1:2 into x3; XMc3 limits how far x3
+*       rises while the driver is clamped at the bottom, so s3 leaves its off-level quickly
+* NMOS pairs reach xN through mirrors; each mirror diode keeps ~5 uA (XK*) flowing so that
+* it never collapses when its input device cuts off (both sides carry the same ~5 uA, so
+* it cancels at xN).
 *
-* Speed (measured, not yet fixed): the gate nodes are slow. vgN/vtune has a -3 dB
-* bandwidth of only 25 to 45 MHz inside the windows at tt (an .ac of the draft before
-* these knob changes: Rl + replica ~20 kohm on the switch gate, and the 2 um-long mirrors
-* at ~10 uA), and below a window the bleed (142 kohm) alone holds the node. In the sweep
-* bench's staircase (seg_dc's transient) the gates end a 4 ns level up to 0.5 V from
-* their .dc values and still move up to 0.16 V in its last 2 ns (seg_lag_mv,
-* seg_drift_mv), so a whole-IP staircase sees a lagging, unsettled drive.
+* Windows at tt (seg_dc: vtune where vgN crosses 0.45 V and 0.80 V, x*_lo / x*_hi):
+*   s1 0.10..0.46, s2 0.42..0.74, s3 0.70..0.89 V. Those are where each switch tunes in
+*   the whole-IP transient (its gate from about 0.45 to 0.80 V); s1, s2 follow the targets
+*   taken from the whole-IP sweep; s3 ends 0.04 V before its target 0.93 V so that vg3 is
+*   on (>= 0.9 V) at vtune 1.0 V at the slow corners. At other corners the 0.45 / 0.80 V
+*   crossings move with the switch threshold (by design) and with the resistor corner
+*   (the taps); seg_dc also prints the threshold-referenced windows w*_lo / w*_hi.
+*
+* Knobs (where each window sits, and how to move it). Ladder: rppd w = 2 um, ~115 uA at
+* tt, ~15 mV per um of length. A crossing moves about as much as its tap.
+*   - s1's window (both crossings): t1, set by XRL1. Lengthening XRL1 moves every tap up;
+*     to move s1 alone, take the same length off XRL2a.
+*   - s2's window: t2p and t2 together, set by XRL2a (moves s2 and s3); to move s2 alone,
+*     put the same length back on XRL3. XRL2b sets t2 - t2p (where the foot pair sits
+*     under the main pair).
+*   - s3's window: t3 (the ladder top), set by XRL3 alone.
+*   - window widths (vtune span from 0.45 to 0.80 V) ~ (Rs + 1/gm) / Rf: lengthen a
+*     stage's pair resistors (both of a pair, equal) to widen it, in proportion. s1:
+*     XR1t/XR1v; s2: XR2t/XR2v (main) with XR2pt/XR2pv (foot, keep ~1.4x the main);
+*     s3: XR3t/XR3v. Widening moves the 0.45 V crossing down and the 0.80 V one up
+*     about equally around the point where vgN = Vgs(MaN) (~0.5 to 0.6 V at tt).
+*   - levels: off-level by the driver's bottom clamp (MaN's width) and the foot; on-level
+*     by MbN's current and width (headroom at 1.08 V).
+*   - speed: Rf * (Cf + Cx) and MaN's gm; Cf near the capacitance on xN (critical damping).
+*
+* Measured (seg_dc, schematic, tt / ss_cold / ff_cold / ss_hot): seg_drift_mv 0.96 / 1.31 /
+* 1.00 / 1.48 and seg_lag_mv 0.16 / 0.14 / 0.11 / 0.21 in the 50 mV, 4 ns staircase through
+* 2 kohm; on_min_v 0.97 / 0.98 / 0.99 / 0.91 V; off_max_v 0.20 / 0.37 / 0.16 / 0.27 V.
+* Open: the off-level of s2 at vtune 0.1 V is above 0.25 V at the slow corners (it follows
+* the switch threshold up, 0.51 V at ss_cold, and s2's NMOS pair is cut off below ~0.4 V
+* there, leaving only the foot pair to pull vg2 down).
+*
+* Supply current (seg_dc's i_ma, kf_seg's own, not iseg): ~1.08 mA at tt, 1.30 mA at
+* ff_cold (1.32 V), 0.80 to 0.90 mA at the slow corners. That is over the plan's 0.8 mA
+* and inside the 1.5 mA allowed for speed: each driver needs 80 to 120 uA for its gm (the
+* gate settles in under 2 ns on a 50 mV step, against 25 to 45 MHz of bandwidth before),
+* and the mission-mode budget has room (about 18 mW used elsewhere against 30 mW).
 *
 .subckt kf_seg vtune vg1 vg2 vg3 iseg vdd vss
 *
-* ---- ladder bias: iseg copied once, sourced into the rppd string
+* ---- bias: iseg into a diode; copies for the ladder and, apart, the drivers' sources
 * 100 uA diode, 10 x 2u/1u: Vgs ~0.48 V at ss/-40 C, leaves kf_bias's PMOS its headroom
 XMbi iseg iseg vss vss sg13_lv_nmos w=20u l=1u ng=10 ad=6p as=6p pd=32u ps=32u
-* 1:1 copy into the PMOS diode
-XMbo pb iseg vss vss sg13_lv_nmos w=20u l=1u ng=10 ad=6p as=6p pd=32u ps=32u
-* PMOS diode, 10 x 2u/0.5u: Vsg ~0.66 V at 100 uA, ss/-40 C
-XMbp pb pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 ad=6p as=6p pd=32u ps=32u
-* 100 uA into the ladder top (~0.55 V): 0.5 V of Vsd at 1.08 V, saturated
+* 20 uA copy into the ladder's PMOS diode (1:5 below: 100 uA into the ladder)
+XMbo pb iseg vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=1.2p as=1.2p pd=6.4u ps=6.4u
+XMbp pb pb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=1.2p as=1.2p pd=6.4u ps=6.4u
+* ~115 uA into the ladder top (~0.86 V at tt); this bias line feeds nothing else, so the
+* gate steps do not reach the taps through it
 XMbl lt pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 ad=6p as=6p pd=32u ps=32u
+* drivers' bias line: 60 uA diode (1/gm ~2 kohm) and 600 fF to vdd (20u x 20u cmim), so
+* the gate steps coupled in through MbN's Cgd move it by well under 1 mV
+XMbo2 pd iseg vss vss sg13_lv_nmos w=12u l=1u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u
+XMbd pd pd vdd vdd sg13_lv_pmos w=12u l=0.25u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u
+XCpd pd vdd cap_cmim w=20u l=20u
 *
-* ---- the ladder: one rppd string, all segments w = 2 um (matching), ~0.12 mA at tt
-* rppd at w = 2 um: ~130 ohm per um of length plus ~35 ohm of ends
-* XRL4: t3 - t2n = 84 mV (s3's window start, less t2n)
-XRL4 lt t2n vss rppd w=2u l=5.1u b=0
-* XRL3: t2n - t2 = 121 mV (where s2's NMOS half takes over from its PMOS half)
-XRL3 t2n t2 vss rppd w=2u l=7.5u b=0
-* XRL2: t2 - t1 = 364 mV (s2's window start 0.42 V, less t1)
-XRL2 t2 t1 vss rppd w=2u l=23.15u b=0
-* XRL1: t1 = 0.028 V: s1's window starts at 0.03 V, so s1's entry dip lies below 0.1 V
-* at tt (at ss_cold, where the window starts at 0.067 V, it does not: see failures)
-XRL1 t1 vss vss rppd w=2u l=1.5u b=0
-* (the ladder top is t3: XMbl feeds it directly)
+* ---- the ladder: one rppd string, all segments w = 2 um (matching), ~115 uA at tt
+* XRL3: t3 - t2 ~0.20 V (s3's window above s2's)
+XRL3 lt t2 vss rppd w=2u l=13.3u b=0
+* XRL2b: t2 - t2p ~0.21 V (s2's foot pair below its main pair)
+XRL2b t2 t2p vss rppd w=2u l=14u b=0
+* XRL2a: t2p - t1 ~0.18 V (s2's window above s1's)
+XRL2a t2p t1 vss rppd w=2u l=11.9u b=0
+* XRL1: t1 ~0.27 V (s1's 0.45 V crossing at vtune 0.10 V)
+XRL1 t1 vss vss rppd w=2u l=17.9u b=0
 *
-* ==== stage s1: PMOS pseudo-differential pair on t1
-* Rs: 28 kohm each (110u): ~20 uA per side at the tap; 1/Rs sets the 0.45 V window width
-XR1pt vdd s1t vss rppd w=1u l=110u b=0
-XR1pv vdd s1v vss rppd w=1u l=110u b=0
-* input pair, 8 x 2u/1u: low Vsg (headroom at 1.08 V), 16 um2 each for ~2 mV sigma
-XM1pt z1 t1 s1t vdd sg13_lv_pmos w=16u l=1u ng=8 ad=4.8p as=4.8p pd=25.2u ps=25.2u
-XM1pv d1v vtune s1v vdd sg13_lv_pmos w=16u l=1u ng=8 ad=4.8p as=4.8p pd=25.2u ps=25.2u
-* vtune side's current into a diode, copied to sink it from z1: 4 x 2u/2u, 16 um2 for
-* matching, Vgs ~0.45 V so both input drains sit at the same level
-XM1dv d1v d1v vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=2.4p as=2.4p pd=12u ps=12u
-XM1cv z1 d1v vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=2.4p as=2.4p pd=12u ps=12u
-* rectifier: this diode takes (I_tap - I_vtune) when positive; below the tap z1 falls to 0
-XM1dz z1 z1 vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=2.4p as=2.4p pd=12u ps=12u
-* turn-around to a PMOS mirror, 1:1
-XM1no p1 z1 vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=2.4p as=2.4p pd=12u ps=12u
-* PMOS diode 4 x 2u/0.5u; output 1:2 into vg1 (8 x 2u/0.5u): ~40 uA peak, enough to pull
-* vg1 within 0.1 V of vdd against the load's 29 uA at 1.0 V
-XM1po p1 p1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ad=2.4p as=2.4p pd=12u ps=12u
-XM1o vg1 p1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 ad=4.8p as=4.8p pd=25.2u ps=25.2u
+* ==== stage s1: PMOS pair on t1, into x1
+* Rs 7.8 kohm each (30u): with Rf 14 kohm, vg1 rises ~1 V per V of vtune (window 0.36 V)
+XR1t vdd s1t vss rppd w=1u l=30u b=0
+XR1v vdd s1v vss rppd w=1u l=30u b=0
+* input pair, 6 x 2u/0.3u: gm ~4x 1/Rs; 3.6 um2 of gate each keeps vtune's load small
+* (~2 kohm x 0.1 pF in all)
+XM1t d1t t1 s1t vdd sg13_lv_pmos w=12u l=0.3u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u
+* vtune side: its drain current (57 uA at 0.1 V, 0 past ~0.75 V) sourced into x1
+XM1v x1 vtune s1v vdd sg13_lv_pmos w=12u l=0.3u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u
+* tap side (43 uA, constant) into a diode, copied 1:1 out of x1; 2 x 2u/0.3u
+XM1d d1t d1t vss vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=1.2p as=1.2p pd=6.4u ps=6.4u
+XM1k x1 d1t vss vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=1.2p as=1.2p pd=6.4u ps=6.4u
 *
-* ==== stage s2: PMOS pair and NMOS pair on t2, rectified separately, summed at vg2
-* -- PMOS half (as s1); Rs 26 kohm (100u): the lower part of w2
-XR2pt vdd s2t vss rppd w=1u l=100u b=0
-XR2pv vdd s2v vss rppd w=1u l=100u b=0
-XM2pt z2 t2 s2t vdd sg13_lv_pmos w=16u l=1u ng=8 ad=4.8p as=4.8p pd=25.2u ps=25.2u
-XM2pv d2v vtune s2v vdd sg13_lv_pmos w=16u l=1u ng=8 ad=4.8p as=4.8p pd=25.2u ps=25.2u
-XM2dv d2v d2v vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=2.4p as=2.4p pd=12u ps=12u
-XM2cv z2 d2v vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=2.4p as=2.4p pd=12u ps=12u
-XM2dz z2 z2 vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=2.4p as=2.4p pd=12u ps=12u
-XM2no p2 z2 vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=2.4p as=2.4p pd=12u ps=12u
-XM2po p2 p2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ad=2.4p as=2.4p pd=12u ps=12u
-XM2o vg2 p2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 ad=4.8p as=4.8p pd=25.2u ps=25.2u
-* -- NMOS half (as s3); Rs 31 kohm (122u): the upper part of w2, and the run to on-level
-XR2nt s2nt vss vss rppd w=1u l=122u b=0
-XR2nv s2nv vss vss rppd w=1u l=122u b=0
-XM2nt d2t t2n s2nt vss sg13_lv_nmos w=8u l=1u ng=4 ad=2.4p as=2.4p pd=12u ps=12u
-XM2nv y2 vtune s2nv vss sg13_lv_nmos w=8u l=1u ng=4 ad=2.4p as=2.4p pd=12u ps=12u
-XM2dt d2t d2t vdd vdd sg13_lv_pmos w=16u l=1u ng=8 ad=4.8p as=4.8p pd=25.2u ps=25.2u
-XM2ct y2 d2t vdd vdd sg13_lv_pmos w=16u l=1u ng=8 ad=4.8p as=4.8p pd=25.2u ps=25.2u
-XM2dz2 y2 y2 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 ad=4.8p as=4.8p pd=25.2u ps=25.2u
-XM2o2 vg2 y2 vdd vdd sg13_lv_pmos w=32u l=1u ng=16 ad=9.6p as=9.6p pd=50.4u ps=50.4u
-* top-up of vg1 from the NMOS half (1:1): past s1's window it carries vg1 to its on-level
-XM1o2 vg1 y2 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 ad=4.8p as=4.8p pd=25.2u ps=25.2u
+* ==== stage s2: NMOS pair on t2 (main) and PMOS pair on t2p (foot), both into x2
+* -- main: Rs 11.5 kohm each (44.5u)
+XR2t s2t vss vss rppd w=1u l=44.5u b=0
+XR2v s2v vss vss rppd w=1u l=44.5u b=0
+* input pair, 4 x 2u/0.3u
+XM2t d2t t2 s2t vss sg13_lv_nmos w=8u l=0.3u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12.8u
+XM2v d2v vtune s2v vss sg13_lv_nmos w=8u l=0.3u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12.8u
+* keep-alive, ~5 uA each (1u/1u copies of XMbi): the mirror diodes never collapse
+XK2t d2t iseg vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XK2v d2v iseg vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* tap side: PMOS diode, copy sourced into x2 (3 x 2u/0.3u)
+XM2td d2t d2t vdd vdd sg13_lv_pmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
+XM2tk x2 d2t vdd vdd sg13_lv_pmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
+* vtune side: PMOS diode, copy into an NMOS diode, copy drawn out of x2 (short L: the
+* signal path, ~50 ps a mirror)
+XM2vd d2v d2v vdd vdd sg13_lv_pmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
+XM2vc n2 d2v vdd vdd sg13_lv_pmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
+XM2nd n2 n2 vss vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=1.2p as=1.2p pd=6.4u ps=6.4u
+XM2nk x2 n2 vss vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=1.2p as=1.2p pd=6.4u ps=6.4u
+* -- foot: Rs 16.6 kohm each (64u), ~0.7x the main pair's gm; its vtune device sources
+* into x2 at low vtune (27 uA at 0.1 V) and cuts off past ~0.75 V at tt
+XR2pt vdd s2pt vss rppd w=1u l=64u b=0
+XR2pv vdd s2pv vss rppd w=1u l=64u b=0
+XM2pt d2pt t2p s2pt vdd sg13_lv_pmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
+XM2pv x2 vtune s2pv vdd sg13_lv_pmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
+XM2pd d2pt d2pt vss vss sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u
+XM2pk x2 d2pt vss vss sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u
 *
-* ==== stage s3: NMOS pseudo-differential pair on t3 (= the ladder top)
-* Rs: 16 kohm each (61u): the 0.25 V window; its offset puts w3's start ~0.03 V above t3
-XR3nt s3nt vss vss rppd w=1u l=61u b=0
-XR3nv s3nv vss vss rppd w=1u l=61u b=0
-* input pair, 4 x 2u/1u, 8 um2 each
-XM3nt d3t lt s3nt vss sg13_lv_nmos w=8u l=1u ng=4 ad=2.4p as=2.4p pd=12u ps=12u
-XM3nv y3 vtune s3nv vss sg13_lv_nmos w=8u l=1u ng=4 ad=2.4p as=2.4p pd=12u ps=12u
-* tap side's current into a PMOS diode, copied into y3: 8 x 2u/1u, wide for low Vsg, so
-* y3 sits high (~0.55 V at 1.08 V) and the vtune device keeps its Vds
-XM3dt d3t d3t vdd vdd sg13_lv_pmos w=16u l=1u ng=8 ad=4.8p as=4.8p pd=25.2u ps=25.2u
-XM3ct y3 d3t vdd vdd sg13_lv_pmos w=16u l=1u ng=8 ad=4.8p as=4.8p pd=25.2u ps=25.2u
-* rectifier diode: takes (I_vtune - I_tap) when positive; output 1:2 into vg3
-XM3dz y3 y3 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 ad=4.8p as=4.8p pd=25.2u ps=25.2u
-XM3o vg3 y3 vdd vdd sg13_lv_pmos w=32u l=1u ng=16 ad=9.6p as=9.6p pd=50.4u ps=50.4u
+* ==== stage s3: NMOS pair on t3 (= the ladder top), mirrored 1:2 into x3
+* Rs 6.2 kohm each (24u): with the 1:2 mirrors and Rf 10.3 kohm, the steepest window
+* (0.19 V); the 1:2 keeps the input currents (<= 76 uA) low enough for headroom
+XR3t s3t vss vss rppd w=1u l=24u b=0
+XR3v s3v vss vss rppd w=1u l=24u b=0
+XM3t d3t lt s3t vss sg13_lv_nmos w=8u l=0.3u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12.8u
+XM3v d3v vtune s3v vss sg13_lv_nmos w=8u l=0.3u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12.8u
+XK3t d3t iseg vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XK3v d3v iseg vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* tap side: diode 4 x 2u/0.3u, copy 1:2 sourced into x3
+XM3td d3t d3t vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12.8u
+XM3tk x3 d3t vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8 ad=4.8p as=4.8p pd=25.6u ps=25.6u
+* vtune side: wide PMOS diode (8 x 2u/0.3u, Vsg <= 0.45 V at 80 uA) so that XM3v keeps its
+* Vds at vtune 1.0 V and 1.08 V, hot; then NMOS diode and a 1:2 copy out of x3
+XM3vd d3v d3v vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8 ad=4.8p as=4.8p pd=25.6u ps=25.6u
+XM3vc n3 d3v vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8 ad=4.8p as=4.8p pd=25.6u ps=25.6u
+XM3nd n3 n3 vss vss sg13_lv_nmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
+XM3nk x3 n3 vss vss sg13_lv_nmos w=12u l=0.3u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u
 *
-* ==== gate loads, one per output, referenced to a replica of the switch
-* Rl 15.5 kohm (1u x 60u): 0.4 V of gate span for ~22 uA of stage current
-* replica: four fingers of the switch's (2.5u / 0.13u): its Vgs at ~4 uA is Vth - 0.05 V
-* Rb 142 kohm (0.5u x 280u): holds vg at 0 V with no stage current (off-level)
-XRg1 vg1 r1 vss rppd w=1u l=60u b=0
-XMr1 r1 r1 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=3p as=3p pd=16.4u ps=16.4u
-XRb1 vg1 vss vss rppd w=0.5u l=280u b=0
-XRg2 vg2 r2 vss rppd w=1u l=60u b=0
-XMr2 r2 r2 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=3p as=3p pd=16.4u ps=16.4u
-XRb2 vg2 vss vss rppd w=0.5u l=280u b=0
-XRg3 vg3 r3 vss rppd w=1u l=60u b=0
-XMr3 r3 r3 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=3p as=3p pd=16.4u ps=16.4u
-XRb3 vg3 vss vss rppd w=0.5u l=280u b=0
+* ==== gate drivers (shunt feedback), one per output
+* MaN 3 x 2u/0.13u: L of the switch, so Vgs(MaN) ~0.5 V at tt follows its threshold;
+*   gm ~1 mS at 60 to 110 uA
+* MbN 8 x 2u/0.25u: ~80 uA (s3: 12 x 2u, ~120 uA, for its larger Rf current), Vsd,sat
+*   ~0.12 V so vgN still reaches ~0.95 V at 1.08 V
+* Rf 14.2 kohm (55u; s3 10.3 kohm, 40u): V per A of S_N
+* Cf 13.5 fF (3u x 3u cmim; s3 11.8 fF): about the capacitance on xN, for a damped loop
+XMa1 vg1 x1 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
+XMb1 vg1 pd vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8 ad=4.8p as=4.8p pd=25.6u ps=25.6u
+XRf1 vg1 x1 vss rppd w=1u l=55u b=0
+XCf1 vg1 x1 cap_cmim w=3u l=3u
+XMa2 vg2 x2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
+XMb2 vg2 pd vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8 ad=4.8p as=4.8p pd=25.6u ps=25.6u
+XRf2 vg2 x2 vss rppd w=1u l=55u b=0
+XCf2 vg2 x2 cap_cmim w=3u l=3u
+XMa3 vg3 x3 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
+XMb3 vg3 pd vdd vdd sg13_lv_pmos w=24u l=0.25u ng=12 ad=7.2p as=7.2p pd=38.4u ps=38.4u
+XRf3 vg3 x3 vss rppd w=1u l=40u b=0
+XCf3 vg3 x3 cap_cmim w=2.8u l=2.8u
+* x3 clamp, 1u/0.13u diode x3 -> vg3: conducts only when x3 sits ~0.35 V above vg3, i.e.
+* while the driver is clamped below its range
+XMc3 x3 x3 vg3 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends kf_seg

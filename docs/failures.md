@@ -53,5 +53,20 @@ Each entry says what failed, in which run, why, and what was changed. Runs are
 - Fix: base tail 63:5 -> 78:5 and replicas 0.6u -> 0.4u wide (kf_core). In the study the
   in-band swing then spans about 0.47 to 0.64 V at ss_hot and 0.81 to 0.86 V at ff_cold.
   A wider pair (32u) was tried and rejected: its capacitance pulled f(1.0 V) to 23.7 GHz.
-- kf_buf first cut (three sg13_lv CML stages, 8u > 20u > 40u): buf_tran at tt gave lo_mv = 103, div_mv = 118 from 0.4 V peak differential at 26 GHz. Cause: the chain is bandwidth-bound, not just one pole. Each resistor-loaded lv stage gains about gm / (2 pi f C), and C holds the next stage's input (lv fT only 65 to 80 GHz; Cgd about a third of Cgg). The 2.5x taper left every stage below unity (small-signal .ac at 26 GHz: 0.69, 0.64 and 1.16, and 0.76 at each AC coupling). A search over sizes, currents, coupling caps and Cgd neutralisation within 14 to 18 mA reached only 0.48 V/V at best, against about 1.25 needed. Larger coupling caps or neutralisation made it worse, because with stage gain near 1 they only add load. Fix: B2 and B3 became npn13G2 CML pairs (Nx = 3 and 2) on the same rppd loads and AC couplings, with a 6 fF / 3 fF cross-coupled cmim on each pair's Cbc. B1 stays an 8u lv pair. buf_tran at tt now gives lo_mv = 544 and div_mv = 490 at 13.7 mA, with cin 13.3 fF.
-- kf_buf tails with low-Vov 10u / 0.26u units (for the HBT emitters' ~0.15 V at ss_cold): the LO took about 20 ns to appear after en. Cause: kf_bias's 100 uA charged about 3 pF of tail gate. Fix: 2u / 0.13u units, a quarter of the gate area. The tails run near triode at ss_cold and still meet the figures there. LO is at 90% about 4.5 ns after en at ss_cold, and bias_dc's t_ibuf_ns fell from 6.1 to 3.2 ns at tt.
+## Buffer first cut: LO 103 mV at the mixer (buf_tran, tt)
+- Seen: three sg13_lv CML stages (8u > 20u > 40u) gave lo_mv = 103 and div_mv = 118 from a
+  0.4 V peak differential input at 26 GHz.
+- Cause: bandwidth-bound, not one pole: each resistor-loaded lv stage gains about
+  gm / (2 pi f C) with the next stage's input in C (lv fT about 65 to 80 GHz, Cgd about a
+  third of Cgg); small-signal gains at 26 GHz were 0.69, 0.64 and 1.16, and 0.76 at each AC
+  coupling. A search over sizes, currents, coupling caps and Cgd neutralisation within 14 to
+  18 mA reached 0.48 V/V at best, against about 1.25 needed.
+- Fix: B2 and B3 became npn13G2 CML pairs (Nx = 3 and 2) on rppd loads and AC couplings, with
+  small cross-coupled cmim on each pair's Cbc; B1 stays an 8u lv pair on the tank. buf_tran at
+  tt: lo_mv 544, div_mv 490 at 13.7 mA, cin 13.3 fF per side.
+
+## Buffer tails too slow to enable
+- Seen: with low-Vov 10u/0.26u tail units the LO took about 20 ns to appear after en.
+- Cause: kf_bias's 100 uA charged about 3 pF of tail gate.
+- Fix: 2u/0.13u units (a quarter of the gate area); LO at 90% about 4.5 ns after en at
+  ss_cold, and bias_dc's t_ibuf_ns fell from 6.1 to 3.2 ns at tt.

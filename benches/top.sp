@@ -18,7 +18,9 @@ Ibias vdd ibias 100u
 Rbias vdd ibias 10meg
 Ven ens 0 pwl(0 0 0.5n 0 0.55n {vdd})
 Ren ens en 1k
-Vten tens 0 pwl(0 0 0.5n 0 0.55n {vdd})
+* test_en is high from the operating point: the tester sets test mode before it reads, and the
+* divider's bias lines (about 2 pF of mirror gates each, from 100 uA) take about 20 ns to come up
+Vten tens 0 dc {vdd}
 Rten tens test_en 1k
 Vtune vts 0 pwl(0 0.1 25n 0.1 25.1n 0.55 50n 0.55 50.1n 1.0 75n 1.0)
 Rtune vts vtune 2k

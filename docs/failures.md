@@ -70,3 +70,47 @@ Each entry says what failed, in which run, why, and what was changed. Runs are
 - Cause: kf_bias's 100 uA charged about 3 pF of tail gate.
 - Fix: 2u/0.13u units (a quarter of the gate area); LO at 90% about 4.5 ns after en at
   ss_cold, and bias_dc's t_ibuf_ns fell from 6.1 to 3.2 ns at tt.
+
+## Divider ratio 53 at 24 and 26 GHz: the sg13_lv CML chain, not the HBT /2
+- Seen: `signoff sim signoff/kemflux.toml divider --corner tt`, first cut: ratio 128 at
+  22 GHz, 53.4 at 24 GHz and 53.9 at 26 GHz (vtest 2.375 V).
+- Cause: probing every stage (standalone ngspice at tt and ss_cold, 24 and 26 GHz) showed
+  both HBT /2 dividing correctly (12/13 GHz and 6/6.5 GHz out); the first sg13_lv CML /2,
+  clocked at 5.5 to 6.5 GHz, failed. Its 1 kohm loads with about 80 fF per output (two
+  12u clock gates of the next stage) gave 80 ps time constants against a 77 ps half
+  period, kf_lvl's output was bandwidth-limited the same way (0.3 V of 0.8 V differential),
+  and the three-high NMOS stack (data, clock, tail) has no headroom at 1.08 V, slow, cold:
+  the on data device needs 0.8 to 0.9 V gate-source at 60 to 100 uA/um, leaving about
+  0.1 V for clock pair and tail. Faster, denser sizing loses gain (gm/Id about 6/V at
+  50 uA/um, so gm x R < 2 at 0.5 V swing): the next, slower stages then stuck at balance.
+  A tail-clocked variant (clock AC-coupled onto the tail gates) also stuck at balance at
+  ss_hot for the same lack of gain.
+- Fix: a third HBT /2 (with its own emitter followers) so the vdd domain starts at 2.75 to
+  3.25 GHz, and four CML /2 sized for gain rather than speed: 500 uA tails, 1 kohm loads
+  (0.5 V swing), 16u data/hold/clock devices at 16 uA/um (gm x R about 2.7), tails 40u/0.5u;
+  kf_lvl at 1 mA into 500 ohm with a 32u pair biased at 0.85 vdd. The chain divides at
+  4.2 GHz into the CML part at all four corners (29% margin), and the whole divider works
+  from 0.1 V peak differential at 22 and 26 GHz through 200 ohm (ss_cold, ff_cold).
+  This departs from the architecture's "2 HBT /2, 5 CML /2" (now 3 and 4; still 2^7).
+
+## Harness slip: drain areas a million times too large
+- Seen: a parametrised scratch copy of the CML latch gave outputs that did not move at all.
+- Cause: ad = {w*0.17} with w in metres gave square millimetres of junction.
+- Fix: ad = {w*0.17e-6}; the committed cells have literal areas (ad=2.72p for 16u).
+
+## Test-mode bias takes about 20 ns to come on, longer to go off
+- Seen: div_idle first cut, test_en stepped on for 8 ns: the HBT tails had not turned on
+  (q1 at vtest, idiv line at 0.42 V instead of 0.48 V, nbh at 0.50 V instead of 0.85 V).
+- Cause: the idiv and nbh lines each carry about 2 pF of mirror gates charged from 100 uA;
+  after test_en falls they decay through the diodes, slowing to subthreshold.
+- Fix (bench): 30 ns test interval and 12 ns after it. The circuit is left as it is: no
+  row times the test-mode start; the top bench holds test_en high from its operating point.
+
+## div_idle: lv_max_v 1.349 V at ff_cold over the whole run
+- Seen: div_idle at ff_cold (vdd 1.32 V, vtest 2.625 V): largest sg13_lv terminal-pair
+  voltage 1.349 V over the run, 1.32 V (= vdd) in mission mode before test_en rises.
+- Cause: test-mode switching overshoot of up to 29 mV above vdd on the CML outputs and
+  div_out (gate-drain feed-through), not exposure to vtest.
+- Fix: none yet in the circuit. The project row idle_lv_max holds lv_max_v over the whole
+  run, as the plan asks (any mode with vtest up), so ff_cold misses it and stands in
+  signoff/pending; lv_max_idle_v (mission mode alone: 1.320 V at ff_cold) is printed beside it.

@@ -11,15 +11,19 @@
 .subckt kf_bias ibias en test_en icore ibuf iseg idiv vdd vss
 * ---- input: NMOS diode and a 1:1 copy that feeds the PMOS reference
 * 4u / 1u: long for matching; ~0.55 V at 100 uA
-XMn0 ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMn1 pg ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 8u / 2u, 2 fingers: long, so that the copy's drain at pg (about 0.1 V above the diode's)
+* moves its current by under 2%
+XMn0 ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=9.4u ps=17.4u
+XMn1 pg ibias vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=9.4u ps=17.4u
 * ---- PMOS reference and four 1:1 outputs
-* 16u / 0.5u, 4 fingers: Vsd,sat ~ 0.15 V at 100 uA, leaving compliance to ~0.75 V at 1.08 V
-XMp0 pg pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.4u ps=25.4u
-XMpc icore pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.4u ps=25.4u
-XMps iseg pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.4u ps=25.4u
-XMpb xb pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.4u ps=25.4u
-XMpd xd pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.4u ps=25.4u
+* 32u / 1u, 8 fingers: Vsd,sat ~ 0.15 V at 100 uA, leaving compliance to ~0.75 V at 1.08 V;
+* L = 1u, since at 0.5u the outputs' drain voltages (0.45 to 0.6 V below the diode's) gave
+* 110 uA at tt and 92 uA at the slow corners (docs/failures.md)
+XMp0 pg pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
+XMpc icore pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
+XMps iseg pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
+XMpb xb pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
+XMpd xd pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
 * ---- series switches: PMOS 8u / 0.13u, ~10 mV at 100 uA when on
 XMsb ibuf enb xb vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.04p pd=9.4u ps=14u
 XMsd idiv tenb xd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.04p pd=9.4u ps=14u

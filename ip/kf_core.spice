@@ -15,37 +15,25 @@
 * (2/pi) I_tail Rp stays inside 0.4 to 0.9 V across the band.
 .subckt kf_core p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore en vdd vss
 * ---- cross-coupled pair
-* 12 fingers x 2u, L 0.13u: gm ~ 12 mS each at 0.8 mA, loop gain >= 1.8 at the lowest-Q
+* 12 fingers x 2u, L 0.13u: gm ~ 14 mS each at 1.2 mA, loop gain >= 1.8 at the lowest-Q
 * tuning (Rp ~ 450 ohm), while adding only ~20 fF differential to the tank
 XMa p n tail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=7.2p as=7.2p pd=48u ps=48u
 XMb n p tail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=7.2p as=7.2p pd=48u ps=48u
 * ---- tail: series enable switch and mirror
-* enable switch: 40u / 0.13u, ~ 20 mV drop at 1.6 mA with en at vdd, leaving the
+* enable switch: 40u / 0.13u, ~ 30 mV drop at 2.4 mA with en at vdd, leaving the
 * mirror its headroom at 1.08 V
 XMen tail en tm vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=12p as=12p pd=80u ps=80u
-* mirror 78:5 in 2u/0.25u fingers: 100 uA -> 1.56 mA by ratio, about 1.65 to 2.0 mA in the
-* oscillating core across the band at tt (the tail node's swing at 2f raises the mean). Set
-* from the swing at the corners: more base current and less boost than a first cut (63:5
-* with 0.6u replicas), whose boost grew 3x from ss_hot to ff_cold and left the swing
-* 0.2 V at ss_hot and near 0.9 V at ff_cold (docs/failures.md). L 0.25u, not longer, and no gate filter: the
-* tail's gate (~0.3 pF) must settle from the reference's 1/gm within a fraction of a 4 ns
+* mirror 120:5 in 2u/0.25u fingers: 100 uA -> 2.4 mA by ratio (about 2.0 mA at ss_hot and
+* 2.5 mA at ff_cold in the oscillating core). Set from the swing at the corners, where the
+* swing is current-limited: Rp falls from about 1.1 kohm (every switch off) to its least
+* at mid-window, so the in-band swing runs from about 0.9 V near 22.5 GHz at ff_cold to
+* about 0.42 V at mid-band at ss_hot. A first cut's tail boost (replicas of the switches
+* adding current as they turned on) grew 3x from ss_hot to ff_cold and was removed
+* (docs/failures.md). L 0.25u, not longer, and no gate filter: the
+* tail's gate (~0.5 pF) must settle from the reference's 1/gm within a fraction of a 4 ns
 * tuning step and of the start-up (a 0.5u tail behind an RC filter took 5 ns; failures)
 XMref icore icore vss vss sg13_lv_nmos w=10u l=0.25u ng=5 ad=3p as=3p pd=20u ps=20u
-XMtail tm icore vss vss sg13_lv_nmos w=156u l=0.25u ng=78 ad=46.8p as=46.8p pd=312u ps=312u
-* ---- tail boost that follows the tuning (feedforward, no loop)
-* Each secondary that turns on lowers the tank's parallel resistance (from ~1.1 kohm with
-* all three off to ~450 ohm with all on), so a fixed tail would leave the swing 2.4x apart
-* across the band against the 2.25x window. A small long-channel replica of each switch,
-* on the same gate drive, adds current to the mirror's reference as its switch turns on:
-* the tail rises with the tuning and the swing stays inside the window.
-* replicas 0.4u/1u: ~30 uA each at a 1.08 V gate at tt, ~0 below 0.3 V (off level); small,
-* since a square-law replica's current moves about 3x from ss_hot to ff_cold
-XMr1 rd vg1 vss vss sg13_lv_nmos w=0.4u l=1u ad=0.12p as=0.12p pd=1.4u ps=1.4u
-XMr2 rd vg2 vss vss sg13_lv_nmos w=0.4u l=1u ad=0.12p as=0.12p pd=1.4u ps=1.4u
-XMr3 rd vg3 vss vss sg13_lv_nmos w=0.4u l=1u ad=0.12p as=0.12p pd=1.4u ps=1.4u
-* 1:1 PMOS mirror into the reference diode; 4u/0.5u keeps its Vsg ~0.55 V at 150 uA
-XMpd rd rd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=1.2p as=1.2p pd=8u ps=8u
-XMpo icore rd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=1.2p as=1.2p pd=8u ps=8u
+XMtail tm icore vss vss sg13_lv_nmos w=240u l=0.25u ng=120 ad=72p as=72p pd=480u ps=480u
 * ---- tuning switches: sg13_lv NMOS across each secondary
 * 70u / 0.13u, 28 fingers: R_on ~ 12 ohm at 1.08 V gate (0.2 wL2 at 24 GHz), C_off ~ 45 fF,
 * off self-resonance with the 0.4 nH secondary above 37 GHz (R_on*C_off ~ 0.55 ps)

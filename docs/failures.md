@@ -25,9 +25,9 @@ Each entry says what failed, in which run, why, and what was changed. Runs are
 - Seen: sweep with a fixed 1.5 mA tail: swing about 2.4x apart from the bottom to the top of
   the band (Rp falls from about 1.1 kohm with every switch off to about 450 ohm with all on),
   against the 0.4 to 0.9 V window (2.25x).
-- Fix: a feed-forward tail boost: small long-channel replicas of the three switches on the same
-  gate drives add current to the tail's reference as each switch turns on (kf_core). No loop
-  is formed, so no stability bench is owed for it; it is listed for review in signoff/pending.
+- Fix, first: a feed-forward tail boost (small long-channel replicas of the three switches on
+  the same gate drives adding current to the tail's reference). It was later removed: see
+  the entry on the swing at ss_hot and ff_cold.
 
 ## ngspice control sections: vectors lost between analyses
 - Seen: startup and noise benches printed stale or missing figures after a second analysis.
@@ -50,9 +50,19 @@ Each entry says what failed, in which run, why, and what was changed. Runs are
 - Cause: the tail boost's replicas are square-law devices on gate drives that are themselves
   higher at ff_cold (1.17 V) than at ss_hot (0.95 V), so the boost grew about 3x from slow-hot
   to fast-cold, while at ss_hot the pair's gm left the loop gain near 1 at mid-window.
-- Fix: base tail 63:5 -> 78:5 and replicas 0.6u -> 0.4u wide (kf_core). In the study the
-  in-band swing then spans about 0.47 to 0.64 V at ss_hot and 0.81 to 0.86 V at ff_cold.
-  A wider pair (32u) was tried and rejected: its capacitance pulled f(1.0 V) to 23.7 GHz.
+- Fix, first try: base tail 63:5 -> 78:5 and replicas 0.6u -> 0.4u. The whole-IP sweep at
+  ss_hot still gave 0.28 V at mid-band (0.65 V vtune), where s2 and s3 are both part-way on.
+- Fix, second: no boost, a plain 120:5 tail (2.4 mA by ratio). The core-and-tank study with
+  the buffer's B1 as load then gave 0.42 to 0.56 V in band at ss_hot and 0.68 to 0.87 V at
+  ff_cold. A wider pair (28u or 32u) was tried and rejected: at the same current it gave
+  less swing (current-limited, not gm-limited) and pulled f(1.0 V) down by 6 to 11%.
+
+## Bias currents 10% high at typical and 8% low at the slow corners
+- Seen: bias_dc: icore 110 uA at tt; the buffer's copy 92.5 uA at ss_cold, from 100 uA in.
+- Cause: 0.5 um PMOS mirrors (and 1 um NMOS) whose outputs sit 0.1 to 0.2 V from the
+  diode's drain voltage: channel-length modulation, in opposite directions at 1.2 and 1.08 V.
+  The whole-IP sweep at ss_hot read about 10% less swing than a study fed an exact 100 uA.
+- Fix: PMOS 32u/1u and NMOS 8u/2u in kf_bias (same overdrive, longer channels).
 ## Buffer first cut: LO 103 mV at the mixer (buf_tran, tt)
 - Seen: three sg13_lv CML stages (8u > 20u > 40u) gave lo_mv = 103 and div_mv = 118 from a
   0.4 V peak differential input at 26 GHz.

@@ -74,36 +74,36 @@ XD7 c7 c7b c8 c8b idiv vdd vss kf_div2_cml
 XCC c8 c8b div_out ic2c vdd vss kf_cml2cmos
 * kf_cml2cmos tail: 1 x the diode, 100 uA
 XMTC ic2c idiv vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.4u ps=9.4u
-* ---- wire loads (estimates, not kit devices): 0.1 fF/um
+* ---- wire loads (estimates, drawn from the kit's parasitic capacitor): 0.1 fF/um
 * input lines from the coupling caps to the first /2, 20 um
-Ccw_ck1 ck1 vss 2f
-Ccw_ck1b ck1b vss 2f
+xcw_ck1 ck1 vss cparasitic c=2f
+xcw_ck1b ck1b vss cparasitic c=2f
 * first /2 outputs to the followers, 20 um
-Ccw_q1 q1 vss 2f
-Ccw_q1b q1b vss 2f
+xcw_q1 q1 vss cparasitic c=2f
+xcw_q1b q1b vss cparasitic c=2f
 * followers to the second /2, 20 um
-Ccw_ck2 ck2 vss 2f
-Ccw_ck2b ck2b vss 2f
+xcw_ck2 ck2 vss cparasitic c=2f
+xcw_ck2b ck2b vss cparasitic c=2f
 * second /2 outputs to the followers, 20 um
-Ccw_q2 q2 vss 2f
-Ccw_q2b q2b vss 2f
+xcw_q2 q2 vss cparasitic c=2f
+xcw_q2b q2b vss cparasitic c=2f
 * followers to the third /2, 20 um
-Ccw_ck3 ck3 vss 2f
-Ccw_ck3b ck3b vss 2f
+xcw_ck3 ck3 vss cparasitic c=2f
+xcw_ck3b ck3b vss cparasitic c=2f
 * third /2 to kf_lvl, 30 um
-Ccw_q3 q3 vss 3f
-Ccw_q3b q3b vss 3f
+xcw_q3 q3 vss cparasitic c=3f
+xcw_q3b q3b vss cparasitic c=3f
 * kf_lvl to the first CML /2, 20 um
-Ccw_c4 c4 vss 2f
-Ccw_c4b c4b vss 2f
+xcw_c4 c4 vss cparasitic c=2f
+xcw_c4b c4b vss cparasitic c=2f
 * CML /2 to the next, 20 um each
-Ccw_c5 c5 vss 2f
-Ccw_c5b c5b vss 2f
-Ccw_c6 c6 vss 2f
-Ccw_c6b c6b vss 2f
-Ccw_c7 c7 vss 2f
-Ccw_c7b c7b vss 2f
+xcw_c5 c5 vss cparasitic c=2f
+xcw_c5b c5b vss cparasitic c=2f
+xcw_c6 c6 vss cparasitic c=2f
+xcw_c6b c6b vss cparasitic c=2f
+xcw_c7 c7 vss cparasitic c=2f
+xcw_c7b c7b vss cparasitic c=2f
 * last CML /2 to kf_cml2cmos, 20 um
-Ccw_c8 c8 vss 2f
-Ccw_c8b c8b vss 2f
+xcw_c8 c8 vss cparasitic c=2f
+xcw_c8b c8b vss cparasitic c=2f
 .ends kf_div

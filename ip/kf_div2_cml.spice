@@ -10,9 +10,9 @@ XLS mq mqb ckb ck q qb ts vdd vss kf_latch_cml
 * inversion, saturated from about 0.15 V, the least the stack leaves at 1.08 V, cold
 XMTM tm nbl vss vss sg13_lv_nmos w=40u l=0.5u ng=10 ad=6.8p as=6.8p pd=43.4u ps=43.4u
 XMTS ts nbl vss vss sg13_lv_nmos w=40u l=0.5u ng=10 ad=6.8p as=6.8p pd=43.4u ps=43.4u
-* wire loads (estimates, not kit devices): 10 um lines at 0.1 fF/um between latches
-Ccw_mq mq vss 1f
-Ccw_mqb mqb vss 1f
-Ccw_q q vss 1f
-Ccw_qb qb vss 1f
+* wire loads (estimates, drawn from the kit's parasitic capacitor): 10 um lines at 0.1 fF/um between latches
+xcw_mq mq vss cparasitic c=1f
+xcw_mqb mqb vss cparasitic c=1f
+xcw_q q vss cparasitic c=1f
+xcw_qb qb vss cparasitic c=1f
 .ends kf_div2_cml

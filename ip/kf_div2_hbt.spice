@@ -13,9 +13,9 @@ XLS mq mqb ckb ck q qb ts vtest vss kf_latch_hbt selft={selft}
 * left under the clock pair at vtest 2.375 V, cold
 XMTM tm nbh vss vss sg13_hv_nmos w=144u l=0.45u ng=16 ad=34.6p as=34.6p pd=162u ps=162u
 XMTS ts nbh vss vss sg13_hv_nmos w=144u l=0.45u ng=16 ad=34.6p as=34.6p pd=162u ps=162u
-* wire loads (estimates, not kit devices): 10 um lines at 0.1 fF/um between latches
-Ccw_mq mq vss 1f
-Ccw_mqb mqb vss 1f
-Ccw_q q vss 1f
-Ccw_qb qb vss 1f
+* wire loads (estimates, drawn from the kit's parasitic capacitor): 10 um lines at 0.1 fF/um between latches
+xcw_mq mq vss cparasitic c=1f
+xcw_mqb mqb vss cparasitic c=1f
+xcw_q q vss cparasitic c=1f
+xcw_qb qb vss cparasitic c=1f
 .ends kf_div2_hbt

@@ -16,7 +16,12 @@ would stall mid-window and the tuning gain collapse in band, at corners only.
 
 Run: ``seg_dc`` at ss_cold (segmenter .dc, 5 mV steps, loaded by three switches).
 
-Status: STATUS1
+Status: already handled. The segmenter has no tailed pair at any tap: each stage is a
+tail-less, source-degenerated pseudo-differential transconductor (a device on vtune and its
+twin on the tap, each with its own rppd source resistor), summed into a shunt-feedback gate
+driver. ``seg_dc`` at ss_cold (schematic) gives s2's drive current a least slope of 51 uA/V
+through its window and at least 29 uA of input current, and no gate steps down between
+5 mV points. Kept as the project rows ``seg_s2_continuous`` and ``seg_gate_monotonic``.
 
 2. A frequency reversal between the 50 mV tuning points
 -------------------------------------------------------
@@ -28,7 +33,14 @@ locked monotonic and gain rows while a PLL would see a sign change of its gain.
 Run: ``fine`` (segmenter .dc at 5 mV steps, then the tank with its switches at each step in
 .ac: least rise and gain ratio at 5 mV), as project rows.
 
-Status: STATUS2
+Status: fixed. The ``fine`` bench found a reversal of -3.5 MHz at vtune 0.1 V at ss_cold
+(s1's entry dip, with its gate only just above threshold there); s1's gate now starts
+about 40 mV above threshold at every corner, and ``fine`` gives +1.9 MHz at tt and +1.1 MHz
+at ss_cold as least rise. Kept as the project rows ``fine_monotonic`` (every corner),
+``fine_monotonic_mc`` (10 mismatch samples) and ``fine_kvco_ratio`` (printed: the .ac
+gain ratio is small-signal and reads higher than the oscillator's own, which the sweep
+judges). Not run: a fine transient sweep across the worst hand-over (listed in
+signoff/pending as ``fine_transient``).
 
 3. The counter can report an old count when div_clk has stopped
 ---------------------------------------------------------------
@@ -57,4 +69,11 @@ Run: ``div_idle`` (kf_div in mission mode at vtest 2.625 V, idiv stepped off and
 test_en edge): largest collector-emitter voltage of every HBT and largest voltage across any
 sg13_lv device, as project rows.
 
-Status: STATUS4
+Status: fixed. The clock bases of every HBT stage are held from vtest whatever idiv does
+(a resistor divider on vtest for the first stage's bases, and bleeds on the emitter
+followers' outputs for the later ones), so with every tail off the HBTs' collector-emitter
+voltages stay near 1.3 V. ``div_idle`` (vtest 2.625 V, mission mode with test_en edges):
+largest HBT collector-emitter voltage 1.284 V at tt and 1.302 V at ff_cold. Kept as the
+project rows ``idle_hbt_vce`` and ``idle_lv_max``; the latter misses at ff_cold (1.349 V,
+switching overshoot of the CML outputs above vdd = 1.32 V in test mode, not exposure to
+vtest) and stands in signoff/pending.

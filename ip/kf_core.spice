@@ -23,7 +23,7 @@ XMb n p tail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=7.2p as=7.2p pd=48u ps=48u
 * enable switch: 40u / 0.13u, ~ 30 mV drop at 2.4 mA with en at vdd, leaving the
 * mirror its headroom at 1.08 V
 XMen tail en tm vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=12p as=12p pd=80u ps=80u
-* mirror 120:5 in 2u/0.25u fingers: 100 uA -> 2.4 mA by ratio (about 2.0 mA at ss_hot and
+* mirror 117:5 in 2u/0.25u fingers: 100 uA -> 2.34 mA by ratio (about 2.0 mA at ss_hot and
 * 2.5 mA at ff_cold in the oscillating core). Set from the swing at the corners, where the
 * swing is current-limited: Rp falls from about 1.1 kohm (every switch off) to its least
 * at mid-window, so the in-band swing runs from about 0.9 V near 22.5 GHz at ff_cold to
@@ -33,7 +33,7 @@ XMen tail en tm vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=12p as=12p pd=80u ps=80u
 * tail's gate (~0.5 pF) must settle from the reference's 1/gm within a fraction of a 4 ns
 * tuning step and of the start-up (a 0.5u tail behind an RC filter took 5 ns; failures)
 XMref icore icore vss vss sg13_lv_nmos w=10u l=0.25u ng=5 ad=3p as=3p pd=20u ps=20u
-XMtail tm icore vss vss sg13_lv_nmos w=240u l=0.25u ng=120 ad=72p as=72p pd=480u ps=480u
+XMtail tm icore vss vss sg13_lv_nmos w=234u l=0.25u ng=117 ad=70.2p as=70.2p pd=468u ps=468u
 * ---- tuning switches: sg13_lv NMOS across each secondary
 * 70u / 0.13u, 28 fingers: R_on ~ 12 ohm at 1.08 V gate (0.2 wL2 at 24 GHz), C_off ~ 45 fF,
 * off self-resonance with the 0.4 nH secondary above 37 GHz (R_on*C_off ~ 0.55 ps)

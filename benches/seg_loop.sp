@@ -1,0 +1,161 @@
+seg_loop: stability of kf_seg's three shunt-feedback gate drivers (loop gain, phase margin)
+* Each gate vgN of kf_seg is held by a shunt-feedback driver: NMOS MaN (drain vgN, gate xN),
+* a PMOS source MbN into vgN, and Rf||Cf from vgN back to xN. This bench shows each loop's
+* gain and phase margin at three tuning points: vtune where vgN sits at the bottom, middle
+* and top of its window at this bench's corner, i.e. where vgN = Vth + 0.04, Vth + 0.215
+* and Vth + 0.39 V (seg_dc's threshold-referenced window wN; Vth from the same one-finger
+* replica of the switch at 1 uA/um).
+*
+* Method: return ratio from the two loop nodes (exact, not an equivalent from peaking).
+* The loop closes wholly inside the cell, through the port vgN and the inner net xN, and
+* through no single wire that a series probe (Middlebrook, Tian) could be put in without
+* editing the cell. So the real cell is left as it is and, at its operating point, the
+* 2 x 2 impedance matrix of the nodes (vgN, xN) is measured: two .ac runs, 1 A into vgN,
+* then 1 A into xN (AC current sources with 0 A DC: they do not move the operating point).
+* Everything between the two nodes is reciprocal except MaN's transconductance (and, for
+* s3, the body transconductance of the clamp XMc3, off inside the window), so the post
+* script (meas/seg_loop_post.py) takes Bode's return ratio of MaN from the matrix:
+*     T = Z_xv (Z_xv - Z_vx) / (Z_xx Z_vv - Z_xv^2)
+* and the phase margin where |T| falls through 1, the crossover, the low-frequency loop
+* gain, the closed-loop peaking max|T/(1+T)| and the rise of the closed-loop output
+* impedance |Z_vv| at the port. xN is reached by its schematic name (xdut.x1 ..): on an
+* extracted netlist that net must keep its label, or the bench runs with --schematic.
+* Cross-checked once outside the benches, at tt on all nine points, against Middlebrook's
+* double injection at MaN's gate in a scratch copy of the cell with that gate broken out:
+* phase margins within 1.4 deg; crossovers 10 to 15% lower there (a different break point).
+*
+* Fixture as seg_dc: iseg 100 uA from a source with 50 kohm in parallel, vtune from a DC
+* source through 2 kohm (the loop filter's side, an AC ground through 2 kohm), and at each
+* vgN a switch of kf_core's size (sg13_lv_nmos 70u/0.13u, 28 fingers, source and drain at
+* 0 V) plus 10 fF of wire.
+* Prints (post script): sN_P_* for each driver N and point P (lo, mid, hi), and
+* seg_pm_min_deg, seg_peak_db_max, seg_zout_rise_db_max, seg_t0_min_db, seg_fc_min_mhz,
+* seg_fc_max_mhz. The deck prints seg_loop_points (blocks written, 9 when complete) and
+* seg_loop_failed; a point whose .dc crossing or operating point fails is not written, and
+* the post script then fails.
+
+Vdd vdd 0 {vdd}
+* the bias block's supply, apart, as in seg_dc
+Vdb vdb 0 {vdd}
+Iseg vdb iseg 100u
+Rseg vdb iseg 50k
+
+* vtune: DC, set per point by alter, through 2 kohm
+Vt vts 0 dc 0.5
+Rt vts vtune 2k
+
+Xdut vtune vg1 vg2 vg3 iseg vdd 0 kf_seg
+
+* tuning switches, as in kf_core: source and drain at 0 V
+XMs1 0 vg1 0 0 sg13_lv_nmos w=70u l=0.13u ng=28 ad=20.3p as=20.3p pd=140u ps=140u
+XMs2 0 vg2 0 0 sg13_lv_nmos w=70u l=0.13u ng=28 ad=20.3p as=20.3p pd=140u ps=140u
+XMs3 0 vg3 0 0 sg13_lv_nmos w=70u l=0.13u ng=28 ad=20.3p as=20.3p pd=140u ps=140u
+
+* gate wires, as in the top cell (cw_vg*)
+XCw1 vg1 0 cparasitic c=10f
+XCw2 vg2 0 cparasitic c=10f
+XCw3 vg3 0 cparasitic c=10f
+
+* threshold probe: one switch finger at 1 uA/um
+XMth vth vth 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.7u ps=5.7u
+Ith vdd vth 2.5u
+
+* AC probes, 0 A DC: into each gate vgN and into each driver input xN (inner net)
+Iv1 0 vg1 dc 0 ac 0
+Iv2 0 vg2 dc 0 ac 0
+Iv3 0 vg3 dc 0 ac 0
+Ix1 0 xdut.x1 dc 0 ac 0
+Ix2 0 xdut.x2 dc 0 ac 0
+Ix3 0 xdut.x3 dc 0 ac 0
+
+.control
+save v(vg1) v(vg2) v(vg3) v(vth) v(xdut.x1) v(xdut.x2) v(xdut.x3)
+* vectors used across plots live in const, defined before the analyses
+setplot const
+let nbad = 0
+let npts = 0
+let vtp = vector(9) * 0 - 99
+let lvv = vector(9) * 0 - 99
+let vt_at_level = -99
+let idx = 0
+let vv = 0
+let lvk = 0
+let vgop = -99
+* ---- 1. the tuning points: .dc from -0.3 V (as seg_dc), vtune where vgN first rises
+* through Vth + 0.04 / + 0.215 / + 0.39 V
+dc vt -0.3 1.0 0.005
+let vthv = v(vth)[0]
+let lv = vector(3)
+let lv[0] = vthv + 0.04
+let lv[1] = vthv + 0.215
+let lv[2] = vthv + 0.39
+foreach n 1 2 3
+  foreach k 0 1 2
+    let vt_at_level = -99
+    let lvk = lv[$k]
+    meas dc vt_at_level when v(vg$n)=$&lvk rise=1
+    let idx = 3 * ($n - 1) + $k
+    let const.vtp[idx] = vt_at_level
+    let const.lvv[idx] = lvk
+    if vt_at_level < -90
+      echo "error: seg_loop: vg$n does not reach $&lvk V in the .dc (point $k)"
+      let const.nbad = const.nbad + 1
+    end
+  end
+end
+* ---- 2. at each point: operating point (checked), then the two .ac runs
+set wr_singlescale
+set appendwrite
+shell rm -f seg_loop_ac.dat
+foreach n 1 2 3
+  foreach k 0 1 2
+    setplot const
+    let idx = 3 * ($n - 1) + $k
+    let vv = vtp[idx]
+    let lvk = lvv[idx]
+    if vv > -90
+      alter vt dc = $&vv
+      let const.vgop = -99
+      op
+      let const.vgop = v(vg$n)
+      setplot const
+      if abs(vgop - lvk) > 0.01
+        echo "error: seg_loop: vg$n = $&vgop V at vtune $&vv V, expected $&lvk V (point $k)"
+        let nbad = nbad + 1
+      else
+        alter iv$n acmag = 1
+        ac dec 20 1e6 1e11
+        set pa = $curplot
+        let zvv = v(vg$n)
+        let zxv = v(xdut.x$n)
+        alter iv$n acmag = 0
+        alter ix$n acmag = 1
+        ac dec 20 1e6 1e11
+        alter ix$n acmag = 0
+        let zvx = v(vg$n)
+        let zxx = v(xdut.x$n)
+        let one = real(zvx) * 0 + 1
+        let c_drv = one * $n
+        let c_pt = one * $k
+        let c_vt = one * const.vv
+        let c_vg = one * const.vgop
+        let zvv_r = real({$pa}.zvv)
+        let zvv_i = imag({$pa}.zvv)
+        let zxv_r = real({$pa}.zxv)
+        let zxv_i = imag({$pa}.zxv)
+        let zvx_r = real(zvx)
+        let zvx_i = imag(zvx)
+        let zxx_r = real(zxx)
+        let zxx_i = imag(zxx)
+        wrdata seg_loop_ac.dat c_drv c_pt c_vt c_vg zvv_r zvv_i zxv_r zxv_i zvx_r zvx_i zxx_r zxx_i
+        let const.npts = const.npts + 1
+      end
+    end
+  end
+end
+setplot const
+let seg_loop_points = npts
+let seg_loop_failed = nbad
+print seg_loop_points seg_loop_failed
+.endc
+.end

@@ -41,7 +41,10 @@ Each entry says what failed, in which run, why, and what was changed. Runs are
   (vtune 0.1 V, 4 to 6 ns): the two halves of the window differed by 0.14%.
 - Cause: after the start-up kick the core's swing overshoots (1.08 V) and decays to about
   0.91 V over 5 ns; the frequency follows the swing.
-- Fix: the first level is held 8 ns (benches/sweep.sp, meas/sweep_post.py).
+- Fix: the first level is held 8 ns (benches/sweep.sp, meas/sweep_post.py). Later, at
+  ss_cold, the buffer's tails took about 5 ns to come on after en, and B1's input
+  capacitance moved the frequency with them (0.05% in the window 6 to 8 ns): the first
+  level is now held 12 ns.
 
 ## Core swing collapsed at ss_hot and neared the limit at ff_cold
 - Seen: sweep at ss_hot (first cut): in-band swing 0.18 to 0.44 V, against at least 0.4 V;

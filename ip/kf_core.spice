@@ -23,17 +23,29 @@ XMb n p tail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=7.2p as=7.2p pd=48u ps=48u
 * enable switch: 40u / 0.13u, ~ 30 mV drop at 2.4 mA with en at vdd, leaving the
 * mirror its headroom at 1.08 V
 XMen tail en tm vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=12p as=12p pd=80u ps=80u
-* mirror 117:5 in 2u/0.25u fingers: 100 uA -> 2.34 mA by ratio (about 2.0 mA at ss_hot and
-* 2.5 mA at ff_cold in the oscillating core). Set from the swing at the corners, where the
-* swing is current-limited: Rp falls from about 1.1 kohm (every switch off) to its least
-* at mid-window, so the in-band swing runs from about 0.9 V near 22.5 GHz at ff_cold to
-* about 0.42 V at mid-band at ss_hot. A first cut's tail boost (replicas of the switches
-* adding current as they turned on) grew 3x from ss_hot to ff_cold and was removed
-* (docs/failures.md). L 0.25u, not longer, and no gate filter: the
-* tail's gate (~0.5 pF) must settle from the reference's 1/gm within a fraction of a 4 ns
+* mirror 108:5 in 2u/0.25u fingers: 100 uA -> 2.16 mA by ratio (about 1.8 mA at ss_hot and
+* 2.3 mA at ff_cold at the bottom of the band). Set from the swing at the corners, where it
+* is current-limited: Rp is highest near 22.5 GHz (only s1 part-way on) and least at
+* mid-band where s2 and s3 are both part-way on, so the in-band swing runs from about
+* 0.87 V at the bottom of the band at ff_cold to about 0.45 V at mid-band at ss_hot; the
+* capped boost below lifts the mid-band. A first cut's uncapped boost on every gate drive
+* grew 3x from ss_hot to ff_cold and was removed (docs/failures.md). L 0.25u, not longer,
+* and no gate filter: the tail's gate (~0.5 pF) must settle from the reference's 1/gm within a fraction of a 4 ns
 * tuning step and of the start-up (a 0.5u tail behind an RC filter took 5 ns; failures)
 XMref icore icore vss vss sg13_lv_nmos w=10u l=0.25u ng=5 ad=3p as=3p pd=20u ps=20u
-XMtail tm icore vss vss sg13_lv_nmos w=234u l=0.25u ng=117 ad=70.2p as=70.2p pd=468u ps=468u
+XMtail tm icore vss vss sg13_lv_nmos w=216u l=0.25u ng=108 ad=64.8p as=64.8p pd=432u ps=432u
+* ---- capped tail boost on s2's gate drive (mid-band, where the tank's Q is least)
+* A replica of s2's switch (2u/1u, long for a gentle knee) conducts as vg2 enters s2's
+* window; XMcap, a 2u/0.25u copy of the reference (1:5), caps its current at a fifth of the
+* reference, whatever the corner: the mirror XMpb/XMpo adds up to ~25 uA to the reference
+* (+25% of tail) from mid-band up, none at the bottom of the band (vg2 below threshold).
+* XMcap's gate is the reference node that the boost feeds: a positive current loop of gain
+* 0.2 at most (the cap settles at 100 uA x 0.2 / (1 - 0.2)), with no integrator in it.
+XMrb rb vg2 rc vss sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMcap rc icore vss vss sg13_lv_nmos w=2u l=0.25u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* 1:1 PMOS mirror into the reference; 4u/0.5u, Vsg about 0.5 V at 25 uA
+XMpb rb rb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=1.2p as=1.2p pd=8u ps=8u
+XMpo icore rb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=1.2p as=1.2p pd=8u ps=8u
 * ---- tuning switches: sg13_lv NMOS across each secondary
 * 70u / 0.13u, 28 fingers: R_on ~ 12 ohm at 1.08 V gate (0.2 wL2 at 24 GHz), C_off ~ 45 fF,
 * off self-resonance with the 0.4 nH secondary above 37 GHz (R_on*C_off ~ 0.55 ps)

@@ -90,9 +90,9 @@ XMbd pd pd vdd vdd sg13_lv_pmos w=12u l=0.25u ng=6 ad=3.6p as=3.6p pd=19.2u ps=1
 XCpd pd vdd cap_cmim w=20u l=20u
 *
 * ---- the ladder: one rppd string, all segments w = 2 um (matching), ~115 uA at tt
-* XRL3: t3 - t2 ~0.18 V (s3's window above s2's; 20 mV less than a first cut, for more overlap at
+* XRL3: t3 - t2 ~0.17 V (s3's window above s2's; 35 mV less than a first cut, for more overlap at
 * the s2-to-s3 hand-over, where the tuning gain dipped at the cold corners)
-XRL3 lt t2 vss rppd w=2u l=12u b=0
+XRL3 lt t2 vss rppd w=2u l=11u b=0
 * XRL2b: t2 - t2p ~0.21 V (s2's foot pair below its main pair)
 XRL2b t2 t2p vss rppd w=2u l=14u b=0
 * XRL2a: t2p - t1 ~0.18 V (s2's window above s1's)

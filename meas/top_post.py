@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kfmeas as km  # noqa: E402
 
-LEVELS = [(0.1, 9e-9, 25e-9), (0.55, 34e-9, 50e-9), (1.0, 59e-9, 75e-9)]
+LEVELS = [(0.1, 10e-9, 30e-9), (0.55, 40e-9, 60e-9), (1.0, 70e-9, 90e-9)]
 
 
 def main():

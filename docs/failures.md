@@ -127,3 +127,9 @@ Each entry says what failed, in which run, why, and what was changed. Runs are
 - Fix: none yet in the circuit. The project row idle_lv_max holds lv_max_v over the whole
   run, as the plan asks (any mode with vtest up), so ff_cold misses it and stands in
   signoff/pending; lv_max_idle_v (mission mode alone: 1.320 V at ff_cold) is printed beside it.
+
+## Top bench: too few divided periods at ss_cold
+- Seen: top at ss_cold: the post script found only 2 rising edges of div_out in the 16 ns
+  window of the first level (vtune 0.1 V, f/128 about 171 MHz, 5.8 ns period).
+- Cause: a 16 ns window holds 2 or 3 rising edges at the bottom of the band, by phase.
+- Fix: 30 ns levels with 20 ns windows (benches/top.sp, meas/top_post.py).

@@ -27,7 +27,26 @@ divide-by-128 gives the production tester the frequency at about 190 MHz.
 
 ## Results
 
+All figures are from the schematic: every block is transistors, with junction areas and
+estimated wire loads, and no block is drawn or extracted yet. No figure comes from a model.
+Runs: the CI run (`make test`, which runs `signoff run signoff/kemflux.toml`) of
+CI_DATE, whose table is left in build/signoff/kemflux/spec/table.md.
+
 RESULTS_TABLE
+
+The sweep at typical (`make sim`): frequency, tuning gain, core swing and the three gate
+drives against vtune; s1, s2 and s3 take over in that order.
+
+![sweep at typical](docs/sweep_tt.png)
+
+What is not met or not built yet stands in signoff/pending, which CI prints: the
+Verilog-A model, the test-mode counter with its reset test and flow, the drawn and extracted
+core, three of the four planted faults, the crossings outside CI, and the rows listed there
+with their best figures.
+
+## CI time
+
+CI_TIME
 
 ## Tools
 

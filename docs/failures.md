@@ -133,3 +133,33 @@ Each entry says what failed, in which run, why, and what was changed. Runs are
   window of the first level (vtune 0.1 V, f/128 about 171 MHz, 5.8 ns period).
 - Cause: a 16 ns window holds 2 or 3 rising edges at the bottom of the band, by phase.
 - Fix: 30 ns levels with 20 ns windows (benches/top.sp, meas/top_post.py).
+
+## Swing window and tuning gain across the corners: the attempts
+The swing (0.4 to 0.9 V) and the tuning-gain ratio (at most 3) pull against each other: the
+swing is least at mid-band at ss_hot, where s2 and s3 are both part-way on, and greatest
+near 22.5 GHz at ff_cold, where only s1 is part-way on; more overlap of s2 and s3 fills the
+gain's dip at their hand-over (worst at the cold corners) but lowers the mid-band Q. Each
+attempt below is a whole-IP sweep at the four corners (`signoff sim ... sweep --corner C`).
+1. Tail 120:5, no boost, s3 at its first place: ss_hot swing 0.414 V (met), ff_cold swing
+   0.926 V and kvco 3.08, ss_cold kvco 3.47 (missed).
+2. Tail 117:5, s3's window 20 mV earlier: ss_cold kvco 3.26 and ss_hot swing 0.379 V
+   (missed), ff_cold swing 0.910 V (missed).
+3. Tail 108:5 with a boost on s2's drive capped at a fifth of the reference (+25% of tail
+   from mid-band up, none at the bottom of the band): every sweep row met at the four
+   corners except ss_cold kvco 3.06.
+4. As 3, with s3's window 35 mV earlier than at first: every sweep row met at the four
+   corners (kvco 1.87 tt, 1.90 ss_hot, 2.66 ss_cold, 2.52 ff_cold; swing 0.43 to 0.89 V).
+
+## Under mismatch: s1's entry dip at vtune 0.1 V, and the gain ratio at a hand-over
+- Seen (CI run, 10 mismatch samples at tt): fine_monotonic_mc -1.77 MHz at worst, 4 of 10
+  samples below 0, each at the first 5 mV step (vtune 0.100 V); kvco_ratio_mc 3.30 and 3.03
+  in 2 of 10 samples (the others 1.77 to 2.42).
+- Cause: threshold mismatch of the segmenter's s1 pair and driver moves s1's gate at
+  vtune 0.1 V back towards the switch threshold, where its loss rises before its inductance
+  falls (the entry dip); mismatch of the window positions narrows one hand-over's overlap.
+- Tried: s1's tap 20 mV lower (XRL1 17.9u -> 16.6u, XRL2a 11.9u -> 13.2u): fine_monotonic_mc
+  still 3 of 10 below 0 (worst -0.63 MHz), and seg_dc's s1 crossing fell below its -0.3 V
+  sweep at ss_cold. Reverted.
+- Open, in signoff/pending: s1 entering well below 0.1 V at every corner and sample needs
+  the drive's window start made less sensitive to mismatch (larger pair devices and source
+  resistors in kf_seg), not only moved.

@@ -33,10 +33,12 @@ locked monotonic and gain rows while a PLL would see a sign change of its gain.
 Run: ``fine`` (segmenter .dc at 5 mV steps, then the tank with its switches at each step in
 .ac: least rise and gain ratio at 5 mV), as project rows.
 
-Status: fixed. The ``fine`` bench found a reversal of -3.5 MHz at vtune 0.1 V at ss_cold
-(s1's entry dip, with its gate only just above threshold there); s1's gate now starts
-about 40 mV above threshold at every corner, and ``fine`` gives +1.9 MHz at tt and +1.1 MHz
-at ss_cold as least rise. Kept as the project rows ``fine_monotonic`` (every corner),
+Status: still open, and listed. The ``fine`` bench found a reversal of -3.5 MHz at vtune
+0.1 V at ss_cold (s1's entry dip, with its gate only just above threshold there); s1's
+gate now starts about 40 mV above threshold, and the CI run gives a least rise of 0.6 to
+2.2 MHz at the four corners. Under mismatch (10 samples at tt) the dip returns at the
+first 5 mV step in 4 samples (worst -1.77 MHz): ``kemflux:spec:fine_monotonic_mc`` stands
+in signoff/pending, with the fix tried and reverted in docs/failures.md. Kept as the project rows ``fine_monotonic`` (every corner),
 ``fine_monotonic_mc`` (10 mismatch samples) and ``fine_kvco_ratio`` (printed: the .ac
 gain ratio is small-signal and reads higher than the oscillator's own, which the sweep
 judges). Not run: a fine transient sweep across the worst hand-over (listed in
@@ -73,7 +75,7 @@ Status: fixed. The clock bases of every HBT stage are held from vtest whatever i
 (a resistor divider on vtest for the first stage's bases, and bleeds on the emitter
 followers' outputs for the later ones), so with every tail off the HBTs' collector-emitter
 voltages stay near 1.3 V. ``div_idle`` (vtest 2.625 V, mission mode with test_en edges):
-largest HBT collector-emitter voltage 1.284 V at tt and 1.302 V at ff_cold. Kept as the
+largest HBT collector-emitter voltage at most 1.36 V over the four corners (CI run). Kept as the
 project rows ``idle_hbt_vce`` and ``idle_lv_max``; the latter misses at ff_cold (1.349 V,
 switching overshoot of the CML outputs above vdd = 1.32 V in test mode, not exposure to
 vtest) and stands in signoff/pending.

@@ -30,9 +30,32 @@ divide-by-128 gives the production tester the frequency at about 190 MHz.
 All figures are from the schematic: every block is transistors, with junction areas and
 estimated wire loads, and no block is drawn or extracted yet. No figure comes from a model.
 Runs: the CI run (`make test`, which runs `signoff run signoff/kemflux.toml`) of
-CI_DATE, whose table is left in build/signoff/kemflux/spec/table.md.
+2026-12-22 (schematic), whose table is left in build/signoff/kemflux/spec/table.md.
 
-RESULTS_TABLE
+| row (specification) | limit | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|
+| f at vtune 0.1 V (coverage_low) | <= 22.5 GHz | 21.60 | 21.92 | 21.94 | 21.20 | met |
+| f at vtune 1.0 V (coverage_high) | >= 25.5 GHz | 26.62 | 26.47 | 26.57 | 26.26 | met |
+| least rise between 50 mV steps (monotonic) | >= 0 MHz | 18.8 | 16.9 | 7.5 | 12.0 | met |
+| tuning gain, largest over smallest (kvco_ratio) | <= 3 | 1.87 | 1.90 | 2.66 | 2.52 | met |
+| core swing, peak differential, in band | 0.4 to 0.9 V | 0.63 to 0.81 | 0.43 to 0.71 | 0.51 to 0.68 | 0.77 to 0.89 | met |
+| mission-mode power (power) | <= 30 mW | 20.5 | | | | met |
+| LO at the mixer, test mode, least of three tunings (function) | >= 300 mV | 514 | 420 | 454 | 561 | met |
+| f_LO / f_div - 128, largest (count) | <= 0.1 | 0.002 | 0.004 | 0.0002 | 0.0008 | met |
+| start-up t90, worst tuning (startup) | <= 3 ns | 0.37 | 0.56 | 0.44 | 0.29 | met |
+| divider ratio, 22/24/26 GHz, vtest 2.375 V | 127.9 to 128.1 | 128.00 | 128.00 | 128.00 | 128.00 | met |
+| HBT Vce, vtest 2.625 V (hbt_vce) | <= 1.5 V | worst 1.315 over the corners | | | | met |
+| coverage, monotonic under mismatch (10 samples at tt) | as above | 21.84 / 26.43 GHz worst; least rise 13.7 MHz | | | | met |
+| kvco_ratio under mismatch (10 samples at tt) | <= 3 | 1.77 to 3.30 (2 of 10 over) | | | | pending |
+| phase noise at 10 MHz, Leeson estimate from .noise (stretch) | <= -110 dBc/Hz | -111.05 (an estimate) | | | | met (stretch) |
+| model, counter, reset, route, slack | | not built | | | | pending |
+
+The project's own rows (docs/review.md, doc/design_review.rst): B1's input 12.2 to 14.6 fF
+per side (<= 15); segmenter on-level >= 0.91 V and off-level 0.15 V at ff_cold; s2's
+drive slope >= 51 uA/V; gate drivers' phase margin 86 to 88 degrees; core pair Vds <= 1.17 V;
+least rise over 5 mV steps (.ac) 0.6 to 2.2 MHz at the corners, but below 0 in 4 of 10
+mismatch samples (pending); divider idle HBT Vce <= 1.36 V; lv devices of the divider
+1.349 V at ff_cold against 1.32 V (pending).
 
 The sweep at typical (`make sim`): frequency, tuning gain, core swing and the three gate
 drives against vtune; s1, s2 and s3 take over in that order.
@@ -46,7 +69,22 @@ with their best figures.
 
 ## CI time
 
-CI_TIME
+The CI run of 2026-12-22 (`bash .ci/run` on a clean clone, 8 cores, `make test`) took
+28 min 57 s of wall time and 221 CPU-minutes; `signoff run`'s spec check took 1627 s and
+the planted fault 98 s. Each bench's runs, from the run folders' times (runs share the 8
+cores, so a run's wall time grows with the load):
+
+| bench | runs | each (min) | sum (CPU-min) |
+|---|---|---|---|
+| sweep (4 corners, 10 mismatch samples) | 14 | 7.7 to 13.9 | 133 |
+| top | 4 | 9.0 to 15.5 | 46 |
+| divider | 20 | 0.6 to 1.1 | 15 |
+| startup | 4 | 2.7 to 3.9 | 13 |
+| div_idle | 4 | 0.8 to 1.3 | 4 |
+| fine (4 corners, 10 samples) | 14 | 0.1 | 1 |
+| noise, seg_dc, seg_loop, buf_cin | 13 | under 0.8 | 1.3 |
+
+buf_tran and bias_dc carry no row and are run by hand (`make bench B=buf_tran`).
 
 ## Tools
 

@@ -20,6 +20,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 bench:

@@ -84,7 +84,8 @@ cores, so a run's wall time grows with the load):
 | fine (4 corners, 10 samples) | 14 | 0.1 | 1 |
 | noise, seg_dc, seg_loop, buf_cin | 13 | under 0.8 | 1.3 |
 
-buf_tran and bias_dc carry no row and are run by hand (`make bench B=buf_tran`).
+A second CI run on a clean clone, after the pending list was completed, took 26 min 56 s
+and ended SIGNOFF OPEN (exit 0). buf_tran and bias_dc carry no row and are run by hand (`make bench B=buf_tran`).
 
 ## Tools
 

@@ -37,28 +37,7 @@ def read_ac_blocks(path):
     Rows are "freq vtune Re Im"; a block is a run of rows with one vtune. Raises
     MeasError on a missing file, a row that doesn't parse or has the wrong column count,
     a non-finite value, a block shorter than 5 points or with frequency not rising."""
-    try:
-        with open(path) as fh:
-            text = fh.read()
-    except OSError as exc:
-        raise km.MeasError(f"cannot read {path}: {exc}") from exc
-    rows = []
-    for num, line in enumerate(text.split("\n"), 1):
-        if not line.strip():
-            continue
-        parts = line.split()
-        if len(parts) != 4:
-            raise km.MeasError(f"{path}:{num}: {len(parts)} columns, expected 4")
-        try:
-            vals = [float(x) for x in parts]
-        except ValueError as exc:
-            raise km.MeasError(f"{path}:{num}: unparsed line: {line[:60]!r}") from exc
-        if not all(math.isfinite(x) for x in vals):
-            raise km.MeasError(f"{path}:{num}: non-finite value")
-        rows.append(vals)
-    if not rows:
-        raise km.MeasError(f"{path}: no data")
-    d = np.array(rows)
+    d = km.read_table(path, 4)
     cut = np.nonzero(np.abs(np.diff(d[:, 1])) > 1e-9)[0] + 1
     blocks = []
     for blk in np.split(d, cut):

@@ -12,11 +12,11 @@ class MeasError(Exception):
     """The input cannot give the figure asked for."""
 
 
-def read_wrdata(path, ncols):
-    """Read an ngspice `wrdata` file of ncols vectors: columns t v1 t v2 ... (pairs).
+def read_table(path, ncols):
+    """Read a whitespace table of ncols numbers a line (blank lines skipped) as an array.
 
-    Returns (t, [v1, v2, ...]). Raises MeasError on a missing file, a line that does not
-    parse, a wrong column count, non-finite values or time that does not rise.
+    Raises MeasError on a missing file, a wrong column count, a line that does not parse,
+    a non-finite value or no data at all.
     """
     try:
         with open(path) as fh:
@@ -28,17 +28,29 @@ def read_wrdata(path, ncols):
         if not line.strip():
             continue
         parts = line.split()
-        if len(parts) != 2 * ncols:
-            raise MeasError(f"{path}:{num}: {len(parts)} columns, expected {2 * ncols}")
+        if len(parts) != ncols:
+            raise MeasError(f"{path}:{num}: {len(parts)} columns, expected {ncols}")
         try:
-            rows.append([float(x) for x in parts])
+            vals = [float(x) for x in parts]
         except ValueError as exc:
             raise MeasError(f"{path}:{num}: unparsed line: {line[:60]!r}") from exc
-    if len(rows) < 3:
-        raise MeasError(f"{path}: only {len(rows)} data rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasError(f"{path}: non-finite values")
+        if not all(math.isfinite(x) for x in vals):
+            raise MeasError(f"{path}:{num}: non-finite value")
+        rows.append(vals)
+    if not rows:
+        raise MeasError(f"{path}: no data")
+    return np.array(rows)
+
+
+def read_wrdata(path, ncols):
+    """Read an ngspice `wrdata` file of ncols vectors: columns t v1 t v2 ... (pairs).
+
+    Returns (t, [v1, v2, ...]). Raises MeasError as read_table does, and on fewer than
+    three rows or time that does not rise.
+    """
+    data = read_table(path, 2 * ncols)
+    if len(data) < 3:
+        raise MeasError(f"{path}: only {len(data)} data rows")
     t = data[:, 0]
     if np.any(np.diff(t) < 0):
         raise MeasError(f"{path}: time does not rise")

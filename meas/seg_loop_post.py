@@ -59,28 +59,7 @@ def read_blocks(path):
     Raises MeasError on a missing file, a row that doesn't parse or has the wrong column
     count, a non-finite value, a block shorter than MIN_ROWS, a block whose driver, point,
     vtune or gate voltage changes inside it, or frequency that does not rise."""
-    try:
-        with open(path) as fh:
-            text = fh.read()
-    except OSError as exc:
-        raise km.MeasError(f"cannot read {path}: {exc}") from exc
-    rows = []
-    for num, line in enumerate(text.split("\n"), 1):
-        if not line.strip():
-            continue
-        parts = line.split()
-        if len(parts) != NCOL:
-            raise km.MeasError(f"{path}:{num}: {len(parts)} columns, expected {NCOL}")
-        try:
-            vals = [float(x) for x in parts]
-        except ValueError as exc:
-            raise km.MeasError(f"{path}:{num}: unparsed line: {line[:60]!r}") from exc
-        if not all(math.isfinite(x) for x in vals):
-            raise km.MeasError(f"{path}:{num}: non-finite value")
-        rows.append(vals)
-    if not rows:
-        raise km.MeasError(f"{path}: no data")
-    data = np.array(rows)
+    data = km.read_table(path, NCOL)
     # a new block starts where the frequency falls back (one .ac scan a block)
     starts = [0] + [i for i in range(1, len(data)) if data[i, 0] <= data[i - 1, 0]]
     ends = starts[1:] + [len(data)]

@@ -10,15 +10,14 @@
 * 1.08 V (Kemflux architecture, Blocks/kf_bias and the Modes table).
 .subckt kf_bias ibias en test_en icore ibuf iseg idiv vdd vss
 * ---- input: NMOS diode and a 1:1 copy that feeds the PMOS reference
-* 4u / 1u: long for matching; ~0.55 V at 100 uA
 * 8u / 2u, 2 fingers: long, so that the copy's drain at pg (about 0.1 V above the diode's)
 * moves its current by under 2%
 XMn0 ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=9.4u ps=17.4u
 XMn1 pg ibias vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=9.4u ps=17.4u
 * ---- PMOS reference and four 1:1 outputs
 * 32u / 1u, 8 fingers: Vsd,sat ~ 0.15 V at 100 uA, leaving compliance to ~0.75 V at 1.08 V;
-* L = 1u, since at 0.5u the outputs' drain voltages (0.45 to 0.6 V below the diode's) gave
-* 110 uA at tt and 92 uA at the slow corners (docs/failures.md)
+* L = 1u, since at 0.5u the outputs, whose drains sit 0.1 to 0.2 V from the diode's, copied
+* 15% low at ss_cold (bias_dc: ibuf 92.5 uA of about 109 uA in); now about 5 to 10% low
 XMp0 pg pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
 XMpc icore pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
 XMps iseg pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u

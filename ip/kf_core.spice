@@ -20,7 +20,7 @@
 XMa p n tail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=7.2p as=7.2p pd=48u ps=48u
 XMb n p tail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=7.2p as=7.2p pd=48u ps=48u
 * ---- tail: series enable switch and mirror
-* enable switch: 40u / 0.13u, ~ 30 mV drop at 2.4 mA with en at vdd, leaving the
+* enable switch: 40u / 0.13u, ~ 30 mV drop at 2.2 to 2.7 mA with en at vdd, leaving the
 * mirror its headroom at 1.08 V
 XMen tail en tm vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=12p as=12p pd=80u ps=80u
 * mirror 108:5 in 2u/0.25u fingers: 100 uA -> 2.16 mA by ratio (about 1.8 mA at ss_hot and
@@ -30,8 +30,8 @@ XMen tail en tm vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=12p as=12p pd=80u ps=80u
 * 0.87 V at the bottom of the band at ff_cold to about 0.45 V at mid-band at ss_hot; the
 * capped boost below lifts the mid-band. A first cut's uncapped boost on every gate drive
 * grew 3x from ss_hot to ff_cold and was removed (docs/failures.md). L 0.25u, not longer,
-* and no gate filter: the tail's gate (~0.5 pF) must settle from the reference's 1/gm within a fraction of a 4 ns
-* tuning step and of the start-up (a 0.5u tail behind an RC filter took 5 ns; failures)
+* and no gate filter: the tail's gate (~0.5 pF) must settle from the reference's 1/gm
+* within a fraction of a 4 ns tuning step and of the start-up (a 0.5u tail behind an RC filter took 5 ns; failures)
 XMref icore icore vss vss sg13_lv_nmos w=10u l=0.25u ng=5 ad=3p as=3p pd=20u ps=20u
 XMtail tm icore vss vss sg13_lv_nmos w=216u l=0.25u ng=108 ad=64.8p as=64.8p pd=432u ps=432u
 * ---- capped tail boost on s2's gate drive (mid-band, where the tank's Q is least)

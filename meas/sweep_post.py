@@ -2,8 +2,8 @@
 
 Reads $SIGNOFF_DIR/sweep.dat (columns written by benches/sweep.sp: core differential
 voltage, LO differential voltage, vdd current, vtest current, the two pair drain-source
-voltages, the three switch gate drives) and prints the sweep's figures as "name = value". Writes sweep_steps.csv, one
-row per tuning level, beside it. Exits non-zero if any level cannot be measured or has
+voltages, the three switch gate drives) and prints the sweep's figures as "name = value".
+Writes sweep_steps.csv, one row per tuning level, beside it. Exits non-zero if any level cannot be measured or has
 not settled.
 """
 import argparse

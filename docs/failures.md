@@ -60,12 +60,15 @@ Each entry says what failed, in which run, why, and what was changed. Runs are
   ff_cold. A wider pair (28u or 32u) was tried and rejected: at the same current it gave
   less swing (current-limited, not gm-limited) and pulled f(1.0 V) down by 6 to 11%.
 
-## Bias currents 10% high at typical and 8% low at the slow corners
-- Seen: bias_dc: icore 110 uA at tt; the buffer's copy 92.5 uA at ss_cold, from 100 uA in.
+## Bias copies low at the slow corners
+- Seen: bias_dc at ss_cold: the buffer's copy 92.5 uA. The bench feeds ibias 100 uA with
+  50 kohm in parallel, about 109 uA at ss_cold and 113 uA at tt, so the 110 uA read at tt
+  is the bench's input, not a mirror error; at ss_cold the copy was 15% low.
 - Cause: 0.5 um PMOS mirrors (and 1 um NMOS) whose outputs sit 0.1 to 0.2 V from the
-  diode's drain voltage: channel-length modulation, in opposite directions at 1.2 and 1.08 V.
-  The whole-IP sweep at ss_hot read about 10% less swing than a study fed an exact 100 uA.
-- Fix: PMOS 32u/1u and NMOS 8u/2u in kf_bias (same overdrive, longer channels).
+  diode's drain voltage: channel-length modulation.
+- Fix: PMOS 32u/1u and NMOS 8u/2u in kf_bias (same overdrive, longer channels): at ss_cold
+  icore 103.6 uA and ibuf 97.7 uA of about 109 uA in.
+
 ## Buffer first cut: LO 103 mV at the mixer (buf_tran, tt)
 - Seen: three sg13_lv CML stages (8u > 20u > 40u) gave lo_mv = 103 and div_mv = 118 from a
   0.4 V peak differential input at 26 GHz.

@@ -1,5 +1,5 @@
 # Kemflux: build, simulate and sign off.
-#   make sim     the main job: the mission-mode sweep at typical, and its plot in docs/
+#   make sim     the main job: the mission-mode sweep at typical, and its plot in doc/
 #   make test    what CI runs: the measurement tests, then signoff run on each configuration
 # One bench at one corner while designing: make bench B=sweep C=tt
 
@@ -12,7 +12,7 @@ C ?= tt
 
 sim:
 	signoff sim signoff/kemflux.toml sweep --corner tt
-	$(PYTHON) docs/plot_sweep.py build/signoff/kemflux.sim.sweep/spec/sweep/tt/sweep_steps.csv docs/sweep_tt.png
+	$(PYTHON) doc/plot_sweep.py build/signoff/kemflux.sim.sweep/spec/sweep/tt/sweep_steps.csv doc/sweep_tt.png
 
 test: pytest signoff
 

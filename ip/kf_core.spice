@@ -29,7 +29,7 @@ XMen tail en tm vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=12p as=12p pd=80u ps=80u
 * mid-band where s2 and s3 are both part-way on, so the in-band swing runs from about
 * 0.87 V at the bottom of the band at ff_cold to about 0.45 V at mid-band at ss_hot; the
 * capped boost below lifts the mid-band. A first cut's uncapped boost on every gate drive
-* grew 3x from ss_hot to ff_cold and was removed (docs/failures.md). L 0.25u, not longer,
+* grew 3x from ss_hot to ff_cold and was removed (doc/failures.md). L 0.25u, not longer,
 * and no gate filter: the tail's gate (~0.5 pF) must settle from the reference's 1/gm
 * within a fraction of a 4 ns tuning step and of the start-up (a 0.5u tail behind an RC filter took 5 ns; failures)
 XMref icore icore vss vss sg13_lv_nmos w=10u l=0.25u ng=5 ad=3p as=3p pd=20u ps=20u

@@ -60,7 +60,7 @@ mismatch samples (pending); divider idle HBT Vce <= 1.36 V; lv devices of the di
 The sweep at typical (`make sim`): frequency, tuning gain, core swing and the three gate
 drives against vtune; s1, s2 and s3 take over in that order.
 
-![sweep at typical](docs/sweep_tt.png)
+![sweep at typical](doc/sweep_tt.png)
 
 What is not met or not built yet stands in signoff/pending, which CI prints: the
 Verilog-A model, the test-mode counter with its reset test and flow, the drawn and extracted
@@ -98,7 +98,7 @@ and ended SIGNOFF OPEN (exit 0). buf_tran and bias_dc carry no row and are run b
 
 ## Set-up
 
-    make sim        # the main job: the mission-mode sweep at typical, and docs/sweep_tt.png
+    make sim        # the main job: the mission-mode sweep at typical, and doc/sweep_tt.png
     make test       # what CI runs (.ci/run): measurement tests, then signoff run on each configuration
 
 `make bench B=NAME C=CORNER` runs one bench at one corner while designing.

@@ -10,13 +10,13 @@
 * Block diagram: Kemflux architecture, first figure. Wire loads are estimates of the routes
 * between blocks (named cw_*), drawn from the kit's parasitic capacitor; they live here,
 * never in a leaf, and a leaf's own go when it is drawn and extracted.
-.subckt kemflux vdd vss vtest vtune ibias en test_en lop lon div_out
+.subckt kemflux vdd vss vtest vtune ibias en test_en lop lon div_out selft=1
 xbias ibias en test_en icore ibuf iseg idiv vdd vss kf_bias
 xseg  vtune vg1 vg2 vg3 iseg vdd vss kf_seg
 xcore p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore en vdd vss kf_core
 xtank p n vdd s1a s1b s2a s2b s3a s3b vss kf_tank
 xbuf  p n lop lon divp divn ibuf en vdd vss kf_buf
-xdiv  divp divn div_out idiv vtest vdd vss kf_div
+xdiv  divp divn div_out idiv vtest vdd vss kf_div selft={selft}
 * ---- estimated wire loads
 * core drains to the primary and to B1's gates: ~60 um of top metal each side, 0.05 fF/um
 xcw_p p vss cparasitic c=3f

@@ -25,22 +25,28 @@ SWING_TOL = 0.03     # and their swings within 3%
 BAND = (22.5e9, 25.5e9)
 
 
-def level_windows():
-    ends = [FIRST_END + k * STEP for k in range(LEVELS)]
-    return [(e - WINDOW, e) for e in ends]
+def level_windows(first=FIRST_END, step=STEP, window=WINDOW):
+    ends = [first + k * step for k in range(LEVELS)]
+    return [(e - window, e) for e in ends]
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sweep.dat"))
     ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    ap.add_argument("--vtest", type=float, default=float(os.environ.get("SIGNOFF_VTEST", "nan")))
+    ap.add_argument("--first", type=float, default=FIRST_END, help="end of the first level (s)")
+    ap.add_argument("--step", type=float, default=STEP, help="length of each later level (s)")
+    ap.add_argument("--window", type=float, default=WINDOW, help="measured window at each level's end (s)")
     args = ap.parse_args(argv)
     if not np.isfinite(args.vdd):
         raise km.MeasError("supply voltage unknown (SIGNOFF_VDD unset)")
+    if not np.isfinite(args.vtest):
+        raise km.MeasError("test supply voltage unknown (SIGNOFF_VTEST unset)")
     t, (vd, vlo, isup, itst, vdsa, vdsb, vg1, vg2, vg3) = km.read_wrdata(args.data, 9)
     vt = np.round(0.1 + 0.05 * np.arange(LEVELS), 3)
     f, sw, lo, pw, dset, vgs = [], [], [], [], [], []
-    for (t0, t1) in level_windows():
+    for (t0, t1) in level_windows(args.first, args.step, args.window):
         fk, dk = km.settled(t, vd, t0, t1, SETTLE_TOL)
         f.append(fk)
         dset.append(dk)
@@ -53,7 +59,7 @@ def main(argv=None):
         sel = (t >= t0) & (t <= t1)
         # mean power from both supplies over the window (trapezoidal average)
         p = args.vdd * np.trapezoid(isup[sel], t[sel]) / (t[sel][-1] - t[sel][0])
-        p += float(os.environ.get("SIGNOFF_VTEST", "2.5")) * np.trapezoid(itst[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+        p += args.vtest * np.trapezoid(itst[sel], t[sel]) / (t[sel][-1] - t[sel][0])
         pw.append(p)
         vgs.append([float(np.mean(v[sel])) for v in (vg1, vg2, vg3)])
     f = np.array(f)
@@ -67,7 +73,7 @@ def main(argv=None):
         fh.write("vtune_v,f_ghz,swing_v,lo_mv,p_mw,settle_pct,vg1_v,vg2_v,vg3_v\n")
         for k in range(LEVELS):
             fh.write(f"{vt[k]:.2f},{f[k]/1e9:.5f},{sw[k]:.4f},{lo[k]*1e3:.1f},{pw[k]*1e3:.3f},{dset[k]*100:.4f},{vgs[k][0]:.4f},{vgs[k][1]:.4f},{vgs[k][2]:.4f}\n")
-    late = t >= FIRST_END
+    late = t >= args.first
     print(f"f_low_ghz = {f[0] / 1e9:.5f}")
     print(f"f_high_ghz = {f[-1] / 1e9:.5f}")
     print(f"rise_min_mhz = {fig['rise_min'] / 1e6:.3f}")

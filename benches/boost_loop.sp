@@ -1,0 +1,39 @@
+Kemflux core: return ratio of the capped tail boost through the reference
+* kf_core alone, DC. The boost mirrors XMrb/XMcap's current back into the reference node,
+* which is the pin icore, so the loop is seen from the pin: its conductance is the
+* reference diode's less the returned part, T = 1 - Y_pin / g_diode. g_diode is taken at
+* the same pin voltage with vg2 = 0, where XMrb is off and nothing returns.
+* p and n sit at vdd (no tank: DC only), the secondaries at vss, en high.
+Vdd  vdds 0 {vdd}
+Rdd  vdds vdd 0.1
+Iin vdd icore dc 100u
+Rin vdd icore 10meg
+Ven en 0 {vdd}
+Vg1 vg1 0 0
+Vg2 vgs2 0 0
+Rg2 vgs2 vg2 1.5k
+Vg3 vg3 0 0
+
+xcore vdd vdd 0 0 0 0 0 0 vg1 vg2 vg3 icore en vdd 0 kf_core
+
+.csparam vtop = {vdd}
+.control
+* diode curve, nothing returned
+dc Iin 40u 200u 0.25u
+wrdata boost_ref.dat v(icore)
+
+* the pin's slope at 100 uA, vg2 from 0 to vdd
+set appendwrite
+setplot const
+let k = 0
+let vstep = 0.05
+while const.k * const.vstep <= vtop + 1e-6
+  let vg = const.k * const.vstep
+  alter vg2 dc = $&vg
+  dc Iin 99u 101u 0.5u
+  let vgate = v(vg2)
+  wrdata boost_pin.dat v(icore) vgate
+  let const.k = const.k + 1
+end
+.endc
+.end

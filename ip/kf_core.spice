@@ -19,21 +19,24 @@
 * tuning (Rp ~ 450 ohm), while adding only ~20 fF differential to the tank
 XMa p n tail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=7.2p as=7.2p pd=48u ps=48u
 XMb n p tail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=7.2p as=7.2p pd=48u ps=48u
-* ---- tail: series enable switch and mirror
-* enable switch: 40u / 0.13u, ~ 30 mV drop at 2.2 to 2.7 mA with en at vdd, leaving the
-* mirror its headroom at 1.08 V
-XMen tail en tm vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=12p as=12p pd=80u ps=80u
+* ---- tail: mirror with its enable switch at the source
+* The switch sits under the mirror, not above it. Above it, the pair's sources (floating
+* near vdd - Vth while off) shared charge with the mirror's grounded drain at enable and
+* kicked the swing to 1.3x its settled value (pair Vds 1.61 V at ff_cold). Here the mirror
+* stays in saturation and lets the tail down at its own current, so the swing rises
+* without overshoot.
+* 40u / 0.13u, ~30 mV at 2.2 to 2.7 mA with en at vdd
+XMen xs en vss vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=12p as=12p pd=80u ps=80u
+* always-on replica of XMen under the reference (2u, ~1:20), so the 108:5 ratio holds
+XMenr rs vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * mirror 108:5 in 2u/0.25u fingers: 100 uA -> 2.16 mA by ratio (about 1.8 mA at ss_hot and
 * 2.3 mA at ff_cold at the bottom of the band). Set from the swing at the corners, where it
 * is current-limited: Rp is highest near 22.5 GHz (only s1 part-way on) and least at
-* mid-band where s2 and s3 are both part-way on, so the in-band swing runs from about
-* 0.87 V at the bottom of the band at ff_cold to about 0.45 V at mid-band at ss_hot; the
-* capped boost below lifts the mid-band. A first cut's uncapped boost on every gate drive
-* grew 3x from ss_hot to ff_cold and was removed (doc/failures.md). L 0.25u, not longer,
-* and no gate filter: the tail's gate (~0.5 pF) must settle from the reference's 1/gm
-* within a fraction of a 4 ns tuning step and of the start-up (a 0.5u tail behind an RC filter took 5 ns; failures)
-XMref icore icore vss vss sg13_lv_nmos w=10u l=0.25u ng=5 ad=3p as=3p pd=20u ps=20u
-XMtail tm icore vss vss sg13_lv_nmos w=216u l=0.25u ng=108 ad=64.8p as=64.8p pd=432u ps=432u
+* mid-band where s2 and s3 are both part-way on; the capped boost below lifts the mid-band.
+* L 0.25u and no gate filter: the tail's gate (~0.5 pF) must settle from the reference's
+* 1/gm within a fraction of a 4 ns tuning step and of the start-up
+XMref icore icore rs vss sg13_lv_nmos w=10u l=0.25u ng=5 ad=3p as=3p pd=20u ps=20u
+XMtail tail icore xs vss sg13_lv_nmos w=216u l=0.25u ng=108 ad=64.8p as=64.8p pd=432u ps=432u
 * ---- capped tail boost on s2's gate drive (mid-band, where the tank's Q is least)
 * A replica of s2's switch (2u/1u, long for a gentle knee) conducts as vg2 enters s2's
 * window; XMcap, a 2u/0.25u copy of the reference (1:5), caps its current at a fifth of the
@@ -42,7 +45,7 @@ XMtail tm icore vss vss sg13_lv_nmos w=216u l=0.25u ng=108 ad=64.8p as=64.8p pd=
 * XMcap's gate is the reference node that the boost feeds: a positive current loop of gain
 * 0.2 at most (the cap settles at 100 uA x 0.2 / (1 - 0.2)), with no integrator in it.
 XMrb rb vg2 rc vss sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMcap rc icore vss vss sg13_lv_nmos w=2u l=0.25u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMcap rc icore rs vss sg13_lv_nmos w=2u l=0.25u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * 1:1 PMOS mirror into the reference; 4u/0.5u, Vsg about 0.5 V at 25 uA
 XMpb rb rb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=1.2p as=1.2p pd=8u ps=8u
 XMpo icore rb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=1.2p as=1.2p pd=8u ps=8u

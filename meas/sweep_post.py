@@ -16,6 +16,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kfmeas as km  # noqa: E402
 
 # the staircase of benches/sweep.sp
+T_EN = 0.5e-9         # en starts to rise
 FIRST_END = 12e-9     # level 0 (0.1 V) is held from 0 to 12 ns
 STEP = 4e-9           # each later level is held 4 ns
 LEVELS = 19           # 0.1 to 1.0 V in 0.05 V
@@ -73,7 +74,8 @@ def main(argv=None):
         fh.write("vtune_v,f_ghz,swing_v,lo_mv,p_mw,settle_pct,vg1_v,vg2_v,vg3_v\n")
         for k in range(LEVELS):
             fh.write(f"{vt[k]:.2f},{f[k]/1e9:.5f},{sw[k]:.4f},{lo[k]*1e3:.1f},{pw[k]*1e3:.3f},{dset[k]*100:.4f},{vgs[k][0]:.4f},{vgs[k][1]:.4f},{vgs[k][2]:.4f}\n")
-    late = t >= args.first
+    # pair stress from the en edge on: Vds of either device, and Vgd (= the swing, either sign)
+    on = t >= T_EN
     print(f"f_low_ghz = {f[0] / 1e9:.5f}")
     print(f"f_high_ghz = {f[-1] / 1e9:.5f}")
     print(f"rise_min_mhz = {fig['rise_min'] / 1e6:.3f}")
@@ -85,7 +87,7 @@ def main(argv=None):
     print(f"p_mw = {max(pw) * 1e3:.4f}")
     print(f"lo_min_mv = {min(lo) * 1e3:.2f}")
     print(f"settle_max_pct = {max(dset) * 100:.5f}")
-    print(f"vds_pair_max_v = {max(np.max(vdsa[late]), np.max(vdsb[late])):.4f}")
+    print(f"vds_pair_max_v = {max(np.max(vdsa[on]), np.max(vdsb[on]), np.max(np.abs(vd[on]))):.4f}")
     return 0
 
 

@@ -166,3 +166,24 @@ attempt below is a whole-IP sweep at the four corners (`signoff sim ... sweep --
 - Open, in signoff/pending: s1 entering well below 0.1 V at every corner and sample needs
   the drive's window start made less sensitive to mismatch (larger pair devices and source
   resistors in kf_seg), not only moved.
+
+## Start-up overshoot of the core pair (review R-3)
+- Seen: a 10 ns transient of the mission-mode IP at vtune 0.1 V, ff_cold, read from the en
+  edge on: the swing leapt to 1.56 V peak within 0.3 ns of en and decayed to its settled
+  1.10 V over several ns; the pair's Vds reached 1.61 V (settled 1.17 V). The startup bench
+  with its seeded noise start gave 1.59 V. The sweep's row read the pair only after 12 ns.
+- Cause: with the series switch above the tail mirror, the pair's sources float up to
+  about vdd - Vth (1.13 V) while en is low, and the mirror's drain sits at 0 V. At enable the
+  two nodes share charge, the pair's sources drop well below their working level (about
+  0.7 V) and the pair conducts far more than the tail current for a few hundred ps.
+- Tried, same run: 3 kohm of rppd in series with the switch's gate, 1.59 V; 20 kohm,
+  1.37 V with the core's t90 pushed to 1.1 ns at ff_cold; a small pull-down holding the
+  tail at vss while disabled, 1.66 V (worse: the pair then starts at full Vgs); the switch
+  moved under the mirror, 1.13 V, but the tail current fell by the switch's drop (settled
+  swing 0.95 V against 1.10 V).
+- Fix: the switch under the mirror (XMen at XMtail's source), with an always-on 2u replica
+  of it under the reference (XMenr, also under the boost's XMcap) so that the 108:5 ratio
+  holds. The mirror stays in saturation and lets the tail down at its own current. Startup
+  bench (seeded noise start): pair Vds 1.24 V at ff_cold and 1.18 V at ss_cold, settled 1.19
+  and 1.14 V; the core's t90 rises from 0.3 to 0.56 ns to 1.0 to 1.5 ns, because the mirror's
+  channel now forms at enable and draws its charge from the reference node.

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kfmeas as km  # noqa: E402
 
-LEVELS = [(0.1, 10e-9, 30e-9), (0.55, 40e-9, 60e-9), (1.0, 70e-9, 90e-9)]
+LEVELS = [(0.1, 11e-9, 29e-9), (0.55, 32e-9, 50e-9), (1.0, 53e-9, 71e-9)]
 
 
 def main():

@@ -1,0 +1,32 @@
+# CI time: where the sweep's time goes, and what was cut
+
+The sweep (the whole mission-mode IP, 19 tuning levels, about 1e5 time points) is run 14
+times by CI: four corners and ten mismatch samples. Its time sets the CI budget, so we
+measured each candidate cut on the same netlist (the first circuit's core) before
+making it, at tt and ss_cold. Runs were `signoff sim build/exp/exp.toml VARIANT --corner C
+--samples 0` on the 8-core machine, beside other jobs, so the CPU seconds below carry a
+load error of about 10%; the number of time points does not.
+
+| variant | corner | time points | CPU s | figures against the committed sweep |
+|---|---|---|---|---|
+| as committed: 12 ns first level, 4 ns levels, HBT self-heating on in the idle divider | tt | 103290 | 503 | reference |
+| as committed | ss_cold | 97474 | 489 | reference |
+| self-heating off in the idle divider (selft = 0) | tt | 103302 | 544 (heavier load) | every level's frequency within 0.31 MHz (0.001%), swing within 0.5 mV, power equal |
+| selft = 0, 3.5 ns levels | tt | 92065 | 495 | levels within 0.01%, settle check passed (0.021%) |
+| selft = 0, 3.5 ns levels | ss_cold | 86852 | 480 | fails the settle check at 34.5 to 36.5 ns (0.055% against 0.05%) |
+| selft = 0, 3 ns levels | tt | 80827 | 378 | fails the settle check at 31 to 33 ns (0.096%) |
+| selft = 0, 3 ns levels | ss_cold | 76255 | 362 | swing not settled at 13 to 15 ns (halves 0.885 and 0.857 V) |
+| selft = 0, KLU solver | tt | 103302 | 513 | kvco_ratio 1.8703 against 1.8687, the rest equal |
+
+What we kept: selft = 0 on the divider in the sweep, where no HBT carries current, so the
+thermal node is switched off exactly (the tool notes measured 13% on this bench). Shorter
+levels were dropped, because the settle check fails at ss_cold with 3.5 ns and at both
+corners with 3 ns: after a step the boost loop and the segmenter's drivers take about 2 ns
+to settle within 0.05%. The KLU solver was left off, because its gain was within the load
+error here and the kit's own start-up file warns that it does not work for every
+simulation. The first level stays at 12 ns, because the LO drifts by about 0.2% over the
+first 10 ns while the buffer's HBTs warm up (seen in the top bench at tt).
+
+The top bench (test mode, three tunings) went from 90 ns to 71 ns: 18 ns windows still hold
+three periods of div_out at 172 MHz, and a 3 ns settle after each step gives the same ratio
+(128.00) as before at 0.55 and 1.0 V.

@@ -34,7 +34,9 @@ Vtune vts 0 pwl(
 + 76n 0.90 76.1n 0.95 80n 0.95 80.1n 1.00 84n 1.00 )
 Rtune vts vtune 2k
 
-xi vdd 0 vtest vtune ibias en test_en lop lon div_out kemflux
+* selft = 0: the divider is idle and no HBT carries current, so its thermal nodes are
+* switched off exactly (13% of the run)
+xi vdd 0 vtest vtune ibias en test_en lop lon div_out kemflux selft=0
 * mixer inputs: 40 fF per side, kit MIM (5.16 um square)
 XCmp lop 0 cap_cmim w=5.16u l=5.16u
 XCmn lon 0 cap_cmim w=5.16u l=5.16u

@@ -1,14 +1,19 @@
 # Kemflux: build, simulate and sign off.
 #   make sim     the main job: the mission-mode sweep at typical, and its plot in doc/
-#   make test    what CI runs: the measurement tests, then signoff run on each configuration
+#   make layout  kf_core and kf_seg drawn by layout/kf_core.py: build/layout/*.gds, and the
+#                plots doc/layout_kf_core.png and doc/layout_kf_seg.png (generated, committed)
+#   make test    what CI runs: the measurement tests, the layout, then signoff run on each configuration
 # One bench at one corner while designing: make bench B=sweep C=tt
 
 PYTHON ?= python3
+# the kit's PCells need the klayout module, which the EDA Python has
+PYTHON_EXE ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= sweep
 C ?= tt
 
-.PHONY: sim test pytest signoff bench sweep top startup divider div_idle plots clean
+.PHONY: sim test pytest layout signoff bench sweep top startup divider div_idle plots clean
 
 sim:
 	signoff sim signoff/kemflux.toml sweep --corner tt
@@ -19,7 +24,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/kf_core.py build/layout doc
+
+signoff: layout
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 

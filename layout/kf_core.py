@@ -1,0 +1,320 @@
+#!/usr/bin/env python3
+# kf_core and kf_seg on IHP SG13G2, hand-placed rows of the kit's PCells.
+# Usage: kf_core.py GDS_DIR [PNG_DIR]
+import os
+import re
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+os.environ.setdefault("KLAYOUT_PATH", KIT)
+sys.path[:0] = [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+ACTIV, POLY, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (8, 0), (19, 0), (10, 0)
+METAL3, METAL5, TOPMETAL1, NWELL = (30, 0), (67, 0), (126, 0), (31, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
+
+TRACK = 0.28     # signal track on Metal2
+WIDE = 0.5       # supply and tail tracks
+CHANNEL = 1.0    # pitch of the Metal3 channels beside the rows
+ROW_GAP = 1.6
+
+
+# ---- schematic
+
+class Device:
+    def __init__(self, name, nodes, model, params):
+        self.name, self.nodes, self.model = name, nodes, model
+        self.w = params.get("w", 0.0)
+        self.l = params.get("l", 0.0)
+        self.ng = int(params.get("ng", 1))
+        self.b = int(params.get("b", 0))
+
+
+def micron(text):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    match = re.fullmatch(r"([-+0-9.e]+)([a-z]?)", text.lower())
+    return float(match.group(1)) * scale.get(match.group(2), 1e6)
+
+
+def read_subckt(cell):
+    with open(os.path.join(ROOT, "ip", cell + ".spice")) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    devices, ports, inside = {}, [], False
+    for line in text.splitlines():
+        words = line.split("*")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and words[1] == cell:
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            plain = [w for w in words[1:] if "=" not in w]
+            params = dict(w.split("=") for w in words[1:] if "=" in w)
+            params = {k: (micron(v) if k in "wl" else v) for k, v in params.items()}
+            devices[words[0]] = Device(words[0], plain[:-1], plain[-1], params)
+    return ports, devices
+
+
+# ---- drawing
+
+class Sheet:
+    """One cell: rows of devices with Metal2 tracks, joined by Metal3 channels."""
+
+    def __init__(self, layout, name, devices, ports):
+        self.layout, self.devices, self.ports = layout, devices, ports
+        self.cell = layout.create_cell(name)
+        self.drawn = set()
+        self.tracks = {}   # net -> [(y, x1, x2, width)]
+        self.top = 0.0
+        self.pcells = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, y1, x2, y2 = (grid(v) for v in (x1, y1, x2, y2))
+        index = self.layout.layer(*layer)
+        self.cell.shapes(index).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", dict(params))
+        return self.pcells[key]
+
+    def place(self, cell, x, y, rotate=0):
+        trans = pya.DCplxTrans(1.0, rotate, False, grid(x), grid(y))
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+    def via(self, bottom, top, x, y, **grid):
+        self.place(self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1, **grid), x, y)
+
+    def shapes(self, cell, layer):
+        region = pya.Region(cell.begin_shapes_rec(self.layout.layer(*layer)))
+        return sorted((poly.bbox().to_dtype(self.layout.dbu) for poly in region.merged().each()), key=lambda b: b.left)
+
+    def track(self, net, y, x1, x2, width=TRACK):
+        self.tracks.setdefault(net, []).append((y, x1, x2, width))
+        self.box(METAL2, x1, y - width / 2, x2, y + width / 2)
+
+    def take(self, name):
+        assert name not in self.drawn, name + " drawn twice"
+        self.drawn.add(name)
+        return self.devices[name]
+
+    # -- a row of MOS units: gates above, drains over the active, sources below, tap at the bottom
+    def mos_row(self, kind, units, dummies=True, wide=()):
+        """units: (instance, fingers) left to right; a device may be split over several units."""
+        tap_net = "vss" if kind == "nmos" else "vdd"
+        plan = []
+        for name, fingers in units:
+            device = self.devices[name]
+            plan.append((name, device, device.w / device.ng, fingers))
+        if dummies:
+            first, last = plan[0], plan[-1]
+            plan = [(None, first[1], first[2], 1)] + plan + [(None, last[1], last[2], 1)]
+        drains, gates, sources = [], [], []
+        for name, device, _, _ in plan:
+            if name is None:
+                continue
+            d, g, s, _ = device.nodes
+            for net, group in ((d, drains), (g, gates), (s, sources)):
+                if net not in group and not (group is sources and net == tap_net):
+                    group.append(net)
+        low = min(width for _, _, width, _ in plan)
+        high = max(width for _, _, width, _ in plan)
+        size = lambda net: WIDE if net in wide else TRACK
+        tap_height = 0.78 if kind == "nmos" else 1.0
+        y_source = stack(sources, -0.18, -1, size)
+        tap_top = (min(y_source.values()) - 0.6) if sources else -0.6
+        y0 = grid(self.top - tap_top + tap_height + (0.4 if kind == "pmos" else 0.0))
+        tap_top += y0
+        y_source = {net: y0 + y for net, y in y_source.items()}
+        y_gate = {net: y0 + y for net, y in stack(gates, high + 0.43, 1, size).items()}
+        spread = sum(size(net) for net in drains) + 0.27 * (len(drains) - 1)
+        assert spread <= low - 0.1, "drain tracks do not fit over the active"
+        y_drain = {net: y0 + y for net, y in stack(drains, (low - spread) / 2 - 0.27, 1, size).items()}
+
+        cells = [self.pcell(kind, w="%gu" % round(width * fingers, 3), l="%gu" % device.l, ng=str(fingers))
+                 for _, device, width, fingers in plan]
+        length = sum(self.shapes(cell, ACTIV)[0].width() + 0.3 for cell in cells) - 0.3
+        x0 = grid(-length / 2)
+        for (name, device, width, fingers), cell in zip(plan, cells):
+            self.place(cell, x0, y0)
+            strips = [x0 + (b.left + b.right) / 2 for b in self.shapes(cell, METAL1)]
+            fingers = [(x0 + b.left, x0 + b.right) for b in self.shapes(cell, POLY)]
+            x0 = grid(x0 + self.shapes(cell, ACTIV)[0].width() + 0.3)
+            top = y0 + width
+            self.box(POLY, fingers[0][0], top + 0.18, fingers[-1][1], top + 0.48)
+            contacts = [(a + b) / 2 for a, b in fingers] if len(fingers) == 1 else strips[1:-1:2]
+            for xc in contacts:
+                self.via("GatPoly", "Metal1", xc, top + 0.33)
+            self.box(METAL1, contacts[0] - 0.13, top + 0.25, contacts[-1] + 0.13, top + 0.41)
+            if name is None:
+                # dummy: gate, drain and source on the tap
+                self.box(METAL1, strips[0] - 0.08, top - 0.2, strips[0] + 0.08, top + 0.41)
+                self.box(METAL1, strips[0] - 0.08, top + 0.25, contacts[0], top + 0.41)
+                for xs in strips:
+                    self.box(METAL1, xs - 0.08, tap_top - 0.3, xs + 0.08, y0 + 0.1)
+                continue
+            self.drawn.add(name)
+            d, g, s, _ = device.nodes
+            middle = contacts[len(contacts) // 2]
+            self.box(METAL1, middle - 0.1, top + 0.3, middle + 0.1, y_gate[g])
+            self.via("Metal1", "Metal2", middle, y_gate[g])
+            for k, xs in enumerate(strips):
+                if k % 2:
+                    self.via("Metal1", "Metal2", xs, y_drain[d])
+                elif s == tap_net:
+                    self.box(METAL1, xs - 0.08, tap_top - 0.3, xs + 0.08, y0 + 0.1)
+                else:
+                    self.box(METAL1, xs - 0.08, y_source[s], xs + 0.08, y0 + 0.1)
+                    self.via("Metal1", "Metal2", xs, y_source[s])
+
+        left, right = -length / 2 - 0.2, length / 2 + 0.2
+        for net, y in list(y_drain.items()) + list(y_gate.items()):
+            self.track(net, y, left, right, WIDE if net in wide else TRACK)
+        for net, y in y_source.items():
+            self.track(net, y, left, right, WIDE if net in wide else TRACK)
+
+        # substrate or well tie along the whole row
+        tap = self.pcell("ptap1" if kind == "nmos" else "ntap1", w="%gu" % round(length, 2), l="%gu" % tap_height)
+        self.place(tap, -length / 2, tap_top - tap_height)
+        y_tap = tap_top - tap_height / 2
+        steps = max(1, int(length / 2.0))
+        for k in range(steps + 1):
+            self.via("Metal1", "Metal2", -length / 2 + 0.6 + k * (length - 1.2) / steps, y_tap)
+        self.track(tap_net, y_tap, left, right, 0.6)
+        if kind == "pmos":
+            self.box(NWELL, -length / 2 - 0.4, tap_top - tap_height - 0.4, length / 2 + 0.4, y0 + high + 0.31)
+        self.top = max(y_gate.values()) + 0.4 + ROW_GAP
+        return self
+
+    # -- wiring beside the rows
+    def channels(self, left, right):
+        """Metal3 channels: each net of left beside the left ends of the rows it spans, of right beside the right."""
+        placed = []
+        for side, nets in ((-1, left), (1, right)):
+            for net in nets:
+                tracks = self.tracks[net]
+                low = min(y for y, _, _, _ in tracks) - 0.3
+                high = max(y for y, _, _, _ in tracks) + 0.3
+                ends = [x1 if side < 0 else x2 for others in self.tracks.values()
+                        for y, x1, x2, _ in others if low - 1.0 < y < high + 1.0]
+                x = (min(ends) if side < 0 else max(ends)) + side * 0.8
+                for other_x, other_low, other_high in placed:
+                    if other_low < high + 0.5 and low - 0.5 < other_high and abs(other_x - x) < CHANNEL:
+                        x = other_x + side * CHANNEL
+                placed.append((x, low, high))
+                width = 0.8 if net in ("vdd", "vss") else 0.4
+                self.box(METAL3, x - width / 2, low, x + width / 2, high)
+                for y, x1, x2, w in tracks:
+                    self.box(METAL2, min(x1, x - 0.2), y - w / 2, max(x2, x + 0.2), y + w / 2)
+                    self.via("Metal2", "Metal3", x, y)
+                if net in self.ports:
+                    self.label(METAL3, net, x, (low + high) / 2, width)
+
+    def label(self, layer, net, x, y, width):
+        half = min(width, 0.3) / 2
+        self.box(PIN[layer], x - half, y - half, x + half, y + half)
+        index = self.layout.layer(*PIN[layer])
+        self.cell.shapes(index).insert(pya.DText(net, x, y))
+
+    def label_track(self, net, side):
+        y, x1, x2, w = self.tracks[net][0]
+        self.label(METAL2, net, x1 + w / 2 if side < 0 else x2 - w / 2, y, w)
+
+    def check(self):
+        missing = sorted(set(self.devices) - self.drawn)
+        extra = sorted(self.drawn - set(self.devices))
+        if missing or extra:
+            sys.exit("%s: schematic and layout differ; not drawn %s, not in the schematic %s"
+                     % (self.cell.name, missing, extra))
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def stack(nets, start, direction, size):
+    """Track centres from start outwards, 0.27 um apart."""
+    where, edge = {}, start + direction * 0.27
+    for net in nets:
+        where[net] = grid(edge + direction * size(net) / 2)
+        edge = where[net] + direction * (size(net) / 2 + 0.27)
+    return where
+
+
+def split(total, parts):
+    return [total // parts + (1 if k < total % parts else 0) for k in range(parts)]
+
+
+def centroid(a, b, count):
+    """a and b interleaved ABBA... in count units each."""
+    order = []
+    for k in range(count):
+        order += [a, b] if k % 2 == 0 else [b, a]
+    return order
+
+
+# ---- kf_core
+
+def draw_core(layout):
+    ports, devices = read_subckt("kf_core")
+    sheet = Sheet(layout, "kf_core", devices, ports)
+    ng = lambda name: devices[name].ng
+
+    # boost mirror, PMOS, interdigitated
+    sheet.mos_row("pmos", [(n, 1) for n in centroid("XMpb", "XMpo", ng("XMpb"))])
+
+    # tail mirror in two rows, the reference and the boost cap in the middle of each
+    tail = split(ng("XMtail"), 4)
+    ref = split(ng("XMref"), 2)
+    sheet.mos_row("nmos", [("XMtail", tail[0])] + [("XMref", 1)] * ref[0] + [("XMcap", 1)]
+                  + [("XMtail", tail[1])], wide=("tm",))
+    sheet.mos_row("nmos", [("XMtail", tail[2])] + [("XMref", 1)] * ref[1] + [("XMtail", tail[3])], wide=("tm",))
+
+    # enable switch and the boost's replica switch
+    sheet.mos_row("nmos", [("XMrb", ng("XMrb")), ("XMen", ng("XMen"))], wide=("tail", "tm"))
+
+    # cross-coupled pair, common centroid in 2-finger units
+    sheet.mos_row("nmos", [(n, 2) for n in centroid("XMa", "XMb", ng("XMa") // 2)], wide=("tail",))
+
+    # tuning switches, s1 nearest the pair
+    for k in (1, 2, 3):
+        sheet.mos_row("nmos", [("XMs%d" % k, ng("XMs%d" % k))], dummies=False)
+
+    sheet.channels(left=["p", "s1a", "s2a", "s3a", "vss", "tm", "icore"],
+                   right=["n", "s1b", "s2b", "s3b", "vdd", "tail", "rb", "rc", "vg2"])
+    for net, side in (("vg1", 1), ("vg3", 1), ("en", 1)):
+        sheet.label_track(net, side)
+    sheet.check()
+    return sheet.cell
+
+
+def render(layout, cell, path):
+    view = pya.LayoutView()
+    view.show_layout(layout, False)
+    view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
+    view.active_cellview().cell = cell
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 900, 700)
+
+
+def main():
+    out = sys.argv[1]
+    os.makedirs(out, exist_ok=True)
+    for name, draw in (("kf_core", draw_core),):
+        layout = pya.Layout()
+        layout.dbu = 0.001
+        cell = draw(layout)
+        layout.write(os.path.join(out, name + ".gds"), pya.SaveLayoutOptions())
+        if len(sys.argv) > 2:
+            render(layout, cell, os.path.join(sys.argv[2], "layout_%s.png" % name))
+
+
+if __name__ == "__main__":
+    main()

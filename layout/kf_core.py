@@ -14,7 +14,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 ACTIV, POLY, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (8, 0), (19, 0), (10, 0)
-METAL3, METAL5, TOPMETAL1, NWELL = (30, 0), (67, 0), (126, 0), (31, 0)
+METAL3, METAL4, METAL5, TOPMETAL1, NWELL = (30, 0), (50, 0), (67, 0), (126, 0), (31, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
 TRACK = 0.28     # signal track on Metal2
@@ -99,9 +99,9 @@ class Sheet:
         self.tracks.setdefault(net, []).append((y, x1, x2, width))
         self.box(METAL2, x1, y - width / 2, x2, y + width / 2)
 
-    def take(self, name):
-        assert name not in self.drawn, name + " drawn twice"
-        self.drawn.add(name)
+    def device(self, name):
+        if name not in self.devices:
+            sys.exit("%s: %s is drawn but not in the schematic" % (self.cell.name, name))
         return self.devices[name]
 
     # -- a row of MOS units: gates above, drains over the active, sources below, tap at the bottom
@@ -110,7 +110,7 @@ class Sheet:
         tap_net = "vss" if kind == "nmos" else "vdd"
         plan = []
         for name, fingers in units:
-            device = self.devices[name]
+            device = self.device(name)
             plan.append((name, device, device.w / device.ng, fingers))
         if dummies:
             first, last = plan[0], plan[-1]
@@ -192,9 +192,64 @@ class Sheet:
         self.top = max(y_gate.values()) + 0.4 + ROW_GAP
         return self
 
+    # -- a row of vertical bars (rppd or cmim): first node's tracks above, second's below
+    def bar_row(self, units, gap=0.6):
+        """units: (instance, top node) left to right; (None, net, like) is a dummy like that instance."""
+        plan = []
+        for name, top, *like in units:
+            device = self.device(like[0] if name is None else name)
+            a, b = device.nodes[:2]
+            bottom = top if name is None else (b if top == a else a)
+            plan.append((name, device, top, bottom))
+        tops, bottoms = [], []
+        for _, _, top, bottom in plan:
+            tops += [top] if top not in tops else []
+            bottoms += [bottom] if bottom not in bottoms else []
+        cap = plan[0][1].model == "cap_cmim"
+        size = lambda net: TRACK
+        margin = 1.4 if cap else 0.65
+        y_bottom = stack(bottoms, -margin, -1, size)
+        y0 = grid(self.top - min(y_bottom.values()) + 0.3)
+        high = max(device.l for _, device, _, _ in plan)
+        y_top = {net: y0 + y for net, y in stack(tops, high + margin + 0.45 * cap, 1, size).items()}
+        y_bottom = {net: y0 + y for net, y in y_bottom.items()}
+
+        cells = [self.pcell("cmim", w="%gu" % d.w, l="%gu" % d.l) if cap else
+                 self.pcell("rppd", w="%gu" % d.w, l="%gu" % d.l, b="0") for _, d, _, _ in plan]
+        widths = [cell.dbbox().width() for cell in cells]
+        length = sum(widths) + gap * (len(cells) - 1)
+        x = grid(-length / 2)
+        for (name, device, top, bottom), cell, width in zip(plan, cells, widths):
+            self.drawn.add(name) if name else None
+            x0 = grid(x - cell.dbbox().left)
+            self.place(cell, x0, y0)
+            xc = grid(x0 + device.w / 2)
+            x = grid(x + width + gap)
+            if cap:
+                # bottom plate (Metal5) down, top plate (TopMetal1) up; Metal3 and Metal4 of the
+                # via stacks widened to their least area
+                for y in (y_bottom[bottom], y_top[top]):
+                    self.box(METAL3, xc - 0.2, y - 0.2, xc + 0.2, y + 0.2)
+                    self.box(METAL4, xc - 0.2, y - 0.2, xc + 0.2, y + 0.2)
+                self.box(METAL5, xc - 0.3, y0, xc + 0.3, y_bottom[bottom])
+                self.via("Metal2", "Metal5", xc, y_bottom[bottom])
+                self.box(TOPMETAL1, xc - 0.82, y0 + device.l / 2, xc + 0.82, y_top[top])
+                self.via("Metal2", "TopMetal1", xc, y_top[top])
+                continue
+            self.box(METAL1, xc - 0.15, y0 - 0.3, xc + 0.15, y_bottom[bottom])
+            self.via("Metal1", "Metal2", xc, y_bottom[bottom])
+            self.box(METAL1, xc - 0.15, y0 + device.l + 0.3, xc + 0.15, y_top[top])
+            self.via("Metal1", "Metal2", xc, y_top[top])
+        for net, y in list(y_top.items()) + list(y_bottom.items()):
+            self.track(net, y, -length / 2 - 0.2, length / 2 + 0.2)
+        self.top = max(y_top.values()) + (1.2 if cap else 0.4) + ROW_GAP
+        return self
+
     # -- wiring beside the rows
     def channels(self, left, right):
         """Metal3 channels: each net of left beside the left ends of the rows it spans, of right beside the right."""
+        loose = [net for net, tracks in self.tracks.items()
+                 if (len(tracks) > 1 or net in self.ports) and net not in left + right]
         placed = []
         for side, nets in ((-1, left), (1, right)):
             for net in nets:
@@ -204,9 +259,9 @@ class Sheet:
                 ends = [x1 if side < 0 else x2 for others in self.tracks.values()
                         for y, x1, x2, _ in others if low - 1.0 < y < high + 1.0]
                 x = (min(ends) if side < 0 else max(ends)) + side * 0.8
-                for other_x, other_low, other_high in placed:
-                    if other_low < high + 0.5 and low - 0.5 < other_high and abs(other_x - x) < CHANNEL:
-                        x = other_x + side * CHANNEL
+                while any(other_low < high + 0.5 and low - 0.5 < other_high and abs(other_x - x) < CHANNEL
+                          for other_x, other_low, other_high in placed):
+                    x += side * CHANNEL / 2
                 placed.append((x, low, high))
                 width = 0.8 if net in ("vdd", "vss") else 0.4
                 self.box(METAL3, x - width / 2, low, x + width / 2, high)
@@ -215,6 +270,7 @@ class Sheet:
                     self.via("Metal2", "Metal3", x, y)
                 if net in self.ports:
                     self.label(METAL3, net, x, (low + high) / 2, width)
+        return loose
 
     def label(self, layer, net, x, y, width):
         half = min(width, 0.3) / 2
@@ -259,6 +315,12 @@ def centroid(a, b, count):
     return order
 
 
+def spread(a, count_a, b, count_b):
+    """a's units spread evenly among b's, symmetric about the middle."""
+    keys = [((k + 0.5) / count_a, a) for k in range(count_a)] + [((k + 0.5) / count_b, b) for k in range(count_b)]
+    return [name for _, name in sorted(keys, key=lambda key: (key[0], key[1] != a))]
+
+
 # ---- kf_core
 
 def draw_core(layout):
@@ -286,10 +348,62 @@ def draw_core(layout):
     for k in (1, 2, 3):
         sheet.mos_row("nmos", [("XMs%d" % k, ng("XMs%d" % k))], dummies=False)
 
-    sheet.channels(left=["p", "s1a", "s2a", "s3a", "vss", "tm", "icore"],
+    loose = sheet.channels(left=["p", "s1a", "s2a", "s3a", "vss", "tm", "icore"],
                    right=["n", "s1b", "s2b", "s3b", "vdd", "tail", "rb", "rc", "vg2"])
-    for net, side in (("vg1", 1), ("vg3", 1), ("en", 1)):
-        sheet.label_track(net, side)
+    for net in loose:
+        sheet.label_track(net, 1)
+    sheet.check()
+    return sheet.cell
+
+
+# ---- kf_seg
+
+def draw_seg(layout):
+    ports, devices = read_subckt("kf_seg")
+    sheet = Sheet(layout, "kf_seg", devices, ports)
+    ng = lambda name: devices[name].ng
+    units = lambda *names: [(name, 1) for name in names]
+    whole = lambda *names: [(name, ng(name)) for name in names]
+    pair = lambda a, b: units(*centroid(a, b, ng(a))) if ng(a) == ng(b) else units(*spread(a, ng(a), b, ng(b)))
+
+    # capacitors and feedback resistors of the gate drivers, then the drivers
+    sheet.bar_row([("XCf1", "vg1"), ("XCf2", "vg2"), ("XCf3", "vg3"), ("XCpd", "pd")], gap=1.2)
+    sheet.bar_row([("XRf1", "vg1"), ("XRf2", "vg2"), ("XRf3", "vg3")])
+    sheet.mos_row("nmos", whole("XMa1", "XMa2", "XMa3"))
+    sheet.mos_row("pmos", whole("XMb1", "XMb2", "XMb3"))
+
+    # bias: iseg's diode between its copies, then the PMOS diodes and the ladder's source
+    sheet.mos_row("nmos", whole("XMbo") + whole("XMbi") + whole("XMbo2"))
+    sheet.mos_row("pmos", whole("XMbp") + whole("XMbl") + whole("XMbd"))
+
+    # stage s1: mirror, then the PMOS pair
+    sheet.mos_row("nmos", pair("XM1d", "XM1k"))
+    sheet.mos_row("pmos", pair("XM1t", "XM1v"))
+
+    # stage s2: mirrors, foot pair, main pair with its keep-alive devices, PMOS mirrors
+    sheet.mos_row("nmos", pair("XM2nd", "XM2nk") + pair("XM2pd", "XM2pk"))
+    sheet.mos_row("pmos", pair("XM2pt", "XM2pv"))
+    sheet.mos_row("nmos", units("XK2t") + pair("XM2t", "XM2v") + units("XK2v"))
+    sheet.mos_row("pmos", pair("XM2td", "XM2tk"))
+    sheet.mos_row("pmos", pair("XM2vd", "XM2vc"))
+
+    # stage s3
+    sheet.mos_row("nmos", units("XK3t") + pair("XM3t", "XM3v") + units("XK3v"))
+    sheet.mos_row("pmos", pair("XM3td", "XM3tk"))
+    sheet.mos_row("nmos", pair("XM3nd", "XM3nk") + whole("XMc3"))
+    sheet.mos_row("pmos", pair("XM3vd", "XM3vc"))
+
+    # source resistors, each pair side by side, and the ladder with a dummy at each end
+    sheet.bar_row([("XR1t", "vdd"), ("XR1v", "vdd"), ("XR2pt", "vdd"), ("XR2pv", "vdd"),
+                   ("XR2t", "vss"), ("XR2v", "vss"), ("XR3t", "vss"), ("XR3v", "vss")])
+    sheet.bar_row([(None, "vss", "XRL1"), ("XRL1", "vss"), ("XRL2a", "t2p"), ("XRL2b", "t2p"),
+                   ("XRL3", "lt"), (None, "vss", "XRL3")])
+
+    loose = sheet.channels(left=["vss", "vtune", "iseg", "pd", "vg1", "vg2", "vg3", "x1", "x2", "x3", "lt", "t1",
+                         "t2", "t2p", "pb"],
+                   right=["vdd", "s1t", "s1v", "s2pt", "s2pv", "s2t", "s2v", "s3t", "s3v", "d1t", "d2t",
+                          "d2v", "n2", "d2pt", "d3t", "d3v", "n3"])
+    assert not loose, loose
     sheet.check()
     return sheet.cell
 
@@ -307,7 +421,7 @@ def render(layout, cell, path):
 def main():
     out = sys.argv[1]
     os.makedirs(out, exist_ok=True)
-    for name, draw in (("kf_core", draw_core),):
+    for name, draw in (("kf_core", draw_core), ("kf_seg", draw_seg)):
         layout = pya.Layout()
         layout.dbu = 0.001
         cell = draw(layout)

@@ -70,6 +70,8 @@ class Sheet:
         self.cell = layout.create_cell(name)
         self.drawn = set()
         self.tracks = {}   # net -> [(y, x1, x2, width)]
+        self.hooks = {}
+        self.rows = []     # (left, right, bottom, top)
         self.top = 0.0
         self.pcells = {}
 
@@ -95,6 +97,18 @@ class Sheet:
         region = pya.Region(cell.begin_shapes_rec(self.layout.layer(*layer)))
         return sorted((poly.bbox().to_dtype(self.layout.dbu) for poly in region.merged().each()), key=lambda b: b.left)
 
+    def hook(self, net, y, x, width=TRACK, bottom="Metal1", top="Metal2"):
+        """A via onto net's Metal2 track at height y; the track is drawn by close_row."""
+        self.via(bottom, top, x, y)
+        self.hooks.setdefault((net, y, width), []).append(x)
+
+    def close_row(self):
+        for (net, y, width), xs in self.hooks.items():
+            middle = (min(xs) + max(xs)) / 2
+            half = max((max(xs) - min(xs)) / 2 + 0.2, 0.4)
+            self.track(net, y, middle - half, middle + half, width)
+        self.hooks = {}
+
     def track(self, net, y, x1, x2, width=TRACK):
         self.tracks.setdefault(net, []).append((y, x1, x2, width))
         self.box(METAL2, x1, y - width / 2, x2, y + width / 2)
@@ -105,8 +119,20 @@ class Sheet:
         return self.devices[name]
 
     # -- a row of MOS units: gates above, drains over the active, sources below, tap at the bottom
-    def mos_row(self, kind, units, dummies=True, wide=()):
-        """units: (instance, fingers) left to right; a device may be split over several units."""
+    def mos_row(self, kind, units, dummies=True, wide=(), apart=False, turn=False):
+        """units: (instance, fingers) left to right; a device may be split over several units.
+        turn: the row is drawn in a subcell turned by 180 degrees about its centre."""
+        if turn:
+            outer, self.cell = self.cell, self.layout.create_cell("%s_turned%d" % (self.cell.name, len(self.rows)))
+            marks = {net: len(tracks) for net, tracks in self.tracks.items()}
+            self.mos_row(kind, units, dummies, wide, apart)
+            inner, self.cell = self.cell, outer
+            left, right, bottom, top = self.rows[-1]
+            middle = grid(bottom + top)
+            self.cell.insert(pya.DCellInstArray(inner.cell_index(), pya.DCplxTrans(1, 180, False, 0, middle)))
+            for net, tracks in self.tracks.items():
+                tracks[marks.get(net, 0):] = [(middle - y, -x2, -x1, w) for y, x1, x2, w in tracks[marks.get(net, 0):]]
+            return self
         tap_net = "vss" if kind == "nmos" else "vdd"
         plan = []
         for name, fingers in units:
@@ -127,15 +153,18 @@ class Sheet:
         high = max(width for _, _, width, _ in plan)
         size = lambda net: WIDE if net in wide else TRACK
         tap_height = 0.78 if kind == "nmos" else 1.0
-        y_source = stack(sources, -0.18, -1, size)
+        y_source = stack(sources, -0.6 if apart else -0.18, -1, size)
         tap_top = (min(y_source.values()) - 0.6) if sources else -0.6
         y0 = grid(self.top - tap_top + tap_height + (0.4 if kind == "pmos" else 0.0))
         tap_top += y0
         y_source = {net: y0 + y for net, y in y_source.items()}
-        y_gate = {net: y0 + y for net, y in stack(gates, high + 0.43, 1, size).items()}
+        y_gate = {net: y0 + y for net, y in stack(gates, high + 0.43, 1, size, 1.0 if apart else 0.27).items()}
         spread = sum(size(net) for net in drains) + 0.27 * (len(drains) - 1)
         assert spread <= low - 0.1, "drain tracks do not fit over the active"
         y_drain = {net: y0 + y for net, y in stack(drains, (low - spread) / 2 - 0.27, 1, size).items()}
+        if apart and len(drains) == 2:
+            # drains of a cross-coupled pair at the active's edges, to keep them apart
+            y_drain = dict(zip(drains, (grid(y0 + 0.3), grid(y0 + low - 0.3))))
 
         cells = [self.pcell(kind, w="%gu" % round(width * fingers, 3), l="%gu" % device.l, ng=str(fingers))
                  for _, device, width, fingers in plan]
@@ -163,21 +192,18 @@ class Sheet:
             d, g, s, _ = device.nodes
             middle = contacts[len(contacts) // 2]
             self.box(METAL1, middle - 0.1, top + 0.3, middle + 0.1, y_gate[g])
-            self.via("Metal1", "Metal2", middle, y_gate[g])
+            self.hook(g, y_gate[g], middle, size(g))
             for k, xs in enumerate(strips):
                 if k % 2:
-                    self.via("Metal1", "Metal2", xs, y_drain[d])
+                    self.hook(d, y_drain[d], xs, size(d))
                 elif s == tap_net:
                     self.box(METAL1, xs - 0.08, tap_top - 0.3, xs + 0.08, y0 + 0.1)
                 else:
                     self.box(METAL1, xs - 0.08, y_source[s], xs + 0.08, y0 + 0.1)
-                    self.via("Metal1", "Metal2", xs, y_source[s])
+                    self.hook(s, y_source[s], xs, size(s))
 
+        self.close_row()
         left, right = -length / 2 - 0.2, length / 2 + 0.2
-        for net, y in list(y_drain.items()) + list(y_gate.items()):
-            self.track(net, y, left, right, WIDE if net in wide else TRACK)
-        for net, y in y_source.items():
-            self.track(net, y, left, right, WIDE if net in wide else TRACK)
 
         # substrate or well tie along the whole row
         tap = self.pcell("ptap1" if kind == "nmos" else "ntap1", w="%gu" % round(length, 2), l="%gu" % tap_height)
@@ -189,6 +215,7 @@ class Sheet:
         self.track(tap_net, y_tap, left, right, 0.6)
         if kind == "pmos":
             self.box(NWELL, -length / 2 - 0.4, tap_top - tap_height - 0.4, length / 2 + 0.4, y0 + high + 0.31)
+        self.rows.append((-length / 2 - 0.4, length / 2 + 0.4, self.top, max(y_gate.values()) + 0.4))
         self.top = max(y_gate.values()) + 0.4 + ROW_GAP
         return self
 
@@ -208,10 +235,10 @@ class Sheet:
         cap = plan[0][1].model == "cap_cmim"
         size = lambda net: TRACK
         margin = 1.4 if cap else 0.65
-        y_bottom = stack(bottoms, -margin, -1, size)
+        y_bottom = stack(bottoms, -margin, -1, size, 0.8)
         y0 = grid(self.top - min(y_bottom.values()) + 0.3)
         high = max(device.l for _, device, _, _ in plan)
-        y_top = {net: y0 + y for net, y in stack(tops, high + margin + 0.45 * cap, 1, size).items()}
+        y_top = {net: y0 + y for net, y in stack(tops, high + margin + 0.45 * cap, 1, size, 0.8).items()}
         y_bottom = {net: y0 + y for net, y in y_bottom.items()}
 
         cells = [self.pcell("cmim", w="%gu" % d.w, l="%gu" % d.l) if cap else
@@ -232,16 +259,16 @@ class Sheet:
                     self.box(METAL3, xc - 0.2, y - 0.2, xc + 0.2, y + 0.2)
                     self.box(METAL4, xc - 0.2, y - 0.2, xc + 0.2, y + 0.2)
                 self.box(METAL5, xc - 0.3, y0, xc + 0.3, y_bottom[bottom])
-                self.via("Metal2", "Metal5", xc, y_bottom[bottom])
+                self.hook(bottom, y_bottom[bottom], xc, bottom="Metal2", top="Metal5")
                 self.box(TOPMETAL1, xc - 0.82, y0 + device.l / 2, xc + 0.82, y_top[top])
-                self.via("Metal2", "TopMetal1", xc, y_top[top])
+                self.hook(top, y_top[top], xc, bottom="Metal2", top="TopMetal1")
                 continue
             self.box(METAL1, xc - 0.15, y0 - 0.3, xc + 0.15, y_bottom[bottom])
-            self.via("Metal1", "Metal2", xc, y_bottom[bottom])
+            self.hook(bottom, y_bottom[bottom], xc)
             self.box(METAL1, xc - 0.15, y0 + device.l + 0.3, xc + 0.15, y_top[top])
-            self.via("Metal1", "Metal2", xc, y_top[top])
-        for net, y in list(y_top.items()) + list(y_bottom.items()):
-            self.track(net, y, -length / 2 - 0.2, length / 2 + 0.2)
+            self.hook(top, y_top[top], xc)
+        self.close_row()
+        self.rows.append((-length / 2 - 0.4, length / 2 + 0.4, self.top, max(y_top.values()) + 1.2))
         self.top = max(y_top.values()) + (1.2 if cap else 0.4) + ROW_GAP
         return self
 
@@ -256,14 +283,15 @@ class Sheet:
                 tracks = self.tracks[net]
                 low = min(y for y, _, _, _ in tracks) - 0.3
                 high = max(y for y, _, _, _ in tracks) + 0.3
-                ends = [x1 if side < 0 else x2 for others in self.tracks.values()
-                        for y, x1, x2, _ in others if low - 1.0 < y < high + 1.0]
-                x = (min(ends) if side < 0 else max(ends)) + side * 0.8
-                while any(other_low < high + 0.5 and low - 0.5 < other_high and abs(other_x - x) < CHANNEL
-                          for other_x, other_low, other_high in placed):
-                    x += side * CHANNEL / 2
-                placed.append((x, low, high))
                 width = 0.8 if net in ("vdd", "vss") else 0.4
+                ends = [x1 if side < 0 else x2 for x1, x2, bottom, top in self.rows
+                        if bottom < high and low < top]
+                x = (min(ends) if side < 0 else max(ends)) + side * 0.8
+                while any(other_low < high + 0.5 and low - 0.5 < other_high
+                          and abs(other_x - x) < (width + other_width) / 2 + 0.6
+                          for other_x, other_low, other_high, other_width in placed):
+                    x += side * CHANNEL / 2
+                placed.append((x, low, high, width))
                 self.box(METAL3, x - width / 2, low, x + width / 2, high)
                 for y, x1, x2, w in tracks:
                     self.box(METAL2, min(x1, x - 0.2), y - w / 2, max(x2, x + 0.2), y + w / 2)
@@ -294,12 +322,12 @@ def grid(value):
     return round(value / 0.005) * 0.005
 
 
-def stack(nets, start, direction, size):
-    """Track centres from start outwards, 0.27 um apart."""
+def stack(nets, start, direction, size, space=0.27):
+    """Track centres from start outwards, space apart (0.27 um: M2.e)."""
     where, edge = {}, start + direction * 0.27
     for net in nets:
         where[net] = grid(edge + direction * size(net) / 2)
-        edge = where[net] + direction * (size(net) / 2 + 0.27)
+        edge = where[net] + direction * (size(net) / 2 + space)
     return where
 
 
@@ -341,8 +369,12 @@ def draw_core(layout):
     # enable switch and the boost's replica switch
     sheet.mos_row("nmos", [("XMrb", ng("XMrb")), ("XMen", ng("XMen"))], wide=("tail", "tm"))
 
-    # cross-coupled pair, common centroid in 2-finger units
-    sheet.mos_row("nmos", [(n, 2) for n in centroid("XMa", "XMb", ng("XMa") // 2)], wide=("tail",))
+    # cross-coupled pair, common centroid in two rows of single fingers; the upper row holds
+    # the lower one's image turned by 180 degrees with XMa and XMb exchanged, so that n's
+    # routes are p's turned about the pair's centre
+    half = ng("XMa") // 2
+    sheet.mos_row("nmos", [(n, 1) for n in centroid("XMa", "XMb", half)], apart=True)
+    sheet.mos_row("nmos", [(n, 1) for n in centroid("XMb", "XMa", half)], apart=True, turn=True)
 
     # tuning switches, s1 nearest the pair
     for k in (1, 2, 3):
@@ -366,43 +398,49 @@ def draw_seg(layout):
     whole = lambda *names: [(name, ng(name)) for name in names]
     pair = lambda a, b: units(*centroid(a, b, ng(a))) if ng(a) == ng(b) else units(*spread(a, ng(a), b, ng(b)))
 
-    # capacitors and feedback resistors of the gate drivers, then the drivers
-    sheet.bar_row([("XCf1", "vg1"), ("XCf2", "vg2"), ("XCf3", "vg3"), ("XCpd", "pd")], gap=1.2)
-    sheet.bar_row([("XRf1", "vg1"), ("XRf2", "vg2"), ("XRf3", "vg3")])
-    sheet.mos_row("nmos", whole("XMa1", "XMa2", "XMa3"))
-    sheet.mos_row("pmos", whole("XMb1", "XMb2", "XMb3"))
+    # the pairs' source resistors, each pair side by side, then the drivers' bias capacitor
+    sheet.bar_row([("XR1t", "vdd"), ("XR1v", "vdd"), ("XR3t", "vss"), ("XR3v", "vss"),
+                   ("XR2pt", "vdd"), ("XR2pv", "vdd"), ("XR2t", "vss"), ("XR2v", "vss")])
+    sheet.bar_row([("XCpd", "pd")])
 
     # bias: iseg's diode between its copies, then the PMOS diodes and the ladder's source
     sheet.mos_row("nmos", whole("XMbo") + whole("XMbi") + whole("XMbo2"))
     sheet.mos_row("pmos", whole("XMbp") + whole("XMbl") + whole("XMbd"))
 
-    # stage s1: mirror, then the PMOS pair
-    sheet.mos_row("nmos", pair("XM1d", "XM1k"))
-    sheet.mos_row("pmos", pair("XM1t", "XM1v"))
-
-    # stage s2: mirrors, foot pair, main pair with its keep-alive devices, PMOS mirrors
-    sheet.mos_row("nmos", pair("XM2nd", "XM2nk") + pair("XM2pd", "XM2pk"))
-    sheet.mos_row("pmos", pair("XM2pt", "XM2pv"))
-    sheet.mos_row("nmos", units("XK2t") + pair("XM2t", "XM2v") + units("XK2v"))
-    sheet.mos_row("pmos", pair("XM2td", "XM2tk"))
-    sheet.mos_row("pmos", pair("XM2vd", "XM2vc"))
-
-    # stage s3
-    sheet.mos_row("nmos", units("XK3t") + pair("XM3t", "XM3v") + units("XK3v"))
-    sheet.mos_row("pmos", pair("XM3td", "XM3tk"))
-    sheet.mos_row("nmos", pair("XM3nd", "XM3nk") + whole("XMc3"))
-    sheet.mos_row("pmos", pair("XM3vd", "XM3vc"))
-
-    # source resistors, each pair side by side, and the ladder with a dummy at each end
-    sheet.bar_row([("XR1t", "vdd"), ("XR1v", "vdd"), ("XR2pt", "vdd"), ("XR2pv", "vdd"),
-                   ("XR2t", "vss"), ("XR2v", "vss"), ("XR3t", "vss"), ("XR3v", "vss")])
+    # the ladder, one string with a dummy at each end
     sheet.bar_row([(None, "vss", "XRL1"), ("XRL1", "vss"), ("XRL2a", "t2p"), ("XRL2b", "t2p"),
                    ("XRL3", "lt"), (None, "vss", "XRL3")])
 
-    loose = sheet.channels(left=["vss", "vtune", "iseg", "pd", "vg1", "vg2", "vg3", "x1", "x2", "x3", "lt", "t1",
-                         "t2", "t2p", "pb"],
-                   right=["vdd", "s1t", "s1v", "s2pt", "s2pv", "s2t", "s2v", "s3t", "s3v", "d1t", "d2t",
-                          "d2v", "n2", "d2pt", "d3t", "d3v", "n3"])
+    # stage s3: pair with its keep-alive devices, then mirrors
+    sheet.mos_row("nmos", units("XK3t") + pair("XM3t", "XM3v") + units("XK3v"))
+    sheet.mos_row("pmos", pair("XM3vd", "XM3vc"))
+    sheet.mos_row("nmos", pair("XM3nd", "XM3nk") + whole("XMc3"))
+    sheet.mos_row("pmos", pair("XM3td", "XM3tk"))
+
+    # stage s2: main pair, mirrors, foot pair
+    sheet.mos_row("nmos", units("XK2t") + pair("XM2t", "XM2v") + units("XK2v"))
+    sheet.mos_row("pmos", pair("XM2vd", "XM2vc"))
+    sheet.mos_row("nmos", pair("XM2nd", "XM2nk") + pair("XM2pd", "XM2pk"))
+    sheet.mos_row("pmos", pair("XM2pt", "XM2pv"))
+    sheet.mos_row("pmos", pair("XM2td", "XM2tk"))
+
+    # stage s1
+    sheet.mos_row("nmos", pair("XM1d", "XM1k"))
+    sheet.mos_row("pmos", pair("XM1t", "XM1v"))
+
+    # gate drivers last, next to the stages' outputs: s2's drive leaves to the right, s1's
+    # and s3's to the left, so that no two gate drives or driver inputs run side by side
+    sheet.mos_row("nmos", whole("XMa1", "XMa3", "XMa2"))
+    sheet.mos_row("pmos", whole("XMb1", "XMb3", "XMb2"))
+    sheet.bar_row([("XCf1", "vg1"), ("XCf3", "vg3"), ("XCf2", "vg2")], gap=1.2)
+    sheet.bar_row([("XRf1", "vg1"), ("XRf3", "vg3"), ("XRf2", "vg2")], gap=1.2)
+
+    # channels in order outwards: a quiet net that spans both lies between the gate drives,
+    # and between the drivers' inputs
+    loose = sheet.channels(left=["vg1", "vss", "vg3", "x1", "vdd", "x3", "pd", "iseg", "lt", "t2p", "pb",
+                                 "t1", "vtune", "t2"],
+                           right=["vg2", "x2", "s1t", "s1v", "s2pt", "s2pv", "s2t", "s2v", "s3t", "s3v",
+                                  "d1t", "d2t", "d2v", "n2", "d2pt", "d3t", "d3v", "n3"])
     assert not loose, loose
     sheet.check()
     return sheet.cell
@@ -415,7 +453,8 @@ def render(layout, cell, path):
     view.active_cellview().cell = cell
     view.max_hier()
     view.zoom_fit()
-    view.save_image(path, 900, 700)
+    box = cell.dbbox()
+    view.save_image(path, max(400, int(1000 * box.width() / box.height())), 1000)
 
 
 def main():

@@ -13,7 +13,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-ACTIV, POLY, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (8, 0), (19, 0), (10, 0)
+ACTIV, POLY, METAL1, METAL2 = (1, 0), (5, 0), (8, 0), (10, 0)
 METAL3, METAL4, METAL5, TOPMETAL1, NWELL = (30, 0), (50, 0), (67, 0), (126, 0), (31, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
@@ -31,7 +31,6 @@ class Device:
         self.w = params.get("w", 0.0)
         self.l = params.get("l", 0.0)
         self.ng = int(params.get("ng", 1))
-        self.b = int(params.get("b", 0))
 
 
 def micron(text):
@@ -86,12 +85,12 @@ class Sheet:
             self.pcells[key] = self.layout.create_cell(name, "SG13_dev", dict(params))
         return self.pcells[key]
 
-    def place(self, cell, x, y, rotate=0):
-        trans = pya.DCplxTrans(1.0, rotate, False, grid(x), grid(y))
+    def place(self, cell, x, y):
+        trans = pya.DCplxTrans(1.0, 0, False, grid(x), grid(y))
         self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
-    def via(self, bottom, top, x, y, **grid):
-        self.place(self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1, **grid), x, y)
+    def via(self, bottom, top, x, y):
+        self.place(self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1), x, y)
 
     def shapes(self, cell, layer):
         region = pya.Region(cell.begin_shapes_rec(self.layout.layer(*layer)))
@@ -127,7 +126,7 @@ class Sheet:
             marks = {net: len(tracks) for net, tracks in self.tracks.items()}
             self.mos_row(kind, units, dummies, wide, apart)
             inner, self.cell = self.cell, outer
-            left, right, bottom, top = self.rows[-1]
+            *_, bottom, top = self.rows[-1]
             middle = grid(bottom + top)
             self.cell.insert(pya.DCellInstArray(inner.cell_index(), pya.DCplxTrans(1, 180, False, 0, middle)))
             for net, tracks in self.tracks.items():
@@ -247,7 +246,8 @@ class Sheet:
         length = sum(widths) + gap * (len(cells) - 1)
         x = grid(-length / 2)
         for (name, device, top, bottom), cell, width in zip(plan, cells, widths):
-            self.drawn.add(name) if name else None
+            if name:
+                self.drawn.add(name)
             x0 = grid(x - cell.dbbox().left)
             self.place(cell, x0, y0)
             xc = grid(x0 + device.w / 2)

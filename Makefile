@@ -2,6 +2,7 @@
 #   make sim     the main job: the mission-mode sweep at typical, and its plot in doc/
 #   make layout  kf_core and kf_seg drawn by layout/kf_core.py: build/layout/*.gds, and the
 #                plots doc/layout_kf_core.png and doc/layout_kf_seg.png (generated, committed)
+#   make extract their extraction, with each device's fingers merged (what the benches simulate)
 #   make test    what CI runs: the measurement tests, the layout, then signoff run on each configuration
 # One bench at one corner while designing: make bench B=sweep C=tt
 
@@ -13,9 +14,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= sweep
 C ?= tt
 
-.PHONY: sim test pytest layout signoff bench sweep top startup divider div_idle plots clean
+.PHONY: sim test pytest layout extract signoff bench sweep top startup divider div_idle plots clean
 
-sim:
+sim: extract
 	signoff sim signoff/kemflux.toml sweep --corner tt
 	$(PYTHON) doc/plot_sweep.py build/signoff/kemflux.sim.sweep/spec/sweep/tt/sweep_steps.csv doc/sweep_tt.png
 
@@ -27,14 +28,19 @@ pytest:
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/kf_core.py build/layout doc
 
-signoff: layout
+extract: layout
+	signoff extract signoff/kf_core.toml kf_core kf_seg
+	for c in kf_core kf_seg; do \
+	  $(PYTHON) layout/merge_fingers.py ip/$$c.spice build/extracted/$$c.spice build/extracted/$$c.merged.spice; done
+
+signoff: extract
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-bench:
+bench: extract
 	signoff sim signoff/kemflux.toml $(B) --corner $(C)
 
-sweep top startup divider div_idle:
+sweep top startup divider div_idle: extract
 	signoff sim signoff/kemflux.toml $@ --corner $(C)
 
 clean:

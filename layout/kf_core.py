@@ -120,6 +120,7 @@ class Sheet:
     # -- a row of MOS units: gates above, drains over the active, sources below, tap at the bottom
     def mos_row(self, kind, units, dummies=True, wide=(), apart=False, turn=False):
         """units: (instance, fingers) left to right; a device may be split over several units.
+        (instances, None) is one active whose fingers belong to those instances in turn.
         turn: the row is drawn in a subcell turned by 180 degrees about its centre."""
         if turn:
             outer, self.cell = self.cell, self.layout.create_cell("%s_turned%d" % (self.cell.name, len(self.rows)))
@@ -135,6 +136,10 @@ class Sheet:
         tap_net = "vss" if kind == "nmos" else "vdd"
         plan = []
         for name, fingers in units:
+            if isinstance(name, tuple):
+                device = self.device(name[0])
+                plan.append((name, device, device.w / device.ng, len(name)))
+                continue
             device = self.device(name)
             plan.append((name, device, device.w / device.ng, fingers))
         if dummies:
@@ -142,12 +147,11 @@ class Sheet:
             plan = [(None, first[1], first[2], 1)] + plan + [(None, last[1], last[2], 1)]
         drains, gates, sources = [], [], []
         for name, device, _, _ in plan:
-            if name is None:
-                continue
-            d, g, s, _ = device.nodes
-            for net, group in ((d, drains), (g, gates), (s, sources)):
-                if net not in group and not (group is sources and net == tap_net):
-                    group.append(net)
+            for member in (name if isinstance(name, tuple) else [name] if name else []):
+                d, g, s, _ = self.device(member).nodes
+                for net, group in ((d, drains), (g, gates), (s, sources)):
+                    if net not in group and not (group is sources and net == tap_net):
+                        group.append(net)
         low = min(width for _, _, width, _ in plan)
         high = max(width for _, _, width, _ in plan)
         size = lambda net: WIDE if net in wide else TRACK
@@ -175,6 +179,9 @@ class Sheet:
             fingers = [(x0 + b.left, x0 + b.right) for b in self.shapes(cell, POLY)]
             x0 = grid(x0 + self.shapes(cell, ACTIV)[0].width() + 0.3)
             top = y0 + width
+            if isinstance(name, tuple):
+                self.shared(name, strips, fingers, top, y_gate, y_drain, y_source, size, tap_net, tap_top, y0)
+                continue
             self.box(POLY, fingers[0][0], top + 0.18, fingers[-1][1], top + 0.48)
             contacts = [(a + b) / 2 for a, b in fingers] if len(fingers) == 1 else strips[1:-1:2]
             for xc in contacts:
@@ -217,6 +224,39 @@ class Sheet:
         self.rows.append((-length / 2 - 0.4, length / 2 + 0.4, self.top, max(y_gate.values()) + 0.4))
         self.top = max(y_gate.values()) + 0.4 + ROW_GAP
         return self
+
+    def shared(self, names, strips, fingers, top, y_gate, y_drain, y_source, size, tap_net, tap_top, y0):
+        """Fingers of several devices on one active: a strip between two fingers of one device
+        (or at an end) is that device's drain, a strip between two devices their common source."""
+        self.drawn.update(names)
+        runs = []
+        for k, name in enumerate(names):
+            if runs and runs[-1][0] == name:
+                runs[-1][2] = k
+            else:
+                runs.append([name, k, k])
+        for name, first, last in runs:
+            assert last - first <= 1, "a run of more than two fingers in a shared active"
+            self.box(POLY, fingers[first][0], top + 0.18, fingers[last][1], top + 0.48)
+            xc = sum(fingers[first]) / 2 if first == last else strips[last]
+            self.via("GatPoly", "Metal1", xc, top + 0.33)
+            gate = self.device(name).nodes[1]
+            self.box(METAL1, xc - 0.1, top + 0.3, xc + 0.1, y_gate[gate])
+            self.hook(gate, y_gate[gate], xc, size(gate))
+        for k, xs in enumerate(strips):
+            left = names[k - 1] if k > 0 else None
+            right = names[k] if k < len(names) else None
+            if left is None or right is None or left == right:
+                drain = self.device(left or right).nodes[0]
+                self.hook(drain, y_drain[drain], xs, size(drain))
+                continue
+            source = self.device(left).nodes[2]
+            assert source == self.device(right).nodes[2], "devices sharing a strip have different sources"
+            if source == tap_net:
+                self.box(METAL1, xs - 0.08, tap_top - 0.3, xs + 0.08, y0 + 0.1)
+            else:
+                self.box(METAL1, xs - 0.08, y_source[source], xs + 0.08, y0 + 0.1)
+                self.hook(source, y_source[source], xs, size(source))
 
     # -- a row of vertical bars (rppd or cmim): first node's tracks above, second's below
     def bar_row(self, units, gap=0.6):
@@ -369,12 +409,13 @@ def draw_core(layout):
     # enable switch and the boost's replica switch
     sheet.mos_row("nmos", [("XMrb", ng("XMrb")), ("XMen", ng("XMen"))], wide=("tail", "tm"))
 
-    # cross-coupled pair, common centroid in two rows of single fingers; the upper row holds
-    # the lower one's image turned by 180 degrees with XMa and XMb exchanged, so that n's
-    # routes are p's turned about the pair's centre
+    # cross-coupled pair, common centroid in two rows, each one active whose fingers run
+    # ABBA... so that the pair's drains alternate with shared sources; the upper row is the
+    # lower one turned by 180 degrees with XMa and XMb exchanged, so that n's routes are p's
+    # turned about the pair's centre
     half = ng("XMa") // 2
-    sheet.mos_row("nmos", [(n, 1) for n in centroid("XMa", "XMb", half)], apart=True)
-    sheet.mos_row("nmos", [(n, 1) for n in centroid("XMb", "XMa", half)], apart=True, turn=True)
+    sheet.mos_row("nmos", [(tuple(centroid("XMa", "XMb", half)), None)], apart=True)
+    sheet.mos_row("nmos", [(tuple(centroid("XMb", "XMa", half)), None)], apart=True, turn=True)
 
     # tuning switches, s1 nearest the pair
     for k in (1, 2, 3):

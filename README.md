@@ -28,7 +28,8 @@ divide-by-128 gives the production tester the frequency at about 190 MHz.
 ## Results
 
 All figures are from the schematic: every block is transistors, with junction areas and
-estimated wire loads, and no block is drawn or extracted yet. No figure comes from a model.
+estimated wire loads. kf_core and kf_seg are drawn (next section) but not yet simulated in
+the whole IP. No figure comes from a model.
 Runs: the CI run (`make test`, which runs `signoff run signoff/kemflux.toml`) of
 2026-12-22 (schematic), whose table is left in build/signoff/kemflux/spec/table.md.
 
@@ -67,6 +68,57 @@ Verilog-A model, the test-mode counter with its reset test and flow, the drawn a
 core, three of the four planted faults, the crossings outside CI, and the rows listed there
 with their best figures.
 
+## Drawn core and segmenter
+
+kf_core and kf_seg are drawn by layout/kf_core.py, a klayout.db script that places the kit's
+PCells (SG13_dev) in hand-ordered rows. Every device's w, l and finger count is read from
+its schematic by instance name when the script runs, so a resize needs no edit; a device
+added to or removed from a schematic stops the script with the names. Each MOS row carries
+its gates on Metal2 tracks above the active, its drains on tracks over it, its sources on
+tracks below and a substrate or well tie along its whole length; Metal3 channels beside
+the rows join the tracks of a net, and the ports are labelled on them.
+
+- kf_core, from the bottom: the boost mirror (XMpb, XMpo interdigitated), the tail mirror
+  in two rows of 27-finger blocks with the reference's five fingers and XMcap in the middle
+  of the rows, the enable switch with XMrb, the pair, and the three switches (s1 nearest
+  the pair, each centred on the cell's axis with its a side to the left and its b side to
+  the right). The pair is two rows, each one active whose fingers run ABBA... with a dummy
+  at each end; the upper row is the lower one turned by 180 degrees with XMa and XMb
+  exchanged, so the pair is common-centroid and n's routes are p's turned about its centre.
+- kf_seg, from the bottom: the pairs' source resistors (each pair side by side), the bias
+  capacitor, the bias rows, the ladder (one rppd string with a dummy segment at each end),
+  stages s3, s2 and s1 (each offset pair common-centroid in single fingers, its mirrors
+  interdigitated), then the gate drivers with Cf and Rf next to the stages' outputs.
+
+![kf_core](doc/layout_kf_core.png)
+![kf_seg](doc/layout_kf_seg.png)
+
+`signoff run signoff/kf_core.toml` signs both cells: DRC clean, LVS matched (12 and 60
+devices), extracted, and one row each at tt, ss_cold and ff_cold. The planted layout fault
+(the pair's drain tracks overlapping) is caught by LVS.
+
+| cell | area | Magic's wiring capacitance | row |
+|---|---|---|---|
+| kf_core | 3129 um2 | 195 fF | tail current over icore, en high: 16.7 to 21.8 over the corners (15 to 25) |
+| kf_seg | 15311 um2 | 648 fF | least gate level at vtune 1.0 V: 0.977 V at ss_cold (at least 0.9 V) |
+
+Wiring capacitance of the nets that load the tank and the switch gates, each net's total
+to every other net (Magic):
+
+| net | kf_core | kf_seg | of which |
+|---|---|---|---|
+| p, n | 9.5 fF each | | 2.8 fF between p and n |
+| s1a, s2a, s3a | 9.9 fF each | | 8.1 fF to the switch's b side, mostly its 28 fingers' Metal1 strips |
+| s1b, s2b, s3b | 11.5 fF each | | |
+| vg1, vg2, vg3 | 5.8, 11.5, 5.7 fF | 20.0, 14.4, 35.5 fF | 10.5 fF between vg1 and vg3 in kf_seg |
+
+The drawn cells are not yet simulated in the whole IP. Magic writes each gate finger as a
+device of its own, and on that netlist the sweep at tt read 19.56 to 23.84 GHz and took 27
+min; with each device's fingers merged back (`make extract`) it read 22.53 to 28.00 GHz in
+10.5 min, against 21.60 to 26.62 GHz on the schematic. The two differ by how the kit's
+model counts fringe capacitance per finger; doc/failures.md has the figures, and the tank
+is to be re-centred once the representation is chosen.
+
 ## CI time
 
 The CI run of 2026-12-22 (`bash .ci/run` on a clean clone, 8 cores, `make test`) took
@@ -100,6 +152,8 @@ and ended SIGNOFF OPEN (exit 0). buf_tran and bias_dc carry no row and are run b
 
     make sim        # the main job: the mission-mode sweep at typical, and doc/sweep_tt.png
     make test       # what CI runs (.ci/run): measurement tests, then signoff run on each configuration
+    make layout     # build/layout/kf_core.gds and kf_seg.gds, and their plots in doc/
+    make extract    # their extraction, Magic's and with each device's fingers merged
 
 `make bench B=NAME C=CORNER` runs one bench at one corner while designing.
 
@@ -108,6 +162,8 @@ and ended SIGNOFF OPEN (exit 0). buf_tran and bias_dc carry no row and are run b
 - `ip/` one block a file, hand-written SPICE: kf_tank, kf_core, kf_seg, kf_buf, kf_bias,
   kf_latch_hbt, kf_latch_cml, kf_lvl, kf_cml2cmos and the parents kf_div2_hbt, kf_div2_cml,
   kf_div and kemflux (the top, with the estimated wire loads cw_*).
+- `layout/` the script that draws kf_core and kf_seg (kf_core.py) and the one that merges
+  the fingers of their extraction (merge_fingers.py).
 - `benches/` plain ngspice decks run through signoff; `meas/` the measurement code (Python,
   numpy and scipy) that the benches' post scripts use; `tests/` its tests, with the inputs
   that the project writes in `tests/cases/`.

@@ -166,3 +166,76 @@ attempt below is a whole-IP sweep at the four corners (`signoff sim ... sweep --
 - Open, in signoff/pending: s1 entering well below 0.1 V at every corner and sample needs
   the drive's window start made less sensitive to mismatch (larger pair devices and source
   resistors in kf_seg), not only moved.
+
+## Drawn core: p and n coupled through the pair's own tracks
+- Seen: first extraction of kf_core (`signoff extract signoff/kf_core.toml kf_core`): 8.7 fF
+  from p to n, 15.9 fF in all on p and 14.3 fF on n, against the 3 fF a side that the top
+  cell's estimate (cw_p, cw_n) allows.
+- Cause: every Metal2 track ran the whole length of its row, and the pair's two drain tracks
+  (0.38 um apart) and two gate tracks (0.27 um apart) ran side by side over all 14 units.
+- Fix: a track ends at its last via; the pair's drain tracks sit at the two edges of the
+  active and its gate tracks 1 um apart: 2.7 fF from p to n, 10.2 fF on p and 8.2 fF on n.
+  Those two figures differ because p's drain track lay next to the tail's track and n's next
+  to its own gate track. Two rows of single fingers, the upper one the lower one turned by
+  180 degrees with XMa and XMb exchanged, made them equal but larger (13.8 and 14.1 fF, 3.8
+  fF between), because each drain strip then served one finger. Each row is now one active
+  whose fingers run ABBA..., so that drains of XMa and XMb alternate with shared sources and
+  every inner drain strip serves two fingers: 9.5 fF on each of p and n, 2.8 fF between.
+
+## Drawn segmenter: the gate drives coupled to each other
+- Seen: first extraction of kf_seg: 29.5 fF from vg1 to vg2 and 30.3 fF from vg2 to vg3,
+  and 43 to 64 fF on each driver input x1 to x3 (the drivers' Cf is 12 to 13.5 fF).
+- Cause: the three drives' tracks ran side by side from the drivers to their Metal3
+  channels, and the channels side by side for 90 um past the feedback resistors; the x nets
+  ran 200 um from the stage s3 rows at the top to the drivers at the bottom.
+- Fix: rows grouped by stage with the drivers, Cf and Rf last, next to every stage's
+  output; s2's drive and input leave to the right and s1's and s3's to the left, with a
+  supply channel between neighbouring channels. Then vg1 to vg3 carry 20, 14 and 35 fF,
+  the largest coupling is 10.5 fF (vg1 to vg3, whose switches never move together), and
+  x1 to x3 carry 22 to 36 fF. seg_loop at tt on Magic's extraction: least phase margin 74.9
+  degrees (86 to 88 on the schematic, row at least 60).
+
+## Kit DRC on the first drawn cells
+- Seen: `signoff run signoff/kf_core.toml`: metal and via shapes off the 5 nm grid, Metal2
+  lines 0.22 um apart (M2.e needs 0.24 um beside a line wider than 0.195 um), a Metal3 pin
+  larger than its channel, and Metal3 and Metal4 islands of the capacitors' via stacks under
+  0.144 um2.
+- Cause: rows were centred at half their length, and the via stacks of the kit are sized
+  for their vias alone.
+- Fix: every coordinate is snapped to 5 nm, tracks stack 0.27 um apart, pins are 0.3 um
+  squares inside their metal, and the capacitors' via stacks get 0.4 um Metal3 and Metal4
+  squares.
+
+## Whole IP on Magic's extraction: the band 10% low and the sweep 2.5 times slower
+- Seen: `signoff sim signoff/kemflux.toml sweep --corner tt --samples 0` with both drawn
+  cells on Magic's extraction (the turned single-finger pair): 19.56 GHz at vtune 0.1 V and
+  23.84 GHz at 1.0 V (21.6 and 26.6 GHz on the schematic), the run failed its settle check
+  at vtune 0.45 V (the halves of the window 0.06% apart), and it took 27 min against about
+  11 min.
+- Cause: Magic writes every gate finger as a device of its own (ng = 1), 259 devices for
+  kf_core's 12. The kit's MOS model divides its outer fringe capacitance by ng, so a finger
+  alone carries the whole of it: a 12-finger pair device reads 29.3 fF of gate capacitance
+  as 12 single fingers with pre_layout = 0 and 20.6 fF as one device with ng = 12 (29.8 fF
+  on the schematic, pre_layout = 1, whose estimate of the wiring is what pre_layout = 0
+  removes). Magic's own wiring capacitance then came on top, and each finger is a model
+  evaluation of its own.
+- Fix: `make extract` merges each schematic device's fingers back into one device of that
+  name (w, ng, and the drawn junction areas and perimeters per net), drops the dummies and
+  keeps every capacitor that Magic extracted (layout/merge_fingers.py). signoff accepts it
+  as a cell's `extracted` netlist (checked with a copy of signoff/kf_core.toml that sets
+  it: LVS, pex and both rows pass), the sweep on it took 10 min 29 s, and the device names
+  let seg_dc read its stage currents (its four rows met at tt on it).
+
+## Whole IP on the merged extraction: the band 4 to 5% high (open)
+- Seen: the sweep at tt with both drawn cells on the merged extraction: 22.53 GHz at vtune
+  0.1 V and 28.00 GHz at 1.0 V (21.60 and 26.62 GHz on the schematic), a swing of 1.08 V
+  at vtune 0.1 V (row at most 0.9 V), and the levels at vtune 0.45 to 0.55 V unsettled by
+  0.066 to 0.082% (0.05% allowed). startup at tt found no upper 3 dB point of the tank at
+  vtune 0.70 V inside its 15 to 35 GHz scan, so its run gave no value.
+- Cause: with ng = 12 and pre_layout = 0 the pair's gate capacitance is 9 fF less per
+  device than the schematic's (pre_layout = 1), and Magic adds back only 9.5 fF on each of
+  p and n, so the tank sees less capacitance than the schematic assumed. Magic's one-finger
+  netlist reads 10% low instead: the two bracket the schematic, and neither is known to be
+  the right one for this kit's model.
+- Open: the drawn cells stay out of signoff/kemflux.toml until the device representation
+  is settled and the tank re-centred on it (signoff/pending).

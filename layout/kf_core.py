@@ -413,6 +413,7 @@ def draw_core(layout):
     # ABBA... so that the pair's drains alternate with shared sources; the upper row is the
     # lower one turned by 180 degrees with XMa and XMb exchanged, so that n's routes are p's
     # turned about the pair's centre
+    assert ng("XMa") == ng("XMb") and ng("XMa") % 2 == 0, "the pair's rows need an even, equal finger count"
     half = ng("XMa") // 2
     sheet.mos_row("nmos", [(tuple(centroid("XMa", "XMb", half)), None)], apart=True)
     sheet.mos_row("nmos", [(tuple(centroid("XMb", "XMa", half)), None)], apart=True, turn=True)
@@ -422,7 +423,7 @@ def draw_core(layout):
         sheet.mos_row("nmos", [("XMs%d" % k, ng("XMs%d" % k))], dummies=False)
 
     loose = sheet.channels(left=["p", "s1a", "s2a", "s3a", "vss", "tm", "icore"],
-                   right=["n", "s1b", "s2b", "s3b", "vdd", "tail", "rb", "rc", "vg2"])
+                           right=["n", "s1b", "s2b", "s3b", "vdd", "tail", "rb", "rc", "vg2"])
     for net in loose:
         sheet.label_track(net, 1)
     sheet.check()

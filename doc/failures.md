@@ -237,5 +237,9 @@ attempt below is a whole-IP sweep at the four corners (`signoff sim ... sweep --
   p and n, so the tank sees less capacitance than the schematic assumed. Magic's one-finger
   netlist reads 10% low instead: the two bracket the schematic, and neither is known to be
   the right one for this kit's model.
+- The unsettled levels come from the drawn segmenter: seg_dc at tt on its extraction reads
+  seg_drift_mv 9.3 (0.96 on the schematic), the gate drives still moving in the last 2 ns
+  of a 4 ns level. No one net holds it: removing the extracted capacitance of x1 to x3
+  alone brings it to 5.1 mV, that of the mirrors' inner nodes alone to 6.4 mV.
 - Open: the drawn cells stay out of signoff/kemflux.toml until the device representation
-  is settled and the tank re-centred on it (signoff/pending).
+  is settled, the tank re-centred on it and the drivers' settling restored (signoff/pending).

@@ -113,9 +113,9 @@ to every other net (Magic):
 | vg1, vg2, vg3 | 5.8, 11.5, 5.7 fF | 20.0, 14.4, 35.5 fF | 10.5 fF between vg1 and vg3 in kf_seg |
 
 The drawn cells are not yet simulated in the whole IP. Magic writes each gate finger as a
-device of its own, and on that netlist the sweep at tt read 19.56 to 23.84 GHz and took 27
+device of its own, and on that netlist the sweep at tt read 20.19 to 24.83 GHz and took 27
 min; with each device's fingers merged back (`make extract`) it read 22.53 to 28.00 GHz in
-10.5 min, against 21.60 to 26.62 GHz on the schematic. The two differ by how the kit's
+10.5 min, against 21.60 to 26.62 GHz in 9 min on the schematic. The two differ by how the kit's
 model counts fringe capacitance per finger; doc/failures.md has the figures, and the tank
 is to be re-centred once the representation is chosen.
 

@@ -211,7 +211,8 @@ attempt below is a whole-IP sweep at the four corners (`signoff sim ... sweep --
   cells on Magic's extraction (the turned single-finger pair): 19.56 GHz at vtune 0.1 V and
   23.84 GHz at 1.0 V (21.6 and 26.6 GHz on the schematic), the run failed its settle check
   at vtune 0.45 V (the halves of the window 0.06% apart), and it took 27 min against about
-  11 min.
+  11 min. With the pair as finally drawn (shared-diffusion rows): 20.19 and 24.83 GHz, the
+  same settle failure, 26 min 52 s against 9 min 4 s for the schematic run beside it.
 - Cause: Magic writes every gate finger as a device of its own (ng = 1), 259 devices for
   kf_core's 12. The kit's MOS model divides its outer fringe capacitance by ng, so a finger
   alone carries the whole of it: a 12-finger pair device reads 29.3 fF of gate capacitance

@@ -403,11 +403,11 @@ def draw_core(layout):
     tail = split(ng("XMtail"), 4)
     ref = split(ng("XMref"), 2)
     sheet.mos_row("nmos", [("XMtail", tail[0])] + [("XMref", 1)] * ref[0] + [("XMcap", 1)]
-                  + [("XMtail", tail[1])], wide=("tm",))
-    sheet.mos_row("nmos", [("XMtail", tail[2])] + [("XMref", 1)] * ref[1] + [("XMtail", tail[3])], wide=("tm",))
+                  + [("XMtail", tail[1])], wide=("tail", "xs"))
+    sheet.mos_row("nmos", [("XMtail", tail[2])] + [("XMref", 1)] * ref[1] + [("XMtail", tail[3])], wide=("tail", "xs"))
 
-    # enable switch and the boost's replica switch
-    sheet.mos_row("nmos", [("XMrb", ng("XMrb")), ("XMen", ng("XMen"))], wide=("tail", "tm"))
+    # enable switch under the mirror, its replica under the reference, the boost's replica switch
+    sheet.mos_row("nmos", [("XMrb", ng("XMrb")), ("XMenr", ng("XMenr")), ("XMen", ng("XMen"))], wide=("xs",))
 
     # cross-coupled pair, common centroid in two rows, each one active whose fingers run
     # ABBA... so that the pair's drains alternate with shared sources; the upper row is the
@@ -422,8 +422,8 @@ def draw_core(layout):
     for k in (1, 2, 3):
         sheet.mos_row("nmos", [("XMs%d" % k, ng("XMs%d" % k))], dummies=False)
 
-    loose = sheet.channels(left=["p", "s1a", "s2a", "s3a", "vss", "tm", "icore"],
-                           right=["n", "s1b", "s2b", "s3b", "vdd", "tail", "rb", "rc", "vg2"])
+    loose = sheet.channels(left=["p", "s1a", "s2a", "s3a", "vss", "xs", "icore"],
+                           right=["n", "s1b", "s2b", "s3b", "vdd", "tail", "rs", "rb", "rc", "vg2"])
     for net in loose:
         sheet.label_track(net, 1)
     sheet.check()

@@ -10,9 +10,10 @@ Kemflux start-up: en stepped at vtune 0.1 V, 1.0 V and the lowest-Q tuning
 *    density that starts the oscillator; a seeded trrandom current of that density
 *    (gaussian, 5 ps samples) is injected across p/n. ngspice's devices are silent in
 *    transient, so this stands in for their noise, sized from .noise.
-* 3. Three transients (vtune 0.1, lowest-Q, 1.0): en rises at 0.5 ns through kf_bias's
-*    pin (the core's series switch and the buffer); the post script gives t90, the time
-*    from the en edge to 90% of the settled swing, and prints the worst, startup.t90_ns.
+* 3. Three transients (vtune 0.1, lowest-Q, 1.0): en rises at 0.5 ns (it closes the core's
+*    and the buffer's tail switches); the post script gives t90, the time from the en edge
+*    to 90% of the settled swing, of the core (p/n) and of the LO at the mixer (lop/lon),
+*    and prints the later of the two at the worst tuning, startup.t90_ns.
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
@@ -102,18 +103,21 @@ echo "noise_in_pa_rthz = $&in_density"
 alterparam inoise_sigma = $&sigma
 reset
 * ---- 3. three start-ups
-save v(p) v(n)
+save v(p) v(n) v(lop) v(lon)
 alter vtune dc = 0.1
 tran 1p 8n 0 1p
 let vd = v(p) - v(n)
-wrdata startup_vt0p1.dat vd
+let vlo = v(lop) - v(lon)
+wrdata startup_vt0p1.dat vd vlo
 alter vtune dc = $&vbest
 tran 1p 8n 0 1p
 let vd = v(p) - v(n)
-wrdata startup_lowq.dat vd
+let vlo = v(lop) - v(lon)
+wrdata startup_lowq.dat vd vlo
 alter vtune dc = 1.0
 tran 1p 8n 0 1p
 let vd = v(p) - v(n)
-wrdata startup_vt1p0.dat vd
+let vlo = v(lop) - v(lon)
+wrdata startup_vt1p0.dat vd vlo
 .endc
 .end

@@ -1,13 +1,10 @@
 * kf_bias: mirrors the bench's ibias to every block, with the enables
 *
-* Ports: ibias en test_en icore ibuf iseg idiv vdd vss
-*   ibias    100 uA into the pin from the bench
-*   en       CMOS: ibuf on with en = 1
-*   test_en  CMOS: idiv on with test_en = 1
-*   icore, iseg  100 uA sourced while vdd is up; ibuf, idiv 100 uA sourced when enabled
+* icore, ibuf and iseg are sourced whenever vdd is up: the core and the buffer switch their
+* own tails with en, so their gate lines never recharge at enable. en is not used here and
+* stays in the port list for the top cell's wiring. idiv is sourced with test_en = 1 only.
 * Each receiving block sinks its current into its own diode-connected NMOS (about 0.45 to
-* 0.7 V), so every output needs its PMOS mirror to stay saturated up to about 0.7 V at
-* 1.08 V (Kemflux architecture, Blocks/kf_bias and the Modes table).
+* 0.7 V), so every output needs its PMOS mirror to stay saturated up to about 0.7 V at 1.08 V.
 .subckt kf_bias ibias en test_en icore ibuf iseg idiv vdd vss
 * ---- input: NMOS diode and a 1:1 copy that feeds the PMOS reference
 * 8u / 2u, 2 fingers: long, so that the copy's drain at pg (about 0.1 V above the diode's)
@@ -21,14 +18,11 @@ XMn1 pg ibias vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=9.4u ps=1
 XMp0 pg pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
 XMpc icore pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
 XMps iseg pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
-XMpb xb pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
+XMpb ibuf pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
 XMpd xd pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
-* ---- series switches: PMOS 8u / 0.13u, ~10 mV at 100 uA when on
-XMsb ibuf enb xb vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.04p pd=9.4u ps=14u
+* ---- idiv's series switch: PMOS 8u / 0.13u, ~10 mV at 100 uA when on
 XMsd idiv tenb xd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.04p pd=9.4u ps=14u
-* ---- enable inverters, minimum CMOS (PMOS 1u, NMOS 0.5u, L 0.13u)
-XMie1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMie2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* ---- test_en inverter, minimum CMOS
 XMit1 tenb test_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMit2 tenb test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends kf_bias

@@ -1,15 +1,5 @@
-* kf_buf: LO buffer, three CML stages with rppd loads: B1 (sg13_lv NMOS) on the tank,
-* B2 and B3 (npn13G2) for the divider and the mixer
+* kf_buf: LO buffer, B1 (sg13_lv) on the tank, B2 and B3 (npn13G2) for the divider and mixer
 *
-* Ports: inp inn lop lon divp divn ibuf en vdd vss
-*   inp, inn    tank nodes p/n; DC at vdd (primary centre tap), 0.2 to 0.45 V peak per side
-*   lop, lon    LO to the mixer, 40 fF per side; at vdd with en = 0
-*   divp, divn  B2's outputs, to the divider's AC-coupled input (about 15 fF per side)
-*   ibuf        100 uA sourced into this pin by kf_bias while en = 1
-*   en          CMOS enable: with en = 0 the tails' common gate is pulled to vss
-*
-* Kemflux architecture, sections Blocks/kf_buf and Budgets; design review DR-4. B1 keeps
-* the tank's load small, B2 feeds B3 and the divider, B3 drives the mixer alone.
 * Why B2 and B3 are npn13G2: a resistor-loaded sg13_lv stage at 26 GHz gains about
 * gm / (2 pi f C) with the next stage's gate in C, and the lv device's fT is only about
 * 65 to 80 GHz with Cgd about a third of Cgg. Sized by search within 14 to 18 mA, three lv
@@ -17,21 +7,28 @@
 * 1 is needed. An npn13G2 pair switches fully on 0.2 V and has about a quarter of the
 * lv device's input capacitance for its transconductance.
 * Stages are AC-coupled (cap_cmim, bases re-biased to vdd through rppd), so every pair's
-* input sits at vdd: at ss_cold (1.08 V, -40 C) the HBT emitters are then near 0.15 V,
-* which is what the tails get. Tails: one common gate from the ibuf diode; 2u / 0.13u
-* units of 100 uA (25 : 58 : 62); at ss_cold they run near the triode edge, by design.
+* input sits at vdd: at ss_cold (1.08 V, -40 C) the HBT emitters are then near 0.17 V,
+* which is all that the tail and its enable switch get. The tail mirror's gate line is
+* biased whenever vdd is up (kf_bias sources ibuf without an enable), and en only closes
+* a series switch above each tail, so enabling the buffer recharges no gate line.
 * HBT base-collector junctions reach 0.55 V (ss_hot) to 0.72 V (ff_cold) forward at the
 * swing's peaks. That is soft saturation, and the figures include it. Vce stays below 0.9 V.
 .subckt kf_buf inp inn lop lon divp divn ibuf en vdd vss
-* ---- reference, enable and tail gate line
-* ibuf diode, 2u / 0.13u: L 0.13u keeps the tails' gate area small (charged by 100 uA at
-* enable: 95% in ~3 ns, bias_dc); pin at 0.69 V at tt, 0.75 V at ss_cold (kf_bias: 92 uA)
-XMref ibuf ibuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.68u ps=2.68u
-* en = 0: pull the tail gate line to vss (kf_bias also stops ibuf), so every tail is off
-XMpd ibuf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=1.68u ps=1.68u
-* enable inverter, minimum CMOS
-XMie1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMie2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.18u ps=1.18u
+* ---- reference and enable
+* ibuf diode: the tail unit, 8u / 0.13u at 100 uA (12.5 uA/um, near weak inversion), so
+* that the tails stay saturated on the 0.1 to 0.15 V left under the HBT emitters at ss_cold
+XMref ibuf ibuf vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=9.36u ps=9.36u
+* en buffered twice; the second inverter drives the three series switches (about 1 pF)
+XMie1 enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMie2 enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMib1 ens enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.4p as=3.4p pd=11.36u ps=11.36u
+XMib2 ens enb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=5.68u ps=5.68u
+* hold: en delayed by about 0.5 ns (a slow pull-down on 14 fF), then squared
+XMih1 hdb ens vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMih2 hdb ens vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.18u ps=1.18u
+XChd hdb vss cap_cmim w=3u l=3u
+XMih3 hold hdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMih4 hold hdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * ---- B1: sg13_lv pair on the tank, 2.5 mA nominal
 * 8u / 0.13u, 4 fingers: 13.3 fF per side on the tank with Miller at tt, 14.6 at ff_cold
 * (buf_cin; limit 15 fF)
@@ -41,14 +38,21 @@ XM1b o1p inn t1 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=5.36u ps
 * swing at every corner; B1 gains ~0.7 into B2, which needs only ~0.2 V to switch
 XR1a vdd o1n vss rppd w=1u l=1.085u b=0
 XR1b vdd o1p vss rppd w=1u l=1.085u b=0
-* 25 units: 2.5 mA
-XMt1 t1 ibuf vss vss sg13_lv_nmos w=50u l=0.13u ng=20 ad=8.5p as=9.35p pd=31.8u ps=35u
+* enable switch 80u, 25 to 30 mV at ss_cold; tail 25 units, 2.5 mA
+XMs1 t1 ens m1 vss sg13_lv_nmos w=80u l=0.13u ng=32 ad=13.6p as=13.6p pd=50.88u ps=50.88u
+XMt1 m1 ibuf vss vss sg13_lv_nmos w=200u l=0.13u ng=80 ad=34p as=34p pd=127.2u ps=127.2u
 * ---- coupling B1 -> B2: 294 fF cmim, passes ~0.9 of B1's swing; bases re-biased to vdd by
 * 5.3 kohm (corner ~100 MHz, far below 22 GHz)
 XCc2a o1p g2p cap_cmim w=14u l=14u
 XCc2b o1n g2n cap_cmim w=14u l=14u
 XRb2a vdd g2p vss rppd w=0.5u l=9.92u b=0
 XRb2b vdd g2n vss rppd w=0.5u l=9.92u b=0
+* base hold: when the tails switch on, B1's output common mode falls 0.4 V and would
+* pull B2's bases down with it for several 5.3 kohm x 0.3 pF time constants, starving
+* B2's tail. These switches hold the bases at vdd while en is low and until about
+* 0.4 ns after it rises, so the coupling caps take the step through ~300 ohm instead.
+XMh2a g2p hold vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=4.68u ps=4.68u
+XMh2b g2n hold vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=4.68u ps=4.68u
 * ---- B2: npn13G2 pair, 5.8 mA nominal; its collectors are divp/divn
 * Nx = 3: ~1 mA per emitter unit with the tail all on one side, near peak fT, clear of
 * high injection; Nx = 1 or 2 gave less divider swing
@@ -61,14 +65,18 @@ XR2b vdd divp vss rppd w=3u l=1.24u b=0
 * 6 fF cmim from each output to the opposite base: cancels most of B2's Cbc Miller load on B1
 XCn2a divp g2p cap_cmim w=2u l=2u
 XCn2b divn g2n cap_cmim w=2u l=2u
-* 58 units: 5.8 mA
-XMt2 t2 ibuf vss vss sg13_lv_nmos w=116u l=0.13u ng=46 ad=19.72p as=20.58p pd=73.6u ps=76.8u
+* enable switch 180u, 25 to 30 mV at ss_cold; tail 58 units, 5.8 mA
+XMs2 t2 ens m2 vss sg13_lv_nmos w=180u l=0.13u ng=72 ad=30.6p as=30.6p pd=114.5u ps=114.5u
+XMt2 m2 ibuf vss vss sg13_lv_nmos w=464u l=0.13u ng=184 ad=78.9p as=78.9p pd=294.6u ps=294.6u
 * ---- coupling B2 -> B3: 103 fF cmim; passes ~0.8 of the divider swing (0.39 V at B3's
 * bases, twice what B3 needs to switch) and hides part of B3's input from B2. Re-bias 5.3 kohm.
 XCc3a divp g3p cap_cmim w=8.3u l=8.3u
 XCc3b divn g3n cap_cmim w=8.3u l=8.3u
 XRb3a vdd g3p vss rppd w=0.5u l=9.92u b=0
 XRb3b vdd g3n vss rppd w=0.5u l=9.92u b=0
+* base hold, as for B2
+XMh3a g3p hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
+XMh3b g3n hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
 * ---- B3: npn13G2 pair, 6.2 mA nominal, into the mixer's 40 fF per side plus wire
 * Nx = 2: ~3 mA per emitter unit when switched; its collectors add ~15 fF to the 46 fF load
 XQ3a lon g3p t3 vss npn13G2 Nx=2
@@ -80,6 +88,24 @@ XR3b vdd lop vss rppd w=3u l=1.13u b=0
 * 3 fF cmim neutralisation of B3's Cbc, as in B2
 XCn3a lop g3p cap_cmim w=1.41u l=1.41u
 XCn3b lon g3n cap_cmim w=1.41u l=1.41u
-* 62 units: 6.2 mA
-XMt3 t3 ibuf vss vss sg13_lv_nmos w=124u l=0.13u ng=50 ad=21.08p as=21.92p pd=79u ps=82.2u
+* enable switch 200u, 25 to 30 mV at ss_cold; tail 62 units, 6.2 mA
+XMs3 t3 ens m3 vss sg13_lv_nmos w=200u l=0.13u ng=80 ad=34p as=34p pd=127.2u ps=127.2u
+XMt3 m3 ibuf vss vss sg13_lv_nmos w=496u l=0.13u ng=200 ad=84.3p as=84.3p pd=316u ps=316u
+* ---- estimated wire loads, 0.05 fF/um of upper metal; they go when kf_buf is drawn
+* B1 drains to B2's coupling caps and loads, ~50 um
+xcw_o1p o1p vss cparasitic c=2.5f
+xcw_o1n o1n vss cparasitic c=2.5f
+* coupling caps to B2's bases and re-bias, ~20 um
+xcw_g2p g2p vss cparasitic c=1f
+xcw_g2n g2n vss cparasitic c=1f
+* B2 collectors to their loads and B3's coupling caps, ~40 um (the route to the divider
+* is the top cell's)
+xcw_c2p divp vss cparasitic c=2f
+xcw_c2n divn vss cparasitic c=2f
+* coupling caps to B3's bases, ~20 um
+xcw_g3p g3p vss cparasitic c=1f
+xcw_g3n g3n vss cparasitic c=1f
+* B3 collectors to their loads, ~20 um (the route to the mixer is the top cell's)
+xcw_c3p lop vss cparasitic c=1f
+xcw_c3n lon vss cparasitic c=1f
 .ends kf_buf

@@ -1,10 +1,4 @@
-"""Post script of the startup bench: t90 of each start-up written by benches/startup.sp.
-
-Reads $SIGNOFF_DIR/startup_*.dat (core differential voltage from t = 0, en edge at
-0.5 ns), measures the time from the en edge to 90% of the settled swing (the mean
-envelope over the last 2.5 ns), and prints the worst as t90_ns. Fails if a file is
-missing, garbled or does not start.
-"""
+"""Post script of the startup bench: t90 of the core and of the LO at the mixer."""
 import glob
 import os
 import sys
@@ -17,6 +11,19 @@ T_SETTLE = 5.5e-9      # settled swing: the envelope from here to the end (8 ns)
 EXPECTED = 3           # vtune 0.1 V, the lowest-Q tuning, 1.0 V
 
 
+def startup_times(t, core, lo):
+    """t90 of the core's differential swing and of the LO's, with their settled swings.
+
+    Both are timed from the en edge against the core's own frequency, taken where the
+    core has settled. Returns dict(core, lo, later, core_swing, lo_swing) in s and V.
+    """
+    f = km.frequency(t, core, T_SETTLE, t[-1])
+    t_core, a_core = km.t90(t, core, T_EN, T_SETTLE, 1.0 / f)
+    t_lo, a_lo = km.t90(t, lo, T_EN, T_SETTLE, 1.0 / f)
+    return dict(core=t_core, lo=t_lo, later=max(t_core, t_lo),
+                core_swing=a_core, lo_swing=a_lo)
+
+
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
     files = sorted(glob.glob(os.path.join(d, "startup_*.dat")))
@@ -24,13 +31,14 @@ def main():
         raise km.MeasError(f"expected {EXPECTED} start-up records, found {len(files)}")
     worst = None
     for fn in files:
-        t, (vd,) = km.read_wrdata(fn, 1)
-        f = km.frequency(t, vd, T_SETTLE, t[-1])
-        t90, aset = km.t90(t, vd, T_EN, T_SETTLE, 1.0 / f)
+        t, (core, lo) = km.read_wrdata(fn, 2)
+        res = startup_times(t, core, lo)
         tag = os.path.basename(fn)[len("startup_"):-len(".dat")]
-        print(f"t90_ns_{tag} = {t90 * 1e9:.4f}")
-        print(f"swing_v_{tag} = {aset:.4f}")
-        worst = t90 if worst is None else max(worst, t90)
+        print(f"t90_core_ns_{tag} = {res['core'] * 1e9:.4f}")
+        print(f"t90_lo_ns_{tag} = {res['lo'] * 1e9:.4f}")
+        print(f"swing_v_{tag} = {res['core_swing']:.4f}")
+        print(f"lo_v_{tag} = {res['lo_swing']:.4f}")
+        worst = res["later"] if worst is None else max(worst, res["later"])
     print(f"t90_ns = {worst * 1e9:.4f}")
 
 

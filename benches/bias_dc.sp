@@ -1,13 +1,14 @@
 Kemflux kf_bias: output currents in each mode, and the enables' settling
 * 100 uA from a bench source (50 kohm in parallel) into ibias. Each output is loaded as its
-* receiving block loads it: icore by kf_core's 10u / 0.5u diode; ibuf by kf_buf's 2u / 0.13u
-* diode plus a gate replica of its tail mirror (145 units, 290u / 0.13u), the ammeter in the
-* diode's drain so that it reads the current the mirror copies; iseg and idiv by
+* receiving block loads it: icore by kf_core's 10u / 0.5u diode; ibuf by kf_buf's 8u / 0.13u
+* diode plus a gate replica of its copy to the tail line's own reference (8u / 0.13u), the
+* ammeter in the diode's drain so that it reads the current the mirror copies; iseg and idiv by
 * a 4u / 0.5u diode. Zero-volt sources read the currents. Transient, not .op.
 * Timeline: 0-20 ns en = test_en = 0; en rises at 20 ns; test_en rises at 60 ns; 100 ns.
 * Prints i_core_ua, i_seg_ua, i_buf_off_ua, i_div_off_ua (at 18 ns), i_buf_on_ua (58 ns),
-* i_div_on_ua (98 ns), and t_ibuf_ns, t_idiv_ns: time from the enable's edge to 95% of
-* the final current.
+* i_div_on_ua (98 ns), and t_idiv_ns: time from test_en's edge to 95% of the final current.
+* ibuf is not switched (the buffer switches its own tails), so i_buf_off_ua should equal
+* i_buf_on_ua.
 Vdd  vdds 0 {vdd}
 Rdd  vdds vdd 0.1
 Ib   vdd ibias 100u
@@ -22,15 +23,15 @@ Vmb lb lbd 0
 Vms iseg ls 0
 Vmd idiv ld 0
 XMlc lc lc 0 0 sg13_lv_nmos w=10u l=0.5u ng=5 ad=3p as=3p pd=20u ps=20u
-XMlb lbd lb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.68u ps=2.68u
-XMlg 0 lb 0 0 sg13_lv_nmos w=290u l=0.13u ng=116 ad=49.3p as=49.3p pd=197u ps=197u
+XMlb lbd lb 0 0 sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=9.36u ps=9.36u
+XMlg 0 lb 0 0 sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=9.36u ps=9.36u
 XMls ls ls 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMld ld ld 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 .save i(vmc) i(vmb) i(vms) i(vmd) v(lb) v(ld)
 .control
 let nok = 0
 tran 20p 100n
-foreach nm i_core_ua i_seg_ua i_buf_off_ua i_div_off_ua i_buf_on_ua i_div_on_ua t_ibuf_ns t_idiv_ns
+foreach nm i_core_ua i_seg_ua i_buf_off_ua i_div_off_ua i_buf_on_ua i_div_on_ua t_idiv_ns
   let $nm = -1e6
 end
 meas tran ic avg i(vmc) from=17n to=19n
@@ -45,11 +46,8 @@ let i_buf_off_ua = ibo * 1e6
 let i_div_off_ua = ido * 1e6
 let i_buf_on_ua = ibn * 1e6
 let i_div_on_ua = idn * 1e6
-let tb95 = 0.95 * ibn
 let td95 = 0.95 * idn
-meas tran tb when i(vmb)=$&tb95 rise=1 from=20n
 meas tran td when i(vmd)=$&td95 rise=1 from=60n
-let t_ibuf_ns = (tb - 20.05n) * 1e9
 let t_idiv_ns = (td - 60.05n) * 1e9
 echo "i_core_ua = $&i_core_ua"
 echo "i_seg_ua = $&i_seg_ua"
@@ -57,7 +55,6 @@ echo "i_buf_off_ua = $&i_buf_off_ua"
 echo "i_div_off_ua = $&i_div_off_ua"
 echo "i_buf_on_ua = $&i_buf_on_ua"
 echo "i_div_on_ua = $&i_div_on_ua"
-echo "t_ibuf_ns = $&t_ibuf_ns"
 echo "t_idiv_ns = $&t_idiv_ns"
 .endc
 .end

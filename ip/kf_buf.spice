@@ -11,6 +11,10 @@
 * which is all that the tail and its enable switch get. The tail mirror's gate line is
 * biased whenever vdd is up (kf_bias sources ibuf without an enable), and en only closes
 * a series switch above each tail, so enabling the buffer recharges no gate line.
+* Self-heating of B2 and B3 is off, with each junction set warmer by its steady P x Rth
+* instead (about 2 mW at 4.2 K/mW for Nx = 3, 2.3 mW at 6.1 K/mW for Nx = 2): with the kit's
+* thermal node on, the startup bench stopped with 'timestep too small' in B2 or B3 at
+* ss_cold and ff_cold, where a fully switched device's current falls to zero each cycle.
 * HBT base-collector junctions reach 0.55 V (ss_hot) to 0.72 V (ff_cold) forward at the
 * swing's peaks. That is soft saturation, and the figures include it. Vce stays below 0.9 V.
 .subckt kf_buf inp inn lop lon divp divn ibuf en vdd vss
@@ -23,12 +27,6 @@ XMie1 enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u p
 XMie2 enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMib1 ens enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.4p as=3.4p pd=11.36u ps=11.36u
 XMib2 ens enb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=5.68u ps=5.68u
-* hold: en delayed by about 0.5 ns (a slow pull-down on 14 fF), then squared
-XMih1 hdb ens vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMih2 hdb ens vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.18u ps=1.18u
-XChd hdb vss cap_cmim w=3u l=3u
-XMih3 hold hdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMih4 hold hdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * ---- B1: sg13_lv pair on the tank, 2.5 mA nominal
 * 8u / 0.13u, 4 fingers: 13.3 fF per side on the tank with Miller at tt, 14.6 at ff_cold
 * (buf_cin; limit 15 fF)
@@ -42,22 +40,18 @@ XR1b vdd o1p vss rppd w=1u l=1.085u b=0
 XMs1 t1 ens m1 vss sg13_lv_nmos w=80u l=0.13u ng=32 ad=13.6p as=13.6p pd=50.88u ps=50.88u
 XMt1 m1 ibuf vss vss sg13_lv_nmos w=200u l=0.13u ng=80 ad=34p as=34p pd=127.2u ps=127.2u
 * ---- coupling B1 -> B2: 294 fF cmim, passes ~0.9 of B1's swing; bases re-biased to vdd by
-* 5.3 kohm (corner ~100 MHz, far below 22 GHz)
+* 2.6 kohm. When the tails switch on, B1's output common mode falls 0.4 V and the bases
+* follow it down until the coupling caps recharge, starving B2's tail: 2.6 kohm x 0.32 pF
+* brings them back within about 1 ns (5.3 kohm gave 2.3 ns of LO start-up at ss_cold).
 XCc2a o1p g2p cap_cmim w=14u l=14u
 XCc2b o1n g2n cap_cmim w=14u l=14u
-XRb2a vdd g2p vss rppd w=0.5u l=9.92u b=0
-XRb2b vdd g2n vss rppd w=0.5u l=9.92u b=0
-* base hold: when the tails switch on, B1's output common mode falls 0.4 V and would
-* pull B2's bases down with it for several 5.3 kohm x 0.3 pF time constants, starving
-* B2's tail. These switches hold the bases at vdd while en is low and until about
-* 0.4 ns after it rises, so the coupling caps take the step through ~300 ohm instead.
-XMh2a g2p hold vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=4.68u ps=4.68u
-XMh2b g2n hold vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=4.68u ps=4.68u
+XRb2a vdd g2p vss rppd w=0.5u l=4.8u b=0
+XRb2b vdd g2n vss rppd w=0.5u l=4.8u b=0
 * ---- B2: npn13G2 pair, 5.8 mA nominal; its collectors are divp/divn
 * Nx = 3: ~1 mA per emitter unit with the tail all on one side, near peak fT, clear of
 * high injection; Nx = 1 or 2 gave less divider swing
-XQ2a divn g2p t2 vss npn13G2 Nx=3
-XQ2b divp g2n t2 vss npn13G2 Nx=3
+XQ2a divn g2p t2 vss npn13G2 Nx=3 selft=0 dtemp=8
+XQ2b divp g2n t2 vss npn13G2 Nx=3 selft=0 dtemp=8
 * 3u x 1.24u rppd, 131 ohm: ~0.36 V mean drop at tt; the pole with B3, the divider and B2's own
 * collectors (~65 fF per side) sits near 19 GHz, so the fully switched current sets the swing
 XR2a vdd divn vss rppd w=3u l=1.24u b=0
@@ -69,18 +63,15 @@ XCn2b divn g2n cap_cmim w=2u l=2u
 XMs2 t2 ens m2 vss sg13_lv_nmos w=180u l=0.13u ng=72 ad=30.6p as=30.6p pd=114.5u ps=114.5u
 XMt2 m2 ibuf vss vss sg13_lv_nmos w=464u l=0.13u ng=184 ad=78.9p as=78.9p pd=294.6u ps=294.6u
 * ---- coupling B2 -> B3: 103 fF cmim; passes ~0.8 of the divider swing (0.39 V at B3's
-* bases, twice what B3 needs to switch) and hides part of B3's input from B2. Re-bias 5.3 kohm.
+* bases, twice what B3 needs to switch) and hides part of B3's input from B2. Re-bias 2.6 kohm.
 XCc3a divp g3p cap_cmim w=8.3u l=8.3u
 XCc3b divn g3n cap_cmim w=8.3u l=8.3u
-XRb3a vdd g3p vss rppd w=0.5u l=9.92u b=0
-XRb3b vdd g3n vss rppd w=0.5u l=9.92u b=0
-* base hold, as for B2
-XMh3a g3p hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
-XMh3b g3n hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
+XRb3a vdd g3p vss rppd w=0.5u l=4.8u b=0
+XRb3b vdd g3n vss rppd w=0.5u l=4.8u b=0
 * ---- B3: npn13G2 pair, 6.2 mA nominal, into the mixer's 40 fF per side plus wire
 * Nx = 2: ~3 mA per emitter unit when switched; its collectors add ~15 fF to the 46 fF load
-XQ3a lon g3p t3 vss npn13G2 Nx=2
-XQ3b lop g3n t3 vss npn13G2 Nx=2
+XQ3a lon g3p t3 vss npn13G2 Nx=2 selft=0 dtemp=14
+XQ3b lop g3n t3 vss npn13G2 Nx=2 selft=0 dtemp=14
 * 3u x 1.13u rppd, 121 ohm: ~0.34 V mean drop at tt; with ~60 fF per side the pole is near
 * 22 GHz and the switched current gives ~0.5 V peak differential at 26 GHz
 XR3a vdd lon vss rppd w=3u l=1.13u b=0

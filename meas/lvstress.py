@@ -167,7 +167,8 @@ def build(text, under, lv_figures, hbt_figures, over=None):
         figures.append((name, t0, t1, terms))
     if not figures:
         raise StressError("no figure asked for")
-    nodes = sorted({n for pair in pairs + ces for n in pair})
+    used = (pairs if lv_figures else []) + (ces if hbt_figures else [])
+    nodes = sorted({n for pair in used for n in pair})
     n_lv = sum(1 for d in devices if d[0] == "lv")
     n_hbt = sum(1 for d in devices if d[0] == "hbt")
     summary = (f"lvstress: {n_lv} sg13_lv devices ({len(pairs)} pairs), "

@@ -166,3 +166,25 @@ attempt below is a whole-IP sweep at the four corners (`signoff sim ... sweep --
 - Open, in signoff/pending: s1 entering well below 0.1 V at every corner and sample needs
   the drive's window start made less sensitive to mismatch (larger pair devices and source
   resistors in kf_seg), not only moved.
+
+## Buffer enable: the LO, not the core, set the start-up
+- Seen: the first circuit's LO at the mixer reached 90% of its swing 2.65 to 4.4 ns after en
+  (ss_cold worst), while the core took 0.25 to 0.56 ns; the startup bench read p/n only.
+- Cause: with en low kf_buf's tail gate line was pulled to vss, and kf_bias's 100 uA had to
+  recharge about 0.7 pF of tail gates at every enable.
+- Fix, first: ibuf is sourced whenever vdd is up, the tails sit under series switches
+  driven by a buffered en, and the tail units are 8u / 0.13u at 100 uA so that they stay
+  saturated on the 0.1 to 0.15 V left under the HBT emitters at ss_cold. startup at
+  ss_cold then gave the LO 1.65 to 2.31 ns against 0.39 to 0.42 ns for the core.
+- Cause, second: when the tails switch on, B1's output common mode falls 0.4 V and drags
+  B2's bases down through the 294 fF couplings; their 5.3 kohm re-bias took several ns to
+  bring them back, and B2's tail starved meanwhile.
+- Tried: PMOS switches holding B2's and B3's bases at vdd until 0.5 ns after en (LO t90 0.58
+  to 0.67 ns at ss_cold). At ff_cold the startup bench then stopped with 'timestep too small'
+  in B2 in two of three tunings, and in one of three with the switches made half as wide.
+  Also tried: the tail gate line driven by a 5-unit diode at 500 uA, since closing the
+  switches kicks the line up by about 50 mV through the tails' gate-drain charge and from
+  100 uA it recovered over several ns. That copy's two extra mirrors read 18 mV low at
+  ss_cold and the LO fell to 0.35 to 0.40 V there, so it was removed.
+- Fix, second: re-bias resistors 2.6 kohm (the LO back within about 1 ns at ss_cold), no
+  base switches.

@@ -1,13 +1,14 @@
 * divider: kf_div alone, 0.3 V peak differential sine at fin through B2's source impedance
-* Kemflux architecture, section Benches, divider. Figures:
-*   ratio      fin times the mean div_out period over three periods after the divider
-*              settled. A divider stuck or dividing by 256 gives no fourth edge in the
-*              run: the measure fails and so does the run. A ratio of 64 prints 64, and
-*              one input cycle slipped in any of the three periods moves it by 0.33.
-*              r_12, r_23, r_34 are the single periods, printed for diagnosis.
-*   power_mw   test-mode power of kf_div from vdd and vtest (budget 40 mW).
-*   vce_max_v  largest collector-emitter voltage of every HBT of kf_div over the run
-*              (3 HBT /2 of 6 devices a latch, and 4 emitter followers).
+* Figures:
+*   ratio          fin times the mean div_out period over three periods after the divider
+*                  settled. A divider stuck or dividing by 256 gives no fourth edge in the
+*                  run: the measure fails and so does the run. A ratio of 64 prints 64, and
+*                  one input cycle slipped in any of the three periods moves it by 0.33.
+*                  r_12, r_23, r_34 are the single periods, printed for diagnosis.
+*   power_mw       test-mode power of kf_div from vdd and vtest (budget 40 mW).
+*   vce_max_v      largest collector-emitter voltage of any npn13G2 of kf_div over the run
+*                  (the devices from ngspice's expanded netlist, meas/lvstress.py).
+*   itail_hbt_ma   least tail current of the HBT latches, averaged after settling.
 * signoff sets vdd, vtest, fin, temperature and the models.
 * Self-heating: on (selft = 1, the cell's default); test mode carries current in every
 * HBT from the start, so the thermal nodes never sit at zero current; the run converges
@@ -52,60 +53,88 @@ CLOAD div_out 0 10f
 .param vmid={vdd/2}
 .param tstop={tsettle + 4.2*128/fin}
 .tran 2p {tstop} 0 2p
-.save v(div_out) v(vtest) i(VDD) i(VTEST) v(xdut.ck2) v(xdut.ck2b) v(xdut.ck3) v(xdut.ck3b) v(xdut.q1) v(xdut.q1b) v(xdut.q2) v(xdut.q2b) v(xdut.q3) v(xdut.q3b) v(xdut.xd1.mq) v(xdut.xd1.mqb) v(xdut.xd1.tm) v(xdut.xd1.ts) v(xdut.xd1.xlm.e1) v(xdut.xd1.xlm.e2) v(xdut.xd1.xls.e1) v(xdut.xd1.xls.e2) v(xdut.xd2.mq) v(xdut.xd2.mqb) v(xdut.xd2.tm) v(xdut.xd2.ts) v(xdut.xd2.xlm.e1) v(xdut.xd2.xlm.e2) v(xdut.xd2.xls.e1) v(xdut.xd2.xls.e2) v(xdut.xd3.mq) v(xdut.xd3.mqb) v(xdut.xd3.tm) v(xdut.xd3.ts) v(xdut.xd3.xlm.e1) v(xdut.xd3.xlm.e2) v(xdut.xd3.xls.e1) v(xdut.xd3.xls.e2)
+.save v(div_out) i(VDD) i(VTEST) @n.xdut.xd1.xmtm.nsg13_hv_nmos[ids] @n.xdut.xd1.xmts.nsg13_hv_nmos[ids] @n.xdut.xd2.xmtm.nsg13_hv_nmos[ids] @n.xdut.xd2.xmts.nsg13_hv_nmos[ids] @n.xdut.xd3.xmtm.nsg13_hv_nmos[ids] @n.xdut.xd3.xmts.nsg13_hv_nmos[ids]
+.csparam fin={fin} tsettle={tsettle} tstop={tstop} vmid={vmid} vdd_v={vdd} vtest_v={vtest}
 
-.meas tran t_1 when v(div_out)=vmid td=tsettle rise=1
-.meas tran t_2 when v(div_out)=vmid td=tsettle rise=2
-.meas tran t_3 when v(div_out)=vmid td=tsettle rise=3
-.meas tran t_4 when v(div_out)=vmid td=tsettle rise=4
-.meas tran r_12 param='fin*(t_2-t_1)'
-.meas tran r_23 param='fin*(t_3-t_2)'
-.meas tran r_34 param='fin*(t_4-t_3)'
-.meas tran ratio param='fin*(t_4-t_1)/3'
-* test-mode power of kf_div (both supplies, idiv included), averaged after settling
-.meas tran power_mw avg par('-1000*(vdd*i(VDD) + vtest*i(VTEST))') from=tsettle to=tstop
-* div_out levels after settling (rail to rail expected)
-.meas tran div_hi_v max v(div_out) from=tsettle to=tstop
-.meas tran div_lo_v min v(div_out) from=tsettle to=tstop
-.meas tran vce_xd1_xlm_q1 max par('v(xdut.xd1.mqb)-v(xdut.xd1.xlm.e1)')
-.meas tran vce_xd1_xlm_q2 max par('v(xdut.xd1.mq)-v(xdut.xd1.xlm.e1)')
-.meas tran vce_xd1_xlm_q3 max par('v(xdut.xd1.mqb)-v(xdut.xd1.xlm.e2)')
-.meas tran vce_xd1_xlm_q4 max par('v(xdut.xd1.mq)-v(xdut.xd1.xlm.e2)')
-.meas tran vce_xd1_xlm_q5 max par('v(xdut.xd1.xlm.e1)-v(xdut.xd1.tm)')
-.meas tran vce_xd1_xlm_q6 max par('v(xdut.xd1.xlm.e2)-v(xdut.xd1.tm)')
-.meas tran vce_xd1_xls_q1 max par('v(xdut.q1b)-v(xdut.xd1.xls.e1)')
-.meas tran vce_xd1_xls_q2 max par('v(xdut.q1)-v(xdut.xd1.xls.e1)')
-.meas tran vce_xd1_xls_q3 max par('v(xdut.q1b)-v(xdut.xd1.xls.e2)')
-.meas tran vce_xd1_xls_q4 max par('v(xdut.q1)-v(xdut.xd1.xls.e2)')
-.meas tran vce_xd1_xls_q5 max par('v(xdut.xd1.xls.e1)-v(xdut.xd1.ts)')
-.meas tran vce_xd1_xls_q6 max par('v(xdut.xd1.xls.e2)-v(xdut.xd1.ts)')
-.meas tran vce_xd2_xlm_q1 max par('v(xdut.xd2.mqb)-v(xdut.xd2.xlm.e1)')
-.meas tran vce_xd2_xlm_q2 max par('v(xdut.xd2.mq)-v(xdut.xd2.xlm.e1)')
-.meas tran vce_xd2_xlm_q3 max par('v(xdut.xd2.mqb)-v(xdut.xd2.xlm.e2)')
-.meas tran vce_xd2_xlm_q4 max par('v(xdut.xd2.mq)-v(xdut.xd2.xlm.e2)')
-.meas tran vce_xd2_xlm_q5 max par('v(xdut.xd2.xlm.e1)-v(xdut.xd2.tm)')
-.meas tran vce_xd2_xlm_q6 max par('v(xdut.xd2.xlm.e2)-v(xdut.xd2.tm)')
-.meas tran vce_xd2_xls_q1 max par('v(xdut.q2b)-v(xdut.xd2.xls.e1)')
-.meas tran vce_xd2_xls_q2 max par('v(xdut.q2)-v(xdut.xd2.xls.e1)')
-.meas tran vce_xd2_xls_q3 max par('v(xdut.q2b)-v(xdut.xd2.xls.e2)')
-.meas tran vce_xd2_xls_q4 max par('v(xdut.q2)-v(xdut.xd2.xls.e2)')
-.meas tran vce_xd2_xls_q5 max par('v(xdut.xd2.xls.e1)-v(xdut.xd2.ts)')
-.meas tran vce_xd2_xls_q6 max par('v(xdut.xd2.xls.e2)-v(xdut.xd2.ts)')
-.meas tran vce_xd3_xlm_q1 max par('v(xdut.xd3.mqb)-v(xdut.xd3.xlm.e1)')
-.meas tran vce_xd3_xlm_q2 max par('v(xdut.xd3.mq)-v(xdut.xd3.xlm.e1)')
-.meas tran vce_xd3_xlm_q3 max par('v(xdut.xd3.mqb)-v(xdut.xd3.xlm.e2)')
-.meas tran vce_xd3_xlm_q4 max par('v(xdut.xd3.mq)-v(xdut.xd3.xlm.e2)')
-.meas tran vce_xd3_xlm_q5 max par('v(xdut.xd3.xlm.e1)-v(xdut.xd3.tm)')
-.meas tran vce_xd3_xlm_q6 max par('v(xdut.xd3.xlm.e2)-v(xdut.xd3.tm)')
-.meas tran vce_xd3_xls_q1 max par('v(xdut.q3b)-v(xdut.xd3.xls.e1)')
-.meas tran vce_xd3_xls_q2 max par('v(xdut.q3)-v(xdut.xd3.xls.e1)')
-.meas tran vce_xd3_xls_q3 max par('v(xdut.q3b)-v(xdut.xd3.xls.e2)')
-.meas tran vce_xd3_xls_q4 max par('v(xdut.q3)-v(xdut.xd3.xls.e2)')
-.meas tran vce_xd3_xls_q5 max par('v(xdut.xd3.xls.e1)-v(xdut.xd3.ts)')
-.meas tran vce_xd3_xls_q6 max par('v(xdut.xd3.xls.e2)-v(xdut.xd3.ts)')
-.meas tran vce_qf1 max par('v(vtest)-v(xdut.ck2)')
-.meas tran vce_qf2 max par('v(vtest)-v(xdut.ck2b)')
-.meas tran vce_qf3 max par('v(vtest)-v(xdut.ck3)')
-.meas tran vce_qf4 max par('v(vtest)-v(xdut.ck3b)')
-.meas tran vce_max_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(vce_xd1_xlm_q1,vce_xd1_xlm_q2),vce_xd1_xlm_q3),vce_xd1_xlm_q4),vce_xd1_xlm_q5),vce_xd1_xlm_q6),vce_xd1_xls_q1),vce_xd1_xls_q2),vce_xd1_xls_q3),vce_xd1_xls_q4),vce_xd1_xls_q5),vce_xd1_xls_q6),vce_xd2_xlm_q1),vce_xd2_xlm_q2),vce_xd2_xlm_q3),vce_xd2_xlm_q4),vce_xd2_xlm_q5),vce_xd2_xlm_q6),vce_xd2_xls_q1),vce_xd2_xls_q2),vce_xd2_xls_q3),vce_xd2_xls_q4),vce_xd2_xls_q5),vce_xd2_xls_q6),vce_xd3_xlm_q1),vce_xd3_xlm_q2),vce_xd3_xlm_q3),vce_xd3_xlm_q4),vce_xd3_xlm_q5),vce_xd3_xlm_q6),vce_xd3_xls_q1),vce_xd3_xls_q2),vce_xd3_xls_q3),vce_xd3_xls_q4),vce_xd3_xls_q5),vce_xd3_xls_q6),vce_qf1),vce_qf2),vce_qf3),vce_qf4)'
+.control
+listing e > lvstress.lst
+shell python3 $ROOT/meas/lvstress.py lvstress.lst --under xdut --hbt vce_max_v
+source lvstress_run.ctl
+source lvstress_max.ctl
+
+* four rising edges of div_out after settling; each must be found
+let nok = 0
+foreach k 1 2 3 4
+  let t_$k = -1
+  meas tran t_$k when v(div_out)=$&vmid td=$&tsettle rise=$k
+  if t_$k < tsettle
+    let nok = nok + 1
+  end
+end
+let r_12 = fin * (t_2 - t_1)
+let r_23 = fin * (t_3 - t_2)
+let r_34 = fin * (t_4 - t_3)
+let ratio = fin * (t_4 - t_1) / 3
+
+* test-mode power of kf_div (both supplies, idiv included) and div_out levels
+let psup = -1000 * (vdd_v * i(VDD) + vtest_v * i(VTEST))
+let power_mw = -1
+let div_hi_v = -1
+let div_lo_v = 1e3
+meas tran power_mw avg psup from=$&tsettle to=$&tstop
+meas tran div_hi_v max v(div_out) from=$&tsettle to=$&tstop
+meas tran div_lo_v min v(div_out) from=$&tsettle to=$&tstop
+
+* HBT latch tails: each of the six, averaged after settling
+let itail_hbt_ma = 1e3
+let it = -1
+meas tran it avg @n.xdut.xd1.xmtm.nsg13_hv_nmos[ids] from=$&tsettle to=$&tstop
+if it < 0
+  let nok = nok + 1
+end
+let itail_hbt_ma = (itail_hbt_ma + it * 1e3 - abs(itail_hbt_ma - it * 1e3)) / 2
+let it = -1
+meas tran it avg @n.xdut.xd1.xmts.nsg13_hv_nmos[ids] from=$&tsettle to=$&tstop
+if it < 0
+  let nok = nok + 1
+end
+let itail_hbt_ma = (itail_hbt_ma + it * 1e3 - abs(itail_hbt_ma - it * 1e3)) / 2
+let it = -1
+meas tran it avg @n.xdut.xd2.xmtm.nsg13_hv_nmos[ids] from=$&tsettle to=$&tstop
+if it < 0
+  let nok = nok + 1
+end
+let itail_hbt_ma = (itail_hbt_ma + it * 1e3 - abs(itail_hbt_ma - it * 1e3)) / 2
+let it = -1
+meas tran it avg @n.xdut.xd2.xmts.nsg13_hv_nmos[ids] from=$&tsettle to=$&tstop
+if it < 0
+  let nok = nok + 1
+end
+let itail_hbt_ma = (itail_hbt_ma + it * 1e3 - abs(itail_hbt_ma - it * 1e3)) / 2
+let it = -1
+meas tran it avg @n.xdut.xd3.xmtm.nsg13_hv_nmos[ids] from=$&tsettle to=$&tstop
+if it < 0
+  let nok = nok + 1
+end
+let itail_hbt_ma = (itail_hbt_ma + it * 1e3 - abs(itail_hbt_ma - it * 1e3)) / 2
+let it = -1
+meas tran it avg @n.xdut.xd3.xmts.nsg13_hv_nmos[ids] from=$&tsettle to=$&tstop
+if it < 0
+  let nok = nok + 1
+end
+let itail_hbt_ma = (itail_hbt_ma + it * 1e3 - abs(itail_hbt_ma - it * 1e3)) / 2
+
+if nok > 0
+  echo "Error: divider: $&nok measures did not run"
+else
+  echo "r_12 = $&r_12"
+  echo "r_23 = $&r_23"
+  echo "r_34 = $&r_34"
+  echo "ratio = $&ratio"
+  echo "power_mw = $&power_mw"
+  echo "div_hi_v = $&div_hi_v"
+  echo "div_lo_v = $&div_lo_v"
+  echo "itail_hbt_ma = $&itail_hbt_ma"
+end
+.endc
 .end

@@ -18,12 +18,18 @@
 * diode: 8u/0.5u (4u fingers), 12.5 uA/um: the unit of every sg13_lv tail; about
 * 0.5 V gate-source at 100 uA leaves the bias block's PMOS its headroom
 XMD idiv idiv vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.4u ps=9.4u
-* copy for the sg13_hv reference: 100 uA into a PMOS mirror on vdd
-XMN1 pb idiv vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.4u ps=9.4u
-* PMOS mirror 1:1, 8u/0.5u: Vsg about 0.5 V, 0.2 V Vsd headroom over the hv diode at 1.08 V
-XMP1 pb pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMP2 nbh pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* hv diode, 12u/0.45u at 100 uA: reference of every HBT tail and follower sink
+* copy for the sg13_hv reference, under an sg13_hv cascode whose gate is vdd: the copy's
+* drain then stays below vdd less a threshold, whatever vtest does. The cascode is wide
+* (48u) to leave the copy about 0.2 V at ss_cold.
+XMN1 pc idiv vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.4u ps=9.4u
+XMNC pb vdd pc vss sg13_hv_nmos w=48u l=0.45u ng=6 ad=8.16p as=8.16p pd=27.4u ps=27.4u
+* sg13_hv PMOS mirror from vtest, 16u/1u: the hv diode below it gets vtest less one Vsg
+* (1.2 V or more at 2.375 V), where an lv mirror on vdd left it 0.2 V at ss_cold.
+* Output 20u (1.25x): the HBT tails sit at 0.4 to 0.5 V drain-source against the diode's
+* 0.92 V at ss_cold and copy only about 80% of their ratio there.
+XMP1 pb pb vtest vtest sg13_hv_pmos w=16u l=1u ng=2 ad=2.72p as=2.72p pd=9.4u ps=9.4u
+XMP2 nbh pb vtest vtest sg13_hv_pmos w=20u l=1u ng=2 ad=3.4p as=3.4p pd=11.4u ps=11.4u
+* hv diode, 12u/0.45u at 125 uA: reference of every HBT tail and follower sink
 XMDH nbh nbh vss vss sg13_hv_nmos w=12u l=0.45u ng=2 ad=2.9p as=2.9p pd=14u ps=14u
 * ---- input coupling from B2 (common mode about vdd - 0.2 V)
 * series cap 8.2u x 8.2u = 100 fF: about 3x the two clock-pair bases it drives

@@ -188,3 +188,58 @@ attempt below is a whole-IP sweep at the four corners (`signoff sim ... sweep --
   ss_cold and the LO fell to 0.35 to 0.40 V there, so it was removed.
 - Fix, second: re-bias resistors 2.6 kohm (the LO back within about 1 ns at ss_cold), no
   base switches.
+- Also seen, with the switches and 8u tail units in: 'timestep too small' in B2 or B3 in
+  the startup bench at ss_cold and ff_cold, in the steady state (3.4 to 6.7 ns), in one or
+  two of the three tunings, whatever was changed around the bases.
+- Cause: the kit's HBT thermal node at -40 C, in a pair switched hard enough that one side's
+  current falls to zero each cycle (the stall noted for the idle divider).
+- Fix: B2 and B3 with selft = 0 and dtemp from P x Rth of the kit's own Rth (8 K and 14 K).
+  startup then ran at the four corners: t90 (the later of core and LO, worst tuning)
+  0.40 ns tt, 0.69 ns ss_hot, 1.05 ns ss_cold, 0.31 ns ff_cold.
+
+## Divider hv reference starved at the slow corners (review R-4)
+- Seen: the first circuit's HBT tails carried 0.63 mA at ss_cold and 0.95 mA at tt, against
+  1.2 mA: the lv PMOS mirror on vdd that fed the sg13_hv diode had 0.19 V across it.
+- Fix, first: the copy of idiv runs under an sg13_hv cascode (gate at vdd) into an sg13_hv
+  PMOS mirror on vtest. divider at 24 GHz: 1.09 mA at tt, but 0.84 mA at ss_cold.
+- Cause, second: the 16u cascode left the lv copy 0.15 V (88.8 uA), and the tails, at 0.39
+  to 0.53 V drain-source against the diode's 0.92 V, copied only 79% of their ratio.
+- Fix, second: a 48u cascode (0.22 V on the copy) and the mirror's output 1.25x, so the hv
+  diode takes about 118 uA at ss_cold: tails 1.12 mA at ss_cold, 24 GHz.
+
+## Divider chain: two HBT /2 stages not restored (review R-5)
+The three attempts at an sg13_lv CML /2 clocked at 5.5 to 6.5 GHz at ss_cold, 1.08 V, are
+those recorded under "Divider ratio 53 at 24 and 26 GHz": the first cut (1 kohm loads,
+80 ps against a 77 ps half period, no headroom in the three-high stack), the faster and
+denser sizing (gm x R under 2 at 0.5 V swing, the next stages stuck at balance), and the
+tail-clocked latch (stuck at balance at ss_hot). No fourth was simulated in the chain. The
+divider keeps three HBT /2 and four CML /2.
+
+## Device list of the stress benches by hand (review R-11)
+- Seen: div_idle listed 205 sg13_lv terminal pairs and 40 HBT collector-emitter pairs by
+  hand; a device added to kf_div had to be added there too.
+- Fix: meas/lvstress.py reads ngspice's own expanded netlist (`listing e`), writes a script
+  that saves the nodes those devices touch and runs the analysis, and a second that echoes
+  the maxima. On the same netlist (first-circuit kf_div, ff_cold, vtest 2.625 V) it found the
+  same 72 sg13_lv devices, 205 pairs and 40 HBTs, and gave lv_max_v 1.34899 V,
+  lv_max_idle_v 1.32 V and vce_idle_max_v 1.30234 V, as the hand list did. The divider bench
+  takes its HBT list the same way.
+
+## lv devices above 1.32 V in test mode (idle_lv_max)
+- Seen: div_idle at ff_cold (vdd 1.32 V, vtest 2.625 V): lv_max_v 1.349 V. With every pair
+  above 1.30 V echoed (lvstress --over), the CML latch outputs of the four CML /2 reach
+  1.321 to 1.349 V, kf_lvl's outputs 1.321 V, div_out 1.340 V above vss and 1.342 V below
+  vdd (it undershoots vss by 22 mV), and the amplifier output of kf_cml2cmos 1.324 V.
+- Cause: gate-drain feed-through of fast edges into nodes whose high level is vdd (resistor
+  loads, CMOS outputs), in test mode only; in mission mode the largest is 1.320 V.
+- Attempt 1: a shared 80 ohm rppd above each CML latch's loads (high level vdd - 40 mV at
+  500 uA) and 10 fF of cmim on kf_cml2cmos's inner inverter node: 1.336 V,
+  now set by div_out against vdd; the latch outputs still 1.5 mV above vdd.
+- Attempt 2: as 1, with 37 fF on that node and the output inverter halved: 1.329 V (div_out
+  9 mV below vss; kf_cml2cmos's amplifier output 5.6 mV above vdd).
+- Attempt 3: kf_div's vdd-domain stages (kf_lvl, the four CML /2, kf_cml2cmos) on a local
+  rail through 10 ohm of rppd with 0.94 pF of cmim (about 50 mV below vdd in test mode, from
+  their 5 mA): 1.3211 V; what remains are excursions of about 1 mV above vdd on the CML and
+  kf_lvl outputs.
+- None of the three was kept (each still misses, and each costs headroom at ss_cold that
+  was not checked across the corners); the row stays open: 1.349 V on the first circuit, 1.353 V with the R-4 bias (div_idle, ff_cold).

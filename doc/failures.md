@@ -212,8 +212,12 @@ The three attempts at an sg13_lv CML /2 clocked at 5.5 to 6.5 GHz at ss_cold, 1.
 those recorded under "Divider ratio 53 at 24 and 26 GHz": the first cut (1 kohm loads,
 80 ps against a 77 ps half period, no headroom in the three-high stack), the faster and
 denser sizing (gm x R under 2 at 0.5 V swing, the next stages stuck at balance), and the
-tail-clocked latch (stuck at balance at ss_hot). No fourth was simulated in the chain. The
-divider keeps three HBT /2 and four CML /2.
+tail-clocked latch (stuck at balance at ss_hot). A fourth was simulated on its own, not in
+the chain: a low-swing latch (300 ohm loads, 24u data, hold and clock devices, 1 mA tails
+from ideal sinks) behind kf_lvl, driven by a 0.3 V square wave at 6.5 GHz, at ss_cold,
+1.08 V. It divided (3.27 GHz out), but its tail node fell to 86 mV, leaving no room for a
+real tail mirror, and its 0.21 V single-ended swing did not clock the present CML /2 after
+it (2.67 GHz read where 1.63 GHz was due). The divider keeps three HBT /2 and four CML /2.
 
 ## Device list of the stress benches by hand (review R-11)
 - Seen: div_idle listed 205 sg13_lv terminal pairs and 40 HBT collector-emitter pairs by

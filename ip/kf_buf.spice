@@ -14,9 +14,9 @@
 * Self-heating of B2 and B3 is off, with each junction set warmer by its steady P x Rth
 * instead (about 2 mW at 4.2 K/mW for Nx = 3, 2.3 mW at 6.1 K/mW for Nx = 2): with the kit's
 * thermal node on, the startup bench stopped with 'timestep too small' in B2 or B3 at
-* ss_cold and ff_cold, where a fully switched device's current falls to zero each cycle.
-* HBT base-collector junctions reach 0.55 V (ss_hot) to 0.72 V (ff_cold) forward at the
-* swing's peaks. That is soft saturation, and the figures include it. Vce stays below 0.9 V.
+* ss_cold and ff_cold, and with it off it ran at every corner.
+* HBT base-collector junctions are forward-biased at the swing's peaks, most at ff_cold.
+* That is soft saturation, and the figures include it.
 .subckt kf_buf inp inn lop lon divp divn ibuf en vdd vss
 * ---- reference and enable
 * ibuf diode: the tail unit, 8u / 0.13u at 100 uA (12.5 uA/um, near weak inversion), so
@@ -28,7 +28,7 @@ XMie2 enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 XMib1 ens enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.4p as=3.4p pd=11.36u ps=11.36u
 XMib2 ens enb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=5.68u ps=5.68u
 * ---- B1: sg13_lv pair on the tank, 2.5 mA nominal
-* 8u / 0.13u, 4 fingers: 13.3 fF per side on the tank with Miller at tt, 14.6 at ff_cold
+* 8u / 0.13u, 4 fingers: 13.1 fF per side on the tank with Miller at tt, 14.5 at ff_cold
 * (buf_cin; limit 15 fF)
 XM1a o1n inp t1 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=5.36u ps=8.04u
 XM1b o1p inn t1 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=5.36u ps=8.04u

@@ -1,14 +1,10 @@
-"""Voltage stress from ngspice's own expanded netlist: every sg13_lv device's largest
-terminal-pair voltage and every npn13G2's largest collector-emitter voltage.
+"""Largest sg13_lv terminal-pair and npn13G2 collector-emitter voltages, from ngspice's
+own expanded netlist.
 
-A deck writes its expanded netlist with `listing e > lvstress.lst`, runs this script with
-`shell`, then sources the two scripts that it writes: lvstress_run.ctl saves the nodes
-that the devices touch and runs the deck's own analysis, and lvstress_max.ctl, sourced
-after the run (and after any linearize), echoes each figure asked for. The maxima are
-taken inside ngspice, so no waveform is written to disk.
-
-    python3 meas/lvstress.py lvstress.lst --under xdut --lv lv_max_v \
-        --lv lv_max_idle_v:0:4e-9 --hbt vce_idle_max_v
+A deck writes `listing e > lvstress.lst`, runs this script with `shell`, sources
+lvstress_run.ctl (saves the devices' nodes and runs the deck's own analysis), then sources
+lvstress_max.ctl, which echoes each figure. The maxima are taken inside ngspice, so no
+waveform goes to disk, and the listing is deleted once read.
 """
 import argparse
 import os
@@ -177,7 +173,7 @@ def build(text, under, lv_figures, hbt_figures, over=None):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="device stress scripts from an ngspice listing")
     ap.add_argument("listing", help="file written by ngspice's `listing e`")
     ap.add_argument("--under", default="", help="instance whose devices count (e.g. xdut)")
     ap.add_argument("--lv", action="append", default=[], help="NAME or NAME:T0:T1")

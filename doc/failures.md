@@ -191,8 +191,9 @@ attempt below is a whole-IP sweep at the four corners (`signoff sim ... sweep --
 - Also seen, with the switches and 8u tail units in: 'timestep too small' in B2 or B3 in
   the startup bench at ss_cold and ff_cold, in the steady state (3.4 to 6.7 ns), in one or
   two of the three tunings, whatever was changed around the bases.
-- Cause: the kit's HBT thermal node at -40 C, in a pair switched hard enough that one side's
-  current falls to zero each cycle (the stall noted for the idle divider).
+- Cause, as far as shown: the kit's HBT thermal node, which is known to stall the solver at
+  zero current or cold; one variant with it off still stopped once, so it is not the whole
+  story.
 - Fix: B2 and B3 with selft = 0 and dtemp from P x Rth of the kit's own Rth (8 K and 14 K).
   startup then ran at the four corners: t90 (the later of core and LO, worst tuning)
   0.40 ns tt, 0.69 ns ss_hot, 1.05 ns ss_cold, 0.31 ns ff_cold.

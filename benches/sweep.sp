@@ -6,7 +6,9 @@ Kemflux sweep: mission mode, vtune staircase 0.1 to 1.0 V in 0.05 V steps
 * level held 4 ns (the first 12 ns, for start-up, the buffer's enable and the core's amplitude to settle); the post script measures frequency and
 * swing over the last 2 ns of each level and checks that the two halves of that window
 * agree (settled); the three switch gate drives are recorded with each level. Figures: f_low_ghz, f_high_ghz, rise_min_mhz, kvco_ratio,
-* swing_min_v, swing_max_v (across 22.5 to 25.5 GHz), p_mw, lo_min_mv, vds_pair_max_v.
+* swing_min_v, swing_max_v (across 22.5 to 25.5 GHz), p_mw, lo_min_mv, vds_pair_max_v, and the
+* largest voltage across any sg13_lv device, lv_max_v, and across its gate, drain and
+* source alone, lv_channel_max_v.
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
@@ -44,9 +46,14 @@ XCmn lon 0 cap_cmim w=5.16u l=5.16u
 XCdo div_out 0 cparasitic c=5f
 
 .ic v(xi.p)=1.25 v(xi.n)=1.15
+.tran 1p 84n 0 1p
+.save v(xi.p) v(xi.n) v(lop) v(lon) v(xi.xcore.tail) i(vdd) i(vtst) v(xi.vg1) v(xi.vg2) v(xi.vg3)
 .control
-save v(xi.p) v(xi.n) v(lop) v(lon) v(xi.xcore.tail) i(vdd) i(vtst) v(xi.vg1) v(xi.vg2) v(xi.vg3)
-tran 1p 84n 0 1p
+* every sg13_lv device of the IP, from ngspice's own expanded netlist: the run script
+* saves their nodes and runs the transient, the max script prints the largest voltages
+listing e > lvstress.lst
+shell python3 $ROOT/meas/lvstress.py lvstress.lst --under xi --lv lv_max_v --lv-channel lv_channel_max_v
+source lvstress_run.ctl
 let vd = v(xi.p) - v(xi.n)
 let vlo = v(lop) - v(lon)
 let isup = -i(vdd)
@@ -55,5 +62,6 @@ let itst = -i(vtst)
 let vdsa = v(xi.p) - v(xi.xcore.tail)
 let vdsb = v(xi.n) - v(xi.xcore.tail)
 wrdata sweep.dat vd vlo isup itst vdsa vdsb v(xi.vg1) v(xi.vg2) v(xi.vg3)
+source lvstress_max.ctl
 .endc
 .end

@@ -32,12 +32,17 @@ XCmn lon 0 cap_cmim w=5.16u l=5.16u
 XCdo div_out 0 cparasitic c=5f
 
 .ic v(xi.p)=1.25 v(xi.n)=1.15
+.tran 1p 71n 0 1p
+.save v(lop) v(lon) v(div_out) i(vdd) i(vtst)
 .control
-save v(lop) v(lon) v(div_out) i(vdd) i(vtst)
-tran 1p 71n 0 1p
+* every sg13_lv device of the IP from ngspice's expanded netlist, as in the sweep
+listing e > lvstress.lst
+shell python3 $ROOT/meas/lvstress.py lvstress.lst --under xi --lv lv_max_v --lv-channel lv_channel_max_v
+source lvstress_run.ctl
 let vlo = v(lop) - v(lon)
 let isup = -i(vdd)
 let itst = -i(vtst)
 wrdata top.dat vlo v(div_out) isup itst
+source lvstress_max.ctl
 .endc
 .end

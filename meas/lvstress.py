@@ -58,14 +58,15 @@ def select(devices, under):
     return [d for d in devices if instance_path(d[1]).startswith(prefix)]
 
 
-def lv_pairs(devices):
-    """Unordered node pairs across the sg13_lv devices, each once, sorted."""
+def lv_pairs(devices, terminals=4):
+    """Unordered node pairs across the sg13_lv devices, each once, sorted. terminals=3
+    leaves the bulk out (drain, gate and source: the oxide and the channel)."""
     pairs = set()
     for kind, _, nodes in devices:
         if kind != "lv":
             continue
-        for i in range(4):
-            for j in range(i + 1, 4):
+        for i in range(terminals):
+            for j in range(i + 1, terminals):
                 a, b = nodes[i], nodes[j]
                 if a != b:
                     pairs.add(tuple(sorted((a, b))))
@@ -143,12 +144,13 @@ def max_script(figures, over=None):
     return "\n".join(lines) + "\n"
 
 
-def build(text, under, lv_figures, hbt_figures, over=None):
+def build(text, under, lv_figures, hbt_figures, over=None, channel_figures=()):
     """(run script, max script, summary) for the devices under `under`."""
     devices = select(parse_listing(text), under)
     pairs = lv_pairs(devices)
+    channel = lv_pairs(devices, 3)
     ces = hbt_ce(devices)
-    if lv_figures and not pairs:
+    if (lv_figures or channel_figures) and not pairs:
         raise StressError(f"no sg13_lv device under {under!r}")
     if hbt_figures and not ces:
         raise StressError(f"no npn13G2 under {under!r}")
@@ -157,13 +159,17 @@ def build(text, under, lv_figures, hbt_figures, over=None):
         name, t0, t1 = parse_figure(text_fig)
         terms = [(f"{a} / {b}", f"abs{diff(a, b)}") for a, b in pairs]
         figures.append((name, t0, t1, terms))
+    for text_fig in channel_figures:
+        name, t0, t1 = parse_figure(text_fig)
+        terms = [(f"{a} / {b}", f"abs{diff(a, b)}") for a, b in channel]
+        figures.append((name, t0, t1, terms))
     for text_fig in hbt_figures:
         name, t0, t1 = parse_figure(text_fig)
         terms = [(f"{c} / {e}", diff(c, e)) for c, e in ces]
         figures.append((name, t0, t1, terms))
     if not figures:
         raise StressError("no figure asked for")
-    used = (pairs if lv_figures else []) + (ces if hbt_figures else [])
+    used = (pairs if lv_figures or channel_figures else []) + (ces if hbt_figures else [])
     nodes = sorted({n for pair in used for n in pair})
     n_lv = sum(1 for d in devices if d[0] == "lv")
     n_hbt = sum(1 for d in devices if d[0] == "hbt")
@@ -177,6 +183,7 @@ def main(argv=None):
     ap.add_argument("listing", help="file written by ngspice's `listing e`")
     ap.add_argument("--under", default="", help="instance whose devices count (e.g. xdut)")
     ap.add_argument("--lv", action="append", default=[], help="NAME or NAME:T0:T1")
+    ap.add_argument("--lv-channel", action="append", default=[], help="as --lv, bulk left out")
     ap.add_argument("--hbt", action="append", default=[], help="NAME or NAME:T0:T1")
     ap.add_argument("--over", type=float, help="also echo every term above this (V)")
     ap.add_argument("--keep", action="store_true", help="keep the listing (it is large)")
@@ -192,7 +199,7 @@ def main(argv=None):
             text = fh.read()
     except OSError as exc:
         raise StressError(f"cannot read {args.listing}: {exc}") from exc
-    run_text, max_text, summary = build(text, args.under, args.lv, args.hbt, args.over)
+    run_text, max_text, summary = build(text, args.under, args.lv, args.hbt, args.over, args.lv_channel)
     with open(run_path, "w") as fh:
         fh.write(run_text)
     with open(max_path, "w") as fh:

@@ -111,3 +111,13 @@ def test_hbt_vce_is_signed(tmp_path):
     v = run_ngspice(tmp_path, [HBT.format("xq1", "c b a"), LV.format("xm1", "b 0 0 0")],
                     [], ["vce_max_v"], va0=0.2, va1=1.0, vb=0.4, vc0=0.1, vc1=-0.5)
     assert v["vce_max_v"] == pytest.approx(-0.1, abs=1e-6)
+
+
+def test_channel_pairs_leave_the_bulk_out():
+    text = listing([
+        LV.format("xm1", "a b 0 0"),          # d a, g b, s and bulk 0: channel pairs a/b, a/0, b/0
+        LV.format("xm2", "a c b z"),          # bulk z on its own: a/c, a/b, b/c only
+    ])
+    devs = ls.select(ls.parse_listing(text), "xdut")
+    assert ls.lv_pairs(devs, 3) == [("0", "a"), ("0", "b"), ("a", "b"), ("a", "c"), ("b", "c")]
+    assert ("a", "z") in ls.lv_pairs(devs) and ("a", "z") not in ls.lv_pairs(devs, 3)

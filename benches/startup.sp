@@ -69,7 +69,7 @@ let fbest = 0
 let rbest = 0
 foreach vt 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00
   alter vtune dc = $vt
-  ac lin 801 15e9 35e9
+  ac lin 1001 15e9 40e9
   let zm = mag(v(n) - v(p))
   let zi = imag(v(n) - v(p))
   let rpk = vecmax(zm)
@@ -103,21 +103,27 @@ echo "noise_in_pa_rthz = $&in_density"
 alterparam inoise_sigma = $&sigma
 reset
 * ---- 3. three start-ups
-save v(p) v(n) v(lop) v(lon)
+save v(p) v(n) v(lop) v(lon) v(xcore.tail)
 alter vtune dc = 0.1
 tran 1p 8n 0 1p
 let vd = v(p) - v(n)
 let vlo = v(lop) - v(lon)
-wrdata startup_vt0p1.dat vd vlo
+let vdsa = v(p) - v(xcore.tail)
+let vdsb = v(n) - v(xcore.tail)
+wrdata startup_vt0p1.dat vd vlo vdsa vdsb
 alter vtune dc = $&vbest
 tran 1p 8n 0 1p
 let vd = v(p) - v(n)
 let vlo = v(lop) - v(lon)
-wrdata startup_lowq.dat vd vlo
+let vdsa = v(p) - v(xcore.tail)
+let vdsb = v(n) - v(xcore.tail)
+wrdata startup_lowq.dat vd vlo vdsa vdsb
 alter vtune dc = 1.0
 tran 1p 8n 0 1p
 let vd = v(p) - v(n)
 let vlo = v(lop) - v(lon)
-wrdata startup_vt1p0.dat vd vlo
+let vdsa = v(p) - v(xcore.tail)
+let vdsb = v(n) - v(xcore.tail)
+wrdata startup_vt1p0.dat vd vlo vdsa vdsb
 .endc
 .end

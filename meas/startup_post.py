@@ -3,6 +3,8 @@ import glob
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kfmeas as km  # noqa: E402
 
@@ -30,9 +32,12 @@ def main():
     if len(files) != EXPECTED:
         raise km.MeasError(f"expected {EXPECTED} start-up records, found {len(files)}")
     worst = None
+    stress = 0.0
     for fn in files:
-        t, (core, lo) = km.read_wrdata(fn, 2)
+        t, (core, lo, vdsa, vdsb) = km.read_wrdata(fn, 4)
         res = startup_times(t, core, lo)
+        on = t >= T_EN
+        stress = max(stress, float(np.max(vdsa[on])), float(np.max(vdsb[on])), float(np.max(np.abs(core[on]))))
         tag = os.path.basename(fn)[len("startup_"):-len(".dat")]
         print(f"t90_core_ns_{tag} = {res['core'] * 1e9:.4f}")
         print(f"t90_lo_ns_{tag} = {res['lo'] * 1e9:.4f}")
@@ -40,6 +45,8 @@ def main():
         print(f"lo_v_{tag} = {res['lo_swing']:.4f}")
         worst = res["later"] if worst is None else max(worst, res["later"])
     print(f"t90_ns = {worst * 1e9:.4f}")
+    # the pair's Vds, and its Vgd (the swing), from the en edge on
+    print(f"vds_pair_max_v = {stress:.4f}")
 
 
 if __name__ == "__main__":

@@ -56,3 +56,17 @@ def test_one_column_record_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(km.MeasError):
         sp.main()
+
+
+def test_pair_stress_is_the_largest_vds_or_swing(tmp_path, monkeypatch, capsys):
+    t, core = burst(0.9e-9, 0.5)
+    _, lo = burst(1.0e-9, 0.4)
+    for k, tag in enumerate(("vt0p1", "lowq", "vt1p0")):
+        vdsa = 0.6 + 0.5 * core + 0.1 * k      # largest on the third record: 1.45 V
+        vdsb = 0.6 - 0.5 * core
+        np.savetxt(tmp_path / f"startup_{tag}.dat",
+                   np.column_stack([t, core, t, lo, t, vdsa, t, vdsb]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    sp.main()
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert abs(float(out["vds_pair_max_v"]) - 1.05) < 0.01

@@ -1,64 +1,82 @@
-fine: tank resonance and Q along the segmenter's trajectory, vtune 0.1 to 1.0 V in 5 mV
+fine: the oscillator's tuning curve from .ac, vtune 0.1 to 1.0 V in 5 mV steps
 * A small-signal estimate of the tuning curve, fine enough to see a frequency reversal
-* between the sweep bench's 50 mV points. It is an .ac estimate, not the oscillator: the
-* core is a fixed capacitance, with no negative conductance and no large-signal swing, so
-* it reads the tank's own Im(Z) = 0 frequency with each switch at its small-signal
-* resistance. It does not reproduce the whole-IP transient's range or gain: at tt, with
-* the segmenter of the first cut, it read 21.92 to 27.14 GHz where the transient sweep
-* read 21.94 to 26.77 GHz (there it did not underestimate the range), and with the
-* whole-IP study's ideal sigmoid drive it reads a tuning-gain ratio of 5.2 where the
-* transient found that drive good. A likely cause (not shown): in the oscillator each
-* switch near threshold sees the secondary's swing, which averages its resistance over
-* the cycle and smooths the curve. Use its figures for the shape of the curve (reversals,
-* where the gain dips and peaks) and to compare drives, not for the band or its rows.
+* between the sweep bench's 50 mV points. The mission-mode oscillator is built as the top
+* cell builds it, without the divider (its input coupling is kept as B2's load). The
+* core's tail has its own enable here: off for the .ac scans, on for one transient.
 *
-* The circuit: kf_seg (fed as in seg_dc: iseg 100 uA from the bias block's supply, vtune
-* through a loop filter's 10 kohm) drives the gates of three switches of kf_core's size
-* (70u / 0.13u, 28 fingers) across the secondaries of kf_tank; the secondaries' centre tap
-* is at 0 V and the primary's at vdd, as in the top cell. On p/n, a fixed capacitance
-* stands for what kf_tank does not hold:
-*   core pair (2 x 24u/0.13u, 12 fingers, cross-coupled, 0.8 mA each at tt): from the
-*     device's operating point, Cgs 19.6 fF (overlap in), Cgd 10.2 fF, Cdb 6.2 fF; in the
-*     differential mode (Cgs + Cdb) / 2 + 2 Cgd = 33 fF
-*   buffer input B1: ~12 fF per side (its cin bench), 6 fF differential
-*   wires on p/n: 3 fF per side as in the top cell, 1.5 fF differential
-*   total ~41 fF differential, held as 82 fF from each of p and n to ground (cparasitic),
-*   the same at every corner (the real core's capacitance moves with the corner)
-* The tank's own winding capacitance (6 fF) is inside kf_tank.
+* The core's large-signal capacitance. In the running oscillator the core's fundamental
+* current cancels the rest of the circuit's admittance across p/n at f_osc, so its
+* susceptance is -Im(Y_rest(f_osc)). A transient gives f_osc; an .ac at the same vtune with
+* the core's tail off gives Y_rest; C_eff = -Im(Y_rest(f_osc)) / (2 pi f_osc) is added
+* across p/n. It holds all that the small-signal circuit lacks there: the core's
+* swing-averaged capacitance, B1 at its swing, and the switches at the secondaries' swing,
+* which conduct more than at their DC point where a gate is just above threshold (s1 near
+* the bottom of the band, where the swing is also largest: there one C_eff for the whole
+* curve left the .ac up to 1.2% low at tt). So it is taken at two points, where vg1 is
+* 80 mV above the switch threshold and at vcal (mid-band), and interpolated in vtune
+* between them.
 *
-* Steps: (1) .dc of the segmenter over vtune, its gate voltages written to fine_seg.dat;
-* (2) for each of the 181 tuning points, the operating point at that vtune, a coarse .ac
-* (18 to 32 GHz, 100 MHz) that finds the falling zero of Im(Z_pn), then a fine .ac
-* (+-30 MHz around it, 1 MHz), appended to fine_ac.dat. meas/fine_post.py interpolates the
-* resonance (Im Z = 0) and Q (phase slope: Q = f0/2 |dphi/df|) at each point and prints
-* fine_rise_min_mhz, fine_kvco_ratio, f_fine_low_ghz, f_fine_high_ghz.
+* Steps: (1) .dc of the segmenter, gate voltages to fine_seg.dat, and the calibration
+* points; (2) a 9 ns transient at each (fine_cal_tran0.dat, 1); (3) the .ac there, core off
+* (fine_cal_ac.dat, "freq vtune Re Im"); (4) at each of the 181 tuning points a coarse .ac
+* (18 to 32 GHz, 100 MHz) finds the zero of Im(Y_pn) + w C_eff, then a fine one (+-30 MHz,
+* 1 MHz) goes to fine_ac.dat. meas/fine_post.py takes f_osc and C_eff again from the
+* calibration files and gives the resonance, Q and Rp at each point.
+.param vcal=0.55
 
-Vdd vdd 0 {vdd}
-Vdb vdb 0 {vdd}
-Iseg vdb iseg 100u
-Rseg vdb iseg 50k
+Vdd  vdds 0 {vdd}
+Rdd  vdds vdd 0.1
+Vtst vtest 0 {vtest}
+Ibias vdd ibias 100u
+Rbias vdd ibias 10meg
+Ven ens 0 dc {vdd}
+Ren ens en 1k
+Rten 0 test_en 1k
+* the core's own enable: 0 V for the scans, vdd for the calibration transient
+Vcen cens 0 dc 0
+Rcen cens cen 1k
+Vt vts 0 dc 0.1
+* threshold probe: one switch finger at 1 uA/um, as in seg_dc
+XMth vth vth 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.7u ps=5.7u
+Ith vdd vth 2.5u
+* the calibration point, read by the control section
+Vcal vcalx 0 dc {vcal}
+Rt vts vtune 2k
 
-Vt vts 0 0.1
-Rt vts vtune 10k
-
-Xseg vtune vg1 vg2 vg3 iseg vdd 0 kf_seg
-Xtank p n vdd s1a s1b s2a s2b s3a s3b 0 kf_tank
-* tuning switches as in kf_core (70u / 0.13u, 28 fingers)
-XMs1 s1a vg1 s1b 0 sg13_lv_nmos w=70u l=0.13u ng=28 ad=20.3p as=20.3p pd=140u ps=140u
-XMs2 s2a vg2 s2b 0 sg13_lv_nmos w=70u l=0.13u ng=28 ad=20.3p as=20.3p pd=140u ps=140u
-XMs3 s3a vg3 s3b 0 sg13_lv_nmos w=70u l=0.13u ng=28 ad=20.3p as=20.3p pd=140u ps=140u
-* core, buffer input and wires: 41 fF differential (see above), per side to ground
-XCp p 0 cparasitic c=82f
-XCn n 0 cparasitic c=82f
-* the secondaries' wires, as in the top cell
-XCs1a s1a 0 cparasitic c=2f
-XCs1b s1b 0 cparasitic c=2f
-XCs2a s2a 0 cparasitic c=2f
-XCs2b s2b 0 cparasitic c=2f
-XCs3a s3a 0 cparasitic c=2f
-XCs3b s3b 0 cparasitic c=2f
+* ---- the top cell's blocks and wire loads (as in ip/kemflux.spice), no divider
+xbias ibias en test_en icore ibuf iseg idiv vdd 0 kf_bias
+xseg  vtune vg1 vg2 vg3 iseg vdd 0 kf_seg
+xcore p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore cen vdd 0 kf_core
+xtank p n vdd s1a s1b s2a s2b s3a s3b 0 kf_tank
+xbuf  p n lop lon divp divn ibuf en vdd 0 kf_buf
+xcw_p p 0 cparasitic c=3f
+xcw_n n 0 cparasitic c=3f
+xcw_s1a s1a 0 cparasitic c=2f
+xcw_s1b s1b 0 cparasitic c=2f
+xcw_s2a s2a 0 cparasitic c=2f
+xcw_s2b s2b 0 cparasitic c=2f
+xcw_s3a s3a 0 cparasitic c=2f
+xcw_s3b s3b 0 cparasitic c=2f
+xcw_vg1 vg1 0 cparasitic c=10f
+xcw_vg2 vg2 0 cparasitic c=10f
+xcw_vg3 vg3 0 cparasitic c=10f
+xcw_lop lop 0 cparasitic c=6f
+xcw_lon lon 0 cparasitic c=6f
+xcw_divp divp 0 cparasitic c=4f
+xcw_divn divn 0 cparasitic c=4f
+* mixer inputs
+XCmp lop 0 cap_cmim w=5.16u l=5.16u
+XCmn lon 0 cap_cmim w=5.16u l=5.16u
+* divider input coupling, as in kf_div (its idle first stage left out)
+XCI1 divp ck1 cap_cmim w=8.2u l=8.2u
+XCI2 divn ck1b cap_cmim w=8.2u l=8.2u
+XRI1 ck1 vcb 0 rppd w=0.5u l=3.8u b=0
+XRI2 ck1b vcb 0 rppd w=0.5u l=3.8u b=0
+XRV1 vtest vcb 0 rppd w=0.5u l=17.5u b=0
+XRV2 vcb 0 0 rppd w=0.5u l=20.2u b=0
 * AC probe: 1 A into n, out of p; Z_pn = v(n) - v(p)
 Iac p n dc 0 ac 1
+.ic v(p)=1.25 v(n)=1.15
 
 .control
 setplot const
@@ -69,24 +87,98 @@ let f0c = -1
 let fa = 0
 let fb = 0
 let nbad = 0
-* ---- 1. the segmenter's gate voltages over the tuning range
-save v(vg1) v(vg2) v(vg3)
+let vddv = 0
+let vthv = 0
+let vc = 0
+let cv = 0
+let vcal1 = -1
+let vcals = vector(2)
+let fosc = vector(2)
+let ceff = vector(2)
+let ta = -1
+let tb = -2
+* ---- 1. the segmenter's gate voltages over the tuning range, core off; the calibration
+* points: vtune where vg1 is 80 mV above the switch threshold (s1 part-way on, the largest
+* swing), and vcal
+save v(vg1) v(vg2) v(vg3) v(vth) v(vdd) v(vcalx)
 dc vt 0.1 1.0 0.005
 wrdata fine_seg.dat v(vg1) v(vg2) v(vg3)
-* ---- 2. the tank at each tuning point
-save v(p) v(n) v(vg1) v(vg2) v(vg3)
+let const.vddv = v(vdd)[0]
+let const.vthv = v(vth)[0]
+let const.vcals[1] = v(vcalx)[0]
+let vc = const.vthv + 0.08
+meas dc vcal1 when v(vg1)=$&vc rise=1
+let const.vcals[0] = vcal1
+setplot const
+if vcals[0] < 0.1
+  let vcals[0] = 0.1
+end
+* ---- 2. the oscillator at each calibration point. A reset follows each transient, because
+* the next operating point can otherwise converge to a false state.
+foreach kc 0 1
+  setplot const
+  let vc = vcals[$kc]
+  alter vt dc = $&vc
+  alter vcen dc = $&vddv
+  save v(p) v(n)
+  tran 1p 9n 0 1p
+  let vd = v(p) - v(n)
+  wrdata fine_cal_tran{$kc}.dat vd
+  let const.ta = -1
+  let const.tb = -2
+  meas tran ta when vd=0 rise=1 td=6n
+  meas tran tb when vd=0 rise=41 td=6n
+  let const.fosc[$kc] = 40 / (tb - ta)
+  setplot const
+  reset
+  if fosc[$kc] < 15e9
+    echo "error: fine: the calibration transient at vtune $&vc did not oscillate"
+    let nbad = nbad + 1
+    let fosc[$kc] = 24e9
+  end
+end
+* ---- 3. the rest of the circuit at each calibration point, core off: C_eff
 set wr_singlescale
 set appendwrite
-shell rm -f fine_ac.dat
+shell rm -f fine_cal_ac.dat fine_ac.dat
+foreach kc 0 1
+  setplot const
+  let vc = vcals[$kc]
+  alter vt dc = $&vc
+  let fa = fosc[$kc] - 30e6
+  let fb = fosc[$kc] + 30e6
+  save v(p) v(n)
+  ac lin 61 $&fa $&fb
+  let zr = real(v(n) - v(p))
+  let zi = imag(v(n) - v(p))
+  let yc = 1 / (v(n) - v(p))
+  let const.ceff[$kc] = -imag(yc[30]) / (2 * pi * const.fosc[$kc])
+  let vtc = zr * 0 + const.vc
+  wrdata fine_cal_ac.dat vtc zr zi
+  setplot const
+end
+let vc = vcals[0]
+echo "fine_deck_cal1_vt_v = $&vc"
+let vc = vcals[1]
+echo "fine_deck_cal2_vt_v = $&vc"
+* ---- 4. the oscillator's resonance at each tuning point, C_eff taken between the two
+* calibration points in proportion to vtune, and held beyond them
 while k < npts
   setplot const
   let vv = 0.1 + 0.005 * k
+  let cv = ceff[0] + (ceff[1] - ceff[0]) * (vv - vcals[0]) / (vcals[1] - vcals[0])
+  if vv < vcals[0]
+    let cv = ceff[0]
+  end
+  if vv > vcals[1]
+    let cv = ceff[1]
+  end
   alter vt dc = $&vv
   ac lin 141 18e9 32e9
-  let zi = imag(v(n) - v(p))
-  meas ac f0c when zi=0 fall=1
+  let yi = imag(1 / (v(n) - v(p))) + 2 * pi * real(frequency) * const.cv
+  meas ac f0c when yi=0 rise=1
   if f0c < 0
-    echo "error: no falling zero of Im(Z_pn) in 18..32 GHz at vtune = $&vv"
+    echo "error: no zero of Im(Y_pn) + w C_eff in 18..32 GHz at vtune = $&vv"
     let nbad = nbad + 1
   else
     let fa = f0c - 30e6

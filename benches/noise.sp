@@ -1,13 +1,23 @@
-Kemflux noise: Leeson estimate of phase noise at 10 MHz offset, mid-band (vtune 0.55 V)
+Kemflux noise: phase noise at 10 MHz offset from the core and tank (Leeson) and from the segmenter (FM)
 * An ESTIMATE, not a simulation of phase noise: ngspice has no periodic noise analysis and
 * its devices are silent in transient. The mission-mode oscillator is built as the top
-* cell builds it, with the tank nodes p/n brought out.
-* 1. en = 0: .ac of the loaded tank gives f0 (Im(Z) = 0), Rp and Q (3 dB bandwidth), and
-*    .noise the tank's own noise current density (its losses and the switches).
-* 2. en = 1, at the operating point (the balanced core): .noise and .ac at f0 (1 + 1e-3)
-*    give the total noise current density across p/n, core included: F = S_on / S_off.
-* 3. A 6 ns transient gives the settled swing A; the post script forms
-*    L(10 MHz) = 10 log10( 2 F k T / Ps * (f0 / (2 Q 10 MHz))^2 ),  Ps = A^2 / (2 Rp).
+* cell builds it, with the tank nodes p/n brought out; the core's tail has its own enable
+* (the buffer stays on when the core is off), and a 0 V source in series with each gate
+* drive lets the deck step one gate alone. It runs at vtune 0.1 V, 1.0 V and the lowest-Q
+* vtune, which it finds at its own corner. At each point:
+* 1. A 6 ns transient, core on: the settled swing A and the running frequency f_osc.
+* 2. Core off, .ac across p/n near f_osc: Y_rest. The core's large-signal capacitance
+*    C_eff = -Im(Y_rest(f_osc)) / (2 pi f_osc) is added, so the loaded tank resonates at
+*    f_osc; Rp and Q are read there (post script).
+* 3. .noise across p/n near f_osc, core off and core on (balanced): noise current densities
+*    S_off, S_on; F = S_on / S_off. Leeson: L = 2 F k T / Ps (f_osc / (2 Q fm))^2,
+*    Ps = A^2 / (2 Rp).
+* 4. The segmenter's FM: .noise of each gate vgN at 10 MHz and of each pair's difference
+*    (their correlation), with the loop filter's 2 kohm made noiseless, times df/dvgN, the
+*    shift of the C_eff-loaded tank's resonance for a +-5 mV step of that gate alone.
+*    S_f = sum K_i K_j S_ij, L_seg = S_f / (2 fm^2).
+* The lowest-Q vtune: .ac along vtune (0.1 to 1.0 V, 50 mV), core off, with C_eff taken
+* between the two ends' values in proportion to vtune.
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
@@ -21,13 +31,19 @@ Rbias vdd ibias 10meg
 Ven ens 0 dc {vdd}
 Ren ens en 1k
 Rten 0 test_en 1k
-Vtune vts 0 dc 0.55
-Rtune vts vtune 2k
+* the core's own enable
+Vcen cens 0 dc {vdd}
+Rcen cens cen 1k
+Vtune vts 0 dc 0.1
+Rtune vts vtune 2k noisy=0
 
 * ---- the top cell's blocks and wire loads (as in ip/kemflux.spice)
 xbias ibias en test_en icore ibuf iseg idiv vdd 0 kf_bias
-xseg  vtune vg1 vg2 vg3 iseg vdd 0 kf_seg
-xcore p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore en vdd 0 kf_core
+xseg  vtune vs1 vs2 vs3 iseg vdd 0 kf_seg
+Vp1 vs1 vg1 dc 0
+Vp2 vs2 vg2 dc 0
+Vp3 vs3 vg3 dc 0
+xcore p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore cen vdd 0 kf_core
 xtank p n vdd s1a s1b s2a s2b s3a s3b 0 kf_tank
 xbuf  p n lop lon divp divn ibuf en vdd 0 kf_buf
 xdiv  divp divn div_out idiv vtest vdd 0 kf_div
@@ -53,51 +69,167 @@ Iac p n dc 0 ac 1
 .ic v(p)=1.25 v(n)=1.15
 
 .control
-let vddv = 0
-op
-let vddv = v(vdd)
 setplot const
-let f0c = 0
-let rpc = 0
-let q = 0
+let vddv = 0
+let vpts = vector(3)
+let vpts[0] = 0.1
+let vpts[1] = 1.0
+let vpts[2] = -1
+let ceffs = vector(3)
+let vv = 0
+let fosc = -1
+let ta = -1
+let tb = -2
 let fa = 0
 let fb = 0
+let ceff = 0
+let fz = -1
+let fplus = 0
+let kvg = 0
+let sv = 0
 let s_off = 0
-let s_von = 0
 let s_on = 0
-* ---- 1. core off
-alter Ven dc = 0
-ac lin 801 15e9 35e9
-let zm = mag(v(n) - v(p))
-let zi = imag(v(n) - v(p))
-let rp = vecmax(zm)
-let zlim = rp / sqrt(2)
-meas ac f0 when zi=0 cross=1
-meas ac flo when zm=zlim cross=1
-meas ac fhi when zm=zlim cross=2
-let f0c = f0
-let rpc = rp
-let q = f0 / (fhi - flo)
-let fa = f0 * 1.0005
-let fb = f0 * 1.0015
-noise v(n,p) Iac lin 3 $&fa $&fb
-let s_off = onoise_total^2 / (fb - fa) / rpc^2
-* ---- 2. core on, at its operating point
-alter Ven dc = $&vddv
-noise v(n,p) Iac lin 3 $&fa $&fb
-let s_von = onoise_total^2 / (fb - fa)
-ac lin 3 $&fa $&fb
-let zon = mag(v(n) - v(p))
-let s_on = s_von / zon[1]^2
-echo "f0_hz = $&f0c"
-echo "rp_ohm = $&rpc"
-echo "q_tank = $&q"
-echo "s_off_a2_hz = $&s_off"
-echo "s_on_a2_hz = $&s_on"
-* ---- 3. swing, core on
-save v(p) v(n)
-tran 1p 6n 0 1p
-let vd = v(p) - v(n)
-wrdata noise_swing.dat vd
+let nbad = 0
+let qmin = 1e9
+let vqmin = -1
+let vq = 0
+let cq = 0
+let kq = 0
+let flo = -1
+let fhi = 1
+let qk = 1e9
+op
+let const.vddv = v(vdd)
+setplot const
+foreach kp 0 1 2
+  setplot const
+  * ---- the lowest-Q vtune, once both ends are known (3 dB bandwidth with C_eff)
+  if $kp = 2
+    let kq = 0
+    while kq < 19
+      setplot const
+      let vq = 0.1 + 0.05 * kq
+      let cq = ceffs[0] + (ceffs[1] - ceffs[0]) * (vq - 0.1) / 0.9
+      alter vtune dc = $&vq
+      alter vcen dc = 0
+      ac lin 281 16e9 30e9
+      let zq = 1 / (1 / (v(n) - v(p)) + 2 * pi * real(frequency) * const.cq * j)
+      let zm = mag(zq)
+      let zlim = vecmax(zm) / sqrt(2)
+      meas ac flo when zm=zlim cross=1
+      meas ac fhi when zm=zlim cross=2
+      let const.qk = 1e9
+      let const.qk = real(0.5 * (flo + fhi) / (fhi - flo))
+      setplot const
+      if qk > 0.5 & qk < qmin
+        let qmin = qk
+        let vqmin = vq
+      end
+      let kq = kq + 1
+    end
+    let vpts[2] = vqmin
+    echo "vt_qmin_v = $&vqmin"
+    if vqmin < 0
+      echo "error: noise: the Q scan found no resonance"
+      let nbad = nbad + 1
+      let vpts[2] = 0.55
+    end
+  end
+  let vv = vpts[$kp]
+  echo "pt{$kp}_vt_v = $&vv"
+  alter vtune dc = $&vv
+  * ---- 1. the running oscillator
+  alter vcen dc = $&vddv
+  save v(p) v(n)
+  tran 1p 6n 0 1p
+  let vd = v(p) - v(n)
+  set wr_singlescale
+  wrdata noise_swing{$kp}.dat vd
+  meas tran ta when vd=0 rise=1 td=4n
+  meas tran tb when vd=0 rise=41 td=4n
+  let const.fosc = 40 / (tb - ta)
+  setplot const
+  if fosc < 15e9
+    echo "error: noise: no oscillation at vtune = $&vv"
+    let nbad = nbad + 1
+    let fosc = 24e9
+  end
+  * ---- 2. the rest of the circuit near f_osc, core off
+  alter vcen dc = 0
+  let fa = fosc - 100e6
+  let fb = fosc + 100e6
+  ac lin 201 $&fa $&fb
+  let zr = real(v(n) - v(p))
+  let zi = imag(v(n) - v(p))
+  let yc = 1 / (v(n) - v(p))
+  let const.ceff = -imag(yc[100]) / (2 * pi * const.fosc)
+  wrdata noise_ac{$kp}.dat zr zi
+  setplot const
+  let ceffs[$kp] = ceff
+  * ---- df/dvgN: +-5 mV on one gate, core off
+  foreach ng 1 2 3
+    setplot const
+    let fplus = 0
+    foreach sg 1 -1
+      let vstep = 0.005 * $sg
+      alter vp$ng dc = $&vstep
+      ac lin 201 $&fa $&fb
+      let yi = imag(1 / (v(n) - v(p))) + 2 * pi * real(frequency) * const.ceff
+      let const.fz = -1
+      meas ac fz when yi=0 rise=1
+      let const.fz = fz
+      setplot const
+      if fz < 0
+        echo "error: noise: resonance outside the scan, vg$ng step $sg at vtune $&vv"
+        let nbad = nbad + 1
+      end
+      let fplus = fplus + fz * $sg
+    end
+    alter vp$ng dc = 0
+    let kvg = fplus / 0.01
+    echo "pt{$kp}_kvg{$ng}_hz_per_v = $&kvg"
+  end
+  * ---- 3. noise current across p/n near f_osc, core off then on
+  let fa = fosc * 1.0005
+  let fb = fosc * 1.0015
+  noise v(n,p) Iac lin 3 $&fa $&fb
+  let const.sv = onoise_total^2 / (const.fb - const.fa)
+  ac lin 3 $&fa $&fb
+  let zoff = mag(v(n) - v(p))
+  let const.s_off = const.sv / zoff[1]^2
+  setplot const
+  alter vcen dc = $&vddv
+  noise v(n,p) Iac lin 3 $&fa $&fb
+  let const.sv = onoise_total^2 / (const.fb - const.fa)
+  ac lin 3 $&fa $&fb
+  let zon = mag(v(n) - v(p))
+  let const.s_on = const.sv / zon[1]^2
+  setplot const
+  echo "pt{$kp}_fosc_hz = $&fosc"
+  echo "pt{$kp}_ceff_f = $&ceff"
+  echo "pt{$kp}_s_off_a2_hz = $&s_off"
+  echo "pt{$kp}_s_on_a2_hz = $&s_on"
+  * ---- 4. the gates' noise at 10 MHz, and of each pair's difference
+  foreach ng 1 2 3
+    noise v(vg$ng) vtune lin 3 9.99e6 10.01e6
+    let const.sv = onoise_total^2 / 2e4
+    setplot const
+    echo "pt{$kp}_sv{$ng}{$ng}_v2_hz = $&sv"
+  end
+  noise v(vg1,vg2) vtune lin 3 9.99e6 10.01e6
+  let const.sv = onoise_total^2 / 2e4
+  setplot const
+  echo "pt{$kp}_sd12_v2_hz = $&sv"
+  noise v(vg1,vg3) vtune lin 3 9.99e6 10.01e6
+  let const.sv = onoise_total^2 / 2e4
+  setplot const
+  echo "pt{$kp}_sd13_v2_hz = $&sv"
+  noise v(vg2,vg3) vtune lin 3 9.99e6 10.01e6
+  let const.sv = onoise_total^2 / 2e4
+  setplot const
+  echo "pt{$kp}_sd23_v2_hz = $&sv"
+end
+setplot const
+echo "noise_failed = $&nbad"
 .endc
 .end

@@ -1,5 +1,5 @@
 seg_dc: kf_seg transfer, vtune -0.3 to 1.0 V, loaded by three tuning-switch replicas
-* kf_seg is fed by a 100 uA iseg source from vdd (a PMOS-like 50 kohm in parallel) and
+* kf_seg takes iseg from kf_bias, fed with ibias as in the sweep bench, and
 * loads three sg13_lv_nmos switches of kf_core's size (70u / 0.13u, 28 fingers), source and
 * drain at 0 V. vtune comes through 2 kohm, as in the sweep bench. Vth is taken as the
 * gate voltage of a one-finger replica (2.5u / 0.13u) at 1 uA/um, at this bench's corner.
@@ -27,10 +27,16 @@ seg_dc: kf_seg transfer, vtune -0.3 to 1.0 V, loaded by three tuning-switch repl
 * level's last 2 ns (the window in which the sweep bench checks that f has settled).
 
 Vdd vdd 0 {vdd}
-* the bias block's supply, apart so that i_ma is kf_seg's own current
+* bias as in the top cell: ibias 100 uA with 10 Mohm into kf_bias, whose iseg feeds kf_seg;
+* kf_bias runs from its own copy of the supply so that i_ma is kf_seg's current alone
 Vdb vdb 0 {vdd}
-Iseg vdb iseg 100u
-Rseg vdb iseg 50k
+Ibias vdb ibias 100u
+Rbias vdb ibias 10meg
+Xbias ibias vdb 0 icore ibuf iseg idiv vdb 0 kf_bias
+* the other outputs into diodes like their blocks' references
+XMic icore icore 0 0 sg13_lv_nmos w=10u l=0.25u ng=5 ad=3p as=3p pd=20u ps=20u
+XMib ibuf ibuf 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.68u ps=2.68u
+XMid idiv idiv 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.68u ps=2.68u
 
 * vtune: a DC source for the .dc; for the transient, the sweep bench's staircase (0.1 to
 * 1.0 V in 50 mV levels, the first held 6 ns, then 4 ns each, 100 ps ramps), through 2 kohm
@@ -70,6 +76,7 @@ save @n.xdut.xm2pt.nsg13_lv_pmos[ids]
 setplot const
 let nbad = 0
 dc vt -0.3 1.0 0.005
+wrdata seg_dc_gates.dat v(vg1) v(vg2) v(vg3)
 let vthv = v(vth)[0]
 let va = vthv + 0.04
 let vb = vthv + 0.39

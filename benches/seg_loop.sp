@@ -24,7 +24,7 @@ seg_loop: stability of kf_seg's three shunt-feedback gate drivers (loop gain, ph
 * double injection at MaN's gate in a scratch copy of the cell with that gate broken out:
 * phase margins within 1.4 deg; crossovers 10 to 15% lower there (a different break point).
 *
-* Fixture as seg_dc: iseg 100 uA from a source with 50 kohm in parallel, vtune from a DC
+* Fixture as seg_dc: iseg from kf_bias (ibias 100 uA with 10 Mohm), vtune from a DC
 * source through 2 kohm (the loop filter's side, an AC ground through 2 kohm), and at each
 * vgN a switch of kf_core's size (sg13_lv_nmos 70u/0.13u, 28 fingers, source and drain at
 * 0 V) plus 10 fF of wire.
@@ -35,10 +35,16 @@ seg_loop: stability of kf_seg's three shunt-feedback gate drivers (loop gain, ph
 * the post script then fails.
 
 Vdd vdd 0 {vdd}
-* the bias block's supply, apart, as in seg_dc
+* bias as in the top cell: ibias 100 uA with 10 Mohm into kf_bias, whose iseg feeds kf_seg;
+* kf_bias runs from its own copy of the supply so that i_ma is kf_seg's current alone
 Vdb vdb 0 {vdd}
-Iseg vdb iseg 100u
-Rseg vdb iseg 50k
+Ibias vdb ibias 100u
+Rbias vdb ibias 10meg
+Xbias ibias vdb 0 icore ibuf iseg idiv vdb 0 kf_bias
+* the other outputs into diodes like their blocks' references
+XMic icore icore 0 0 sg13_lv_nmos w=10u l=0.25u ng=5 ad=3p as=3p pd=20u ps=20u
+XMib ibuf ibuf 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.68u ps=2.68u
+XMid idiv idiv 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.68u ps=2.68u
 
 * vtune: DC, set per point by alter, through 2 kohm
 Vt vts 0 dc 0.5

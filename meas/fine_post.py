@@ -1,20 +1,26 @@
-"""Post script of the fine bench: the tank's resonance and Q along the segmenter's trajectory.
+"""Post script of the fine bench: the oscillator's tuning curve from .ac, at 5 mV steps.
 
-Reads $SIGNOFF_DIR/fine_ac.dat, written by benches/fine.sp: for each tuning point (vtune
-0.1 to 1.0 V in 5 mV steps) a block of rows "freq vtune Re(Z_pn) Im(Z_pn)" around the
-resonance, and fine_seg.dat (the segmenter's gate voltages, wrdata pairs). At each point
-the resonance f0 is the falling zero of Im(Z_pn), linearly interpolated, and Q is half
-f0 times the phase slope there, Q = f0/2 |dphi/df|. It prints, as "name = value":
+Reads, in $SIGNOFF_DIR, what benches/fine.sp wrote: fine_cal_tran0.dat and 1 (the
+oscillator's differential voltage at the two calibration points), fine_cal_ac.dat (a block
+"freq vtune Re Im" of Z_pn at each, core off), fine_ac.dat (for each tuning point, vtune 0.1 to 1.0 V in 5 mV steps, a block of
+rows "freq vtune Re Im" of Z_pn around the resonance) and fine_seg.dat (the gate voltages).
+The core's large-signal capacitance C_eff = -Im(Y_pn(f_osc)) / (2 pi f_osc), found at each
+calibration point and taken between them in proportion to vtune (held beyond), is added
+across p/n at every point; the resonance is then the falling zero of Im(Z), Q = f0/2 |dphi/df|
+and Rp = Re(Z) there. It prints, as "name = value":
   fine_rise_min_mhz   least rise of f0 between adjacent 5 mV points (negative: a reversal)
   fine_rise_min_vt_v  the lower vtune of that step
   fine_kvco_ratio     largest over smallest tuning gain across 22.5 to 25.5 GHz, the gain
-                      taken over 25 mV (five 5 mV steps: the mean of five adjacent 5 mV
-                      slopes, a boxcar), counted where the span's mid frequency is in band
+                      taken over 25 mV (the mean of five adjacent 5 mV slopes), counted
+                      where the span's mid frequency is in band
   fine_kvco_max_ghz_per_v, fine_kvco_min_ghz_per_v
   f_fine_low_ghz, f_fine_high_ghz   f0 at vtune 0.1 and 1.0 V
   fine_q_min, fine_q_min_vt_v       least Q along the tuning and where
-and writes fine_curve.csv beside the data. Exits non-zero when an input is missing,
-garbled or incomplete, or a resonance can't be found: such a figure is never printed.
+  fine_calK_vt_v, fine_calK_ghz, fine_ceffK_ff   each calibration point's vtune, f_osc, C_eff
+and writes fine_curve.csv beside the data. With --sweep (a sweep_steps.csv of the same
+corner) it also prints fine_sweep_err_pct, the largest difference from the sweep's
+frequencies at its levels, and where. Exits non-zero when an input is missing, garbled
+or incomplete, or a resonance can't be found: such a figure is never printed.
 """
 import argparse
 import math
@@ -29,6 +35,8 @@ import kfmeas as km  # noqa: E402
 VT0, VT1, VSTEP = 0.1, 1.0, 0.005    # the bench's tuning grid
 SPAN = 5                             # tuning gain over 5 steps = 25 mV
 BAND = (22.5e9, 25.5e9)
+CAL_WINDOW = (6e-9, 9e-9)            # the calibration transient's settled part
+CAL_TOL = 1e-3                       # its two halves agree within 0.1%
 
 
 def read_ac_blocks(path):
@@ -68,6 +76,71 @@ def resonance(f, zr, zi):
     dphi = np.gradient(phi, f)
     slope = dphi[i] + a * (dphi[i + 1] - dphi[i])
     return float(f0), float(0.5 * f0 * abs(slope)), float(rp)
+
+
+def calibration(t, vd, f, zr, zi, window=CAL_WINDOW, tol=CAL_TOL):
+    """(f_osc, C_eff): the oscillator's frequency over the settled window of vd(t), and the
+    capacitance across p/n that the rest of the circuit lacks there,
+    C_eff = -Im(1/Z(f_osc)) / (2 pi f_osc), Z interpolated on the .ac scan (f, zr, zi)."""
+    fosc, _ = km.settled(t, vd, window[0], window[1], tol)
+    f = np.asarray(f, float)
+    if len(f) < 3 or np.any(np.diff(f) <= 0):
+        raise km.MeasError("calibration scan: frequency must rise over at least 3 points")
+    if not f[0] <= fosc <= f[-1]:
+        raise km.MeasError(f"f_osc {fosc:.6g} Hz outside the calibration scan {f[0]:.6g}..{f[-1]:.6g}")
+    y = 1 / (np.asarray(zr, float) + 1j * np.asarray(zi, float))
+    yi = float(np.interp(fosc, f, y.imag))
+    return float(fosc), -yi / (2 * math.pi * fosc)
+
+
+def ceff_along(vt, vt_cal, c_cal):
+    """C_eff at each vtune: linear between the calibration points, held beyond them."""
+    vt_cal = np.asarray(vt_cal, float)
+    if len(vt_cal) < 1 or np.any(np.diff(vt_cal) <= 0):
+        raise km.MeasError("calibration points must rise in vtune")
+    return np.interp(vt, vt_cal, c_cal)
+
+
+def add_capacitance(f, zr, zi, cap):
+    """Re and Im of Z with a capacitance cap placed across it."""
+    z = np.asarray(zr, float) + 1j * np.asarray(zi, float)
+    z2 = 1 / (1 / z + 2j * math.pi * np.asarray(f, float) * cap)
+    return z2.real, z2.imag
+
+
+def read_sweep_steps(path):
+    """(vtune, f) in Hz from a sweep_steps.csv of the sweep bench."""
+    try:
+        with open(path) as fh:
+            head = fh.readline().strip().split(",")
+            rows = [line.strip().split(",") for line in fh if line.strip()]
+    except OSError as exc:
+        raise km.MeasError(f"cannot read {path}: {exc}") from exc
+    if "vtune_v" not in head or "f_ghz" not in head:
+        raise km.MeasError(f"{path}: no vtune_v and f_ghz columns")
+    iv, jf = head.index("vtune_v"), head.index("f_ghz")
+    try:
+        vt = np.array([float(r[iv]) for r in rows])
+        f = np.array([float(r[jf]) * 1e9 for r in rows])
+    except (ValueError, IndexError) as exc:
+        raise km.MeasError(f"{path}: unparsed row") from exc
+    if len(vt) < 3 or not np.all(np.isfinite(f)):
+        raise km.MeasError(f"{path}: too few or non-finite rows")
+    return vt, f
+
+
+def sweep_difference(vt, f0, vt_sweep, f_sweep):
+    """Largest |f0 / f_sweep - 1| at the sweep's levels (f0 taken at the nearest fine point,
+    which must lie within 1 mV): returns (relative difference with its sign, vtune)."""
+    vt = np.asarray(vt, float)
+    err = []
+    for v, fs in zip(vt_sweep, f_sweep):
+        i = int(np.argmin(np.abs(vt - v)))
+        if abs(vt[i] - v) > 1e-3:
+            raise km.MeasError(f"sweep level {v} V is not on the fine grid")
+        err.append(f0[i] / fs - 1)
+    j = int(np.argmax(np.abs(err)))
+    return float(err[j]), float(vt_sweep[j])
 
 
 def check_grid(vt):
@@ -113,11 +186,21 @@ def curve_figures(vt, f0, span=SPAN, band=BAND):
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    ap.add_argument("--sweep", help="sweep_steps.csv of a sweep run at the same corner")
     args = ap.parse_args(argv)
+    cal_blocks = read_ac_blocks(os.path.join(args.dir, "fine_cal_ac.dat"))
+    if len(cal_blocks) != 2:
+        raise km.MeasError(f"{len(cal_blocks)} calibration scans, expected 2")
+    cal = []
+    for k, (vtc, fc, zrc, zic) in enumerate(cal_blocks):
+        tcal, (vdcal,) = km.read_wrdata(os.path.join(args.dir, f"fine_cal_tran{k}.dat"), 1)
+        cal.append((vtc, *calibration(tcal, vdcal, fc, zrc, zic)))
     blocks = read_ac_blocks(os.path.join(args.dir, "fine_ac.dat"))
     vt = np.array([b[0] for b in blocks])
     check_grid(vt)
-    res = np.array([resonance(f, zr, zi) for (_, f, zr, zi) in blocks])
+    ceff = ceff_along(vt, [c[0] for c in cal], [c[2] for c in cal])
+    res = np.array([resonance(f, *add_capacitance(f, zr, zi, ck))
+                    for (_, f, zr, zi), ck in zip(blocks, ceff)])
     f0, q, rp = res[:, 0], res[:, 1], res[:, 2]
     tseg, (vg1, vg2, vg3) = km.read_wrdata(os.path.join(args.dir, "fine_seg.dat"), 3)
     if len(tseg) != len(vt) or np.max(np.abs(tseg - vt)) > 1e-6:
@@ -137,6 +220,14 @@ def main(argv=None):
     print(f"f_fine_high_ghz = {f0[-1] / 1e9:.5f}")
     print(f"fine_q_min = {q[iq]:.4f}")
     print(f"fine_q_min_vt_v = {vt[iq]:.3f}")
+    for k, (vtc, fosc, ck) in enumerate(cal, 1):
+        print(f"fine_cal{k}_vt_v = {vtc:.4f}")
+        print(f"fine_cal{k}_ghz = {fosc / 1e9:.5f}")
+        print(f"fine_ceff{k}_ff = {ck * 1e15:.3f}")
+    if args.sweep:
+        err, verr = sweep_difference(vt, f0, *read_sweep_steps(args.sweep))
+        print(f"fine_sweep_err_pct = {err * 100:.4f}")
+        print(f"fine_sweep_err_vt_v = {verr:.3f}")
     return 0
 
 

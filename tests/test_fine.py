@@ -128,6 +128,16 @@ def write_run(folder, f0, q=4.0, drop=None):
     (folder / "fine_ac.dat").write_text("\n".join(rows) + "\n")
     seg = [f"{v:.6e} 0.5 {v:.6e} 0.2 {v:.6e} 0.0" for v in vt]
     (folder / "fine_seg.dat").write_text("\n".join(seg) + "\n")
+    # calibration at two points, each running at its scan's own resonance: C_eff is nil
+    t = np.arange(0, 9.001e-9, 0.5e-12)
+    cal = []
+    for k, vc in enumerate((0.2, 0.55)):
+        tran = [f"{tk:.6e} {0.6 * math.sin(2 * math.pi * 24e9 * tk):.9e}" for tk in t]
+        (folder / f"fine_cal_tran{k}.dat").write_text("\n".join(tran) + "\n")
+        fc = np.linspace(23.97e9, 24.03e9, 61)
+        zc = rlc(fc, 24e9, q, 500.0)
+        cal += [f"{a:.12e} {vc:.6e} {b.real:.12e} {b.imag:.12e}" for a, b in zip(fc, zc)]
+    (folder / "fine_cal_ac.dat").write_text("\n".join(cal) + "\n")
 
 
 def test_main_prints_known_figures(tmp_path, capsys):
@@ -141,9 +151,60 @@ def test_main_prints_known_figures(tmp_path, capsys):
     assert float(out["f_fine_high_ghz"]) == pytest.approx(26.1, abs=1e-4)
     assert float(out["fine_q_min"]) == pytest.approx(4.0, rel=0.01)
     assert (tmp_path / "fine_curve.csv").exists()
+    assert abs(float(out["fine_ceff1_ff"])) < 0.01 and abs(float(out["fine_ceff2_ff"])) < 0.01
+    (tmp_path / "fine_cal_tran1.dat").write_text("0 0\n1e-12 garbled\n")
+    with pytest.raises(km.MeasError):
+        fp.main(["--dir", str(tmp_path)])
 
 
 def test_main_fails_on_a_missing_point(tmp_path):
     write_run(tmp_path, 21.6e9 + 5e9 * (grid() - 0.1), drop=90)
     with pytest.raises(km.MeasError):
         fp.main(["--dir", str(tmp_path)])
+
+
+def test_calibration_capacitance_known_answer():
+    # an RLC at 27 GHz running at 24.3 GHz needs C_eff = C0 ((27/24.3)^2 - 1)
+    t = np.arange(0, 9.001e-9, 0.5e-12)
+    vd = 0.6 * np.sin(2 * math.pi * 24.3e9 * t)
+    f = np.linspace(24.27e9, 24.33e9, 61)
+    f0, q0, r = 27e9, 5.0, 600.0
+    z = rlc(f, f0, q0, r)
+    fosc, ceff = fp.calibration(t, vd, f, z.real, z.imag)
+    c0 = q0 / (2 * math.pi * f0 * r)
+    assert fosc == pytest.approx(24.3e9, rel=1e-5)
+    assert ceff == pytest.approx(c0 * ((f0 / 24.3e9) ** 2 - 1), rel=1e-3)
+    # with C_eff across it the scan resonates at f_osc
+    zr, zi = fp.add_capacitance(f, z.real, z.imag, ceff)
+    assert fp.resonance(f, zr, zi)[0] == pytest.approx(24.3e9, abs=50e3)
+    with pytest.raises(km.MeasError):
+        fp.calibration(t, vd, f + 1e9, z.real, z.imag)   # f_osc outside the scan
+
+
+def test_sweep_difference_picks_the_worst_with_sign(tmp_path):
+    vt = grid()
+    f = 21.5e9 + 6e9 * (vt - 0.1)
+    vs = np.round(0.1 + 0.05 * np.arange(19), 3)
+    fs = 21.5e9 + 6e9 * (vs - 0.1)
+    fs[3] *= 1.004                                       # sweep 0.4% higher at 0.25 V
+    fs[10] *= 0.998
+    err, v = fp.sweep_difference(vt, f, vs, fs)
+    assert err == pytest.approx(1 / 1.004 - 1, rel=1e-6)
+    assert v == pytest.approx(0.25)
+    fs2 = fs.copy()
+    fs2[3] /= 1.004
+    fs2[10] /= 0.998 * 1.005                             # now 0.5% low at 0.6 V: fine is higher
+    err2, v2 = fp.sweep_difference(vt, f, vs, fs2)
+    assert err2 > 0 and v2 == pytest.approx(0.6)
+    csv = tmp_path / "sweep_steps.csv"
+    csv.write_text("vtune_v,f_ghz,swing_v\n0.10,21.5,0.6\n0.15,x,0.6\n0.20,21.8,0.6\n")
+    with pytest.raises(km.MeasError):
+        fp.read_sweep_steps(str(csv))
+
+
+def test_ceff_along_is_linear_between_and_held_beyond():
+    vt = np.array([0.1, 0.2, 0.375, 0.55, 1.0])
+    c = fp.ceff_along(vt, [0.2, 0.55], [-4e-15, 6e-15])
+    assert c == pytest.approx([-4e-15, -4e-15, 1e-15, 6e-15, 6e-15], abs=1e-20)
+    with pytest.raises(km.MeasError):
+        fp.ceff_along(vt, [0.55, 0.2], [6e-15, -4e-15])

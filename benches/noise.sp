@@ -13,7 +13,8 @@ Kemflux noise: phase noise at 10 MHz offset from the core and tank (Leeson) and 
 *    S_off, S_on; F = S_on / S_off. Leeson: L = 2 F k T / Ps (f_osc / (2 Q fm))^2,
 *    Ps = A^2 / (2 Rp).
 * 4. The segmenter's FM: .noise of each gate vgN at 10 MHz and of each pair's difference
-*    (their correlation), with the loop filter's 2 kohm made noiseless, times df/dvgN, the
+*    (their correlation), with the loop filter's 2 kohm made noiseless (the input source
+*    named in .noise is the p/n probe, which sets no output figure), times df/dvgN, the
 *    shift of the C_eff-loaded tank's resonance for a +-5 mV step of that gate alone.
 *    S_f = sum K_i K_j S_ij, L_seg = S_f / (2 fm^2).
 * The lowest-Q vtune: .ac along vtune (0.1 to 1.0 V, 50 mV), core off, with C_eff taken
@@ -40,9 +41,9 @@ Rtune vts vtune 2k noisy=0
 * ---- the top cell's blocks and wire loads (as in ip/kemflux.spice)
 xbias ibias en test_en icore ibuf iseg idiv vdd 0 kf_bias
 xseg  vtune vs1 vs2 vs3 iseg vdd 0 kf_seg
-Vp1 vs1 vg1 dc 0
-Vp2 vs2 vg2 dc 0
-Vp3 vs3 vg3 dc 0
+Vp1 vg1 vs1 dc 0
+Vp2 vg2 vs2 dc 0
+Vp3 vg3 vs3 dc 0
 xcore p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore cen vdd 0 kf_core
 xtank p n vdd s1a s1b s2a s2b s3a s3b 0 kf_tank
 xbuf  p n lop lon divp divn ibuf en vdd 0 kf_buf
@@ -113,7 +114,7 @@ foreach kp 0 1 2
       alter vtune dc = $&vq
       alter vcen dc = 0
       ac lin 281 16e9 30e9
-      let zq = 1 / (1 / (v(n) - v(p)) + 2 * pi * real(frequency) * const.cq * j)
+      let zq = 1 / (1 / (v(n) - v(p)) + j(2 * pi * real(frequency) * const.cq))
       let zm = mag(zq)
       let zlim = vecmax(zm) / sqrt(2)
       meas ac flo when zm=zlim cross=1
@@ -149,6 +150,11 @@ foreach kp 0 1 2
   meas tran tb when vd=0 rise=41 td=4n
   let const.fosc = 40 / (tb - ta)
   setplot const
+  * after a transient the next operating point can converge to a false state: reset, and
+  * drop the save list so that .noise keeps its results
+  reset
+  delete all
+  alter vtune dc = $&vv
   if fosc < 15e9
     echo "error: noise: no oscillation at vtune = $&vv"
     let nbad = nbad + 1
@@ -211,20 +217,20 @@ foreach kp 0 1 2
   echo "pt{$kp}_s_on_a2_hz = $&s_on"
   * ---- 4. the gates' noise at 10 MHz, and of each pair's difference
   foreach ng 1 2 3
-    noise v(vg$ng) vtune lin 3 9.99e6 10.01e6
+    noise v(vg$ng) Iac lin 3 9.99e6 10.01e6
     let const.sv = onoise_total^2 / 2e4
     setplot const
     echo "pt{$kp}_sv{$ng}{$ng}_v2_hz = $&sv"
   end
-  noise v(vg1,vg2) vtune lin 3 9.99e6 10.01e6
+  noise v(vg1,vg2) Iac lin 3 9.99e6 10.01e6
   let const.sv = onoise_total^2 / 2e4
   setplot const
   echo "pt{$kp}_sd12_v2_hz = $&sv"
-  noise v(vg1,vg3) vtune lin 3 9.99e6 10.01e6
+  noise v(vg1,vg3) Iac lin 3 9.99e6 10.01e6
   let const.sv = onoise_total^2 / 2e4
   setplot const
   echo "pt{$kp}_sd13_v2_hz = $&sv"
-  noise v(vg2,vg3) vtune lin 3 9.99e6 10.01e6
+  noise v(vg2,vg3) Iac lin 3 9.99e6 10.01e6
   let const.sv = onoise_total^2 / 2e4
   setplot const
   echo "pt{$kp}_sd23_v2_hz = $&sv"

@@ -92,13 +92,13 @@ XCpd pd vdd cap_cmim w=20u l=20u
 * ---- the ladder: one rppd string, all segments w = 2 um (matching), ~115 uA at tt
 * XRL3: t3 - t2 ~0.17 V (s3's window above s2's; 35 mV less than a first cut, for more overlap at
 * the s2-to-s3 hand-over, where the tuning gain dipped at the cold corners)
-XRL3 lt t2 vss rppd w=2u l=11u b=0
+XRL3 lt t2 vss rppd w=2u l=13.9u b=0
 * XRL2b: t2 - t2p ~0.21 V (s2's foot pair below its main pair)
 XRL2b t2 t2p vss rppd w=2u l=14u b=0
 * XRL2a: t2p - t1 ~0.18 V (s2's window above s1's)
-XRL2a t2p t1 vss rppd w=2u l=11.9u b=0
+XRL2a t2p t1 vss rppd w=2u l=11.6u b=0
 * XRL1: t1 ~0.27 V (s1's 0.45 V crossing at vtune 0.10 V)
-XRL1 t1 vss vss rppd w=2u l=17.9u b=0
+XRL1 t1 vss vss rppd w=2u l=18u b=0
 *
 * ==== stage s1: PMOS pair on t1, into x1
 * Rs 7.8 kohm each (30u): with Rf 14 kohm, vg1 rises ~1 V per V of vtune (window 0.36 V)
@@ -110,8 +110,8 @@ XM1t d1t t1 s1t vdd sg13_lv_pmos w=12u l=0.3u ng=6 ad=3.6p as=3.6p pd=19.2u ps=1
 * vtune side: its drain current (57 uA at 0.1 V, 0 past ~0.75 V) sourced into x1
 XM1v x1 vtune s1v vdd sg13_lv_pmos w=12u l=0.3u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u
 * tap side (43 uA, constant) into a diode, copied 1:1 out of x1; 2 x 2u/0.3u
-XM1d d1t d1t vss vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=1.2p as=1.2p pd=6.4u ps=6.4u
-XM1k x1 d1t vss vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=1.2p as=1.2p pd=6.4u ps=6.4u
+XM1d d1t d1t vss vss sg13_lv_nmos w=8u l=0.6u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12.8u
+XM1k x1 d1t vss vss sg13_lv_nmos w=8u l=0.6u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12.8u
 *
 * ==== stage s2: NMOS pair on t2 (main) and PMOS pair on t2p (foot), both into x2
 * -- main: Rs 11.5 kohm each (44.5u)
@@ -121,44 +121,44 @@ XR2v s2v vss vss rppd w=1u l=44.5u b=0
 XM2t d2t t2 s2t vss sg13_lv_nmos w=8u l=0.3u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12.8u
 XM2v d2v vtune s2v vss sg13_lv_nmos w=8u l=0.3u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12.8u
 * keep-alive, ~5 uA each (1u/1u copies of XMbi): the mirror diodes never collapse
-XK2t d2t iseg vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XK2v d2v iseg vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XK2t d2t iseg vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XK2v d2v iseg vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * tap side: PMOS diode, copy sourced into x2 (3 x 2u/0.3u)
-XM2td d2t d2t vdd vdd sg13_lv_pmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
-XM2tk x2 d2t vdd vdd sg13_lv_pmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
+XM2td d2t d2t vdd vdd sg13_lv_pmos w=12u l=0.6u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u
+XM2tk x2 d2t vdd vdd sg13_lv_pmos w=12u l=0.6u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u
 * vtune side: PMOS diode, copy into an NMOS diode, copy drawn out of x2 (short L: the
 * signal path, ~50 ps a mirror)
-XM2vd d2v d2v vdd vdd sg13_lv_pmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
-XM2vc n2 d2v vdd vdd sg13_lv_pmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
-XM2nd n2 n2 vss vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=1.2p as=1.2p pd=6.4u ps=6.4u
-XM2nk x2 n2 vss vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=1.2p as=1.2p pd=6.4u ps=6.4u
+XM2vd d2v d2v vdd vdd sg13_lv_pmos w=12u l=0.6u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u
+XM2vc n2 d2v vdd vdd sg13_lv_pmos w=12u l=0.6u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u
+XM2nd n2 n2 vss vss sg13_lv_nmos w=8u l=0.6u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12.8u
+XM2nk x2 n2 vss vss sg13_lv_nmos w=8u l=0.6u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12.8u
 * -- foot: Rs 16.6 kohm each (64u), ~0.7x the main pair's gm; its vtune device sources
 * into x2 at low vtune (27 uA at 0.1 V) and cuts off past ~0.75 V at tt
 XR2pt vdd s2pt vss rppd w=1u l=64u b=0
 XR2pv vdd s2pv vss rppd w=1u l=64u b=0
 XM2pt d2pt t2p s2pt vdd sg13_lv_pmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
 XM2pv x2 vtune s2pv vdd sg13_lv_pmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
-XM2pd d2pt d2pt vss vss sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u
-XM2pk x2 d2pt vss vss sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u
+XM2pd d2pt d2pt vss vss sg13_lv_nmos w=4u l=0.6u ng=2 ad=1.2p as=1.2p pd=6.4u ps=6.4u
+XM2pk x2 d2pt vss vss sg13_lv_nmos w=4u l=0.6u ng=2 ad=1.2p as=1.2p pd=6.4u ps=6.4u
 *
 * ==== stage s3: NMOS pair on t3 (= the ladder top), mirrored 1:2 into x3
 * Rs 6.2 kohm each (24u): with the 1:2 mirrors and Rf 10.3 kohm, the steepest window
 * (0.19 V); the 1:2 keeps the input currents (<= 76 uA) low enough for headroom
-XR3t s3t vss vss rppd w=1u l=24u b=0
-XR3v s3v vss vss rppd w=1u l=24u b=0
+XR3t s3t vss vss rppd w=1u l=27.6u b=0
+XR3v s3v vss vss rppd w=1u l=27.6u b=0
 XM3t d3t lt s3t vss sg13_lv_nmos w=8u l=0.3u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12.8u
 XM3v d3v vtune s3v vss sg13_lv_nmos w=8u l=0.3u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12.8u
-XK3t d3t iseg vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XK3v d3v iseg vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XK3t d3t iseg vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XK3v d3v iseg vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * tap side: diode 4 x 2u/0.3u, copy 1:2 sourced into x3
-XM3td d3t d3t vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12.8u
-XM3tk x3 d3t vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8 ad=4.8p as=4.8p pd=25.6u ps=25.6u
+XM3td d3t d3t vdd vdd sg13_lv_pmos w=16u l=0.6u ng=8 ad=4.8p as=4.8p pd=25.6u ps=25.6u
+XM3tk x3 d3t vdd vdd sg13_lv_pmos w=32u l=0.6u ng=16 ad=9.6p as=9.6p pd=51.2u ps=51.2u
 * vtune side: wide PMOS diode (8 x 2u/0.3u, Vsg <= 0.45 V at 80 uA) so that XM3v keeps its
 * Vds at vtune 1.0 V and 1.08 V, hot; then NMOS diode and a 1:2 copy out of x3
-XM3vd d3v d3v vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8 ad=4.8p as=4.8p pd=25.6u ps=25.6u
-XM3vc n3 d3v vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8 ad=4.8p as=4.8p pd=25.6u ps=25.6u
-XM3nd n3 n3 vss vss sg13_lv_nmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
-XM3nk x3 n3 vss vss sg13_lv_nmos w=12u l=0.3u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u
+XM3vd d3v d3v vdd vdd sg13_lv_pmos w=32u l=0.6u ng=16 ad=9.6p as=9.6p pd=51.2u ps=51.2u
+XM3vc n3 d3v vdd vdd sg13_lv_pmos w=32u l=0.6u ng=16 ad=9.6p as=9.6p pd=51.2u ps=51.2u
+XM3nd n3 n3 vss vss sg13_lv_nmos w=12u l=0.6u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u
+XM3nk x3 n3 vss vss sg13_lv_nmos w=24u l=0.6u ng=12 ad=7.2p as=7.2p pd=38.4u ps=38.4u
 *
 * ==== gate drivers (shunt feedback), one per output
 * MaN 3 x 2u/0.13u: L of the switch, so Vgs(MaN) ~0.5 V at tt follows its threshold;

@@ -91,7 +91,6 @@ let vddv = 0
 let vthv = 0
 let vc = 0
 let cv = 0
-let vcal1 = -1
 let vcals = vector(2)
 let fosc = vector(2)
 let ceff = vector(2)
@@ -107,11 +106,13 @@ let const.vddv = v(vdd)[0]
 let const.vthv = v(vth)[0]
 let const.vcals[1] = v(vcalx)[0]
 let vc = const.vthv + 0.08
-meas dc vcal1 when v(vg1)=$&vc rise=1
-let const.vcals[0] = vcal1
+let below = v(vg1) lt vc
+let const.vcals[0] = 0.1 + 0.005 * mean(below) * length(below)
 setplot const
-if vcals[0] < 0.1
-  let vcals[0] = 0.1
+if vcals[0] > 0.45
+  echo "error: fine: vg1 does not pass 80 mV above the switch threshold below vtune 0.45 V"
+  let nbad = nbad + 1
+  let vcals[0] = 0.45
 end
 * ---- 2. the oscillator at each calibration point. A reset follows each transient, because
 * the next operating point can otherwise converge to a false state.

@@ -18,7 +18,8 @@ Kemflux noise: phase noise at 10 MHz offset from the core and tank (Leeson) and 
 *    shift of the C_eff-loaded tank's resonance for a +-5 mV step of that gate alone.
 *    S_f = sum K_i K_j S_ij, L_seg = S_f / (2 fm^2).
 * The lowest-Q vtune: .ac along vtune (0.1 to 1.0 V, 50 mV), core off, with C_eff taken
-* between the two ends' values in proportion to vtune.
+* between the two ends' values in proportion to vtune; Q is the centre over the 3 dB
+* bandwidth, counted on the 50 MHz grid.
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
@@ -96,8 +97,6 @@ let vqmin = -1
 let vq = 0
 let cq = 0
 let kq = 0
-let flo = -1
-let fhi = 1
 let qk = 1e9
 op
 let const.vddv = v(vdd)
@@ -116,11 +115,13 @@ foreach kp 0 1 2
       ac lin 281 16e9 30e9
       let zq = 1 / (1 / (v(n) - v(p)) + j(2 * pi * real(frequency) * const.cq))
       let zm = mag(zq)
-      let zlim = vecmax(zm) / sqrt(2)
-      meas ac flo when zm=zlim cross=1
-      meas ac fhi when zm=zlim cross=2
+      let above = zm gt (vecmax(zm) / sqrt(2))
+      let fr = real(frequency)
+      let nab = mean(above) * length(above)
       let const.qk = 1e9
-      let const.qk = real(0.5 * (flo + fhi) / (fhi - flo))
+      if nab > 2
+        let const.qk = (mean(fr * above) / mean(above)) / ((nab - 1) * 50e6)
+      end
       setplot const
       if qk > 0.5 & qk < qmin
         let qmin = qk

@@ -92,18 +92,18 @@ XCpd pd vdd cap_cmim w=20u l=20u
 * ---- the ladder: one rppd string, all segments w = 2 um (matching), ~115 uA at tt
 * XRL3: t3 - t2 ~0.17 V (s3's window above s2's; 35 mV less than a first cut, for more overlap at
 * the s2-to-s3 hand-over, where the tuning gain dipped at the cold corners)
-XRL3 lt t2 vss rppd w=2u l=13.9u b=0
+XRL3 lt t2 vss rppd w=2u l=13.5u b=0
 * XRL2b: t2 - t2p ~0.21 V (s2's foot pair below its main pair)
 XRL2b t2 t2p vss rppd w=2u l=14u b=0
 * XRL2a: t2p - t1 ~0.18 V (s2's window above s1's)
-XRL2a t2p t1 vss rppd w=2u l=11.6u b=0
+XRL2a t2p t1 vss rppd w=2u l=14.3u b=0
 * XRL1: t1 ~0.27 V (s1's 0.45 V crossing at vtune 0.10 V)
-XRL1 t1 vss vss rppd w=2u l=18u b=0
+XRL1 t1 vss vss rppd w=2u l=18.8u b=0
 *
 * ==== stage s1: PMOS pair on t1, into x1
 * Rs 7.8 kohm each (30u): with Rf 14 kohm, vg1 rises ~1 V per V of vtune (window 0.36 V)
-XR1t vdd s1t vss rppd w=1u l=30u b=0
-XR1v vdd s1v vss rppd w=1u l=30u b=0
+XR1t vdd s1t vss rppd w=1u l=36u b=0
+XR1v vdd s1v vss rppd w=1u l=36u b=0
 * input pair, 6 x 2u/0.3u: gm ~4x 1/Rs; 3.6 um2 of gate each keeps vtune's load small
 * (~2 kohm x 0.1 pF in all)
 XM1t d1t t1 s1t vdd sg13_lv_pmos w=12u l=0.3u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u
@@ -115,8 +115,8 @@ XM1k x1 d1t vss vss sg13_lv_nmos w=8u l=0.6u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12
 *
 * ==== stage s2: NMOS pair on t2 (main) and PMOS pair on t2p (foot), both into x2
 * -- main: Rs 11.5 kohm each (44.5u)
-XR2t s2t vss vss rppd w=1u l=44.5u b=0
-XR2v s2v vss vss rppd w=1u l=44.5u b=0
+XR2t s2t vss vss rppd w=1u l=50u b=0
+XR2v s2v vss vss rppd w=1u l=50u b=0
 * input pair, 4 x 2u/0.3u
 XM2t d2t t2 s2t vss sg13_lv_nmos w=8u l=0.3u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12.8u
 XM2v d2v vtune s2v vss sg13_lv_nmos w=8u l=0.3u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12.8u
@@ -128,14 +128,14 @@ XM2td d2t d2t vdd vdd sg13_lv_pmos w=12u l=0.6u ng=6 ad=3.6p as=3.6p pd=19.2u ps
 XM2tk x2 d2t vdd vdd sg13_lv_pmos w=12u l=0.6u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u
 * vtune side: PMOS diode, copy into an NMOS diode, copy drawn out of x2 (short L: the
 * signal path, ~50 ps a mirror)
-XM2vd d2v d2v vdd vdd sg13_lv_pmos w=12u l=0.6u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u
-XM2vc n2 d2v vdd vdd sg13_lv_pmos w=12u l=0.6u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u
-XM2nd n2 n2 vss vss sg13_lv_nmos w=8u l=0.6u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12.8u
-XM2nk x2 n2 vss vss sg13_lv_nmos w=8u l=0.6u ng=4 ad=2.4p as=2.4p pd=12.8u ps=12.8u
+XM2vd d2v d2v vdd vdd sg13_lv_pmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
+XM2vc n2 d2v vdd vdd sg13_lv_pmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
+XM2nd n2 n2 vss vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=1.2p as=1.2p pd=6.4u ps=6.4u
+XM2nk x2 n2 vss vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=1.2p as=1.2p pd=6.4u ps=6.4u
 * -- foot: Rs 16.6 kohm each (64u), ~0.7x the main pair's gm; its vtune device sources
 * into x2 at low vtune (27 uA at 0.1 V) and cuts off past ~0.75 V at tt
-XR2pt vdd s2pt vss rppd w=1u l=64u b=0
-XR2pv vdd s2pv vss rppd w=1u l=64u b=0
+XR2pt vdd s2pt vss rppd w=1u l=72u b=0
+XR2pv vdd s2pv vss rppd w=1u l=72u b=0
 XM2pt d2pt t2p s2pt vdd sg13_lv_pmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
 XM2pv x2 vtune s2pv vdd sg13_lv_pmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
 XM2pd d2pt d2pt vss vss sg13_lv_nmos w=4u l=0.6u ng=2 ad=1.2p as=1.2p pd=6.4u ps=6.4u
@@ -155,10 +155,10 @@ XM3td d3t d3t vdd vdd sg13_lv_pmos w=16u l=0.6u ng=8 ad=4.8p as=4.8p pd=25.6u ps
 XM3tk x3 d3t vdd vdd sg13_lv_pmos w=32u l=0.6u ng=16 ad=9.6p as=9.6p pd=51.2u ps=51.2u
 * vtune side: wide PMOS diode (8 x 2u/0.3u, Vsg <= 0.45 V at 80 uA) so that XM3v keeps its
 * Vds at vtune 1.0 V and 1.08 V, hot; then NMOS diode and a 1:2 copy out of x3
-XM3vd d3v d3v vdd vdd sg13_lv_pmos w=32u l=0.6u ng=16 ad=9.6p as=9.6p pd=51.2u ps=51.2u
-XM3vc n3 d3v vdd vdd sg13_lv_pmos w=32u l=0.6u ng=16 ad=9.6p as=9.6p pd=51.2u ps=51.2u
-XM3nd n3 n3 vss vss sg13_lv_nmos w=12u l=0.6u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u
-XM3nk x3 n3 vss vss sg13_lv_nmos w=24u l=0.6u ng=12 ad=7.2p as=7.2p pd=38.4u ps=38.4u
+XM3vd d3v d3v vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8 ad=4.8p as=4.8p pd=25.6u ps=25.6u
+XM3vc n3 d3v vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8 ad=4.8p as=4.8p pd=25.6u ps=25.6u
+XM3nd n3 n3 vss vss sg13_lv_nmos w=6u l=0.3u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
+XM3nk x3 n3 vss vss sg13_lv_nmos w=12u l=0.3u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u
 *
 * ==== gate drivers (shunt feedback), one per output
 * MaN 3 x 2u/0.13u: L of the switch, so Vgs(MaN) ~0.5 V at tt follows its threshold;
@@ -173,7 +173,7 @@ XRf1 vg1 x1 vss rppd w=1u l=55u b=0
 XCf1 vg1 x1 cap_cmim w=3u l=3u
 XMa2 vg2 x2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
 XMb2 vg2 pd vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8 ad=4.8p as=4.8p pd=25.6u ps=25.6u
-XRf2 vg2 x2 vss rppd w=1u l=55u b=0
+XRf2 vg2 x2 vss rppd w=1u l=60u b=0
 XCf2 vg2 x2 cap_cmim w=3u l=3u
 XMa3 vg3 x3 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
 XMb3 vg3 pd vdd vdd sg13_lv_pmos w=24u l=0.25u ng=12 ad=7.2p as=7.2p pd=38.4u ps=38.4u

@@ -166,3 +166,50 @@ attempt below is a whole-IP sweep at the four corners (`signoff sim ... sweep --
 - Open, in signoff/pending: s1 entering well below 0.1 V at every corner and sample needs
   the drive's window start made less sensitive to mismatch (larger pair devices and source
   resistors in kf_seg), not only moved.
+
+## Segmenter: mismatch and window placement
+- Seen (first-circuit review): the segmenter benches fed iseg as 100 uA with 50 kohm from
+  vdd, about 115 uA, where kf_bias gives the IP about 100 uA, so every window was judged
+  about 10% later than in the IP. The benches now take iseg through kf_bias as the top
+  cell does. seg_dc's gate drives then equal the sweep's recorded ones within 1.7 mV at
+  tt (meas/seg_levels.py on seg_dc and sweep_steps.csv of the same netlist).
+- Tank split, tried and rejected: K 0.38/0.335/0.295 in place of 0.43/0.32/0.24 (fine
+  bench at tt, windows unchanged) moves the s2-to-s3 hand-over from about 25.3 to 24.4 GHz,
+  so that s3 would tune the top of the band, but it raises the tank's Rp near 22.5 GHz by
+  about 14% (598 against 526 ohm). The swing there is already 0.89 V at ff_cold against
+  0.9 V, and the core's tail is set for the present tank, so the split was kept. With this
+  tank, 25.5 GHz lies a little above the s2-to-s3 hand-over at every corner, and s3's gate
+  is only 0.1 to 0.2 V above threshold there.
+- Window placement, first try: s1 widened (source resistors 30u -> 36u), s2 and s3 moved
+  45 mV later, so that the band spread over more of the tuning range. The fine bench showed
+  a gain dip at the s1-to-s2 hand-over (2.3 GHz/V against 11 at the peaks, 25 mV spans):
+  s1 does most of its tuning below a gate of about 0.75 V, so 0.08 V of overlap between
+  the 0.45 / 0.80 V crossings is too little. s2 was moved back 30 mV.
+- Mismatch sizing, first try: every mirror of the three stages lengthened to L 0.6 um at
+  the same W/L (4x the area). The sweep at tt and ss_cold then stopped at its settle check
+  (0.1% between the halves of a level), and seg_dc's drift over a level's last 2 ns grew
+  from 1.4 to 17 to 29 mV: the vtune-side mirrors carry the signal, and near a window's
+  edge they run on the 5 uA keep-alive, where 4x the gate capacitance made them slow.
+  Only the tap-side mirrors (constant current) stay long; the vtune-side ones are back
+  at L 0.3 um, and the drift is 1.1 to 2.7 mV.
+- s2's on-level at ss_hot fell to 0.893 V (row: 0.9 V) once the bias block's 100 uA fed
+  the drivers and s2's window had moved later: vg2 at vtune 1.0 V is only just past the
+  window there. Rf2 55u -> 60u gives 0.917 V.
+- Window placement, second try (s1 36u and 25 mV earlier, s2 40 mV later and wider
+  (50u, foot 72u), s3 50 mV later and wider (27.6u)): every sweep row met at tt, ss_hot
+  and ff_cold, with the band spread over 0.48 to 0.51 V of vtune against 0.42 V before,
+  but ss_cold's tuning-gain ratio was 3.64 (row: 3). At ss_cold the threshold is high,
+  s2 has done its tuning once its gate is about 0.25 V above threshold, and s3 had only
+  reached threshold there: the gain fell to 2.56 GHz/V at vtune 0.60 to 0.65 V.
+  ff_cold gave 2.94 and a swing of 0.896 V.
+- Fix: s3 36 mV earlier (XRL3 13.5u -> 10.8u) and wider (30u), for about a third of
+  overlap with s2. ss_cold then gives 2.998 (met with no margin); the least gain is now
+  at the s1-to-s2 hand-over (3.37 GHz/V at 0.40 to 0.45 V) and the most where s3 crosses
+  25.5 GHz (10.1 GHz/V).
+- Mismatch, fine bench (10 samples at tt, .ac at 5 mV with the core's large-signal
+  capacitance): with the tap-side mirrors long and s1 starting 40 mV earlier, vg1 at
+  vtune 0.1 V is 0.452 to 0.499 V against a threshold of 0.409 V, and fine_monotonic_mc
+  is met (least rise 1.65 to 5.56 MHz in every sample, against -1.77 MHz with 4 of 10
+  below 0 before). The gain ratio at the sweep's 50 mV points taken from the same
+  curves still spreads from 2.6 to 6.5 (3.4 nominal; the .ac reads about 1.4 times the
+  oscillator's own ratio): the hand-overs' overlap moves by 20 to 40 mV with mismatch.

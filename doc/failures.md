@@ -213,3 +213,29 @@ attempt below is a whole-IP sweep at the four corners (`signoff sim ... sweep --
   below 0 before). The gain ratio at the sweep's 50 mV points taken from the same
   curves still spreads from 2.6 to 6.5 (3.4 nominal; the .ac reads about 1.4 times the
   oscillator's own ratio): the hand-overs' overlap moves by 20 to 40 mV with mismatch.
+- Fine bench against the sweep (R-8). With the core off and a fixed 41 fF for it, the .ac
+  read up to 9% away from the oscillator. It now takes the core's large-signal
+  capacitance from transients: one C_eff for the whole curve left it 1.2% low where s1 is
+  part-way on (the switch conducts more at the secondary's swing than at its DC point),
+  so C_eff is taken at two points and interpolated. Against the sweep at its 19 levels
+  (same netlist) the worst difference is then +0.40% at tt, -0.42% at ff_cold, +0.53% at
+  ss_hot and +0.73% at ss_cold (vtune 0.25 V): at the slow corners C_eff rises faster
+  than linearly between the two points, from 3.3 fF at vtune 0.13 V to 5.8 fF at 0.55 V
+  at ss_cold. Open: a third calibration point where vg1 is about 0.2 V above threshold.
+- Fine transient (benches/fine_tran.sp, whole IP, by hand): at ss_cold, the worst corner
+  for the gain ratio, vtune 0.390 to 0.450 V in 5 mV steps across the s1-to-s2 hand-over
+  (the sweep's least gain there) runs from 23.548 to 23.776 GHz, least rise 14.6 MHz
+  (at 0.400 V), so the oscillator rises at every 5 mV step where the .ac found no
+  reversal either.
+- Not run on the final netlist: the sweep with 10 mismatch samples (kvco_ratio_mc and the
+  other _mc rows). The netlist that went before it (s3 36 mV later) failed ss_cold's gain
+  ratio, and after its fix there was time only for the four corners.
+- Segmenter FM noise (noise bench at tt, an estimate; stretch rows seg_pn_fm and
+  seg_pn_total, -110 dBc/Hz): the segmenter's gate noise (57 to 197 nV/rtHz at 10 MHz)
+  times df/dvg (up to 7.1 GHz/V on s2 mid-window) gives -84.0 dBc/Hz at the lowest-Q
+  tuning (vtune 0.55 V), 27 dB above the core-and-tank Leeson figure there (-111.4), so
+  the total is -84.0 and both rows miss. With the first segmenter on the same benches:
+  -83.6 / -111.6 at vtune 0.50 V. The re-placed windows moved s1 further on at 0.1 V
+  (FM term there -108.4 -> -100.0) and left s3 part-way on at 1.0 V (-107.6 -> -103.5),
+  but did not move the worst point. A gate filter low enough to matter at 10 MHz would
+  break the sweep's 4 ns settle; lower-noise transconductors are the open fix.

@@ -226,7 +226,8 @@ attempt below is a whole-IP sweep at the four corners (`signoff sim ... sweep --
   for the gain ratio, vtune 0.390 to 0.450 V in 5 mV steps across the s1-to-s2 hand-over
   (the sweep's least gain there) runs from 23.548 to 23.776 GHz, least rise 14.6 MHz
   (at 0.400 V), so the oscillator rises at every 5 mV step where the .ac found no
-  reversal either.
+  reversal either. At s1's entry (ss_cold, vtune 0.100 to 0.160 V) it runs from 22.030 to
+  22.245 GHz, least rise 15.4 MHz (at 0.120 V): no entry dip.
 - Not run on the final netlist: the sweep with 10 mismatch samples (kvco_ratio_mc and the
   other _mc rows). The netlist that went before it (s3 36 mV later) failed ss_cold's gain
   ratio, and after its fix there was time only for the four corners.

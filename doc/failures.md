@@ -207,12 +207,15 @@ attempt below is a whole-IP sweep at the four corners (`signoff sim ... sweep --
   at the s1-to-s2 hand-over (3.37 GHz/V at 0.40 to 0.45 V) and the most where s3 crosses
   25.5 GHz (10.1 GHz/V).
 - Mismatch, fine bench (10 samples at tt, .ac at 5 mV with the core's large-signal
-  capacitance): with the tap-side mirrors long and s1 starting 40 mV earlier, vg1 at
-  vtune 0.1 V is 0.452 to 0.499 V against a threshold of 0.409 V, and fine_monotonic_mc
-  is met (least rise 1.65 to 5.56 MHz in every sample, against -1.77 MHz with 4 of 10
-  below 0 before). The gain ratio at the sweep's 50 mV points taken from the same
-  curves still spreads from 2.6 to 6.5 (3.4 nominal; the .ac reads about 1.4 times the
-  oscillator's own ratio): the hand-overs' overlap moves by 20 to 40 mV with mismatch.
+  capacitance, final netlist): with the tap-side mirrors long and s1 starting 40 mV
+  earlier, vg1 at vtune 0.1 V is 0.451 to 0.498 V against a threshold of 0.409 V, and
+  fine_monotonic_mc is met (least rise 1.50 to 4.64 MHz in every sample, against -1.77 MHz
+  with 4 of 10 below 0 before). The gain ratio at the sweep's 50 mV points taken from the
+  same curves spreads from 2.8 to 8.8 (4.0 nominal, where the sweep itself reads 2.58):
+  the hand-overs' overlap still moves by 20 to 40 mV with mismatch, and kvco_ratio_mc
+  is not expected to hold. The next step is to reduce that spread at its source (the
+  window edges' offsets, mostly the vtune-side mirrors, which must stay fast) or to
+  widen the overlaps again at the cost of the band's spread.
 - Fine bench against the sweep (R-8). With the core off and a fixed 41 fF for it, the .ac
   read up to 9% away from the oscillator. It now takes the core's large-signal
   capacitance from transients: one C_eff for the whole curve left it 1.2% low where s1 is

@@ -17,6 +17,10 @@ xcore p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore en vdd vss kf_core
 xtank p n vdd s1a s1b s2a s2b s3a s3b vss kf_tank
 xbuf  p n lop lon divp divn ibuf en vdd vss kf_buf
 xdiv  divp divn div_out idiv vtest vdd vss kf_div selft={selft}
+* tank trim: 4.5 fF across p/n (kit MIM), because the drawn core's extraction puts less
+* capacitance on p/n than the schematic's per-device estimate; it brings the band back down
+* to where the schematic had it, with the same Rp and swing
+XCtrim p n cap_cmim w=1.73u l=1.73u
 * ---- estimated wire loads
 * core drains to the primary and to B1's gates: ~60 um of top metal each side, 0.05 fF/um
 xcw_p p vss cparasitic c=3f

@@ -11,10 +11,9 @@
 * which is all that the tail and its enable switch get. The tail mirror's gate line is
 * biased whenever vdd is up (kf_bias sources ibuf without an enable), and en only closes
 * a series switch above each tail, so enabling the buffer recharges no gate line.
-* Self-heating of B2 and B3 is off, with each junction set warmer by its steady P x Rth
-* instead (about 2 mW at 4.2 K/mW for Nx = 3, 2.3 mW at 6.1 K/mW for Nx = 2): with the kit's
-* thermal node on, the startup bench stopped with 'timestep too small' in B2 or B3 at
-* ss_cold and ff_cold, and with it off it ran at every corner.
+* B2 and B3 keep the kit's thermal node. With it off and each junction set warmer by its
+* steady P x Rth, the whole-IP sweep stopped with 'timestep too small' in B2 or B3 at a
+* tuning step (tt, twice), while with it on the sweep and the startup bench ran.
 * HBT base-collector junctions are forward-biased at the swing's peaks, most at ff_cold.
 * That is soft saturation, and the figures include it.
 .subckt kf_buf inp inn lop lon divp divn ibuf en vdd vss
@@ -50,8 +49,8 @@ XRb2b vdd g2n vss rppd w=0.5u l=4.8u b=0
 * ---- B2: npn13G2 pair, 5.8 mA nominal; its collectors are divp/divn
 * Nx = 3: ~1 mA per emitter unit with the tail all on one side, near peak fT, clear of
 * high injection; Nx = 1 or 2 gave less divider swing
-XQ2a divn g2p t2 vss npn13G2 Nx=3 selft=0 dtemp=8
-XQ2b divp g2n t2 vss npn13G2 Nx=3 selft=0 dtemp=8
+XQ2a divn g2p t2 vss npn13G2 Nx=3
+XQ2b divp g2n t2 vss npn13G2 Nx=3
 * 3u x 1.24u rppd, 131 ohm: ~0.36 V mean drop at tt; the pole with B3, the divider and B2's own
 * collectors (~65 fF per side) sits near 19 GHz, so the fully switched current sets the swing
 XR2a vdd divn vss rppd w=3u l=1.24u b=0
@@ -70,8 +69,8 @@ XRb3a vdd g3p vss rppd w=0.5u l=4.8u b=0
 XRb3b vdd g3n vss rppd w=0.5u l=4.8u b=0
 * ---- B3: npn13G2 pair, 6.2 mA nominal, into the mixer's 40 fF per side plus wire
 * Nx = 2: ~3 mA per emitter unit when switched; its collectors add ~15 fF to the 46 fF load
-XQ3a lon g3p t3 vss npn13G2 Nx=2 selft=0 dtemp=14
-XQ3b lop g3n t3 vss npn13G2 Nx=2 selft=0 dtemp=14
+XQ3a lon g3p t3 vss npn13G2 Nx=2
+XQ3b lop g3n t3 vss npn13G2 Nx=2
 * 3u x 1.13u rppd, 121 ohm: ~0.34 V mean drop at tt; with ~60 fF per side the pole is near
 * 22 GHz and the switched current gives ~0.5 V peak differential at 26 GHz
 XR3a vdd lon vss rppd w=3u l=1.13u b=0

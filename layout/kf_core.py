@@ -259,8 +259,9 @@ class Sheet:
                 self.hook(source, y_source[source], xs, size(source))
 
     # -- a row of vertical bars (rppd or cmim): first node's tracks above, second's below
-    def bar_row(self, units, gap=0.6):
-        """units: (instance, top node) left to right; (None, net, like) is a dummy like that instance."""
+    def bar_row(self, units, gap=0.6, order=None):
+        """units: (instance, top node) left to right; (None, net, like) is a dummy like that instance.
+        order: the bottom tracks' nets from the row outwards, where it matters."""
         plan = []
         for name, top, *like in units:
             device = self.device(like[0] if name is None else name)
@@ -271,6 +272,9 @@ class Sheet:
         for _, _, top, bottom in plan:
             tops += [top] if top not in tops else []
             bottoms += [bottom] if bottom not in bottoms else []
+        if order:
+            assert sorted(order) == sorted(bottoms), "order must name every bottom net once"
+            bottoms = list(order)
         cap = plan[0][1].model == "cap_cmim"
         size = lambda net: TRACK
         margin = 1.4 if cap else 0.65
@@ -440,9 +444,16 @@ def draw_seg(layout):
     whole = lambda *names: [(name, ng(name)) for name in names]
     pair = lambda a, b: units(*centroid(a, b, ng(a))) if ng(a) == ng(b) else units(*spread(a, ng(a), b, ng(b)))
 
-    # the pairs' source resistors, each pair side by side, then the drivers' bias capacitor
-    sheet.bar_row([("XR1t", "vdd"), ("XR1v", "vdd"), ("XR3t", "vss"), ("XR3v", "vss"),
-                   ("XR2pt", "vdd"), ("XR2pv", "vdd"), ("XR2t", "vss"), ("XR2v", "vss")])
+    # the pairs' source resistors, each pair side by side with a grounded dummy between every
+    # two bars: without it the tap side's source picked up 14 to 20 fF from the vtune side's
+    # and relaxed through its own Rs after every tuning step (15 mV of gate drift)
+    bars = [("XR1t", "vdd"), ("XR1v", "vdd"), ("XR3t", "vss"), ("XR3v", "vss"),
+            ("XR2pt", "vdd"), ("XR2pv", "vdd"), ("XR2t", "vss"), ("XR2v", "vss")]
+    shielded = [bars[0]]
+    for bar in bars[1:]:
+        shielded += [(None, "vss", bar[0]), bar]
+    # their tracks: the tap sides, a ground track, then the vtune sides
+    sheet.bar_row(shielded, order=["s1t", "s3t", "s2pt", "s2t", "vss", "s1v", "s3v", "s2pv", "s2v"])
     sheet.bar_row([("XCpd", "pd")])
 
     # bias: iseg's diode between its copies, then the PMOS diodes and the ladder's source
@@ -478,11 +489,12 @@ def draw_seg(layout):
     sheet.bar_row([("XRf1", "vg1"), ("XRf3", "vg3"), ("XRf2", "vg2")], gap=1.2)
 
     # channels in order outwards: a quiet net that spans both lies between the gate drives,
-    # and between the drivers' inputs
+    # and between the drivers' inputs; on the right the stages' tap sides are kept apart
+    # from their vtune sides
     loose = sheet.channels(left=["vg1", "vss", "vg3", "x1", "vdd", "x3", "pd", "iseg", "lt", "t2p", "pb",
                                  "t1", "vtune", "t2"],
-                           right=["vg2", "x2", "s1t", "s1v", "s2pt", "s2pv", "s2t", "s2v", "s3t", "s3v",
-                                  "d1t", "d2t", "d2v", "n2", "d2pt", "d3t", "d3v", "n3"])
+                           right=["vg2", "x2", "d2pt", "s1t", "s2pt", "s2t", "s3t", "d1t", "d2t", "d3t",
+                                  "s1v", "s2pv", "s2v", "s3v", "d2v", "n2", "d3v", "n3"])
     assert not loose, loose
     sheet.check()
     return sheet.cell

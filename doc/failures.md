@@ -424,3 +424,37 @@ it (2.67 GHz read where 1.63 GHz was due). The divider keeps three HBT /2 and fo
   (FM term there -108.4 -> -100.0) and left s3 part-way on at 1.0 V (-107.6 -> -103.5),
   but did not move the worst point. A gate filter low enough to matter at 10 MHz would
   break the sweep's 4 ns settle; lower-noise transconductors are the open fix.
+
+## Drawn segmenter: the gate drives drifted after every tuning step
+- Seen: seg_dc at tt on the merged extraction: seg_drift_mv 15.3 (schematic 1.6), almost
+  all of it on vg2, which overshot each 50 mV step and relaxed over several ns; the whole-IP
+  sweep at tt failed its settle check at vtune 0.45 to 0.60 V (0.06 to 0.08%).
+- Cause: read from the extraction, node by node. The stage currents into x2 drifted by
+  0.1 uA, and each tap-side source node (s2t, s2pt) carried 14 to 20 fF to its vtune-side
+  twin (s2v, s2pv): the two source resistors of a pair lay 0.6 um apart over their whole
+  length, and their tracks ran side by side to the channels. Every vtune step kicked the
+  tap side, which then relaxed through its own 13 to 19 kohm source resistor.
+- Fix: a grounded dummy bar between every two source resistors, the resistors' tracks
+  ordered tap sides, a ground track, then vtune sides, and the right-hand channels grouped
+  the same way (layout/kf_core.py). Coupling between a pair's two sides is now 4.5 to 5.5 fF
+  (s3's 13.7 fF, through its pair row's source tracks, is left), and the drift is 1.4, 2.7
+  and 2.9 mV on vg1, vg2 and vg3 (seg_dc with the gate waveforms written out, tt).
+
+## Whole IP on the merged extraction: the band 3 to 4% high
+- Seen: sweep at tt with the drawn core and segmenter: 22.42 GHz at vtune 0.1 V and
+  27.67 GHz at 1.0 V (schematic 21.71 and 26.56 GHz), with the core's start-up fix in.
+- Cause: the schematic's devices carry the kit's estimate of their wiring (pre_layout = 1);
+  the drawn pair and switches are compact, so the extraction puts less on p/n.
+- Tried: L1 1.0 -> 1.087 nH brought the band down (21.49 GHz at 0.1 V) but raised Rp with
+  it, so the swing reached 0.90 V at the bottom of the band at tt, and more at ff_cold.
+- Fix: a 4.5 fF kit MIM across p/n in the top cell (XCtrim), which gives back the tank's
+  capacitance, so Rp and the swing stay as on the schematic. The MIM's own +-10% at the cap
+  corners moves the band by about 0.1%.
+
+## Buffer's HBTs with their thermal node off: the sweep stopped
+- Seen: whole-IP sweep at tt, twice, with B2 and B3 at selft = 0 and dtemp = P x Rth:
+  'timestep too small' in XQ3b at 24.1 ns and in XQ2a at 76 ns, each at a tuning step's
+  breakpoint.
+- Fix: B2 and B3 keep the kit's thermal node, as in the first circuit. The sweep then ran at
+  tt and ss_cold, and the startup bench at ss_cold and ff_cold (the corners where the
+  thermal node had stalled it while the buffer still had its base-hold switches).

@@ -49,10 +49,10 @@ XCdo div_out 0 cparasitic c=5f
 .tran 1p 84n 0 1p
 .save v(xi.p) v(xi.n) v(lop) v(lon) v(xi.xcore.tail) i(vdd) i(vtst) v(xi.vg1) v(xi.vg2) v(xi.vg3)
 .control
-* every sg13_lv device of the IP, from ngspice's own expanded netlist: the run script
+* every sg13_lv device of the IP from the en edge on, from ngspice's expanded netlist: the run script
 * saves their nodes and runs the transient, the max script prints the largest voltages
 listing e > lvstress.lst
-shell python3 $ROOT/meas/lvstress.py lvstress.lst --under xi --lv lv_max_v --lv-channel lv_channel_max_v
+shell python3 $ROOT/meas/lvstress.py lvstress.lst --under xi --lv lv_max_v:0.5e-9:84e-9 --lv-channel lv_channel_max_v:0.5e-9:84e-9
 source lvstress_run.ctl
 let vd = v(xi.p) - v(xi.n)
 let vlo = v(lop) - v(lon)

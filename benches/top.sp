@@ -37,7 +37,7 @@ XCdo div_out 0 cparasitic c=5f
 .control
 * every sg13_lv device of the IP from ngspice's expanded netlist, as in the sweep
 listing e > lvstress.lst
-shell python3 $ROOT/meas/lvstress.py lvstress.lst --under xi --lv lv_max_v --lv-channel lv_channel_max_v
+shell python3 $ROOT/meas/lvstress.py lvstress.lst --under xi --lv lv_max_v:0.5e-9:71e-9 --lv-channel lv_channel_max_v:0.5e-9:71e-9
 source lvstress_run.ctl
 let vlo = v(lop) - v(lon)
 let isup = -i(vdd)

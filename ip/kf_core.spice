@@ -27,16 +27,16 @@ XMb n p tail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=7.2p as=7.2p pd=48u ps=48u
 * without overshoot.
 * 40u / 0.13u, ~30 mV at 2.2 to 2.7 mA with en at vdd
 XMen xs en vss vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=12p as=12p pd=80u ps=80u
-* always-on replica of XMen under the reference (2u, ~1:20), so the 108:5 ratio holds
+* always-on replica of XMen under the reference (2u, 1:20), so the 100:5 ratio holds
 XMenr rs vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-* mirror 108:5 in 2u/0.25u fingers: 100 uA -> 2.16 mA by ratio (about 1.8 mA at ss_hot and
-* 2.3 mA at ff_cold at the bottom of the band). Set from the swing at the corners, where it
+* mirror 100:5 in 2u/0.25u fingers: 100 uA -> 2.0 mA by ratio (108:5 on the schematic gave
+* 0.93 V of swing at ff_cold on the drawn core, whose tank carries less capacitance). Set from the swing at the corners, where it
 * is current-limited: Rp is highest near 22.5 GHz (only s1 part-way on) and least at
 * mid-band where s2 and s3 are both part-way on; the capped boost below lifts the mid-band.
 * L 0.25u and no gate filter: the tail's gate (~0.5 pF) must settle from the reference's
 * 1/gm within a fraction of a 4 ns tuning step and of the start-up
 XMref icore icore rs vss sg13_lv_nmos w=10u l=0.25u ng=5 ad=3p as=3p pd=20u ps=20u
-XMtail tail icore xs vss sg13_lv_nmos w=216u l=0.25u ng=108 ad=64.8p as=64.8p pd=432u ps=432u
+XMtail tail icore xs vss sg13_lv_nmos w=200u l=0.25u ng=100 ad=60p as=60p pd=400u ps=400u
 * ---- capped tail boost on s2's gate drive (mid-band, where the tank's Q is least)
 * A replica of s2's switch (2u/1u, long for a gentle knee) conducts as vg2 enters s2's
 * window; XMcap, a 2u/0.25u copy of the reference (1:5), caps its current at a fifth of the

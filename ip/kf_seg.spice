@@ -101,13 +101,14 @@ XMbd pd pd vdd vdd sg13_lv_pmos w=12u l=0.25u ng=6 ad=3.6p as=3.6p pd=19.2u ps=1
 XCpd pd vdd cap_cmim w=20u l=20u
 *
 * ---- the ladder: one rppd string, all segments w = 2 um (matching), ~100 uA
-* XRL3: t3 - t2 ~0.14 V (s3's window above s2's, overlapping it by a third, which the
+* XRL3: t3 - t2 ~0.15 V (s3's window above s2's, overlapping it by a third, which the
 * hand-over needs at ss_cold)
-XRL3 lt t2 vss rppd w=2u l=10.8u b=0
+XRL3 lt t2 vss rppd w=2u l=11.5u b=0
 * XRL2b: t2 - t2p ~0.21 V (s2's foot pair below its main pair)
 XRL2b t2 t2p vss rppd w=2u l=14u b=0
-* XRL2a: t2p - t1 ~0.19 V (s2's window above s1's)
-XRL2a t2p t1 vss rppd w=2u l=14.3u b=0
+* XRL2a: t2p - t1 ~0.18 V (s2's window above s1's; 10 mV less than first placed, for more
+* overlap at the s1-to-s2 hand-over, where the drawn core's gain dipped at ff_cold)
+XRL2a t2p t1 vss rppd w=2u l=13.6u b=0
 * XRL1: t1 ~0.24 V (s1's 0.45 V crossing at vtune 0.05 V)
 XRL1 t1 vss vss rppd w=2u l=18.8u b=0
 *

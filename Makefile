@@ -45,7 +45,7 @@ sweep top startup divider div_idle: extract
 
 # Crossings outside CI: each block's shortest bench at the range corners that the locked
 # corners leave out. Writes doc/crossings.md (generated here), misses included.
-crossings:
+crossings: extract
 	mkdir -p build
 	signoff run signoff/crossings/kemflux_crossings.toml > build/crossings.log 2>&1; \
 	  status=$$?; \

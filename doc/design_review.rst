@@ -1,81 +1,155 @@
-Kemflux: cases from the second review of the plan
-=================================================
+Kemflux design review record
+============================
 
-Four cases were found by reading the plan and the specification, with nothing simulated.
-Each is entered here in our own words, with the shortest run that shows it and where it
-stands. The project's own review table of the first review (findings DR-1 to DR-11) is
-in docs/review.md.
+Three reviews found the faults below: the review of the plan (DR-1 to DR-11), a second
+reading of the plan and the specification (C-1 to C-4), and the review of the first circuit
+at its four corners (R-1 to R-11). Each finding was taken through a run of its own. The
+table gives the failing case in our words, its severity, what was changed (or why nothing
+was), and the run that covers it. Runs are ``signoff sim signoff/kemflux.toml BENCH
+--corner C`` or the CI run (``make test``). A figure "on the drawn core" was simulated with
+kf_core and kf_seg extracted from their layout; the others are from the schematic. Design
+failures met on the way are in doc/failures.md.
 
-1. Middle tap of the segmenter starves a tailed pair at slow and cold
----------------------------------------------------------------------
+Severity: *high* means a locked row fails or a device is overstressed; *medium* means a row
+is met with no margin, or is judged on something the IP does not do; *low* means a record
+or document is wrong.
 
-At ss_cold (1.08 V, -40 C) an NMOS pair with a tail needs its inputs above about 0.6 V and a
-PMOS pair below about 0.48 V, so a tap near the middle of the tuning range suits neither,
-and the plan's complementary pair is the same two starved pairs in parallel. s2's drive
-would stall mid-window and the tuning gain collapse in band, at corners only.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
 
-Run: ``seg_dc`` at ss_cold (segmenter .dc, 5 mV steps, loaded by three switches).
-
-Status: already handled. The segmenter has no tailed pair at any tap: each stage is a
-tail-less, source-degenerated pseudo-differential transconductor (a device on vtune and its
-twin on the tap, each with its own rppd source resistor), summed into a shunt-feedback gate
-driver. ``seg_dc`` at ss_cold (schematic) gives s2's drive current a least slope of 51 uA/V
-through its window and at least 29 uA of input current, and no gate steps down between
-5 mV points. Kept as the project rows ``seg_s2_continuous`` and ``seg_gate_monotonic``.
-
-2. A frequency reversal between the 50 mV tuning points
--------------------------------------------------------
-
-The sweep samples vtune every 50 mV, so an entry dip of a secondary (its rising loss lowers
-f before its falling inductance raises it) of tens of MHz, narrower than a step, passes the
-locked monotonic and gain rows while a PLL would see a sign change of its gain.
-
-Run: ``fine`` (segmenter .dc at 5 mV steps, then the tank with its switches at each step in
-.ac: least rise and gain ratio at 5 mV), as project rows.
-
-Status: still open, and listed. The ``fine`` bench found a reversal of -3.5 MHz at vtune
-0.1 V at ss_cold (s1's entry dip, with its gate only just above threshold there); s1's
-gate now starts about 40 mV above threshold, and the CI run gives a least rise of 0.6 to
-2.2 MHz at the four corners. Under mismatch (10 samples at tt) the dip returns at the
-first 5 mV step in 4 samples (worst -1.77 MHz): ``kemflux:spec:fine_monotonic_mc`` stands
-in signoff/pending, with the fix tried and reverted in docs/failures.md. Kept as the project rows ``fine_monotonic`` (every corner),
-``fine_monotonic_mc`` (10 mismatch samples) and ``fine_kvco_ratio`` (printed: the .ac
-gain ratio is small-signal and reads higher than the oscillator's own, which the sweep
-judges). Not run: a fine transient sweep across the worst hand-over (listed in
-signoff/pending as ``fine_transient``).
-
-3. The counter can report an old count when div_clk has stopped
----------------------------------------------------------------
-
-If the divider or oscillator dies, the start pulse cannot cross into the div_clk domain,
-count keeps its last good value and valid may stay high (or never rise); a synchronous reset
-given while div_clk is stopped never reaches the div_clk flops. A dead part could then read
-as a good one, which test mode exists to catch.
-
-Rule for the counter when it is built: start clears valid and count in the ref_clk domain;
-a timeout without div_clk raises valid with count 0; reset acts asynchronously in the
-div_clk domain; both are tested with div_clk stopped.
-
-Status: not built yet. The counter is not built; the rule stands in its pending row
-(``counter`` in signoff/pending).
-
-4. HBT stress with the divider off and the test supply up
----------------------------------------------------------
-
-In mission mode vtest may stay at 2.625 V with every divider tail off. If the lower clock
-pair's base bias came from idiv, those bases would fall to 0 V and the upper emitters and
-collectors would leave about 2.2 V across the lower HBTs, above 1.5 V, for the life of the
-part; the locked hbt_vce row runs only with the divider working.
-
-Run: ``div_idle`` (kf_div in mission mode at vtest 2.625 V, idiv stepped off and on through a
-test_en edge): largest collector-emitter voltage of every HBT and largest voltage across any
-sg13_lv device, as project rows.
-
-Status: fixed. The clock bases of every HBT stage are held from vtest whatever idiv does
-(a resistor divider on vtest for the first stage's bases, and bleeds on the emitter
-followers' outputs for the later ones), so with every tail off the HBTs' collector-emitter
-voltages stay near 1.3 V. ``div_idle`` (vtest 2.625 V, mission mode with test_en edges):
-largest HBT collector-emitter voltage at most 1.36 V over the four corners (CI run). Kept as the
-project rows ``idle_hbt_vce`` and ``idle_lv_max``; the latter misses at ff_cold (1.349 V,
-switching overshoot of the CML outputs above vdd = 1.32 V in test mode, not exposure to
-vtest) and stands in signoff/pending.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and result
+   * - DR-1
+     - The planned couplings (K 0.33/0.25/0.18) tune only 1.15 to 1.17x once losses and the off-state reflection are solved at the oscillation frequency; the band needs at least 1.19x.
+     - high
+     - K 0.43/0.32/0.24, L1 1.0 nH, range solved with every loss in. On the drawn core a 4.5 fF MIM across p/n (XCtrim) gives back the capacitance that the schematic's per-device estimate had.
+     - sweep at every corner: f(0.1 V) 21.33 to 21.58 GHz and f(1.0 V) 25.89 to 26.15 GHz over the four corners on the drawn core (integration runs); mismatch in the CI run
+   * - DR-2
+     - Linear gate ramps across the windows give a tuning-gain ratio of 9 to 47, and each secondary's entry lowers f by 3 to 10 MHz.
+     - high
+     - Gate drives referenced to a replica of the switch threshold (shunt-feedback drivers whose NMOS has the switch's L), windows overlapping, s1's window starting below 0.1 V.
+     - sweep at every corner: kvco_ratio 2.12 to 2.78 over the four corners on the drawn core; fine at every corner and under mismatch (5 mV steps)
+   * - DR-3
+     - The model's f = 1/(2 pi sqrt(L C)) misses by 3 to 7%.
+     - high
+     - Tables along the segmenter's trajectory, f = f_LC / sqrt(1 + 1/Q^2).
+     - not built yet: the model row stands in signoff/pending
+   * - DR-4
+     - One buffer stage cannot both keep at most 15 fF per side on the tank and drive the mixer.
+     - high
+     - Three stages: B1 an 8u sg13_lv pair, B2 and B3 npn13G2 CML pairs.
+     - buf_cin (b1_cin at every corner), top (function rows), sweep (power): b1_cin 12.1 to 14.5 fF; LO 508 mV at tt in the top bench; mission power 20.6 mW at tt
+   * - DR-5
+     - A 1.5 to 3 mA tail swings past 0.9 V at the top of Rp.
+     - high
+     - Tail 100:5 (2.0 mA by ratio) with a boost on s2's drive capped at a fifth of the reference.
+     - sweep swing rows at every corner: in-band swing 0.50 to 0.89 V over the four corners on the drawn core, with the tail at 100:5
+   * - DR-6
+     - Resistor-loaded stages cannot reach the rails, and a middle tap starves a tailed pair.
+     - high
+     - Tail-less degenerated pairs into low-impedance drivers that clamp near the rails.
+     - seg_dc at every corner (seg_off_level at ff_cold, seg_on_level); crossings (fast and hot)
+   * - DR-7
+     - Taps that are ratios of vdd move 10% with the supply while vtune does not.
+     - medium
+     - The ladder is a copy of ibias through one rppd string, so the taps move with the resistor corner.
+     - sweep at every corner; crossings (slow at 1.32 V, passives against transistors)
+   * - DR-8
+     - Start-up is set by re-biasing a large tail gate; a fixed mid vtune misses the lowest-Q point.
+     - high
+     - Tail gate biased while vdd is up, en on a series switch (now under the mirror, R-3); the bench finds the lowest-Q tuning at its own corner.
+     - startup at every corner: open: on the drawn core ngspice stops with timestep too small in B2 or B3 at tt and ss_hot; where it ran (ss_cold, ff_cold) t90 was 1.3 to 2.2 ns (signoff/pending)
+   * - DR-9
+     - A level shift referenced to vtest, and sg13_lv gates seeing about 2 V with vtest up.
+     - high
+     - kf_lvl AC-coupled and re-biased from vdd; sg13_hv wherever a MOS can see more than 1.32 V.
+     - div_idle (idle_hbt_vce, idle_lv_max), sweep and top (every sg13_lv device of the IP): between gate, drain and source 1.37 to 1.51 V (B1 gate to its tail node), with the bulk 1.56 to 1.84 V (tank nodes): both open in signoff/pending; the divider alone 1.353 V at ff_cold, open
+   * - DR-10
+     - HBT self-heating stalls ngspice at zero current or cold.
+     - medium
+     - Thermal nodes off where no HBT carries current (the idle divider in the sweep and div_idle), on elsewhere.
+     - divider at every corner with self-heating on; sweep at every corner
+   * - DR-11
+     - CI time undercounted 2 to 8x.
+     - medium
+     - Each bench's time measured and recorded, the sweep's cuts compared before they were made.
+     - the CI run's time, README section CI time; doc/ci_time.md
+   * - C-1
+     - A middle tap of the segmenter starves a tailed pair at slow and cold.
+     - medium
+     - No tailed pair at any tap (degenerated pseudo-differential transconductors).
+     - seg_dc at ss_cold (seg_s2_continuous, seg_gate_monotonic)
+   * - C-2
+     - An entry dip narrower than the sweep's 50 mV step passes the monotonic row while a PLL would see its gain change sign.
+     - medium
+     - s1's gate starts about 40 mV above threshold at vtune 0.1 V, with mirrors sized for mismatch.
+     - fine at every corner and in 10 mismatch samples (fine_monotonic, fine_monotonic_mc); fine_tran by hand at ss_cold: least rise 14.6 MHz across the s1-to-s2 hand-over and 15.4 MHz over s1's entry (whole IP, 5 mV steps, ss_cold, schematic)
+   * - C-3
+     - The counter can report an old count when div_clk has stopped.
+     - high
+     - Rule for the counter: start clears valid and count in the ref_clk domain, a timeout without div_clk raises valid with count 0, reset acts asynchronously in the div_clk domain, all tested with div_clk stopped.
+     - not built yet: counter in signoff/pending
+   * - C-4
+     - With the divider off and vtest up, unheld HBT bases leave about 2.2 V across the lower HBTs.
+     - high
+     - The clock bases of every HBT stage are held from vtest whatever idiv does.
+     - div_idle at every corner (idle_hbt_vce): largest HBT Vce 1.29 to 1.36 V over the corners
+   * - R-1
+     - The LO at the mixer reaches 90% of its swing 2.65 to 4.4 ns after en, because the buffer's tail gates were pulled to vss with en low.
+     - high
+     - The buffer's tail gate line stays biased while vdd is up, with en on series switches; startup.t90_ns is the later of the core's and the LO's.
+     - startup at every corner, both tuning ends and the lowest-Q point: open: on the drawn core ngspice stops with timestep too small in B2 or B3 at tt and ss_hot; where it ran (ss_cold, ff_cold) t90 was 1.3 to 2.2 ns (signoff/pending)
+   * - R-2
+     - The segmenter benches fed iseg as about 115 uA, against 100 uA in the IP, so every segmenter row was judged on the wrong trajectory.
+     - medium
+     - Every segmenter bench takes iseg through kf_bias; windows and comments re-derived.
+     - seg_dc against the sweep's recorded gate drives (meas/seg_levels.py): within 1.43 mV at tt and 1.17 mV at ss_cold (schematic)
+   * - R-3
+     - After enable the swing overshoots to 1.3x and the pair sees up to 1.61 V, read only after 12 ns.
+     - high
+     - The core's enable switch under the tail mirror with a replica under the reference; the pair's Vds and Vgd read from the en edge on; every sg13_lv device's largest voltage printed by sweep and top.
+     - sweep and startup at every corner (core_vds_max, core_vds_max_startup): pair Vds or Vgd at most 1.14 V in the sweep at every corner on the drawn core; 1.12 and 1.17 V in startup at ss_cold and ff_cold; between gate, drain and source 1.37 to 1.51 V (B1 gate to its tail node), with the bulk 1.56 to 1.84 V (tank nodes): both open in signoff/pending; the divider alone 1.353 V at ff_cold, open
+   * - R-4
+     - The divider's hv reference starves at the slow corners, so the HBT tails carry 0.63 mA at ss_cold.
+     - medium
+     - The copy of idiv runs under an sg13_hv cascode into an sg13_hv PMOS mirror on vtest, 1.25x into the hv diode.
+     - divider at every corner prints itail_hbt_ma (row div_hbt_tail at least 1.0 mA): 1.12 mA at ss_cold to 1.49 mA at ff_cold
+   * - R-5
+     - The README showed two HBT /2 and five CML /2 where the netlist has three and four; the specification names two HBT stages.
+     - medium
+     - The README shows the real chain. Two HBT stages were not restored after the recorded attempts at an sg13_lv /2 clocked at 6.5 GHz at ss_cold, so the third HBT stage is a listed departure.
+     - README against ip/kf_div.spice; divider_third_hbt in signoff/pending
+   * - R-6
+     - The segmenter's gate noise is converted to FM and lies about 20 dB above the core's Leeson estimate, which also took f0 from the core-off tank.
+     - medium
+     - The noise bench adds the segmenter's FM term at the worst of both tuning ends and the lowest-Q point, with f0, Q and Rp at the running frequency.
+     - noise at tt: estimates: pn_10m_dbc -111.4, pn_seg_10m_dbc -84.0, pn_total_10m_dbc -84.0 dBc/Hz (schematic segmenter); the segmenter's FM term dominates and is not yet reduced
+   * - R-7
+     - The band's top falls on the s2-to-s3 hand-over, and a third of the tuning range tunes above the band.
+     - medium
+     - Windows widened and placed so the band spans more of vtune; moving the hand-over well inside the band needs a tank split that raises Rp at the bottom of the band past the swing limit at ff_cold, so it was not made.
+     - sweep at every corner: open in part (seg_window_placement in signoff/pending): the band spans 0.46 to 0.49 V of vtune, and s3's gate is 0.17 to 0.22 V above threshold where 25.5 GHz is reached (schematic)
+   * - R-8
+     - The fine bench's tank was solved with the core off and read up to 9% away from the oscillator.
+     - medium
+     - The fine bench takes the core's large-signal capacitance from two transients at its own corner; the worst hand-over is confirmed by a 5 mV transient.
+     - fine against the sweep: within 0.4% at tt and ff_cold, 0.53% at ss_hot and 0.73% at ss_cold (schematic); fine_tran at ss_cold: least rise 14.6 MHz across the s1-to-s2 hand-over and 15.4 MHz over s1's entry (whole IP, 5 mV steps, ss_cold, schematic)
+   * - R-9
+     - CI takes 220 CPU-minutes, where a 2-core machine has 120 minutes, and the extracted core is still to be added.
+     - high
+     - Candidate cuts measured before they were made: the idle divider's thermal nodes off in the sweep, the top bench from 90 to 71 ns; shorter sweep levels failed the settle check.
+     - the CI run's time: {CI}
+   * - R-10
+     - kf_buf's internal 26 GHz nets carry no wire load.
+     - medium
+     - Ten estimated loads (0.05 fF/um) on B1's loads, the couplings and B2's and B3's collectors.
+     - buf_cin (b1_cin), top and sweep at every corner with them
+   * - R-11
+     - div_idle lists 205 terminal pairs by hand, so a device added to kf_div must be added there too.
+     - low
+     - meas/lvstress.py reads ngspice's own expanded netlist; the same module serves div_idle, divider, sweep and top.
+     - div_idle figures equal on the same netlist (1.34899 V, 1.32 V, 1.30234 V), and the device list follows the netlist

@@ -458,3 +458,21 @@ it (2.67 GHz read where 1.63 GHz was due). The divider keeps three HBT /2 and fo
 - Fix: B2 and B3 keep the kit's thermal node, as in the first circuit. The sweep then ran at
   tt and ss_cold, and the startup bench at ss_cold and ff_cold (the corners where the
   thermal node had stalled it while the buffer still had its base-hold switches).
+
+## Startup bench on the drawn core: ngspice stops in the buffer's HBTs
+- Seen: `startup` at tt and ss_hot on the drawn core with the trim MIM: 'timestep too small'
+  in B2 or B3 (XQ2a, XQ2b, XQ3a, XQ3b) between 2.2 and 6.3 ns, during the LO's start. The
+  same bench ran at ss_cold and ff_cold (t90 2.24 and 1.32 ns, pair 1.12 and 1.17 V).
+- Tried, each at tt, each stopping the same way: B2 and B3 with selft = 0 and dtemp; 20 kohm
+  bleeds on the three tail nodes; the buffer's enable edge five times slower; gmin 1e-10;
+  rshunt 1e10; gear of order 1; the noise source off; its samples 20 ps apart; the trim MIM
+  out of the bench. The trapezoidal rule ran at tt (t90 1.87 ns) and stopped at ff_cold.
+  The trim MIM split into two MIMs to ground ran at tt, and there the lowest-Q start took
+  about 5 ns under gear (the tail current of the core comes up slowly at that tuning, R-3's
+  fix), so the startup row is not met there either.
+- Tried in the core: the switch back above the mirror at 12u (its saturation current limits
+  the charge sharing at enable): at tt t90 0.75 ns and pair 1.05 V on the schematic, but the
+  run at ff_cold stopped in B2 and the one at ss_hot left its swing still moving at 8 ns. Not
+  kept: the sweep, which runs, was judged with the present core.
+- Open (signoff/pending, startup and core_vds_max_startup). The sweep, with the same blocks
+  and no noise source, runs at every corner.

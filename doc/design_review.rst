@@ -27,12 +27,12 @@ or document is wrong.
      - The planned couplings (K 0.33/0.25/0.18) tune only 1.15 to 1.17x once losses and the off-state reflection are solved at the oscillation frequency; the band needs at least 1.19x.
      - high
      - K 0.43/0.32/0.24, L1 1.0 nH, range solved with every loss in. On the drawn core a 4.5 fF MIM across p/n (XCtrim) gives back the capacitance that the schematic's per-device estimate had.
-     - sweep at every corner: f(0.1 V) 21.33 to 21.58 GHz and f(1.0 V) 25.89 to 26.15 GHz over the four corners on the drawn core (integration runs); mismatch in the CI run
+     - sweep at every corner on the drawn core (CI run): f(0.1 V) 21.33 to 21.58 GHz, f(1.0 V) 25.89 to 26.15 GHz; under mismatch (10 samples at tt) 21.40 to 21.59 and 26.05 to 26.32 GHz
    * - DR-2
      - Linear gate ramps across the windows give a tuning-gain ratio of 9 to 47, and each secondary's entry lowers f by 3 to 10 MHz.
      - high
      - Gate drives referenced to a replica of the switch threshold (shunt-feedback drivers whose NMOS has the switch's L), windows overlapping, s1's window starting below 0.1 V.
-     - sweep at every corner: kvco_ratio 2.12 to 2.78 over the four corners on the drawn core; fine at every corner and under mismatch (5 mV steps)
+     - sweep at every corner: kvco_ratio 2.12 to 2.78 over the four corners on the drawn core, 1.97 to 2.80 in 10 mismatch samples at tt (CI run); fine at every corner and under mismatch (5 mV steps)
    * - DR-3
      - The model's f = 1/(2 pi sqrt(L C)) misses by 3 to 7%.
      - high
@@ -62,7 +62,7 @@ or document is wrong.
      - Start-up is set by re-biasing a large tail gate; a fixed mid vtune misses the lowest-Q point.
      - high
      - Tail gate biased while vdd is up, en on a series switch (now under the mirror, R-3); the bench finds the lowest-Q tuning at its own corner.
-     - startup at every corner: open: on the drawn core ngspice stops with timestep too small in B2 or B3 at tt and ss_hot; where it ran (ss_cold, ff_cold) t90 was 1.3 to 2.2 ns (signoff/pending)
+     - startup at every corner: open: on the drawn core ngspice stops with timestep too small in B2 or B3 at tt, ss_hot and ff_cold in the CI run; at ss_cold t90 2.09 ns (signoff/pending)
    * - DR-9
      - A level shift referenced to vtest, and sg13_lv gates seeing about 2 V with vtest up.
      - high
@@ -87,7 +87,7 @@ or document is wrong.
      - An entry dip narrower than the sweep's 50 mV step passes the monotonic row while a PLL would see its gain change sign.
      - medium
      - s1's gate starts about 40 mV above threshold at vtune 0.1 V, with mirrors sized for mismatch.
-     - fine at every corner and in 10 mismatch samples (fine_monotonic, fine_monotonic_mc); fine_tran by hand at ss_cold: least rise 14.6 MHz across the s1-to-s2 hand-over and 15.4 MHz over s1's entry (whole IP, 5 mV steps, ss_cold, schematic)
+     - fine at every corner and in 10 mismatch samples on the drawn core (fine_monotonic 0.80 MHz at worst, fine_monotonic_mc 1.41 to 3.59 MHz, CI run); fine_tran by hand at ss_cold: least rise 14.6 MHz across the s1-to-s2 hand-over and 15.4 MHz over s1's entry (whole IP, 5 mV steps, ss_cold, schematic)
    * - C-3
      - The counter can report an old count when div_clk has stopped.
      - high
@@ -102,7 +102,7 @@ or document is wrong.
      - The LO at the mixer reaches 90% of its swing 2.65 to 4.4 ns after en, because the buffer's tail gates were pulled to vss with en low.
      - high
      - The buffer's tail gate line stays biased while vdd is up, with en on series switches; startup.t90_ns is the later of the core's and the LO's.
-     - startup at every corner, both tuning ends and the lowest-Q point: open: on the drawn core ngspice stops with timestep too small in B2 or B3 at tt and ss_hot; where it ran (ss_cold, ff_cold) t90 was 1.3 to 2.2 ns (signoff/pending)
+     - startup at every corner, both tuning ends and the lowest-Q point: open: on the drawn core ngspice stops with timestep too small in B2 or B3 at tt, ss_hot and ff_cold in the CI run; at ss_cold t90 2.09 ns (signoff/pending)
    * - R-2
      - The segmenter benches fed iseg as about 115 uA, against 100 uA in the IP, so every segmenter row was judged on the wrong trajectory.
      - medium
@@ -127,7 +127,7 @@ or document is wrong.
      - The segmenter's gate noise is converted to FM and lies about 20 dB above the core's Leeson estimate, which also took f0 from the core-off tank.
      - medium
      - The noise bench adds the segmenter's FM term at the worst of both tuning ends and the lowest-Q point, with f0, Q and Rp at the running frequency.
-     - noise at tt: estimates: pn_10m_dbc -111.4, pn_seg_10m_dbc -84.0, pn_total_10m_dbc -84.0 dBc/Hz (schematic segmenter); the segmenter's FM term dominates and is not yet reduced
+     - noise at tt: estimates on the drawn core (CI run): pn_10m_dbc -111.3, pn_seg_10m_dbc -83.7, pn_total_10m_dbc -83.7 dBc/Hz; the segmenter's FM term dominates and is not yet reduced
    * - R-7
      - The band's top falls on the s2-to-s3 hand-over, and a third of the tuning range tunes above the band.
      - medium
@@ -142,7 +142,7 @@ or document is wrong.
      - CI takes 220 CPU-minutes, where a 2-core machine has 120 minutes, and the extracted core is still to be added.
      - high
      - Candidate cuts measured before they were made: the idle divider's thermal nodes off in the sweep, the top bench from 90 to 71 ns; shorter sweep levels failed the settle check.
-     - the CI run's time: {CI}
+     - open in signoff/pending (ci_budget): the CI run took 232 CPU-minutes (user and system time, 33 min 43 s on 8 cores), against 150; the sweep's runs are the bulk (doc/ci_time.md, README)
    * - R-10
      - kf_buf's internal 26 GHz nets carry no wire load.
      - medium

@@ -33,7 +33,7 @@ def main(src, out):
     ax[3].set_ylabel("gate drive (V)")
     ax[3].legend(loc="upper left", fontsize=7)
     ax[3].set_xlabel("vtune (V)")
-    fig.suptitle("Kemflux sweep bench, schematic, tt (signoff sim ... sweep --corner tt)", fontsize=9)
+    fig.suptitle("Kemflux sweep bench, tt, kf_core and kf_seg extracted (signoff sim ... sweep --corner tt)", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 

@@ -15,58 +15,70 @@ divide-by-128 gives the production tester the frequency at about 190 MHz.
                           +-----v---+  |  primary   |  primary + s1 s2 s3,
  ibias --[kf_bias]-icore->| kf_core |==|  s1 s2 s3  |  Q = 10 coils
  100 uA    |  |  |        | pair,   |  +-----+------+
- en -------+  |  |        | tail,   |        | p/n
+ en -------+  |  |        | tail,   |        | p/n (4.5 fF trim MIM across them)
  test_en -----+  |        | 3 switches       v
                  |        +---------+  [kf_buf: B1 > B2 > B3] ==> lop/lon (mixer, 40 fF/side)
                  | ibuf, iseg                  |
                  +-- idiv (test mode only)     | B2, AC-coupled
                                                v
-               vtest (2.5 V test supply) -> [kf_div: HBT /2, HBT /2, kf_lvl,
-                                              5 x CML /2, kf_cml2cmos] --> div_out = f/128
+               vtest (2.5 V test supply) -> [kf_div: 3 x HBT /2, kf_lvl,
+                                              4 x CML /2, kf_cml2cmos] --> div_out = f/128
 ```
+
+kf_core and kf_seg are drawn and simulated from their extraction; the other blocks are
+schematics. The specification names two HBT /2 stages: the third is a departure that
+stands in signoff/pending, because no sg13_lv CML /2 toggled at 6.5 GHz at ss_cold.
 
 ## Results
 
-All figures are from the schematic: every block is transistors, with junction areas and
-estimated wire loads. kf_core and kf_seg are drawn (next section) but not yet simulated in
-the whole IP. No figure comes from a model.
-Runs: the CI run (`make test`, which runs `signoff run signoff/kemflux.toml`) of
-2026-12-22 (schematic), whose table is left in build/signoff/kemflux/spec/table.md.
+kf_core and kf_seg are simulated from their drawn layout's extraction (Magic's capacitance,
+with each device's fingers merged back, `make extract`); every other block is a schematic
+with junction areas and estimated wire loads. No figure comes from a model. Run: the CI run
+of 2026-12-23 (`bash .ci/run` on a clean clone, which runs `make test`), whose table is left
+in build/signoff/kemflux/spec/table.md.
 
 | row (specification) | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| f at vtune 0.1 V (coverage_low) | <= 22.5 GHz | 21.60 | 21.92 | 21.94 | 21.20 | met |
-| f at vtune 1.0 V (coverage_high) | >= 25.5 GHz | 26.62 | 26.47 | 26.57 | 26.26 | met |
-| least rise between 50 mV steps (monotonic) | >= 0 MHz | 18.8 | 16.9 | 7.5 | 12.0 | met |
-| tuning gain, largest over smallest (kvco_ratio) | <= 3 | 1.87 | 1.90 | 2.66 | 2.52 | met |
-| core swing, peak differential, in band | 0.4 to 0.9 V | 0.63 to 0.81 | 0.43 to 0.71 | 0.51 to 0.68 | 0.77 to 0.89 | met |
-| mission-mode power (power) | <= 30 mW | 20.5 | | | | met |
-| LO at the mixer, test mode, least of three tunings (function) | >= 300 mV | 514 | 420 | 454 | 561 | met |
-| f_LO / f_div - 128, largest (count) | <= 0.1 | 0.002 | 0.004 | 0.0002 | 0.0008 | met |
-| start-up t90, worst tuning (startup) | <= 3 ns | 0.37 | 0.56 | 0.44 | 0.29 | met |
+| f at vtune 0.1 V (coverage_low) | <= 22.5 GHz | 21.47 | 21.58 | 21.53 | 21.33 | met |
+| f at vtune 1.0 V (coverage_high) | >= 25.5 GHz | 26.15 | 25.89 | 25.98 | 26.05 | met |
+| least rise between 50 mV steps (monotonic) | >= 0 MHz | 30.7 | 29.0 | 16.8 | 28.3 | met |
+| tuning gain, largest over smallest (kvco_ratio) | <= 3 | 2.32 | 2.12 | 2.27 | 2.78 | met |
+| core swing, peak differential, in band | 0.4 to 0.9 V | 0.65 to 0.81 | 0.50 to 0.69 | 0.56 to 0.72 | 0.77 to 0.89 | met |
+| mission-mode power (power) | <= 30 mW | 20.6 | | | | met |
+| LO at the mixer, test mode, least of three tunings (function) | >= 300 mV | 507 | 419 | 460 | 561 | met |
+| f_LO / f_div - 128, largest (count) | <= 0.1 | 0.0009 | 0.0040 | 0.0046 | 0.0024 | met |
+| start-up t90, worst tuning (startup) | <= 3 ns | no value | no value | 2.09 | no value | pending |
 | divider ratio, 22/24/26 GHz, vtest 2.375 V | 127.9 to 128.1 | 128.00 | 128.00 | 128.00 | 128.00 | met |
-| HBT Vce, vtest 2.625 V (hbt_vce) | <= 1.5 V | worst 1.315 over the corners | | | | met |
-| coverage, monotonic under mismatch (10 samples at tt) | as above | 21.84 / 26.43 GHz worst; least rise 13.7 MHz | | | | met |
-| kvco_ratio under mismatch (10 samples at tt) | <= 3 | 1.77 to 3.30 (2 of 10 over) | | | | pending |
-| phase noise at 10 MHz, Leeson estimate from .noise (stretch) | <= -110 dBc/Hz | -111.05 (an estimate) | | | | met (stretch) |
+| HBT Vce, vtest 2.625 V (hbt_vce) | <= 1.5 V | 1.29 to 1.38 over the corners | | | | met |
+| segmenter drivers' phase margin (seg_loop_pm) | >= 60 deg | 78.96 to 82.62 over the corners | | | | met |
+| coverage, monotonic, gain ratio under mismatch (10 samples at tt) | as above | 21.40 to 21.59 / 26.05 to 26.32 GHz; least rise 27.9 MHz; kvco_ratio 1.97 to 2.80 | | | | met |
+| phase noise at 10 MHz, core and tank, Leeson estimate (stretch) | <= -110 dBc/Hz | -111.3 (an estimate) | | | | met (stretch) |
 | model, counter, reset, route, slack | | not built | | | | pending |
 
-The project's own rows (docs/review.md, doc/design_review.rst): B1's input 12.2 to 14.6 fF
-per side (<= 15); segmenter on-level >= 0.91 V and off-level 0.15 V at ff_cold; s2's
-drive slope >= 51 uA/V; gate drivers' phase margin 86 to 88 degrees; core pair Vds <= 1.17 V;
-least rise over 5 mV steps (.ac) 0.6 to 2.2 MHz at the corners, but below 0 in 4 of 10
-mismatch samples (pending); divider idle HBT Vce <= 1.36 V; lv devices of the divider
-1.349 V at ff_cold against 1.32 V (pending).
+The startup bench stops in ngspice ('timestep too small' in the buffer's HBTs during the
+LO's start) at three corners; the sweep, which holds the same blocks, runs at every corner.
+doc/failures.md has what was tried. The segmenter's own FM noise, stated apart from the
+core's Leeson estimate, is -83.7 dBc/Hz at 10 MHz (an estimate), so the total is set by the
+segmenter; it is printed as a stretch row and gates nothing.
 
-The sweep at typical (`make sim`): frequency, tuning gain, core swing and the three gate
-drives against vtune; s1, s2 and s3 take over in that order.
+The project's own rows (doc/design_review.rst): B1's input 12.1 to 14.5 fF per side
+(<= 15); segmenter on-level >= 0.92 V and off-level 0.18 V at ff_cold; the pair's Vds and
+Vgd from the en edge at most 1.14 V; least rise over 5 mV steps (.ac) 0.80 MHz at worst,
+1.41 MHz under mismatch; the core's boost loop 0.20 to 0.25 (<= 0.25); the divider's HBT
+tails at least 1.12 mA. Open: lv devices of the divider 1.353 V at ff_cold, and every lv
+device of the IP 1.37 to 1.51 V between its gate, drain and source (B1) and up to 1.84 V
+against the substrate (the tank nodes), against the project's 1.32 V.
+
+The sweep at typical on the drawn core (`make sim` makes it; this one is from the CI
+run's data): frequency, tuning gain, core swing and the three gate drives against vtune.
+At tt the band from 22.5 to 25.5 GHz spans vtune 0.30 to 0.74 V.
 
 ![sweep at typical](doc/sweep_tt.png)
 
 What is not met or not built yet stands in signoff/pending, which CI prints: the
-Verilog-A model, the test-mode counter with its reset test and flow, the drawn and extracted
-core, three of the four planted faults, the crossings outside CI, and the rows listed there
-with their best figures.
+Verilog-A model, the test-mode counter with its reset test and flow, two of the four planted
+faults, the startup bench on the drawn core, the voltage rows above, the third HBT /2 (a
+departure), the parts of review findings R-7, R-8 and R-9 still open, with their figures.
 
 ## Drawn core and segmenter
 
@@ -79,13 +91,14 @@ tracks below and a substrate or well tie along its whole length; Metal3 channels
 the rows join the tracks of a net, and the ports are labelled on them.
 
 - kf_core, from the bottom: the boost mirror (XMpb, XMpo interdigitated), the tail mirror
-  in two rows of 27-finger blocks with the reference's five fingers and XMcap in the middle
-  of the rows, the enable switch with XMrb, the pair, and the three switches (s1 nearest
+  in two rows of 25-finger blocks with the reference's five fingers and XMcap in the middle
+  of the rows, the enable switch (under the mirror) with its replica XMenr and XMrb, the pair, and the three switches (s1 nearest
   the pair, each centred on the cell's axis with its a side to the left and its b side to
   the right). The pair is two rows, each one active whose fingers run ABBA... with a dummy
   at each end; the upper row is the lower one turned by 180 degrees with XMa and XMb
   exchanged, so the pair is common-centroid and n's routes are p's turned about its centre.
-- kf_seg, from the bottom: the pairs' source resistors (each pair side by side), the bias
+- kf_seg, from the bottom: the pairs' source resistors (each pair side by side, a grounded
+  dummy between every two, tap sides' tracks apart from the vtune sides'), the bias
   capacitor, the bias rows, the ladder (one rppd string with a dummy segment at each end),
   stages s3, s2 and s1 (each offset pair common-centroid in single fingers, its mirrors
   interdigitated), then the gate drivers with Cf and Rf next to the stages' outputs.
@@ -93,51 +106,62 @@ the rows join the tracks of a net, and the ports are labelled on them.
 ![kf_core](doc/layout_kf_core.png)
 ![kf_seg](doc/layout_kf_seg.png)
 
-`signoff run signoff/kf_core.toml` signs both cells: DRC clean, LVS matched (12 and 60
-devices), extracted, and one row each at tt, ss_cold and ff_cold. The planted layout fault
-(the pair's drain tracks overlapping) is caught by LVS.
+`signoff run signoff/kf_core.toml` signs both cells (CI run): DRC clean, LVS matched, extracted,
+and one row each at tt, ss_cold and ff_cold. The planted layout fault (the pair's drain
+tracks overlapping) is caught by LVS.
 
-| cell | area | Magic's wiring capacitance | row |
-|---|---|---|---|
-| kf_core | 3129 um2 | 195 fF | tail current over icore, en high: 16.7 to 21.8 over the corners (15 to 25) |
-| kf_seg | 15311 um2 | 648 fF | least gate level at vtune 1.0 V: 0.977 V at ss_cold (at least 0.9 V) |
+| cell | area | devices | Magic's wiring capacitance | row |
+|---|---|---|---|---|
+| kf_core | 3322 um2 | 13 | 211 fF | tail current over icore, en high: 17.7 to 20.8 (15 to 25) |
+| kf_seg | 19937 um2 | 60 | 770 fF | least gate level at vtune 1.0 V: 0.917 to 0.954 V (at least 0.9 V) |
 
-Wiring capacitance of the nets that load the tank and the switch gates, each net's total
-to every other net (Magic):
+Wiring capacitance of the nets that load the tank and the switch gates, each net's total to
+every other net (Magic):
 
 | net | kf_core | kf_seg | of which |
 |---|---|---|---|
 | p, n | 9.5 fF each | | 2.8 fF between p and n |
-| s1a, s2a, s3a | 9.9 fF each | | 8.1 fF to the switch's b side, mostly its 28 fingers' Metal1 strips |
-| s1b, s2b, s3b | 11.5 fF each | | |
-| vg1, vg2, vg3 | 5.8, 11.5, 5.7 fF | 20.0, 14.4, 35.5 fF | 10.5 fF between vg1 and vg3 in kf_seg |
+| s1a, s2a, s3a | 9.8 to 9.9 fF | | about 8 fF to the switch's b side, mostly its fingers' Metal1 strips |
+| s1b, s2b, s3b | 11.5 to 11.6 fF | | |
+| vg1, vg2, vg3 | 5.8, 13.0, 5.7 fF | 18.5, 14.5, 37.9 fF | |
 
-The drawn cells are not yet simulated in the whole IP. Magic writes each gate finger as a
-device of its own, and on that netlist the sweep at tt read 20.19 to 24.83 GHz and took 27
-min; with each device's fingers merged back (`make extract`) it read 22.53 to 28.00 GHz in
-10.5 min, against 21.60 to 26.62 GHz in 9 min on the schematic. The two differ by how the kit's
-model counts fringe capacitance per finger; doc/failures.md has the figures, and the tank
-is to be re-centred once the representation is chosen.
+The benches simulate the extraction with each device's fingers merged back into the
+schematic's device (`make extract`, layout/merge_fingers.py): Magic writes every finger as
+a device of its own, and the kit's model then counts each finger's outer fringe
+capacitance, which read the band about 7% low and ran the sweep three times slower. On
+the merged extraction the drawn core carries less capacitance on p/n than the schematic's
+per-device estimate, so a 4.5 fF MIM across p/n in the top cell (XCtrim) brings the band
+back. Band edges, worst corner, against the specification's 22.5 and 25.5 GHz:
+
+| | f(0.1 V), worst | margin | f(1.0 V), worst | margin |
+|---|---|---|---|---|
+| schematic, first circuit (CI run of 2026-12-22) | 21.94 GHz (ss_cold) | 2.5% | 26.26 GHz (ff_cold) | 3.0% |
+| drawn core, merged extraction, with the trim (CI run of 2026-12-23) | 21.58 GHz (ss_hot) | 4.1% | 25.89 GHz (ss_hot) | 1.5% |
 
 ## CI time
 
-The CI run of 2026-12-22 (`bash .ci/run` on a clean clone, 8 cores, `make test`) took
-28 min 57 s of wall time and 221 CPU-minutes; `signoff run`'s spec check took 1627 s and
-the planted fault 98 s. Each bench's runs, from the run folders' times (runs share the 8
-cores, so a run's wall time grows with the load):
+The CI run of 2026-12-23 (`bash .ci/run` on a clean clone, 8 cores, `make test`) took 33 min
+43 s of wall time and 232 CPU-minutes (user and system time of the whole run); for part of
+it the crossings ran beside it at low priority. On a 2-core machine that is about 116
+minutes of simulation, against CI's 120-minute limit, and over the 150 CPU-minutes the
+design review asked for (R-9, in signoff/pending as ci_budget). Each bench's runs, from the
+run folders' times (runs share the cores, so a run's wall time grows with the load):
 
-| bench | runs | each (min) | sum (CPU-min) |
+| bench | runs | each (min) | sum (min) |
 |---|---|---|---|
-| sweep (4 corners, 10 mismatch samples) | 14 | 7.7 to 13.9 | 133 |
-| top | 4 | 9.0 to 15.5 | 46 |
-| divider | 20 | 0.6 to 1.1 | 15 |
-| startup | 4 | 2.7 to 3.9 | 13 |
+| sweep (4 corners, 10 mismatch samples) | 14 | 9.1 to 16.2 | 148 |
+| top | 4 | 9.3 to 15.3 | 48 |
+| fine (4 corners, 10 samples) | 14 | 1.4 to 1.8 | 21 |
+| divider | 20 | 0.6 to 1.1 | 14 |
+| startup | 4 | 2.6 to 3.7 | 13 |
+| divider fault (planted, 12 reruns) | 12 | 0.5 to 0.8 | 8 |
 | div_idle | 4 | 0.8 to 1.3 | 4 |
-| fine (4 corners, 10 samples) | 14 | 0.1 | 1 |
-| noise, seg_dc, seg_loop, buf_cin | 13 | under 0.8 | 1.3 |
+| noise | 1 | 2.7 | 3 |
+| seg_dc, seg_loop, buf_cin, boost_loop, kf_core.toml | 26 | under 0.1 | under 1 |
 
-A second CI run on a clean clone, after the pending list was completed, took 26 min 56 s
-and ended SIGNOFF OPEN (exit 0). buf_tran and bias_dc carry no row and are run by hand (`make bench B=buf_tran`).
+The cuts measured before they were made, and those dropped, are in doc/ci_time.md.
+buf_tran, bias_dc and fine_tran carry no row and are run by hand (`make bench B=buf_tran`).
+The crossings run outside CI (`make crossings`, doc/crossings.md).
 
 ## Tools
 
@@ -146,7 +170,8 @@ and ended SIGNOFF OPEN (exit 0). buf_tran and bias_dc carry no row and are run b
   line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all
   that failed stands on the pending list (signoff/pending).
 - ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, GNU make, Python 3 with numpy, scipy,
-  pytest and matplotlib.
+  pytest and matplotlib, and the EDA Python ($PYTHON_EXE) with its klayout module for the
+  layout script.
 
 ## Set-up
 
@@ -154,6 +179,7 @@ and ended SIGNOFF OPEN (exit 0). buf_tran and bias_dc carry no row and are run b
     make test       # what CI runs (.ci/run): measurement tests, then signoff run on each configuration
     make layout     # build/layout/kf_core.gds and kf_seg.gds, and their plots in doc/
     make extract    # their extraction, Magic's and with each device's fingers merged
+    make crossings  # outside CI: each block's shortest bench at the range crossings, doc/crossings.md
 
 `make bench B=NAME C=CORNER` runs one bench at one corner while designing.
 
@@ -170,5 +196,5 @@ and ended SIGNOFF OPEN (exit 0). buf_tran and bias_dc carry no row and are run b
 - `signoff/` the configuration (`kemflux.toml` and its parts), the specification's locked
   limits (`kemflux.limits.toml`, a copy that is never edited here) and `pending`, the list of
   what is not met or not built yet, which CI prints.
-- `docs/` the review table (review.md), the design failures met (failures.md) and the plots;
-  `doc/design_review.rst` the cases of the second review of the plan.
+- `doc/` the review table (design_review.rst), the design failures met (failures.md), the
+  CI-time record, the crossings, and the plots.

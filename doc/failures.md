@@ -163,9 +163,12 @@ attempt below is a whole-IP sweep at the four corners (`signoff sim ... sweep --
 - Tried: s1's tap 20 mV lower (XRL1 17.9u -> 16.6u, XRL2a 11.9u -> 13.2u): fine_monotonic_mc
   still 3 of 10 below 0 (worst -0.63 MHz), and seg_dc's s1 crossing fell below its -0.3 V
   sweep at ss_cold. Reverted.
-- Open, in signoff/pending: s1 entering well below 0.1 V at every corner and sample needs
-  the drive's window start made less sensitive to mismatch (larger pair devices and source
-  resistors in kf_seg), not only moved.
+- Then open: s1 entering well below 0.1 V at every corner and sample needs the drive's
+  window start made less sensitive to mismatch (larger pair devices and source resistors in
+  kf_seg), not only moved. The segmenter was re-sized for mismatch (section "Segmenter:
+  mismatch and window placement" below), and on the drawn core the CI run of 2026-12-23
+  met both rows in all 10 samples: kvco_ratio_mc 1.97 to 2.80, fine_monotonic_mc 1.41 to
+  3.59 MHz.
 
 ## Start-up overshoot of the core pair (review R-3)
 - Seen: a 10 ns transient of the mission-mode IP at vtune 0.1 V, ff_cold, read from the en

@@ -110,23 +110,8 @@ def add_capacitance(f, zr, zi, cap):
 
 def read_sweep_steps(path):
     """(vtune, f) in Hz from a sweep_steps.csv of the sweep bench."""
-    try:
-        with open(path) as fh:
-            head = fh.readline().strip().split(",")
-            rows = [line.strip().split(",") for line in fh if line.strip()]
-    except OSError as exc:
-        raise km.MeasError(f"cannot read {path}: {exc}") from exc
-    if "vtune_v" not in head or "f_ghz" not in head:
-        raise km.MeasError(f"{path}: no vtune_v and f_ghz columns")
-    iv, jf = head.index("vtune_v"), head.index("f_ghz")
-    try:
-        vt = np.array([float(r[iv]) for r in rows])
-        f = np.array([float(r[jf]) * 1e9 for r in rows])
-    except (ValueError, IndexError) as exc:
-        raise km.MeasError(f"{path}: unparsed row") from exc
-    if len(vt) < 3 or not np.all(np.isfinite(f)):
-        raise km.MeasError(f"{path}: too few or non-finite rows")
-    return vt, f
+    data = km.read_csv_columns(path, ("vtune_v", "f_ghz"))
+    return data[:, 0], data[:, 1] * 1e9
 
 
 def sweep_difference(vt, f0, vt_sweep, f_sweep):

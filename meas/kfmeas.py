@@ -42,6 +42,27 @@ def read_table(path, ncols):
     return np.array(rows)
 
 
+def read_csv_columns(path, cols):
+    """The named columns of a CSV with a header line (such as the sweep's sweep_steps.csv),
+    as an array of rows. Raises MeasError on a missing file or column, an unparsed row,
+    a non-finite value or fewer than three rows."""
+    try:
+        with open(path) as fh:
+            head = fh.readline().strip().split(",")
+            rows = [line.strip().split(",") for line in fh if line.strip()]
+    except OSError as exc:
+        raise MeasError(f"cannot read {path}: {exc}") from exc
+    if any(c not in head for c in cols):
+        raise MeasError(f"{path}: needs the columns {', '.join(cols)}")
+    try:
+        data = np.array([[float(r[head.index(c)]) for c in cols] for r in rows])
+    except (ValueError, IndexError) as exc:
+        raise MeasError(f"{path}: unparsed row") from exc
+    if len(data) < 3 or not np.all(np.isfinite(data)):
+        raise MeasError(f"{path}: too few or non-finite rows")
+    return data
+
+
 def read_wrdata(path, ncols):
     """Read an ngspice `wrdata` file of ncols vectors: columns t v1 t v2 ... (pairs).
 

@@ -19,21 +19,7 @@ import kfmeas as km  # noqa: E402
 
 def read_steps(path):
     """vtune and the three gate drives (V) from a sweep_steps.csv."""
-    try:
-        with open(path) as fh:
-            head = fh.readline().strip().split(",")
-            rows = [line.strip().split(",") for line in fh if line.strip()]
-    except OSError as exc:
-        raise km.MeasError(f"cannot read {path}: {exc}") from exc
-    cols = ("vtune_v", "vg1_v", "vg2_v", "vg3_v")
-    if any(c not in head for c in cols):
-        raise km.MeasError(f"{path}: needs the columns {', '.join(cols)}")
-    try:
-        data = np.array([[float(r[head.index(c)]) for c in cols] for r in rows])
-    except (ValueError, IndexError) as exc:
-        raise km.MeasError(f"{path}: unparsed row") from exc
-    if len(data) < 3 or not np.all(np.isfinite(data)):
-        raise km.MeasError(f"{path}: too few or non-finite rows")
+    data = km.read_csv_columns(path, ("vtune_v", "vg1_v", "vg2_v", "vg3_v"))
     return data[:, 0], data[:, 1:].T
 
 

@@ -479,3 +479,15 @@ it (2.67 GHz read where 1.63 GHz was due). The divider keeps three HBT /2 and fo
   kept: the sweep, which runs, was judged with the present core.
 - Open (signoff/pending, startup and core_vds_max_startup). The sweep, with the same blocks
   and no noise source, runs at every corner.
+
+## Crossings: the segmenter's on-level with slow resistors on fast transistors
+- Seen: `make crossings` (each block's shortest bench at the range's crossings, drawn core):
+  seg_on_level 0.836 V at ff_wcs and 0.881 V at ff_hot_lv, against 0.9 V; seg_gate_monotonic
+  -0.42 mV at ss_bcs; idle_lv_max 1.364 V at ff_wcs; the startup bench stopped at ff_wcs
+  and vt_low as it does at the locked corners. Every other row held (doc/crossings.md).
+- Cause, as far as read: the ladder is a copy of ibias through rppd, so with slow resistors
+  its taps sit about 10% high; the locked corners pair slow resistors with slow transistors,
+  whose higher threshold hides it. With fast transistors the drivers' on-level is reached
+  later in vtune, and s3's window is not finished at 1.0 V.
+- Not mended yet: listed in signoff/pending (crossings), as a case to keep as a row once
+  mended.

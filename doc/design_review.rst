@@ -52,12 +52,12 @@ or document is wrong.
      - Resistor-loaded stages cannot reach the rails, and a middle tap starves a tailed pair.
      - high
      - Tail-less degenerated pairs into low-impedance drivers that clamp near the rails.
-     - seg_dc at every corner (seg_off_level at ff_cold, seg_on_level); crossings (fast and hot)
+     - seg_dc at every corner on the drawn core: off-level 0.18 V at ff_cold, on-level at least 0.92 V (CI run); crossings: off-level 0.16 V at fast-hot, but on-level 0.881 V there, open (signoff/pending, crossings)
    * - DR-7
      - Taps that are ratios of vdd move 10% with the supply while vtune does not.
      - medium
      - The ladder is a copy of ibias through one rppd string, so the taps move with the resistor corner.
-     - sweep at every corner; crossings (slow at 1.32 V, passives against transistors)
+     - sweep at every corner; crossings (make crossings): slow at 1.32 V held, but with slow resistors on fast transistors the on-level is 0.836 V at vtune 1.0 V, open (signoff/pending, crossings)
    * - DR-8
      - Start-up is set by re-biasing a large tail gate; a fixed mid vtune misses the lowest-Q point.
      - high

@@ -142,7 +142,7 @@ or document is wrong.
      - CI takes 220 CPU-minutes, where a 2-core machine has 120 minutes, and the extracted core is still to be added.
      - high
      - Candidate cuts measured before they were made: the idle divider's thermal nodes off in the sweep, the top bench from 90 to 71 ns; shorter sweep levels failed the settle check.
-     - open in signoff/pending (ci_budget): the CI run took 232 CPU-minutes (user and system time, 33 min 43 s on 8 cores), against 150; the sweep's runs are the bulk (doc/ci_time.md, README)
+     - open in signoff/pending (ci_budget): two CI runs took 232 and 215 CPU-minutes (user and system time, 31 to 34 min on 8 cores), against 150; the sweep's runs are the bulk (doc/ci_time.md, README)
    * - R-10
      - kf_buf's internal 26 GHz nets carry no wire load.
      - medium

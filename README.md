@@ -35,7 +35,7 @@ kf_core and kf_seg are simulated from their drawn layout's extraction (Magic's c
 with each device's fingers merged back, `make extract`); every other block is a schematic
 with junction areas and estimated wire loads. No figure comes from a model. Run: the CI run
 of 2026-12-23 (`bash .ci/run` on a clean clone, which runs `make test`), whose table is left
-in build/signoff/kemflux/spec/table.md.
+in build/signoff/kemflux/spec/table.md; a second CI run on the same design gave the same figures.
 
 | row (specification) | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -140,12 +140,13 @@ back. Band edges, worst corner, against the specification's 22.5 and 25.5 GHz:
 
 ## CI time
 
-The CI run of 2026-12-23 (`bash .ci/run` on a clean clone, 8 cores, `make test`) took 33 min
-43 s of wall time and 232 CPU-minutes (user and system time of the whole run); for part of
-it the crossings ran beside it at low priority. On a 2-core machine that is about 116
-minutes of simulation, against CI's 120-minute limit, and over the 150 CPU-minutes the
+Two CI runs of 2026-12-23 (`bash .ci/run` on a clean clone, 8 cores, `make test`) took 33 min
+43 s and 31 min 31 s of wall time, and 232 and 215 CPU-minutes (user and system time of the
+whole run); for part of each the crossings ran beside it at low priority. On a 2-core
+machine that is about 108 to 116 minutes of simulation, against CI's 120-minute limit, and over the 150 CPU-minutes the
 design review asked for (R-9, in signoff/pending as ci_budget). Each bench's runs, from the
-run folders' times (runs share the cores, so a run's wall time grows with the load):
+run folders' times in the first of those runs (runs share the cores, so a run's wall time
+grows with the load):
 
 | bench | runs | each (min) | sum (min) |
 |---|---|---|---|

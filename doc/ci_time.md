@@ -32,7 +32,7 @@ three periods of div_out at 172 MHz, and a 3 ns settle after each step gives the
 (128.00) as before at 0.55 and 1.0 V.
 
 The whole CI run on a clean clone (2026-12-23, with the drawn core and every change above)
-took 232 CPU-minutes. The sweep's 14 runs are 148 of the run folders' 259 minutes, the top
+took 232 CPU-minutes, and a second run 215. The sweep's 14 runs are 148 of the run folders' 259 minutes, the top
 bench 48, and the fine bench 21, which grew from 1 when it started to take the core's
 large-signal capacitance from two short transients at its own corner (review R-8). The
 150 CPU-minutes asked are not reached, and the item stands in signoff/pending (ci_budget).

@@ -7,13 +7,18 @@ Kemflux start-up: en stepped at vtune 0.1 V, 1.0 V and the lowest-Q tuning
 *    operating point and an .ac of the loaded tank give the resonance and its Q
 *    (3 dB bandwidth); the deck picks the lowest-Q vtune at this corner.
 * 2. .noise of the tank's differential voltage at that resonance gives the noise current
-*    density that starts the oscillator; a seeded trrandom current of that density
-*    (gaussian, 5 ps samples) is injected across p/n. ngspice's devices are silent in
-*    transient, so this stands in for their noise, sized from .noise.
-* 3. Three transients (vtune 0.1, lowest-Q, 1.0): en rises at 0.5 ns (it closes the core's
-*    and the buffer's tail switches); the post script gives t90, the time from the en edge
-*    to 90% of the settled swing, of the core (p/n) and of the LO at the mixer (lop/lon),
-*    and prints the later of the two at the worst tuning, startup.t90_ns.
+*    density that starts the oscillator. ngspice's devices are silent in transient, so a
+*    current of that density is injected across p/n: 29 tones, one in each 1 GHz bin
+*    from 12 to 41 GHz at a fixed random offset and phase, each of amplitude
+*    in_density * sqrt(2 * 1 GHz). Tones, not trrandom: every trrandom sample is a
+*    breakpoint, ngspice now and then steps to within a femtosecond of one, and in the
+*    buffer's saturated HBTs that step failed ('timestep too small').
+* 3. Three transients (vtune 0.1, lowest-Q, 1.0), each from its own operating point after
+*    a reset: with en low the core's tail node floats, and an operating point solved from
+*    the previous transient's end left it at 15 V. en rises at 0.5 ns (it closes the
+*    core's and the buffer's tail switches); the post script gives t90, the time from the
+*    en edge to 90% of the settled swing, of the core (p/n) and of the LO at the mixer
+*    (lop/lon), and prints the later of the two at the worst tuning, startup.t90_ns.
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
@@ -59,8 +64,37 @@ XCdo div_out 0 cparasitic c=5f
 
 * AC probe of the tank (zero in transient) and the start-up noise current
 Iac p n dc 0 ac 1
-.param inoise_sigma=1u
-Inz n p dc 0 trrandom(2 5p 0 {inoise_sigma} 0)
+* noise tones: offsets and phases drawn once (Python random, seed 1)
+.param inoise_a=1n
+Inz01 n p dc 0 sin(0 {inoise_a} 12.134g 0 0 305.1)
+Inz02 n p dc 0 sin(0 {inoise_a} 13.764g 0 0 91.8)
+Inz03 n p dc 0 sin(0 {inoise_a} 14.495g 0 0 161.8)
+Inz04 n p dc 0 sin(0 {inoise_a} 15.652g 0 0 283.9)
+Inz05 n p dc 0 sin(0 {inoise_a} 16.094g 0 0 10.2)
+Inz06 n p dc 0 sin(0 {inoise_a} 17.836g 0 0 155.8)
+Inz07 n p dc 0 sin(0 {inoise_a} 18.762g 0 0 0.8)
+Inz08 n p dc 0 sin(0 {inoise_a} 19.445g 0 0 259.8)
+Inz09 n p dc 0 sin(0 {inoise_a} 20.229g 0 0 340.3)
+Inz10 n p dc 0 sin(0 {inoise_a} 21.901g 0 0 11.0)
+Inz11 n p dc 0 sin(0 {inoise_a} 22.025g 0 0 194.9)
+Inz12 n p dc 0 sin(0 {inoise_a} 23.939g 0 0 137.2)
+Inz13 n p dc 0 sin(0 {inoise_a} 24.217g 0 0 152.0)
+Inz14 n p dc 0 sin(0 {inoise_a} 25.029g 0 0 79.8)
+Inz15 n p dc 0 sin(0 {inoise_a} 26.438g 0 0 178.5)
+Inz16 n p dc 0 sin(0 {inoise_a} 27.233g 0 0 83.1)
+Inz17 n p dc 0 sin(0 {inoise_a} 28.219g 0 0 165.5)
+Inz18 n p dc 0 sin(0 {inoise_a} 29.290g 0 0 7.7)
+Inz19 n p dc 0 sin(0 {inoise_a} 30.838g 0 0 200.3)
+Inz20 n p dc 0 sin(0 {inoise_a} 31.642g 0 0 66.9)
+Inz21 n p dc 0 sin(0 {inoise_a} 32.993g 0 0 309.6)
+Inz22 n p dc 0 sin(0 {inoise_a} 33.121g 0 0 119.8)
+Inz23 n p dc 0 sin(0 {inoise_a} 34.721g 0 0 256.0)
+Inz24 n p dc 0 sin(0 {inoise_a} 35.936g 0 0 152.0)
+Inz25 n p dc 0 sin(0 {inoise_a} 36.830g 0 0 241.3)
+Inz26 n p dc 0 sin(0 {inoise_a} 37.303g 0 0 211.5)
+Inz27 n p dc 0 sin(0 {inoise_a} 38.882g 0 0 304.6)
+Inz28 n p dc 0 sin(0 {inoise_a} 39.505g 0 0 212.0)
+Inz29 n p dc 0 sin(0 {inoise_a} 40.035g 0 0 87.4)
 
 .control
 * ---- 1. lowest-Q tuning, core off
@@ -98,12 +132,12 @@ noise v(n,p) Iac lin 5 $&fna $&fnb
 * the integrated output noise over that 0.2% band, as a density, divided by the tank's
 * peak impedance: the equivalent noise current density across p/n (A/sqrt(Hz))
 let in_density = sqrt(onoise_total^2 / (fnb - fna)) / rbest
-* gaussian samples every 5 ps: bandwidth 100 GHz
-let sigma = in_density * sqrt(100e9)
+* one tone a 1 GHz bin: its peak carries the bin's noise power
+let tone_a = in_density * sqrt(2 * 1e9)
 echo "noise_in_pa_rthz = $&in_density"
-alterparam inoise_sigma = $&sigma
-reset
+alterparam inoise_a = $&tone_a
 * ---- 3. three start-ups
+reset
 save v(p) v(n) v(lop) v(lon) v(xcore.tail)
 alter vtune dc = 0.1
 tran 1p 8n 0 1p
@@ -112,6 +146,8 @@ let vlo = v(lop) - v(lon)
 let vdsa = v(p) - v(xcore.tail)
 let vdsb = v(n) - v(xcore.tail)
 wrdata startup_vt0p1.dat vd vlo vdsa vdsb
+reset
+save v(p) v(n) v(lop) v(lon) v(xcore.tail)
 alter vtune dc = $&vbest
 tran 1p 8n 0 1p
 let vd = v(p) - v(n)
@@ -119,6 +155,8 @@ let vlo = v(lop) - v(lon)
 let vdsa = v(p) - v(xcore.tail)
 let vdsb = v(n) - v(xcore.tail)
 wrdata startup_lowq.dat vd vlo vdsa vdsb
+reset
+save v(p) v(n) v(lop) v(lon) v(xcore.tail)
 alter vtune dc = 1.0
 tran 1p 8n 0 1p
 let vd = v(p) - v(n)

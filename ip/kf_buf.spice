@@ -14,8 +14,8 @@
 * B2 and B3 keep the kit's thermal node. With it off and each junction set warmer by its
 * steady P x Rth, the whole-IP sweep stopped with 'timestep too small' in B2 or B3 at a
 * tuning step (tt, twice), while with it on the sweep and the startup bench ran.
-* HBT base-collector junctions are forward-biased at the swing's peaks, most at ff_cold.
-* That is soft saturation, and the figures include it.
+* B2 and B3 saturate at each peak (internal Vbc about 0.9 V at tt): their bases ride 0.2 V
+* above vdd while a collector falls 0.75 V below it. The figures include it.
 .subckt kf_buf inp inn lop lon divp divn ibuf en vdd vss
 * ---- reference and enable
 * ibuf diode: the tail unit, 8u / 0.13u at 100 uA (12.5 uA/um, near weak inversion), so

@@ -477,8 +477,21 @@ it (2.67 GHz read where 1.63 GHz was due). The divider keeps three HBT /2 and fo
   the charge sharing at enable): at tt t90 0.75 ns and pair 1.05 V on the schematic, but the
   run at ff_cold stopped in B2 and the one at ss_hot left its swing still moving at 8 ns. Not
   kept: the sweep, which runs, was judged with the present core.
-- Open (signoff/pending, startup and core_vds_max_startup). The sweep, with the same blocks
-  and no noise source, runs at every corner.
+- Cause, found in a run that saved every node up to the stop (tt, vtune 0.1 V): both stops
+  fell exactly on a trrandom sample (4.545 ns and 6.015 ns, multiples of 5 ps). Every sample
+  is a breakpoint, ngspice had stepped at its 1 ps limit to 1.2 fs short of one, and the
+  tiny step to it failed in XQ2b, which sat in hard saturation (internal base-collector
+  voltage 0.89 V; B2 and B3 saturate at every peak, see below). With 1600 breakpoints a
+  transient one such landing was likely; the sweep has 38.
+- Cause, second: the bench's second and third operating points were false. With en low the
+  core's tail node floats, and the operating point solved from the end of the previous
+  transient left it at 15.6 V (lowest-Q) and 0.01 V (vtune 1.0 V). That start then took
+  6.3 ns at ss_hot and looked like a slow core.
+- Fix: the noise current is 29 tones, one in each 1 GHz bin from 12 to 41 GHz at a fixed
+  random offset and phase, of the density that .noise gives (sine sources set no
+  breakpoints), and each transient starts after a reset. startup then ran at the four
+  corners: t90 1.87 ns tt, 2.56 ns ss_hot, 2.10 ns ss_cold, 1.51 ns ff_cold (lowest-Q point
+  the latest at each), pair Vds 1.10 to 1.14 V.
 
 ## Crossings: the segmenter's on-level with slow resistors on fast transistors
 - Seen: `make crossings` (each block's shortest bench at the range's crossings, drawn core):
@@ -491,3 +504,15 @@ it (2.67 GHz read where 1.63 GHz was due). The divider keeps three HBT /2 and fo
   later in vtune, and s3's window is not finished at 1.0 V.
 - Not mended yet: listed in signoff/pending (crossings), as a case to keep as a row once
   mended.
+
+## Buffer B2 and B3 saturate at every peak
+- Seen: in the startup bench at tt (vtune 0.1 V, every node saved), B2's and B3's internal
+  base-collector voltage reaches 0.89 and 0.92 V at each peak: the bases sit at vdd and
+  swing about 0.2 V above it, while the collectors fall 0.75 V below vdd when a side takes
+  the whole tail. The buffer's comments had called this soft saturation.
+- Cause: the bases are re-biased to vdd because the tails need every millivolt under the
+  emitters at ss_cold (1.08 V), and the loads were sized for the LO's swing at 26 GHz.
+- Not mended: the LO, the divider's input and the start-up meet their rows with it, and the
+  sweep and the startup bench run at every corner. Lower loads or a lower base bias trade
+  away LO margin at ss_hot (419 mV against 300 mV) or the tails' headroom at ss_cold. It
+  made ngspice fragile at breakpoints (above).

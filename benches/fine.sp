@@ -12,12 +12,14 @@ fine: the oscillator's tuning curve from .ac, vtune 0.1 to 1.0 V in 5 mV steps
 * swing-averaged capacitance, B1 at its swing, and the switches at the secondaries' swing,
 * which conduct more than at their DC point where a gate is just above threshold (s1 near
 * the bottom of the band, where the swing is also largest: there one C_eff for the whole
-* curve left the .ac up to 1.2% low at tt). So it is taken at two points, where vg1 is
-* 80 mV above the switch threshold and at vcal (mid-band), and interpolated in vtune
-* between them.
+* curve left the .ac up to 1.2% low at tt). So it is taken at three points, where vg1 is
+* 80 mV and 200 mV above the switch threshold and at vcal (mid-band), and interpolated in
+* vtune between them. With two points (no 200 mV one) the curve stood up to 0.76% above the
+* sweep's at ss_cold near vtune 0.25 V, where s1 is nearly on and s2 not yet.
 *
 * Steps: (1) .dc of the segmenter, gate voltages to fine_seg.dat, and the calibration
-* points; (2) a 9 ns transient at each (fine_cal_tran0.dat, 1); (3) the .ac there, core off
+* points; (2) a 6.5 ns transient at each (fine_cal_tran0.dat, 1, 2; the frequency is steady
+* within 0.005% from 4 ns); (3) the .ac there, core off
 * (fine_cal_ac.dat, "freq vtune Re Im"); (4) at each of the 181 tuning points a coarse .ac
 * (18 to 32 GHz, 100 MHz) finds the zero of Im(Y_pn) + w C_eff, then a fine one (+-30 MHz,
 * 1 MHz) goes to fine_ac.dat. meas/fine_post.py takes f_osc and C_eff again from the
@@ -92,44 +94,52 @@ let vddv = 0
 let vthv = 0
 let vc = 0
 let cv = 0
-let vcals = vector(2)
-let fosc = vector(2)
-let ceff = vector(2)
+let vcals = vector(3)
+let fosc = vector(3)
+let ceff = vector(3)
 let ta = -1
 let tb = -2
 * ---- 1. the segmenter's gate voltages over the tuning range, core off; the calibration
 * points: vtune where vg1 is 80 mV above the switch threshold (s1 part-way on, the largest
-* swing), and vcal
+* swing), where it is 200 mV above (s1 nearly on), and vcal
 save v(vg1) v(vg2) v(vg3) v(vth) v(vdd) v(vcalx)
 dc vt 0.1 1.0 0.005
 wrdata fine_seg.dat v(vg1) v(vg2) v(vg3)
 let const.vddv = v(vdd)[0]
 let const.vthv = v(vth)[0]
-let const.vcals[1] = v(vcalx)[0]
+let const.vcals[2] = v(vcalx)[0]
 let vc = const.vthv + 0.08
 let below = v(vg1) lt vc
 let const.vcals[0] = 0.1 + 0.005 * mean(below) * length(below)
+let vc = const.vthv + 0.2
+let below = v(vg1) lt vc
+let const.vcals[1] = 0.1 + 0.005 * mean(below) * length(below)
 setplot const
-if vcals[0] > 0.45
-  echo "error: fine: vg1 does not pass 80 mV above the switch threshold below vtune 0.45 V"
+if vcals[1] > 0.45
+  echo "error: fine: vg1 does not pass 200 mV above the switch threshold below vtune 0.45 V"
   let nbad = nbad + 1
-  let vcals[0] = 0.45
+  let vcals[1] = 0.45
+end
+if vcals[0] > vcals[1] - 0.05
+  echo "error: fine: the first two calibration points are closer than 50 mV"
+  let nbad = nbad + 1
+  let vcals[0] = vcals[1] - 0.05
 end
 * ---- 2. the oscillator at each calibration point. A reset follows each transient, because
 * the next operating point can otherwise converge to a false state.
-foreach kc 0 1
+foreach kc 0 1 2
   setplot const
   let vc = vcals[$kc]
   alter vt dc = $&vc
   alter vcen dc = $&vddv
   save v(p) v(n)
-  tran 1p 9n 0 1p
+  tran 1p 6.5n 0 1p
   let vd = v(p) - v(n)
   wrdata fine_cal_tran{$kc}.dat vd
   let const.ta = -1
   let const.tb = -2
-  meas tran ta when vd=0 rise=1 td=6n
-  meas tran tb when vd=0 rise=41 td=6n
+  meas tran ta when vd=0 rise=1 td=4.5n
+  meas tran tb when vd=0 rise=41 td=4.5n
   let const.fosc[$kc] = 40 / (tb - ta)
   setplot const
   reset
@@ -143,7 +153,7 @@ end
 set wr_singlescale
 set appendwrite
 shell rm -f fine_cal_ac.dat fine_ac.dat
-foreach kc 0 1
+foreach kc 0 1 2
   setplot const
   let vc = vcals[$kc]
   alter vt dc = $&vc
@@ -163,17 +173,22 @@ let vc = vcals[0]
 echo "fine_deck_cal1_vt_v = $&vc"
 let vc = vcals[1]
 echo "fine_deck_cal2_vt_v = $&vc"
-* ---- 4. the oscillator's resonance at each tuning point, C_eff taken between the two
+let vc = vcals[2]
+echo "fine_deck_cal3_vt_v = $&vc"
+* ---- 4. the oscillator's resonance at each tuning point, C_eff taken between the
 * calibration points in proportion to vtune, and held beyond them
 while k < npts
   setplot const
   let vv = 0.1 + 0.005 * k
   let cv = ceff[0] + (ceff[1] - ceff[0]) * (vv - vcals[0]) / (vcals[1] - vcals[0])
+  if vv > vcals[1]
+    let cv = ceff[1] + (ceff[2] - ceff[1]) * (vv - vcals[1]) / (vcals[2] - vcals[1])
+  end
   if vv < vcals[0]
     let cv = ceff[0]
   end
-  if vv > vcals[1]
-    let cv = ceff[1]
+  if vv > vcals[2]
+    let cv = ceff[2]
   end
   alter vt dc = $&vv
   ac lin 141 18e9 32e9

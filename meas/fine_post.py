@@ -1,7 +1,7 @@
 """Post script of the fine bench: the oscillator's tuning curve from .ac, at 5 mV steps.
 
-Reads, in $SIGNOFF_DIR, what benches/fine.sp wrote: fine_cal_tran0.dat and 1 (the
-oscillator's differential voltage at the two calibration points), fine_cal_ac.dat (a block
+Reads, in $SIGNOFF_DIR, what benches/fine.sp wrote: fine_cal_tran0.dat to 2 (the
+oscillator's differential voltage at the three calibration points), fine_cal_ac.dat (a block
 "freq vtune Re Im" of Z_pn at each, core off), fine_ac.dat (for each tuning point, vtune 0.1 to 1.0 V in 5 mV steps, a block of
 rows "freq vtune Re Im" of Z_pn around the resonance) and fine_seg.dat (the gate voltages).
 The core's large-signal capacitance C_eff = -Im(Y_pn(f_osc)) / (2 pi f_osc), found at each
@@ -35,7 +35,8 @@ import kfmeas as km  # noqa: E402
 VT0, VT1, VSTEP = 0.1, 1.0, 0.005    # the bench's tuning grid
 SPAN = 5                             # tuning gain over 5 steps = 25 mV
 BAND = (22.5e9, 25.5e9)
-CAL_WINDOW = (6e-9, 9e-9)            # the calibration transient's settled part
+N_CAL = 3                            # calibration points
+CAL_WINDOW = (4.5e-9, 6.5e-9)        # the calibration transient's settled part
 CAL_TOL = 1e-3                       # its two halves agree within 0.1%
 
 
@@ -174,8 +175,8 @@ def main(argv=None):
     ap.add_argument("--sweep", help="sweep_steps.csv of a sweep run at the same corner")
     args = ap.parse_args(argv)
     cal_blocks = read_ac_blocks(os.path.join(args.dir, "fine_cal_ac.dat"))
-    if len(cal_blocks) != 2:
-        raise km.MeasError(f"{len(cal_blocks)} calibration scans, expected 2")
+    if len(cal_blocks) != N_CAL:
+        raise km.MeasError(f"{len(cal_blocks)} calibration scans, expected {N_CAL}")
     cal = []
     for k, (vtc, fc, zrc, zic) in enumerate(cal_blocks):
         tcal, (vdcal,) = km.read_wrdata(os.path.join(args.dir, f"fine_cal_tran{k}.dat"), 1)

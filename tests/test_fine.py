@@ -128,10 +128,10 @@ def write_run(folder, f0, q=4.0, drop=None):
     (folder / "fine_ac.dat").write_text("\n".join(rows) + "\n")
     seg = [f"{v:.6e} 0.5 {v:.6e} 0.2 {v:.6e} 0.0" for v in vt]
     (folder / "fine_seg.dat").write_text("\n".join(seg) + "\n")
-    # calibration at two points, each running at its scan's own resonance: C_eff is nil
-    t = np.arange(0, 9.001e-9, 0.5e-12)
+    # calibration at three points, each running at its scan's own resonance: C_eff is nil
+    t = np.arange(0, 6.501e-9, 0.5e-12)
     cal = []
-    for k, vc in enumerate((0.2, 0.55)):
+    for k, vc in enumerate((0.15, 0.3, 0.55)):
         tran = [f"{tk:.6e} {0.6 * math.sin(2 * math.pi * 24e9 * tk):.9e}" for tk in t]
         (folder / f"fine_cal_tran{k}.dat").write_text("\n".join(tran) + "\n")
         fc = np.linspace(23.97e9, 24.03e9, 61)
@@ -165,7 +165,7 @@ def test_main_fails_on_a_missing_point(tmp_path):
 
 def test_calibration_capacitance_known_answer():
     # an RLC at 27 GHz running at 24.3 GHz needs C_eff = C0 ((27/24.3)^2 - 1)
-    t = np.arange(0, 9.001e-9, 0.5e-12)
+    t = np.arange(0, 6.501e-9, 0.5e-12)
     vd = 0.6 * np.sin(2 * math.pi * 24.3e9 * t)
     f = np.linspace(24.27e9, 24.33e9, 61)
     f0, q0, r = 27e9, 5.0, 600.0

@@ -408,7 +408,12 @@ it (2.67 GHz read where 1.63 GHz was due). The divider keeps three HBT /2 and fo
   (same netlist) the worst difference is then +0.40% at tt, -0.42% at ff_cold, +0.53% at
   ss_hot and +0.73% at ss_cold (vtune 0.25 V): at the slow corners C_eff rises faster
   than linearly between the two points, from 3.3 fF at vtune 0.13 V to 5.8 fF at 0.55 V
-  at ss_cold. Open: a third calibration point where vg1 is about 0.2 V above threshold.
+  at ss_cold. Fix: a third calibration point where vg1 is 200 mV above threshold, and the
+  calibration transients cut from 9 to 6.5 ns (their frequency is steady within 0.005%
+  from 4 ns). Against the CI run's sweep on the drawn core the worst difference is then
+  -0.30% at tt, -0.22% at ss_hot, -0.37% at ss_cold and -0.44% at ff_cold (it was +0.76%
+  at ss_cold with two points); `signoff sim signoff/kemflux.toml fine --corner C --samples 0`,
+  then `python3 meas/fine_post.py --dir RUN --sweep SWEEP_RUN/sweep_steps.csv`.
 - Fine transient (benches/fine_tran.sp, whole IP, by hand): at ss_cold, the worst corner
   for the gain ratio, vtune 0.390 to 0.450 V in 5 mV steps across the s1-to-s2 hand-over
   (the sweep's least gain there) runs from 23.548 to 23.776 GHz, least rise 14.6 MHz

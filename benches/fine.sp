@@ -81,6 +81,10 @@ XRV2 vcb 0 0 rppd w=0.5u l=20.2u b=0
 Iac p n dc 0 ac 1
 .ic v(p)=1.25 v(n)=1.15
 
+* Trapezoidal integration: with gear at a 1 ps step the frequency read 0.5% and the
+* swing 1.2% low (gear at 0.5 ps and trap at 0.5 ps agree with trap at 1 ps within 0.12%),
+* and trap takes a sixth less time (the CI time notes)
+.options method=trap
 .control
 setplot const
 let npts = 181
@@ -126,28 +130,67 @@ if vcals[0] > vcals[1] - 0.05
   let vcals[0] = vcals[1] - 0.05
 end
 * ---- 2. the oscillator at each calibration point. A reset follows each transient, because
-* the next operating point can otherwise converge to a false state.
-foreach kc 0 1 2
-  setplot const
-  let vc = vcals[$kc]
-  alter vt dc = $&vc
-  alter vcen dc = $&vddv
-  save v(p) v(n)
-  tran 1p 6.5n 0 1p
-  let vd = v(p) - v(n)
-  wrdata fine_cal_tran{$kc}.dat vd
-  let const.ta = -1
-  let const.tb = -2
-  meas tran ta when vd=0 rise=1 td=4.5n
-  meas tran tb when vd=0 rise=41 td=4.5n
-  let const.fosc[$kc] = 40 / (tb - ta)
-  setplot const
-  reset
-  if fosc[$kc] < 15e9
-    echo "error: fine: the calibration transient at vtune $&vc did not oscillate"
-    let nbad = nbad + 1
-    let fosc[$kc] = 24e9
-  end
+* the next operating point can otherwise converge to a false state. The three are written
+* out, not looped: a reset inside a foreach corrupted the loop's variable (ngspice crashed).
+setplot const
+let vc = vcals[0]
+alter vt dc = $&vc
+alter vcen dc = $&vddv
+save v(p) v(n)
+tran 1p 6.5n 0 1p
+let vd = v(p) - v(n)
+wrdata fine_cal_tran0.dat vd
+let const.ta = -1
+let const.tb = -2
+meas tran ta when vd=0 rise=1 td=4.5n
+meas tran tb when vd=0 rise=41 td=4.5n
+let const.fosc[0] = 40 / (tb - ta)
+setplot const
+reset
+if fosc[0] < 15e9
+  echo "error: fine: the calibration transient at vtune $&vc did not oscillate"
+  let nbad = nbad + 1
+  let fosc[0] = 24e9
+end
+setplot const
+let vc = vcals[1]
+alter vt dc = $&vc
+alter vcen dc = $&vddv
+save v(p) v(n)
+tran 1p 6.5n 0 1p
+let vd = v(p) - v(n)
+wrdata fine_cal_tran1.dat vd
+let const.ta = -1
+let const.tb = -2
+meas tran ta when vd=0 rise=1 td=4.5n
+meas tran tb when vd=0 rise=41 td=4.5n
+let const.fosc[1] = 40 / (tb - ta)
+setplot const
+reset
+if fosc[1] < 15e9
+  echo "error: fine: the calibration transient at vtune $&vc did not oscillate"
+  let nbad = nbad + 1
+  let fosc[1] = 24e9
+end
+setplot const
+let vc = vcals[2]
+alter vt dc = $&vc
+alter vcen dc = $&vddv
+save v(p) v(n)
+tran 1p 6.5n 0 1p
+let vd = v(p) - v(n)
+wrdata fine_cal_tran2.dat vd
+let const.ta = -1
+let const.tb = -2
+meas tran ta when vd=0 rise=1 td=4.5n
+meas tran tb when vd=0 rise=41 td=4.5n
+let const.fosc[2] = 40 / (tb - ta)
+setplot const
+reset
+if fosc[2] < 15e9
+  echo "error: fine: the calibration transient at vtune $&vc did not oscillate"
+  let nbad = nbad + 1
+  let fosc[2] = 24e9
 end
 * ---- 3. the rest of the circuit at each calibration point, core off: C_eff
 set wr_singlescale

@@ -32,6 +32,10 @@ XCmn lon 0 cap_cmim w=5.16u l=5.16u
 XCdo div_out 0 cparasitic c=5f
 
 .ic v(xi.p)=1.25 v(xi.n)=1.15
+* Trapezoidal integration: with gear at this 1 ps step the frequency read 0.5% and the
+* swing 1.2% low (gear at 0.5 ps and trap at 0.5 ps agree with trap at 1 ps within 0.12%),
+* and trap takes a sixth less time (the CI time notes)
+.options method=trap
 .tran 1p 71n 0 1p
 .save v(lop) v(lon) v(div_out) i(vdd) i(vtst)
 .control

@@ -36,3 +36,31 @@ took 232 CPU-minutes, and a second run 215. The sweep's 14 runs are 148 of the r
 bench 48, and the fine bench 21, which grew from 1 when it started to take the core's
 large-signal capacitance from two short transients at its own corner (review R-8). The
 150 CPU-minutes asked are not reached, and the item stands in signoff/pending (ci_budget).
+
+## Integration method and tolerances (drawn core, 2026-12-23)
+
+A second round of cuts was measured on the drawn core with the sweep deck as committed then
+(gear, reltol 1e-4, 1 ps largest step), each at tt with three to five other simulations
+running on the 8-core machine (`signoff sim` of an experiment configuration that includes
+signoff/kemflux.toml; CPU seconds from /usr/bin/time).
+
+| variant | CPU s | f at 0.1 V | f at 1.0 V | kvco_ratio | swing in band | settle |
+|---|---|---|---|---|---|---|
+| gear, 1 ps (as committed then) | 604 | 21.471 | 26.149 | 2.3222 | 0.6548 to 0.8123 | 0.022% |
+| gear, 1 ps, `.options bypass=1` | 594 | 21.471 | 26.150 | 2.3173 | 0.6548 to 0.8122 | 0.022% |
+| gear, reltol 2e-4 | 517 | 21.454 | 26.101 | 2.3462 | 0.6517 to 0.8120 | 0.021% |
+| gear, 0.5 ps | 784 | 21.551 | 26.242 | 2.3125 | 0.6622 to 0.8187 | |
+| trapezoidal, 1 ps | 498 | 21.553 | 26.244 | 2.3083 | 0.6624 to 0.8193 | 0.022% |
+| trapezoidal, 0.5 ps | 769 | 21.576 | 26.285 | 2.3085 | 0.6643 to 0.8197 | |
+
+Gear at a 1 ps step reads the frequency 0.5% and the swing about 1.2% low: halving its step
+moves it to where the trapezoidal rule already is at 1 ps, and halving the trapezoidal step
+moves that by 0.1% more. The trapezoidal rule at 1 ps is therefore both closer to the
+converged figures and 17% faster, so the sweep, the top bench and the fine bench's
+calibration transients now use it. Run at the other corners it gave (CPU s) 597 at
+ff_cold, 475 at ss_hot and 474 at ss_cold, every level settled. Bypass saved under 2%, within the load error, and reltol 2e-4 saves 15% while moving
+the frequency the wrong way.
+
+The finer look had a cost for the design: at ff_cold the trapezoidal sweep reads the
+largest in-band swing as 0.901 V, against 0.8947 V under gear and the 0.9 V limit. The
+tail current was trimmed for it (doc/failures.md).

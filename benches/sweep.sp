@@ -3,7 +3,7 @@ Kemflux sweep: mission mode, vtune staircase 0.1 to 1.0 V in 0.05 V steps
 * mode: en = 1, test_en = 0, so the divider's tails are off and only its input coupling
 * loads the buffer's second stage. The mixer's inputs are 40 fF per side (kit MIM).
 * vtune comes from the PLL loop filter: a staircase through 2 kohm, 100 ps ramps, each
-* level held 4 ns (the first 12 ns, for start-up, the buffer's enable and the core's amplitude to settle); the post script measures frequency and
+* level held 4 ns (the first 8 ns, for start-up, the buffer's enable and the core's amplitude to settle); the post script measures frequency and
 * swing over the last 2 ns of each level and checks that the two halves of that window
 * agree (settled); the three switch gate drives are recorded with each level. Figures: f_low_ghz, f_high_ghz, rise_min_mhz, kvco_ratio,
 * swing_min_v, swing_max_v (across 22.5 to 25.5 GHz), p_mw, lo_min_mv, vds_pair_max_v, and the
@@ -29,11 +29,11 @@ Vten tens 0 0
 Rten tens test_en 1k
 * tuning voltage: loop filter output through 2 kohm
 Vtune vts 0 pwl(
-+ 0 0.1 12n 0.1 12.1n 0.15 16n 0.15 16.1n 0.20 20n 0.20 20.1n 0.25 24n 0.25 24.1n 0.30
-+ 28n 0.30 28.1n 0.35 32n 0.35 32.1n 0.40 36n 0.40 36.1n 0.45 40n 0.45 40.1n 0.50
-+ 44n 0.50 44.1n 0.55 48n 0.55 48.1n 0.60 52n 0.60 52.1n 0.65 56n 0.65 56.1n 0.70
-+ 60n 0.70 60.1n 0.75 64n 0.75 64.1n 0.80 68n 0.80 68.1n 0.85 72n 0.85 72.1n 0.90
-+ 76n 0.90 76.1n 0.95 80n 0.95 80.1n 1.00 84n 1.00 )
++ 0 0.1 8n 0.10 8.1n 0.15 12n 0.15 12.1n 0.20 16n 0.20 16.1n 0.25 20n 0.25 20.1n 0.30
++ 24n 0.30 24.1n 0.35 28n 0.35 28.1n 0.40 32n 0.40 32.1n 0.45 36n 0.45 36.1n 0.50
++ 40n 0.50 40.1n 0.55 44n 0.55 44.1n 0.60 48n 0.60 48.1n 0.65 52n 0.65 52.1n 0.70
++ 56n 0.70 56.1n 0.75 60n 0.75 60.1n 0.80 64n 0.80 64.1n 0.85 68n 0.85 68.1n 0.90
++ 72n 0.90 72.1n 0.95 76n 0.95 76.1n 1.00 80n 1.00 )
 Rtune vts vtune 2k
 
 * selft = 0: the divider is idle and no HBT carries current, so its thermal nodes are
@@ -50,13 +50,13 @@ XCdo div_out 0 cparasitic c=5f
 * swing 1.2% low (gear at 0.5 ps and trap at 0.5 ps agree with trap at 1 ps within 0.12%),
 * and trap takes a sixth less time (the CI time notes)
 .options method=trap
-.tran 1p 84n 0 1p
+.tran 1p 80n 0 1p
 .save v(xi.p) v(xi.n) v(lop) v(lon) v(xi.xcore.tail) i(vdd) i(vtst) v(xi.vg1) v(xi.vg2) v(xi.vg3)
 .control
 * every sg13_lv device of the IP from the en edge on, from ngspice's expanded netlist: the run script
 * saves their nodes and runs the transient, the max script prints the largest voltages
 listing e > lvstress.lst
-shell python3 $ROOT/meas/lvstress.py lvstress.lst --under xi --lv lv_max_v:0.5e-9:84e-9 --lv-channel lv_channel_max_v:0.5e-9:84e-9
+shell python3 $ROOT/meas/lvstress.py lvstress.lst --under xi --lv lv_max_v:0.5e-9:80e-9 --lv-channel lv_channel_max_v:0.5e-9:80e-9
 source lvstress_run.ctl
 let vd = v(xi.p) - v(xi.n)
 let vlo = v(lop) - v(lon)

@@ -17,7 +17,7 @@ import kfmeas as km  # noqa: E402
 
 # the staircase of benches/sweep.sp
 T_EN = 0.5e-9         # en starts to rise
-FIRST_END = 12e-9     # level 0 (0.1 V) is held from 0 to 12 ns
+FIRST_END = 8e-9      # level 0 (0.1 V) is held from 0 to 8 ns
 STEP = 4e-9           # each later level is held 4 ns
 LEVELS = 19           # 0.1 to 1.0 V in 0.05 V
 WINDOW = 2e-9         # measured over the last 2 ns of each level

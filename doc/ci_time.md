@@ -64,3 +64,8 @@ the frequency the wrong way.
 The finer look had a cost for the design: at ff_cold the trapezoidal sweep reads the
 largest in-band swing as 0.901 V, against 0.8947 V under gear and the 0.9 V limit. The
 tail current was trimmed for it (doc/failures.md).
+
+The first level was then cut from 12 to 8 ns (trapezoidal rule, tt and ss_cold): f at 0.1 V
+moved by -0.03% and -0.04% (the buffer's HBTs are still warming, with a thermal time
+constant of about 5 ns), every other figure within 0.002%, and the settle check held
+(0.022% at both). The sweep is now 80 ns.

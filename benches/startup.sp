@@ -96,6 +96,9 @@ Inz27 n p dc 0 sin(0 {inoise_a} 38.882g 0 0 304.6)
 Inz28 n p dc 0 sin(0 {inoise_a} 39.505g 0 0 212.0)
 Inz29 n p dc 0 sin(0 {inoise_a} 40.035g 0 0 87.4)
 
+* Trapezoidal integration, as in the sweep: at the four corners t90 moved by at most 0.05 ns
+* against gear and the run took 30 to 45% less time
+.options method=trap
 .control
 * ---- 1. lowest-Q tuning, core off
 let qbest = 1e9

@@ -69,3 +69,7 @@ The first level was then cut from 12 to 8 ns (trapezoidal rule, tt and ss_cold):
 moved by -0.03% and -0.04% (the buffer's HBTs are still warming, with a thermal time
 constant of about 5 ns), every other figure within 0.002%, and the settle check held
 (0.022% at both). The sweep is now 80 ns.
+
+The startup bench followed (trapezoidal against gear, CPU s at tt, ss_hot, ss_cold, ff_cold):
+122/224, 113/165, 138/235, 165/288; t90 1.86/1.87, 2.51/2.56, 2.10/2.10, 1.53/1.51 ns, the
+pair's largest Vds within 4 mV.

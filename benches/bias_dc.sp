@@ -1,6 +1,6 @@
 Kemflux kf_bias: output currents in each mode, and the enables' settling
 * 100 uA from a bench source (50 kohm in parallel) into ibias. Each output is loaded as its
-* receiving block loads it: icore by kf_core's 10u / 0.5u diode; ibuf by kf_buf's 8u / 0.13u
+* receiving block loads it: icore by kf_core's 20u / 0.25u diode; ibuf by kf_buf's 8u / 0.13u
 * diode plus a gate replica of its copy to the tail line's own reference (8u / 0.13u), the
 * ammeter in the diode's drain so that it reads the current the mirror copies; iseg and idiv by
 * a 4u / 0.5u diode. Zero-volt sources read the currents. Transient, not .op.
@@ -22,7 +22,7 @@ Vmc icore lc 0
 Vmb lb lbd 0
 Vms iseg ls 0
 Vmd idiv ld 0
-XMlc lc lc 0 0 sg13_lv_nmos w=10u l=0.5u ng=5 ad=3p as=3p pd=20u ps=20u
+XMlc lc lc 0 0 sg13_lv_nmos w=20u l=0.25u ng=10 ad=6p as=6p pd=40u ps=40u
 XMlb lbd lb 0 0 sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=9.36u ps=9.36u
 XMlg 0 lb 0 0 sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=9.36u ps=9.36u
 XMls ls ls 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

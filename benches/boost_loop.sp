@@ -6,7 +6,7 @@ Kemflux core: return ratio of the capped tail boost through the reference
 * p and n sit at vdd (no tank: DC only), the secondaries at vss, en high.
 Vdd  vdds 0 {vdd}
 Rdd  vdds vdd 0.1
-Iin vdd icore dc 100u
+Iin vdd icore dc 200u
 Rin vdd icore 10meg
 Ven en 0 {vdd}
 Vg1 vg1 0 0
@@ -19,10 +19,10 @@ xcore vdd vdd 0 0 0 0 0 0 vg1 vg2 vg3 icore en vdd 0 kf_core
 .csparam vtop = {vdd}
 .control
 * diode curve, nothing returned
-dc Iin 40u 200u 0.25u
+dc Iin 80u 400u 0.5u
 wrdata boost_ref.dat v(icore)
 
-* the pin's slope at 100 uA, vg2 from 0 to vdd
+* the pin's slope at 200 uA (kf_bias's icore), vg2 from 0 to vdd
 set appendwrite
 setplot const
 let k = 0
@@ -30,7 +30,7 @@ let vstep = 0.05
 while const.k * const.vstep <= vtop + 1e-6
   let vg = const.k * const.vstep
   alter vg2 dc = $&vg
-  dc Iin 99u 101u 0.5u
+  dc Iin 199u 201u 0.5u
   let vgate = v(vg2)
   wrdata boost_pin.dat v(icore) vgate
   let const.k = const.k + 1

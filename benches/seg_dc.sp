@@ -35,7 +35,7 @@ Ibias vdb ibias 100u
 Rbias vdb ibias 10meg
 Xbias ibias vdb 0 icore ibuf iseg idiv vdb 0 kf_bias
 * the other outputs into diodes like their blocks' references
-XMic icore icore 0 0 sg13_lv_nmos w=10u l=0.25u ng=5 ad=3p as=3p pd=20u ps=20u
+XMic icore icore 0 0 sg13_lv_nmos w=20u l=0.25u ng=10 ad=6p as=6p pd=40u ps=40u
 XMib ibuf ibuf 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.68u ps=2.68u
 XMid idiv idiv 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.68u ps=2.68u
 

@@ -5,7 +5,7 @@
 *   p, n      tank primary (DC at vdd through the primary's centre tap)
 *   sNa, sNb  secondary N; the secondaries' centre tap is at vss, so each switch sits at 0 V DC
 *   vgN       gate drive of switch N, from kf_seg
-*   icore     100 uA sourced into this pin by kf_bias while vdd is up
+*   icore     200 uA sourced into this pin by kf_bias while vdd is up
 *   en        CMOS enable: closes the tail's series switch
 *
 * Tail (Kemflux architecture, Blocks/kf_core; design review DR-5, DR-8): the mirror's gate
@@ -27,28 +27,33 @@ XMb n p tail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=7.2p as=7.2p pd=48u ps=48u
 * without overshoot.
 * 40u / 0.13u, ~30 mV at 2.2 to 2.7 mA with en at vdd
 XMen xs en vss vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=12p as=12p pd=80u ps=80u
-* always-on replica of XMen under the reference (2u, 1:20), so the 100:5 ratio holds
-XMenr rs vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-* mirror 100:5 in 2u/0.25u fingers: 100 uA -> 2.0 mA by ratio (108:5 on the schematic gave
+* always-on replica of XMen under the reference and XMcap (4u, 1:10), so the 100:10 ratio holds
+XMenr rs vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.2p as=1.2p pd=9.2u ps=9.2u
+* mirror 100:10 in 2u/0.25u fingers: 200 uA -> 2.0 mA by ratio (108:5 on the schematic gave
 * 0.93 V of swing at ff_cold on the drawn core, whose tank carries less capacitance). Set from the swing at the corners, where it
 * is current-limited: Rp is highest near 22.5 GHz (only s1 part-way on) and least at
 * mid-band where s2 and s3 are both part-way on; the capped boost below lifts the mid-band.
-* L 0.25u and no gate filter: the tail's gate (~0.5 pF) must settle from the reference's
-* 1/gm within a fraction of a 4 ns tuning step and of the start-up
-XMref icore icore rs vss sg13_lv_nmos w=10u l=0.25u ng=5 ad=3p as=3p pd=20u ps=20u
+* L 0.25u and no gate filter: the tail's gate (~0.5 pF) settles from the reference's 1/gm.
+* The reference runs at 200 uA with twice the width, so that 1/gm is halved. At 100 uA
+* (10u) the enable edge pulled the gate line from 0.57 to 0.41 V through XMtail's channel
+* charge and the line took about 2 ns to recover, which set the start-up at the lowest-Q
+* tuning (startup, schematic, ss_hot: 3.44 ns, now 2.45 ns).
+XMref icore icore rs vss sg13_lv_nmos w=20u l=0.25u ng=10 ad=6p as=6p pd=40u ps=40u
 XMtail tail icore xs vss sg13_lv_nmos w=200u l=0.25u ng=100 ad=60p as=60p pd=400u ps=400u
 * ---- capped tail boost on s2's gate drive (mid-band, where the tank's Q is least)
-* A replica of s2's switch (2u/1u, long for a gentle knee) conducts as vg2 enters s2's
-* window; XMcap, a 2u/0.25u copy of the reference (1:5), caps its current at a fifth of the
-* reference, whatever the corner: the mirror XMpb/XMpo adds up to ~25 uA to the reference
+* A replica of s2's switch (4u/1u, long for a gentle knee) conducts as vg2 enters s2's
+* window; XMcap, a 4u/0.25u copy of the reference (1:5), caps its current at a fifth of the
+* reference, whatever the corner: the mirror XMpb/XMpo adds up to ~50 uA to the reference
 * (+25% of tail) from mid-band up, none at the bottom of the band (vg2 below threshold).
+* The replica is twice the 2u of the 100 uA reference, so that it reaches the cap at the
+* same vg2 as before.
 * XMcap's gate is the reference node that the boost feeds: a positive current loop of gain
-* 0.2 at most (the cap settles at 100 uA x 0.2 / (1 - 0.2)), with no integrator in it.
-XMrb rb vg2 rc vss sg13_lv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMcap rc icore rs vss sg13_lv_nmos w=2u l=0.25u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-* 1:1 PMOS mirror into the reference; 4u/0.5u, Vsg about 0.5 V at 25 uA
-XMpb rb rb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=1.2p as=1.2p pd=8u ps=8u
-XMpo icore rb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=1.2p as=1.2p pd=8u ps=8u
+* 0.2 at most (the cap settles at 200 uA x 0.2 / (1 - 0.2)), with no integrator in it.
+XMrb rb vg2 rc vss sg13_lv_nmos w=4u l=1u ng=2 ad=1.2p as=1.2p pd=9.2u ps=9.2u
+XMcap rc icore rs vss sg13_lv_nmos w=4u l=0.25u ng=2 ad=1.2p as=1.2p pd=9.2u ps=9.2u
+* 1:1 PMOS mirror into the reference; 8u/0.5u, Vsg about 0.5 V at 50 uA
+XMpb rb rb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ad=2.4p as=2.4p pd=16u ps=16u
+XMpo icore rb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ad=2.4p as=2.4p pd=16u ps=16u
 * ---- tuning switches: sg13_lv NMOS across each secondary
 * 70u / 0.13u, 28 fingers: R_on ~ 12 ohm at 1.08 V gate (0.2 wL2 at 24 GHz), C_off ~ 45 fF,
 * off self-resonance with the 0.4 nH secondary above 37 GHz (R_on*C_off ~ 0.55 ps)

@@ -406,9 +406,11 @@ def draw_core(layout):
     # tail mirror in two rows, the reference and the boost cap in the middle of each
     tail = split(ng("XMtail"), 4)
     ref = split(ng("XMref"), 2)
-    sheet.mos_row("nmos", [("XMtail", tail[0])] + [("XMref", 1)] * ref[0] + [("XMcap", 1)]
+    cap = split(ng("XMcap"), 2)
+    sheet.mos_row("nmos", [("XMtail", tail[0])] + [("XMref", 1)] * ref[0] + [("XMcap", 1)] * cap[0]
                   + [("XMtail", tail[1])], wide=("tail", "xs"))
-    sheet.mos_row("nmos", [("XMtail", tail[2])] + [("XMref", 1)] * ref[1] + [("XMtail", tail[3])], wide=("tail", "xs"))
+    sheet.mos_row("nmos", [("XMtail", tail[2])] + [("XMref", 1)] * ref[1] + [("XMcap", 1)] * cap[1]
+                  + [("XMtail", tail[3])], wide=("tail", "xs"))
 
     # enable switch under the mirror, its replica under the reference, the boost's replica switch
     sheet.mos_row("nmos", [("XMrb", ng("XMrb")), ("XMenr", ng("XMenr")), ("XMen", ng("XMen"))], wide=("xs",))

@@ -8,8 +8,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kfmeas as km  # noqa: E402
 
-POINTS = 5          # pin current points per vg2 level (99 to 101 uA)
-I_PIN = 100e-6
+POINTS = 5          # pin current points per vg2 level, centred on the bench's icore
 
 
 def diode_curve(path):
@@ -21,7 +20,8 @@ def diode_curve(path):
 
 
 def pin_levels(path):
-    """(vg2, pin voltage at I_PIN, pin conductance) for each vg2 level."""
+    """(vg2, pin current, pin voltage at that current, pin conductance) for each vg2 level;
+    the pin current is the middle of the level's points."""
     data = km.read_table(path, 4)
     if len(data) % POINTS or len(data) < 2 * POINTS:
         raise km.MeasError(f"{path}: {len(data)} rows, expected whole levels of {POINTS}")
@@ -31,11 +31,12 @@ def pin_levels(path):
         if np.any(np.diff(i) <= 0):
             raise km.MeasError(f"{path}: pin current does not rise within a level")
         slope, _ = np.polyfit(v, i, 1)
-        levels.append((float(np.mean(vg)), float(np.interp(I_PIN, i, v)), float(slope)))
+        i_pin = float(np.mean(i))
+        levels.append((float(np.mean(vg)), i_pin, float(np.interp(i_pin, i, v)), float(slope)))
     return levels
 
 
-def return_ratio(ref_v, ref_i, v1, y_pin):
+def return_ratio(ref_v, ref_i, i_pin, v1, y_pin):
     """T = 1 - Y_pin / g_diode, g_diode taken at the same pin voltage v1."""
     if not (ref_v[0] <= v1 <= ref_v[-1]):
         raise km.MeasError(f"pin voltage {v1:.4f} V outside the diode curve {ref_v[0]:.4f}..{ref_v[-1]:.4f} V")
@@ -43,7 +44,7 @@ def return_ratio(ref_v, ref_i, v1, y_pin):
     g1 = float(np.interp(v1, ref_v, g))
     if g1 <= 0:
         raise km.MeasError("diode conductance not positive")
-    return 1.0 - y_pin / g1, float(np.interp(v1, ref_v, ref_i)) - I_PIN
+    return 1.0 - y_pin / g1, float(np.interp(v1, ref_v, ref_i)) - i_pin
 
 
 def main(argv=None):
@@ -53,8 +54,8 @@ def main(argv=None):
     ref_v, ref_i = diode_curve(os.path.join(args.dir, "boost_ref.dat"))
     worst = None
     boost_max = 0.0
-    for vg, v1, y in pin_levels(os.path.join(args.dir, "boost_pin.dat")):
-        t, boost = return_ratio(ref_v, ref_i, v1, y)
+    for vg, i_pin, v1, y in pin_levels(os.path.join(args.dir, "boost_pin.dat")):
+        t, boost = return_ratio(ref_v, ref_i, i_pin, v1, y)
         boost_max = max(boost_max, boost)
         if worst is None or t > worst[0]:
             worst = (t, vg)

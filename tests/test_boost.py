@@ -15,13 +15,13 @@ def diode_v(i):
     return 0.4 + np.sqrt(i / 1e-3)
 
 
-def write_case(d, fractions):
+def write_case(d, fractions, i_pin=100e-6):
     """Reference curve, and one level per returned fraction T (pin current (1 - T) I_ref)."""
-    iref = np.arange(40e-6, 200e-6 + 1e-12, 0.25e-6)
+    iref = np.arange(0.4 * i_pin, 2 * i_pin + 1e-12, 0.25e-6)
     np.savetxt(d / "boost_ref.dat", np.column_stack([iref, diode_v(iref)]))
     rows = []
     for k, frac in enumerate(fractions):
-        ipin = np.arange(99e-6, 101e-6 + 1e-12, 0.5e-6)
+        ipin = np.arange(i_pin - 1e-6, i_pin + 1e-6 + 1e-12, 0.5e-6)
         v = diode_v(ipin / (1 - frac))
         vg = 0.05 * k
         rows += [[i, vv, i, vg] for i, vv in zip(ipin, v)]
@@ -41,6 +41,13 @@ def test_known_return_ratio_either_order(tmp_path, capsys, order):
     assert abs(out["boost_gain_max"] - 0.2) < 0.003      # 0.1 or 0.4 (a factor of 2) fails
     assert abs(out["boost_gain_vg2_v"] - 0.05 * order.index(0.2)) < 1e-6
     assert abs(out["boost_ua_max"] - 25.0) < 0.3         # 100 uA / (1 - 0.2) - 100 uA
+
+
+def test_pin_current_taken_from_the_levels(tmp_path, capsys):
+    write_case(tmp_path, [0.0, 0.2], i_pin=200e-6)
+    out = run(tmp_path, capsys)
+    assert abs(out["boost_gain_max"] - 0.2) < 0.003
+    assert abs(out["boost_ua_max"] - 50.0) < 0.6         # 200 uA / (1 - 0.2) - 200 uA
 
 
 def test_no_return_reads_zero(tmp_path, capsys):

@@ -28,12 +28,16 @@ Ren ens en 1k
 Vten tens 0 0
 Rten tens test_en 1k
 * tuning voltage: loop filter output through 2 kohm
-Vtune vts 0 pwl(
-+ 0 0.1 12n 0.1 12.1n 0.15 16n 0.15 16.1n 0.20 20n 0.20 20.1n 0.25 24n 0.25 24.1n 0.30
-+ 28n 0.30 28.1n 0.35 32n 0.35 32.1n 0.40 36n 0.40 36.1n 0.45 40n 0.45 40.1n 0.50
-+ 44n 0.50 44.1n 0.55 48n 0.55 48.1n 0.60 52n 0.60 52.1n 0.65 56n 0.65 56.1n 0.70
-+ 60n 0.70 60.1n 0.75 64n 0.75 64.1n 0.80 68n 0.80 68.1n 0.85 72n 0.85 72.1n 0.90
-+ 76n 0.90 76.1n 0.95 80n 0.95 80.1n 1.00 84n 1.00 )
+* The staircase is a behavioural source, the same ramps as a pwl but with no breakpoints:
+* at ss_cold the run stopped at the 12 ns breakpoint ('timestep too small' in B2's
+* XQ2b, which saturates at every peak).
+Btune vts 0 V = 0.1 + 0.5e9 * (
++ uramp(time-12n)-uramp(time-12.1n) + uramp(time-16n)-uramp(time-16.1n) + uramp(time-20n)-uramp(time-20.1n) +
++ uramp(time-24n)-uramp(time-24.1n) + uramp(time-28n)-uramp(time-28.1n) + uramp(time-32n)-uramp(time-32.1n) +
++ uramp(time-36n)-uramp(time-36.1n) + uramp(time-40n)-uramp(time-40.1n) + uramp(time-44n)-uramp(time-44.1n) +
++ uramp(time-48n)-uramp(time-48.1n) + uramp(time-52n)-uramp(time-52.1n) + uramp(time-56n)-uramp(time-56.1n) +
++ uramp(time-60n)-uramp(time-60.1n) + uramp(time-64n)-uramp(time-64.1n) + uramp(time-68n)-uramp(time-68.1n) +
++ uramp(time-72n)-uramp(time-72.1n) + uramp(time-76n)-uramp(time-76.1n) + uramp(time-80n)-uramp(time-80.1n) )
 Rtune vts vtune 2k
 
 * selft = 0: the divider is idle and no HBT carries current, so its thermal nodes are

@@ -61,8 +61,8 @@ or document is wrong.
    * - DR-8
      - Start-up is set by re-biasing a large tail gate; a fixed mid vtune misses the lowest-Q point.
      - high
-     - Tail gate biased while vdd is up, en on a series switch (now under the mirror, R-3); the bench finds the lowest-Q tuning at its own corner.
-     - startup at every corner: open: on the drawn core ngspice stops with timestep too small in B2 or B3 at tt, ss_hot and ff_cold in the CI run; at ss_cold t90 2.09 ns (signoff/pending)
+     - Tail gate biased while vdd is up, en on a series switch (now under the mirror, R-3), the gate line driven from a 200 uA reference so that it recovers from the enable edge in about half the time; the bench finds the lowest-Q tuning at its own corner.
+     - startup at every corner on the drawn core (signoff sim, after the gate line went to 200 uA): t90 1.27 ns tt, 1.75 ns ss_hot, 1.37 ns ss_cold, 1.05 ns ff_cold, at the lowest-Q tuning
    * - DR-9
      - A level shift referenced to vtest, and sg13_lv gates seeing about 2 V with vtest up.
      - high
@@ -102,7 +102,7 @@ or document is wrong.
      - The LO at the mixer reaches 90% of its swing 2.65 to 4.4 ns after en, because the buffer's tail gates were pulled to vss with en low.
      - high
      - The buffer's tail gate line stays biased while vdd is up, with en on series switches; startup.t90_ns is the later of the core's and the LO's.
-     - startup at every corner, both tuning ends and the lowest-Q point: open: on the drawn core ngspice stops with timestep too small in B2 or B3 at tt, ss_hot and ff_cold in the CI run; at ss_cold t90 2.09 ns (signoff/pending)
+     - startup at every corner, both tuning ends and the lowest-Q point, on the drawn core (signoff sim, after the core's gate line went to 200 uA): t90_ns 1.27 ns tt, 1.75 ns ss_hot, 1.37 ns ss_cold, 1.05 ns ff_cold
    * - R-2
      - The segmenter benches fed iseg as about 115 uA, against 100 uA in the IP, so every segmenter row was judged on the wrong trajectory.
      - medium

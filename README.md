@@ -91,8 +91,8 @@ tracks below and a substrate or well tie along its whole length; Metal3 channels
 the rows join the tracks of a net, and the ports are labelled on them.
 
 - kf_core, from the bottom: the boost mirror (XMpb, XMpo interdigitated), the tail mirror
-  in two rows of 25-finger blocks with the reference's five fingers and XMcap in the middle
-  of the rows, the enable switch (under the mirror) with its replica XMenr and XMrb, the pair, and the three switches (s1 nearest
+  in two rows of 25-finger blocks with five of the reference's ten fingers and one of XMcap's
+  two in the middle of each row, the enable switch (under the mirror) with its replica XMenr and XMrb, the pair, and the three switches (s1 nearest
   the pair, each centred on the cell's axis with its a side to the left and its b side to
   the right). The pair is two rows, each one active whose fingers run ABBA... with a dummy
   at each end; the upper row is the lower one turned by 180 degrees with XMa and XMb
@@ -109,10 +109,12 @@ the rows join the tracks of a net, and the ports are labelled on them.
 `signoff run signoff/kf_core.toml` signs both cells (CI run): DRC clean, LVS matched, extracted,
 and one row each at tt, ss_cold and ff_cold. The planted layout fault (the pair's drain
 tracks overlapping) is caught by LVS.
+kf_core's figures below are from a later run of the same command, after the core's
+reference and gate line went to 200 uA.
 
 | cell | area | devices | Magic's wiring capacitance | row |
 |---|---|---|---|---|
-| kf_core | 3322 um2 | 13 | 211 fF | tail current over icore, en high: 17.7 to 20.8 (15 to 25) |
+| kf_core | 3487 um2 | 13 | 229 fF | tail current over icore (200 uA), en high: 8.86 to 10.49 (7.5 to 12.5) |
 | kf_seg | 19937 um2 | 60 | 770 fF | least gate level at vtune 1.0 V: 0.917 to 0.954 V (at least 0.9 V) |
 
 Wiring capacitance of the nets that load the tank and the switch gates, each net's total to

@@ -36,3 +36,33 @@ took 232 CPU-minutes, and a second run 215. The sweep's 14 runs are 148 of the r
 bench 48, and the fine bench 21, which grew from 1 when it started to take the core's
 large-signal capacitance from two short transients at its own corner (review R-8). The
 150 CPU-minutes asked are not reached, and the item stands in signoff/pending (ci_budget).
+
+## Shorter levels with a stiffer core gate line
+
+After a tuning step the core's tail gate line recharges from the reference's 1/gm, so we
+tried the sweep's shorter levels again with the reference and the line at 200 uA (twice
+the current, the tail still 2.0 mA). The decks were the sweep with the staircase re-timed
+(the first level still 12 ns) and `meas/sweep_post.py --step 3e-9` or `--step 3.5e-9` as
+the post, run with `signoff sim build/exp_core/exp.toml BENCH --corner C --schematic
+--samples 0`. The settle check stops at the first level that fails, so the worst level was
+read from the same sweep.dat with the check applied to every level.
+
+| core reference | levels | corner | CPU s | settle check | worst level |
+|---|---|---|---|---|---|
+| 100 uA | 3.5 ns | tt | 415 | passed, 0.023% | vtune 0.35 V |
+| 200 uA | 3.5 ns | tt | 454 | passed, 0.029% | vtune 0.70 V |
+| 100 uA | 3.5 ns | ss_cold | 529 | fails, 0.062% at 38 to 40 ns (vtune 0.50 V), four levels over 0.05% | vtune 0.50 V |
+| 200 uA | 3.5 ns | ss_cold | 506 | fails, 0.065% at 38 to 40 ns (vtune 0.50 V), three levels over | vtune 0.50 V |
+| 100 uA | 3 ns | tt | 420 | fails, 0.133% at 34 to 36 ns (vtune 0.50 V), nine levels over | 0.187%, vtune 0.70 V |
+| 200 uA | 3 ns | tt | 457 | fails, 0.143% at 34 to 36 ns, eight levels over | 0.213%, vtune 0.70 V |
+| 100 uA | 3 ns | ss_cold | 391 | fails, 0.065% at 19 to 21 ns (vtune 0.25 V), twelve levels over | 0.260%, vtune 0.70 V |
+| 200 uA | 3 ns | ss_cold | 423 | fails on the swing at 13 to 15 ns (halves 0.876 and 0.850 V), twelve levels over in frequency | 0.283%, vtune 0.50 V |
+
+The stiffer line does not shorten the settling: every level length passes or fails as
+before, and the worst levels are a little worse. The levels that fail are mid-band, from
+vtune 0.45 to 0.85 V at tt, where s2 and s3 are part-way on. There the three gate drives
+still rise by 5 to 8 mV between the two halves of the measured window with 3 ns levels,
+and the frequency follows them. The segmenter alone with its switch loads, on the same
+3 ns staircase through 2 kohm, shows the same drift (vg2 5.7 mV and vg3 7.3 mV at vtune
+0.50 V, tt), while vtune itself has settled to 0.05 mV. The settling is set by kf_seg's
+gate drives, not by the core, and the levels stay at 4 ns.

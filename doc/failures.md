@@ -516,3 +516,49 @@ it (2.67 GHz read where 1.63 GHz was due). The divider keeps three HBT /2 and fo
   sweep and the startup bench run at every corner. Lower loads or a lower base bias trade
   away LO margin at ss_hot (419 mV against 300 mV) or the tails' headroom at ss_cold. It
   made ngspice fragile at breakpoints (above).
+
+## Start-up at the lowest-Q tuning set by the tail's gate line
+- Seen: startup on the drawn core, t90 1.87 ns tt, 2.56 ns ss_hot, 2.10 ns ss_cold, 1.51 ns
+  ff_cold, the lowest-Q tuning the latest at each; on the schematic 3.44 ns at ss_hot
+  (`signoff sim signoff/kemflux.toml startup --corner ss_hot --schematic`), over the row's 3 ns.
+- Cause: with en low the mirror's source xs floats to about 0.6 V. At the en edge it falls
+  to 0 V, and XMtail's channel charge and Cgs pull the gate line icore from 0.571 to 0.414 V
+  (ss_hot). The line recovers through the reference's 1/gm at 100 uA, about 0.6 to 0.75 ns
+  with the boost, so the tail current takes about 2 ns to come up, and at the lowest-Q
+  tuning the core cannot start before it does.
+- Fix: the reference and the gate line at 200 uA (kf_bias's XMpc 64u, XMref 20u, so the
+  mirror is 100:10 and the tail stays 2.0 mA), with XMenr, XMcap, XMrb and the boost mirror
+  XMpb/XMpo doubled so that the boost's ratios hold (boost_loop's return ratio is unchanged
+  to four digits on the schematic, 0.2279 at tt and 0.2500 at ff_cold, as before). The
+  supply current rises by 100 uA. On the schematic at ss_hot t90 went from 3.44 to 2.45 ns.
+  On the drawn core (`signoff sim signoff/kemflux.toml startup --corner C --samples 0`),
+  t90 at the lowest-Q tuning, the latest of the three at every corner:
+
+  | corner | t90 before | t90 now | pair Vds now |
+  |---|---|---|---|
+  | tt | 1.87 ns | 1.27 ns | 1.12 V |
+  | ss_hot | 2.56 ns | 1.75 ns | 1.10 V |
+  | ss_cold | 2.10 ns | 1.37 ns | 1.13 V |
+  | ff_cold | 1.51 ns | 1.05 ns | 1.14 V |
+
+## Sweep levels shorter than 4 ns: the segmenter's gate drives still move
+- Seen: the sweep with 3.5 ns levels fails the settle check at ss_cold (0.062%, vtune 0.50 V)
+  and with 3 ns levels at tt and ss_cold (0.13 to 0.26%, mid-band), on the schematic, with
+  the core's reference at 100 uA and at 200 uA alike (doc/ci_time.md has the runs).
+- Cause: after each step the three gate drives are still rising by 5 to 8 mV between the
+  two halves of the measured window (3 ns levels, tt, vtune 0.45 to 0.85 V), and the
+  frequency follows them. A transient of kf_seg alone with its switch loads, on the same
+  3 ns staircase through 2 kohm, gives the same drift (vg2 5.7 mV, vg3 7.3 mV at vtune
+  0.50 V, tt), while vtune itself is within 0.05 mV and the drivers' PMOS bias node pd
+  moves 0.4 mV. The drivers' inputs x1 to x3 still move by 1 to 3 mV, so the slow part lies
+  in the transconductors and mirrors that feed them; it has not been narrowed further.
+- Not mended: the levels stay at 4 ns (signoff/pending, ci_budget).
+
+## Sweep at ss_cold stopped at the first tuning step
+- Seen: the sweep on the drawn core with the 200 uA gate line, ss_cold: 'timestep too
+  small' at 12 ns in B2's XQ2b, the first breakpoint of vtune's pwl. tt, ss_hot and
+  ff_cold ran.
+- Cause: as in the startup bench, a time step that lands on a breakpoint while B2 sits in
+  hard saturation fails; the change in the core only moved where the steps fall.
+- Fix: the staircase is a behavioural source with the same 100 ps ramps, which sets no
+  breakpoints (benches/sweep.sp). The sweep then ran at ss_cold.

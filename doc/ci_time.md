@@ -66,3 +66,22 @@ and the frequency follows them. The segmenter alone with its switch loads, on th
 3 ns staircase through 2 kohm, shows the same drift (vg2 5.7 mV and vg3 7.3 mV at vtune
 0.50 V, tt), while vtune itself has settled to 0.05 mV. The settling is set by kf_seg's
 gate drives, not by the core, and the levels stay at 4 ns.
+
+On the drawn core with the 200 uA gate line, `signoff sim build/exp_core/exp.toml BENCH
+--corner C --samples 0` gave the committed 4 ns sweep and the 3.5 ns one side by side (the
+3.5 ns run at tt still had vtune's pwl, the others the behavioural staircase; at tt the two
+forms of the 4 ns sweep agree within 0.1% in every figure). The 3.5 ns levels pass at tt and
+fail at ss_cold: 0.055% at 38 to 40 ns (vtune 0.50 V), worst level 0.070% at vtune 0.65 V,
+three levels over 0.05%, so that run printed no figures. 4 ns is still the shortest length
+that passes at both corners.
+
+| figure | tt, 4 ns | tt, 3.5 ns | ss_cold, 4 ns | ss_cold, 3.5 ns |
+|---|---|---|---|---|
+| f_low_ghz | 21.464 | 21.464 | 21.520 | none |
+| f_high_ghz | 26.139 | 26.138 | 25.964 | none |
+| rise_min_mhz | 31.44 | 31.82 | 16.61 | none |
+| kvco_ratio | 2.342 | 2.347 | 2.274 | none |
+| swing_min_v / swing_max_v | 0.653 / 0.812 | 0.653 / 0.812 | 0.559 / 0.719 | none |
+| p_mw | 20.80 | 20.80 | 15.19 | none |
+| settle_max_pct | 0.024 | 0.040 | 0.014 | fails (0.055) |
+| CPU s | 545 | 480 | 528 | 556 |

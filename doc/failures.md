@@ -541,6 +541,17 @@ it (2.67 GHz read where 1.63 GHz was due). The divider keeps three HBT /2 and fo
   | ss_cold | 2.10 ns | 1.37 ns | 1.13 V |
   | ff_cold | 1.51 ns | 1.05 ns | 1.14 V |
 
+  The sweep (4 ns levels, behavioural staircase, `signoff sim build/exp_core/exp.toml
+  sweep_b --corner C --samples 0`) holds its rows at the four corners, within a few MHz and
+  mV of the CI run before the change; the power rises by 0.2 mW at tt.
+
+  | corner | f at 0.1 / 1.0 V | kvco_ratio | swing in band | power | pair Vds |
+  |---|---|---|---|---|---|
+  | tt | 21.46 / 26.14 GHz | 2.34 | 0.653 to 0.812 V | 20.80 mW | 1.13 V |
+  | ss_hot | 21.57 / 25.88 GHz | 2.13 | 0.497 to 0.694 V | 15.58 mW | 1.11 V |
+  | ss_cold | 21.52 / 25.96 GHz | 2.27 | 0.559 to 0.719 V | 15.19 mW | 1.13 V |
+  | ff_cold | 21.32 / 26.03 GHz | 2.78 | 0.774 to 0.894 V | 26.68 mW | 1.14 V |
+
 ## Sweep levels shorter than 4 ns: the segmenter's gate drives still move
 - Seen: the sweep with 3.5 ns levels fails the settle check at ss_cold (0.062%, vtune 0.50 V)
   and with 3 ns levels at tt and ss_cold (0.13 to 0.26%, mid-band), on the schematic, with

@@ -17,10 +17,11 @@ xcore p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore en vdd vss kf_core
 xtank p n vdd s1a s1b s2a s2b s3a s3b vss kf_tank
 xbuf  p n lop lon divp divn ibuf en vdd vss kf_buf
 xdiv  divp divn div_out idiv vtest vdd vss kf_div selft={selft}
-* tank trim: 4.5 fF across p/n (kit MIM), because the drawn core's extraction puts less
-* capacitance on p/n than the schematic's per-device estimate; it brings the band back down
-* to where the schematic had it, with the same Rp and swing
-XCtrim p n cap_cmim w=1.73u l=1.73u
+* tank trim: 8.1 fF across p/n (kit MIM). 4.8 fF of it stands for the capacitance that the
+* drawn core's extraction has less on p/n than the schematic's per-device estimate; the rest
+* gives back what B1 no longer loads on p/n since its gates are coupled through cmim caps
+* (buf_cin 13.1 to 14.5 fF per side before, about 7 fF after), so the band stays where it was
+XCtrim p n cap_cmim w=2.27u l=2.27u
 * ---- estimated wire loads
 * core drains to the primary and to B1's gates: ~60 um of top metal each side, 0.05 fF/um
 xcw_p p vss cparasitic c=3f

@@ -11,6 +11,10 @@
 * which is all that the tail and its enable switch get. The tail mirror's gate line is
 * biased whenever vdd is up (kf_bias sources ibuf without an enable), and en only closes
 * a series switch above each tail, so enabling the buffer recharges no gate line.
+* B1's gates are coupled to the tank through small cmim caps and held at vdd by rppd. Driven
+* directly, B1 took the whole tank swing (up to about 0.5 V above vdd per side) and its ON
+* device, a switch in triode, saw up to 1.51 V gate to source. The cmim caps form a divider with
+* B1's own input, so its gates swing about half the tank's, which still switches the pair.
 * B2 and B3 keep the kit's thermal node. With it off and each junction set warmer by its
 * steady P x Rth, the whole-IP sweep stopped with 'timestep too small' in B2 or B3 at a
 * tuning step (tt, twice), while with it on the sweep and the startup bench ran.
@@ -26,11 +30,26 @@ XMie1 enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u p
 XMie2 enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMib1 ens enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.4p as=3.4p pd=11.36u ps=11.36u
 XMib2 ens enb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=5.68u ps=5.68u
-* ---- B1: sg13_lv pair on the tank, 2.5 mA nominal
-* 8u / 0.13u, 4 fingers: 13.1 fF per side on the tank with Miller at tt, 14.5 at ff_cold
-* (buf_cin; limit 15 fF)
-XM1a o1n inp t1 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=5.36u ps=8.04u
-XM1b o1p inn t1 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=5.36u ps=8.04u
+* ---- coupling tank -> B1
+* 2.9u x 2.9u cmim, about 13 fF against B1's 13 to 14 fF: half the tank swing reaches the
+* gates. A larger cap gave more gate-source stress at the peaks for no more LO, a smaller one
+* lost LO at ss_hot on the least swing. The gates stay at vdd so that the tail keeps the
+* headroom it had; a bias below vdd bought little stress and starved the tail at ss_cold.
+XCi1a inp g1p cap_cmim w=2.9u l=2.9u
+XCi1b inn g1n cap_cmim w=2.9u l=2.9u
+* gate bias 10 kohm: far above B1's input reactance (about 0.5 kohm at 24 GHz), so its loss
+* on the tank is small
+XRg1a vdd g1p vss rppd w=0.5u l=19u b=0
+XRg1b vdd g1n vss rppd w=0.5u l=19u b=0
+* 7 kohm rppd across the inputs: B1 driven directly took about 6% of the tank's conductance
+* at the bottom of the band, and through the coupling caps it takes a quarter of that, so
+* the swing at ff_cold rose to 0.95 V. This puts the loss back (0.89 V with 8 kohm); the
+* 10 kohm gate bias alone, even at 1.6 kohm, took off less than 0.02 V.
+XRt inp inn vss rppd w=0.5u l=13.4u b=0
+* ---- B1: sg13_lv pair, 2.5 mA nominal
+* 8u / 0.13u, 4 fingers: 13.1 fF per side with Miller at tt, 14.5 at ff_cold
+XM1a o1n g1p t1 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=5.36u ps=8.04u
+XM1b o1p g1n t1 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=5.36u ps=8.04u
 * 1u x 1.085u rppd, 352 ohm: output CM 0.4 V below vdd at tt, B1's Vds >= 0.33 V with
 * swing at every corner; B1 gains ~0.7 into B2, which needs only ~0.2 V to switch
 XR1a vdd o1n vss rppd w=1u l=1.085u b=0
@@ -82,6 +101,9 @@ XCn3b lon g3n cap_cmim w=1.41u l=1.41u
 XMs3 t3 ens m3 vss sg13_lv_nmos w=200u l=0.13u ng=80 ad=34p as=34p pd=127.2u ps=127.2u
 XMt3 m3 ibuf vss vss sg13_lv_nmos w=496u l=0.13u ng=200 ad=84.3p as=84.3p pd=316u ps=316u
 * ---- estimated wire loads, 0.05 fF/um of upper metal; they go when kf_buf is drawn
+* coupling caps to B1's gates and bias, ~10 um
+xcw_g1p g1p vss cparasitic c=0.5f
+xcw_g1n g1n vss cparasitic c=0.5f
 * B1 drains to B2's coupling caps and loads, ~50 um
 xcw_o1p o1p vss cparasitic c=2.5f
 xcw_o1n o1n vss cparasitic c=2.5f

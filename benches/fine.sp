@@ -49,7 +49,7 @@ xseg  vtune vg1 vg2 vg3 iseg vdd 0 kf_seg
 xcore p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore cen vdd 0 kf_core
 xtank p n vdd s1a s1b s2a s2b s3a s3b 0 kf_tank
 xbuf  p n lop lon divp divn ibuf en vdd 0 kf_buf
-XCtrim p n cap_cmim w=2.27u l=2.27u
+XCtrim p n cap_cmim w=1.95u l=1.95u
 xcw_p p 0 cparasitic c=3f
 xcw_n n 0 cparasitic c=3f
 xcw_s1a s1a 0 cparasitic c=2f

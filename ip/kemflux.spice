@@ -17,11 +17,11 @@ xcore p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore en vdd vss kf_core
 xtank p n vdd s1a s1b s2a s2b s3a s3b vss kf_tank
 xbuf  p n lop lon divp divn ibuf en vdd vss kf_buf
 xdiv  divp divn div_out idiv vtest vdd vss kf_div selft={selft}
-* tank trim: 8.1 fF across p/n (kit MIM). 4.8 fF of it stands for the capacitance that the
-* drawn core's extraction has less on p/n than the schematic's per-device estimate; the rest
-* gives back what B1 no longer loads on p/n since its gates are coupled through cmim caps
-* (buf_cin 13.1 to 14.5 fF per side before, about 7 fF after), so the band stays where it was
-XCtrim p n cap_cmim w=2.27u l=2.27u
+* tank trim: 6.0 fF across p/n (kit MIM). The drawn core's extraction puts less capacitance
+* on p/n than the schematic's per-device estimate, and B1 loads p/n through its coupling caps
+* (about 7.6 fF per side against 12 to 14.5 fF driven directly). The trim keeps the band's
+* top above 25.5 GHz at ss_hot with the same margin as its bottom below 22.5 GHz.
+XCtrim p n cap_cmim w=1.95u l=1.95u
 * ---- estimated wire loads
 * core drains to the primary and to B1's gates: ~60 um of top metal each side, 0.05 fF/um
 xcw_p p vss cparasitic c=3f

@@ -41,11 +41,11 @@ XCi1b inn g1n cap_cmim w=2.9u l=2.9u
 * on the tank is small
 XRg1a vdd g1p vss rppd w=0.5u l=19u b=0
 XRg1b vdd g1n vss rppd w=0.5u l=19u b=0
-* 7 kohm rppd across the inputs: B1 driven directly took about 6% of the tank's conductance
-* at the bottom of the band, and through the coupling caps it takes a quarter of that, so
-* the swing at ff_cold rose to 0.95 V. This puts the loss back (0.89 V with 8 kohm); the
-* 10 kohm gate bias alone, even at 1.6 kohm, took off less than 0.02 V.
-XRt inp inn vss rppd w=0.5u l=13.4u b=0
+* 6.5 kohm rppd across the inputs puts back the tank loss that B1 had when driven directly.
+* Through the coupling caps B1 takes about a quarter of it, and the swing at ff_cold rose to
+* 0.95 V (0.89 V with 8 kohm here). The gate bias resistors cannot do it: even at 1.6 kohm
+* they took off less than 0.02 V.
+XRt inp inn vss rppd w=0.5u l=12.42u b=0
 * ---- B1: sg13_lv pair, 2.5 mA nominal
 * 8u / 0.13u, 4 fingers: 13.1 fF per side with Miller at tt, 14.5 at ff_cold
 XM1a o1n g1p t1 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=5.36u ps=8.04u

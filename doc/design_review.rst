@@ -26,8 +26,8 @@ or document is wrong.
    * - DR-1
      - The planned couplings (K 0.33/0.25/0.18) tune only 1.15 to 1.17x once losses and the off-state reflection are solved at the oscillation frequency; the band needs at least 1.19x.
      - high
-     - K 0.43/0.32/0.24, L1 1.0 nH, range solved with every loss in. On the drawn core a 4.5 fF MIM across p/n (XCtrim) gives back the capacitance that the schematic's per-device estimate had.
-     - sweep at every corner on the drawn core (CI run): f(0.1 V) 21.33 to 21.58 GHz, f(1.0 V) 25.89 to 26.15 GHz; under mismatch (10 samples at tt) 21.40 to 21.59 and 26.05 to 26.32 GHz
+     - K 0.43/0.32/0.24, L1 1.0 nH, range solved with every loss in. On the drawn core a MIM across p/n (XCtrim) gives back the capacitance that the schematic's per-device estimate had, and, since B1 is coupled through its own caps, what B1 no longer loads. It is 6.0 fF.
+     - sweep at every corner on the drawn core (CI run, 4.5 fF trim, B1 driven directly): f(0.1 V) 21.33 to 21.58 GHz, f(1.0 V) 25.89 to 26.15 GHz; under mismatch (10 samples at tt) 21.40 to 21.59 and 26.05 to 26.32 GHz; with B1's coupling caps and the 6.0 fF trim (sweep at each corner): 21.67 to 21.74 GHz and 26.04 to 26.58 GHz
    * - DR-2
      - Linear gate ramps across the windows give a tuning-gain ratio of 9 to 47, and each secondary's entry lowers f by 3 to 10 MHz.
      - high
@@ -42,7 +42,7 @@ or document is wrong.
      - One buffer stage cannot both keep at most 15 fF per side on the tank and drive the mixer.
      - high
      - Three stages: B1 an 8u sg13_lv pair, B2 and B3 npn13G2 CML pairs.
-     - buf_cin (b1_cin at every corner), top (function rows), sweep (power): b1_cin 12.1 to 14.5 fF; LO 508 mV at tt in the top bench; mission power 20.6 mW at tt
+     - buf_cin (b1_cin at every corner), top (function rows), sweep (power): b1_cin 12.1 to 14.5 fF; LO 508 mV at tt in the top bench; mission power 20.6 mW at tt. With B1's gates coupled through 13 fF caps (buf_cin at each corner): b1_cin 7.5 to 7.9 fF; sweep at each corner: mission power 20.4 mW at tt, LO 371 mV at ss_hot
    * - DR-5
      - A 1.5 to 3 mA tail swings past 0.9 V at the top of Rp.
      - high
@@ -67,7 +67,7 @@ or document is wrong.
      - A level shift referenced to vtest, and sg13_lv gates seeing about 2 V with vtest up.
      - high
      - kf_lvl AC-coupled and re-biased from vdd; sg13_hv wherever a MOS can see more than 1.32 V.
-     - div_idle (idle_hbt_vce, idle_lv_max), sweep and top (every sg13_lv device of the IP): between gate, drain and source 1.37 to 1.51 V (B1 gate to its tail node), with the bulk 1.56 to 1.84 V (tank nodes): both open in signoff/pending; the divider alone 1.353 V at ff_cold, open
+     - div_idle (idle_hbt_vce, idle_lv_max), sweep and top (every sg13_lv device of the IP): between gate, drain and source 1.37 to 1.51 V (B1 gate to its tail node) in the CI run; with B1's gates AC-coupled (sweep at each corner) 1.160 and 1.172 V at ss_hot and ss_cold (B1), 1.236 V at tt and 1.359 V at ff_cold (the core's enable replica XMenr, gate at vdd against a drain that dips 39 mV below vss at the en edge); with the bulk 1.56 to 1.84 V (tank nodes): both open in signoff/pending; the divider alone 1.353 V at ff_cold, open
    * - DR-10
      - HBT self-heating stalls ngspice at zero current or cold.
      - medium
@@ -112,7 +112,7 @@ or document is wrong.
      - After enable the swing overshoots to 1.3x and the pair sees up to 1.61 V, read only after 12 ns.
      - high
      - The core's enable switch under the tail mirror with a replica under the reference; the pair's Vds and Vgd read from the en edge on; every sg13_lv device's largest voltage printed by sweep and top.
-     - sweep and startup at every corner (core_vds_max, core_vds_max_startup): pair Vds or Vgd at most 1.14 V in the sweep at every corner on the drawn core; 1.12 and 1.17 V in startup at ss_cold and ff_cold; between gate, drain and source 1.37 to 1.51 V (B1 gate to its tail node), with the bulk 1.56 to 1.84 V (tank nodes): both open in signoff/pending; the divider alone 1.353 V at ff_cold, open
+     - sweep and startup at every corner (core_vds_max, core_vds_max_startup): pair Vds or Vgd at most 1.14 V in the sweep at every corner on the drawn core; 1.12 and 1.17 V in startup at ss_cold and ff_cold; between gate, drain and source 1.37 to 1.51 V (B1 gate to its tail node) in the CI run; with B1's gates AC-coupled (sweep at each corner) 1.160 and 1.172 V at ss_hot and ss_cold (B1), 1.236 V at tt and 1.359 V at ff_cold (the core's enable replica XMenr, gate at vdd against a drain that dips 39 mV below vss at the en edge); with the bulk 1.56 to 1.84 V (tank nodes): both open in signoff/pending; the divider alone 1.353 V at ff_cold, open
    * - R-4
      - The divider's hv reference starves at the slow corners, so the HBT tails carry 0.63 mA at ss_cold.
      - medium

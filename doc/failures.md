@@ -516,3 +516,54 @@ it (2.67 GHz read where 1.63 GHz was due). The divider keeps three HBT /2 and fo
   sweep and the startup bench run at every corner. Lower loads or a lower base bias trade
   away LO margin at ss_hot (419 mV against 300 mV) or the tails' headroom at ss_cold. It
   made ngspice fragile at breakpoints (above).
+
+## B1 overdriven by the tank: gate to tail node above 1.32 V
+- Seen: CI run, rows lv_channel_max_mission and lv_channel_max_test: 1.37 to 1.51 V over the
+  corners (1.44 V at tt, 1.51 V at ff_cold), the worst term always a tank node (B1's gate)
+  against B1's tail node xbuf.t1.
+- Cause: B1's gates were p and n, which peak 0.5 to 0.65 V above vdd. Its tail node carries
+  the tail switch and the two sources and cannot follow the peaks at 24 GHz, so it sits near
+  its mean (0.2 V at ss, 0.4 V at ff_cold) and the ON device sees vdd plus the peak minus
+  that. A bench of B1 alone (buf_tran's loads, p and n driven by sine sources, 0.65 V peak
+  per side, kept in build/) gave 1.47 V at ss_hot and 1.51 V at ff_cold, as CI did. The load
+  resistor is not the lever: 160 ohm in place of 352 ohm took B1 out of triode but Vgs fell
+  only to 1.43 and 1.44 V, because the source does not rise with the drain.
+- Tried: gates AC-coupled (100 fF cmim) and biased from an rppd divider a quarter of vdd
+  below it: 1.19 to 1.22 V at 0.55 V drive, but the tail node fell to 45 mV at ss_cold on
+  the least swing, where driven directly it sits at 158 mV. Lowering the gate bias costs the
+  tail more headroom than it takes off the peak, and the gate's own swing sets the stress.
+- Fix: 2.9 um cmim caps (13 fF) from p and n to B1's gates, which sit at vdd through 10 kohm
+  rppd, so they swing about half the tank. On the same bench Vgs is 1.20 V (ff_cold) to
+  1.23 V (ss_cold) at 0.65 V drive, and the tail node stays at 148 mV at ss_cold. b1_cin
+  (buf_cin) fell from 12.1 to 14.5 fF to 7.5 to 7.9 fF per side.
+- Second failure, on the way: B1's input had been damping the tank. With the caps alone
+  (trim MIM 8.1 fF) sweep at ff_cold gave swing_max 0.951 V against 0.9 V. Gate bias
+  resistors of 2.2 and 1.6 kohm brought it to only 0.937 and 0.931 V, so a 6.5 kohm rppd
+  across B1's inputs puts the loss back (0.894 V with 8 kohm, 0.907 V with 11 kohm, each a
+  sweep at ff_cold with the circuit copied to build/).
+- Third failure: the trim MIM was first sized from buf_cin at tt and ff_cold (8.1 fF), but
+  B1's input is smallest at the slow corners, and with the damping resistor the band's top
+  fell to 25.38 GHz at ss_hot and 25.50 GHz at ss_cold, with kvco_ratio 19 and 28 (the
+  flat end of the band came inside it). The trim is now 6.0 fF (1.95 um square) in
+  ip/kemflux.spice and in the fine, noise and startup benches.
+- Result, sweep at each corner with the fix (lv_channel_max_v, its worst term, band, gain
+  ratio, swing, LO):
+
+  | corner  | lv_channel_max_v | worst term                | f at 0.1 / 1.0 V | kvco_ratio | swing         | lo_min |
+  |---------|------------------|---------------------------|------------------|------------|---------------|--------|
+  | tt      | 1.236 V          | core, vdd / xcore.rs      | 21.74 / 26.46 GHz | 2.31      | 0.680-0.820 V | 502 mV |
+  | ss_hot  | 1.160 V          | B1, xbuf.g1n / xbuf.t1    | 21.70 / 26.04 GHz | 2.09      | 0.500-0.705 V | 371 mV |
+  | ss_cold | 1.172 V          | B1, xbuf.g1n / xbuf.t1    | 21.67 / 26.15 GHz | 2.21      | 0.573-0.715 V | 451 mV |
+  | ff_cold | 1.359 V          | core, vdd / xcore.rs      | 21.74 / 26.58 GHz | 2.77      | 0.815-0.896 V | 556 mV |
+
+  Power is 20.4 mW at tt (20.6 mW in the CI run). swing_max at ff_cold is 0.896 V against 0.9 V, about
+  the margin it had (0.8947 V): the band now sits 0.3 to 0.4 GHz higher, so the window's
+  bottom is nearer vtune 0.1 V, where Rp is highest. buf_tran at ss_hot (0.4 V peak
+  differential at the input, the least swing allowed) gives 342 mV of LO and 228 mV at the
+  divider, against 434 and 370 mV with B1 driven directly.
+- Still open: B1 meets 1.32 V at every corner, but the row does not. The worst term at tt and
+  ff_cold is now the core's always-on enable replica XMenr, whose gate is at vdd and whose
+  drain rs dips 39 mV below vss right after the en edge (a 6 ns run of the sweep deck at
+  ff_cold: least rs -38.7 mV before 3 ns, +25 mV after). At ff_cold vdd is itself 1.32 V, so
+  any device with its gate at vdd and its source or drain at vss meets the row with no margin.
+  B1 had hidden this term. It lies in kf_core, which is drawn, and was not changed here.

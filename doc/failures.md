@@ -561,6 +561,10 @@ it (2.67 GHz read where 1.63 GHz was due). The divider keeps three HBT /2 and fo
   bottom is nearer vtune 0.1 V, where Rp is highest. buf_tran at ss_hot (0.4 V peak
   differential at the input, the least swing allowed) gives 342 mV of LO and 228 mV at the
   divider, against 434 and 370 mV with B1 driven directly.
+- Result, top (test mode) and startup: lv_channel_max_v 1.236 V at tt, 1.159 V at ss_hot
+  and 1.358 V at ff_cold (the same core term at tt and ff_cold); LO at the mixer at least
+  500 mV at tt, 372 mV at ss_hot (419 mV in the CI run) and 555 mV at ff_cold, ratio 128 at
+  every tuning. startup t90 2.51 ns at ss_hot and 1.46 ns at ff_cold, pair 1.08 and 1.12 V.
 - Still open: B1 meets 1.32 V at every corner, but the row does not. The worst term at tt and
   ff_cold is now the core's always-on enable replica XMenr, whose gate is at vdd and whose
   drain rs dips 39 mV below vss right after the en edge (a 6 ns run of the sweep deck at

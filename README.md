@@ -15,7 +15,7 @@ divide-by-128 gives the production tester the frequency at about 190 MHz.
                           +-----v---+  |  primary   |  primary + s1 s2 s3,
  ibias --[kf_bias]-icore->| kf_core |==|  s1 s2 s3  |  Q = 10 coils
  100 uA    |  |  |        | pair,   |  +-----+------+
- en -------+  |  |        | tail,   |        | p/n (4.5 fF trim MIM across them)
+ en -------+  |  |        | tail,   |        | p/n (6.0 fF trim MIM across them)
  test_en -----+  |        | 3 switches       v
                  |        +---------+  [kf_buf: B1 > B2 > B3] ==> lop/lon (mixer, 40 fF/side)
                  | ibuf, iseg                  |
@@ -61,13 +61,14 @@ doc/failures.md has what was tried. The segmenter's own FM noise, stated apart f
 core's Leeson estimate, is -83.7 dBc/Hz at 10 MHz (an estimate), so the total is set by the
 segmenter; it is printed as a stretch row and gates nothing.
 
-The project's own rows (doc/design_review.rst): B1's input 12.1 to 14.5 fF per side
+The project's own rows (doc/design_review.rst): B1's input 7.5 to 7.9 fF per side
 (<= 15); segmenter on-level >= 0.92 V and off-level 0.18 V at ff_cold; the pair's Vds and
 Vgd from the en edge at most 1.14 V; least rise over 5 mV steps (.ac) 0.80 MHz at worst,
 1.41 MHz under mismatch; the core's boost loop 0.20 to 0.25 (<= 0.25); the divider's HBT
 tails at least 1.12 mA. Open: lv devices of the divider 1.353 V at ff_cold, and every lv
-device of the IP 1.37 to 1.51 V between its gate, drain and source (B1) and up to 1.84 V
-against the substrate (the tank nodes), against the project's 1.32 V.
+device of the IP up to 1.36 V between its gate, drain and source (at ff_cold, the core's
+enable replica at the en edge, with B1 at most 1.17 V since its gates are AC-coupled) and up
+to 1.84 V against the substrate (the tank nodes), against the project's 1.32 V.
 
 The sweep at typical on the drawn core (`make sim` makes it; this one is from the CI
 run's data): frequency, tuning gain, core swing and the three gate drives against vtune.
@@ -130,13 +131,15 @@ schematic's device (`make extract`, layout/merge_fingers.py): Magic writes every
 a device of its own, and the kit's model then counts each finger's outer fringe
 capacitance, which read the band about 7% low and ran the sweep three times slower. On
 the merged extraction the drawn core carries less capacitance on p/n than the schematic's
-per-device estimate, so a 4.5 fF MIM across p/n in the top cell (XCtrim) brings the band
-back. Band edges, worst corner, against the specification's 22.5 and 25.5 GHz:
+per-device estimate, so a MIM across p/n in the top cell (XCtrim) brings the band back. It
+is 6.0 fF, because it also gives back what B1 no longer loads since its gates are coupled
+through cmim caps. Band edges, worst corner, against the specification's 22.5 and 25.5 GHz:
 
 | | f(0.1 V), worst | margin | f(1.0 V), worst | margin |
 |---|---|---|---|---|
 | schematic, first circuit (CI run of 2026-12-22) | 21.94 GHz (ss_cold) | 2.5% | 26.26 GHz (ff_cold) | 3.0% |
 | drawn core, merged extraction, with the trim (CI run of 2026-12-23) | 21.58 GHz (ss_hot) | 4.1% | 25.89 GHz (ss_hot) | 1.5% |
+| the same, B1 AC-coupled, 6.0 fF trim (sweep at each corner) | 21.74 GHz (ff_cold) | 3.4% | 26.04 GHz (ss_hot) | 2.1% |
 
 ## CI time
 

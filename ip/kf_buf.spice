@@ -12,9 +12,10 @@
 * biased whenever vdd is up (kf_bias sources ibuf without an enable), and en only closes
 * a series switch above each tail, so enabling the buffer recharges no gate line.
 * B1's gates are coupled to the tank through small cmim caps and held at vdd by rppd. Driven
-* directly, B1 took the whole tank swing (up to about 0.5 V above vdd per side) and its ON
-* device, a switch in triode, saw up to 1.51 V gate to source. The cmim caps form a divider with
-* B1's own input, so its gates swing about half the tank's, which still switches the pair.
+* directly, B1 took the whole tank swing (0.5 to 0.65 V above vdd per side) and its ON device
+* saw up to 1.51 V gate to source, because the tail node cannot follow the peaks at 24 GHz.
+* The cmim caps form a divider with B1's own input, so its gates swing about half the tank's,
+* which still switches the pair.
 * B2 and B3 keep the kit's thermal node. With it off and each junction set warmer by its
 * steady P x Rth, the whole-IP sweep stopped with 'timestep too small' in B2 or B3 at a
 * tuning step (tt, twice), while with it on the sweep and the startup bench ran.
@@ -32,8 +33,8 @@ XMib1 ens enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.4p as=3.4p pd=11.36u 
 XMib2 ens enb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=5.68u ps=5.68u
 * ---- coupling tank -> B1
 * 2.9u x 2.9u cmim, about 13 fF against B1's 13 to 14 fF: half the tank swing reaches the
-* gates. A larger cap gave more gate-source stress at the peaks for no more LO, a smaller one
-* lost LO at ss_hot on the least swing. The gates stay at vdd so that the tail keeps the
+* gates. Larger caps raise the gate-source peak (1.30 V at ss_cold with 4.5u), smaller ones
+* lose LO at ss_hot on the least swing. The gates stay at vdd so that the tail keeps the
 * headroom it had; a bias below vdd bought little stress and starved the tail at ss_cold.
 XCi1a inp g1p cap_cmim w=2.9u l=2.9u
 XCi1b inn g1n cap_cmim w=2.9u l=2.9u

@@ -27,10 +27,10 @@ XMb n p tail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=7.2p as=7.2p pd=48u ps=48u
 * without overshoot.
 * 40u / 0.13u, ~30 mV at 2.2 to 2.7 mA with en at vdd
 XMen xs en vss vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=12p as=12p pd=80u ps=80u
-* always-on replica of XMen under the reference and XMcap (4u, 1:10), so the 100:10 ratio holds
+* always-on replica of XMen under the reference and XMcap (4u, 1:10), so the mirror ratio holds
 XMenr rs vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.2p as=1.2p pd=9.2u ps=9.2u
-* mirror 100:10 in 2u/0.25u fingers: 200 uA -> 2.0 mA by ratio (108:5 on the schematic gave
-* 0.93 V of swing at ff_cold on the drawn core, whose tank carries less capacitance). Set from the swing at the corners, where it
+* mirror 96:10 in 2u/0.25u fingers (24 a block): 200 uA -> 1.92 mA by ratio (100:10 read 0.901 V of swing
+* at ff_cold under the trapezoidal rule, against 0.9 V; gear had read 0.895). Set from the swing at the corners, where it
 * is current-limited: Rp is highest near 22.5 GHz (only s1 part-way on) and least at
 * mid-band where s2 and s3 are both part-way on; the capped boost below lifts the mid-band.
 * L 0.25u and no gate filter: the tail's gate (~0.5 pF) settles from the reference's 1/gm.
@@ -39,7 +39,7 @@ XMenr rs vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.2p as=1.2p pd=9.2u ps=9
 * charge and the line took about 2 ns to recover, which set the start-up at the lowest-Q
 * tuning (startup, schematic, ss_hot: 3.44 ns, now 2.45 ns).
 XMref icore icore rs vss sg13_lv_nmos w=20u l=0.25u ng=10 ad=6p as=6p pd=40u ps=40u
-XMtail tail icore xs vss sg13_lv_nmos w=200u l=0.25u ng=100 ad=60p as=60p pd=400u ps=400u
+XMtail tail icore xs vss sg13_lv_nmos w=192u l=0.25u ng=96 ad=57.6p as=57.6p pd=384u ps=384u
 * ---- capped tail boost on s2's gate drive (mid-band, where the tank's Q is least)
 * A replica of s2's switch (4u/1u, long for a gentle knee) conducts as vg2 enters s2's
 * window; XMcap, a 4u/0.25u copy of the reference (1:5), caps its current at a fifth of the

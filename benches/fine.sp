@@ -21,8 +21,9 @@ fine: the oscillator's tuning curve from .ac, vtune 0.1 to 1.0 V in 5 mV steps
 * points; (2) a 6.5 ns transient at each (fine_cal_tran0.dat, 1, 2; the frequency is steady
 * within 0.005% from 4 ns); (3) the .ac there, core off
 * (fine_cal_ac.dat, "freq vtune Re Im"); (4) at each of the 181 tuning points a coarse .ac
-* (18 to 32 GHz, 100 MHz) finds the zero of Im(Y_pn) + w C_eff, then a fine one (+-30 MHz,
-* 1 MHz) goes to fine_ac.dat. meas/fine_post.py takes f_osc and C_eff again from the
+* (+-300 MHz around the previous point's zero, 50 MHz; 18 to 32 GHz, 100 MHz, at the first
+* point or where that finds none) finds the zero of Im(Y_pn) + w C_eff, then a fine one
+* (+-30 MHz, 1 MHz) goes to fine_ac.dat. meas/fine_post.py takes f_osc and C_eff again from the
 * calibration files and gives the resonance, Q and Rp at each point.
 .param vcal=0.55
 
@@ -91,6 +92,7 @@ let npts = 181
 let k = 0
 let vv = 0
 let f0c = -1
+let fprev = -1
 let fa = 0
 let fb = 0
 let nbad = 0
@@ -234,9 +236,20 @@ while k < npts
     let cv = ceff[2]
   end
   alter vt dc = $&vv
-  ac lin 141 18e9 32e9
-  let yi = imag(1 / (v(n) - v(p))) + 2 * pi * real(frequency) * const.cv
-  meas ac f0c when yi=0 rise=1
+  * the zero near the previous point's (5 mV moves it by under 60 MHz); else the whole range
+  if fprev > 0
+    let fa = fprev - 300e6
+    let fb = fprev + 300e6
+    ac lin 13 $&fa $&fb
+    let yi = imag(1 / (v(n) - v(p))) + 2 * pi * real(frequency) * const.cv
+    meas ac f0c when yi=0 rise=1
+  end
+  if f0c < 0
+    ac lin 141 18e9 32e9
+    let yi = imag(1 / (v(n) - v(p))) + 2 * pi * real(frequency) * const.cv
+    meas ac f0c when yi=0 rise=1
+  end
+  let const.fprev = f0c
   if f0c < 0
     echo "error: no zero of Im(Y_pn) + w C_eff in 18..32 GHz at vtune = $&vv"
     let nbad = nbad + 1

@@ -3,7 +3,8 @@ Kemflux design review record
 
 Three reviews found the faults below: the review of the plan (DR-1 to DR-11), a second
 reading of the plan and the specification (C-1 to C-4), and the review of the first circuit
-at its four corners (R-1 to R-11). Each finding was taken through a run of its own. The
+at its four corners (R-1 to R-11); D-1 to D-4 were met while signing the drawn core. Each
+finding was taken through a run of its own. The
 table gives the failing case in our words, its severity, what was changed (or why nothing
 was), and the run that covers it. Runs are ``signoff sim signoff/kemflux.toml BENCH
 --corner C`` or the CI run (``make test``). A figure "on the drawn core" was simulated with
@@ -27,12 +28,12 @@ or document is wrong.
      - The planned couplings (K 0.33/0.25/0.18) tune only 1.15 to 1.17x once losses and the off-state reflection are solved at the oscillation frequency; the band needs at least 1.19x.
      - high
      - K 0.43/0.32/0.24, L1 1.0 nH, range solved with every loss in. On the drawn core a MIM across p/n (XCtrim) gives back the capacitance that the schematic's per-device estimate had, and, since B1 is coupled through its own caps, what B1 no longer loads. It is 6.0 fF.
-     - sweep at every corner on the drawn core (CI run, 4.5 fF trim, B1 driven directly): f(0.1 V) 21.33 to 21.58 GHz, f(1.0 V) 25.89 to 26.15 GHz; under mismatch (10 samples at tt) 21.40 to 21.59 and 26.05 to 26.32 GHz; with B1's coupling caps and the 6.0 fF trim (sweep at each corner): 21.67 to 21.74 GHz and 26.04 to 26.58 GHz
+     - sweep at every corner on the drawn core (CI run of c38091d: B1 coupled, 6.0 fF trim, trapezoidal rule): f(0.1 V) 21.77 to 21.84 GHz, f(1.0 V) 26.18 to 26.66 GHz; under mismatch (10 samples at tt) 21.77 to 21.93 and 26.50 to 26.70 GHz
    * - DR-2
      - Linear gate ramps across the windows give a tuning-gain ratio of 9 to 47, and each secondary's entry lowers f by 3 to 10 MHz.
      - high
      - Gate drives referenced to a replica of the switch threshold (shunt-feedback drivers whose NMOS has the switch's L), windows overlapping, s1's window starting below 0.1 V.
-     - sweep at every corner: kvco_ratio 2.12 to 2.78 over the four corners on the drawn core, 1.97 to 2.80 in 10 mismatch samples at tt (CI run); fine at every corner and under mismatch (5 mV steps)
+     - sweep at every corner: kvco_ratio 2.12 to 2.60 over the four corners on the drawn core, 1.87 to 2.78 in 10 mismatch samples at tt (CI run of c38091d); fine at every corner and under mismatch (5 mV steps)
    * - DR-3
      - The model's f = 1/(2 pi sqrt(L C)) misses by 3 to 7%.
      - high
@@ -62,12 +63,12 @@ or document is wrong.
      - Start-up is set by re-biasing a large tail gate; a fixed mid vtune misses the lowest-Q point.
      - high
      - Tail gate biased while vdd is up, en on a series switch (now under the mirror, R-3), the gate line driven from a 200 uA reference so that it recovers from the enable edge in about half the time; the bench finds the lowest-Q tuning at its own corner.
-     - startup at every corner on the drawn core (signoff sim, after the gate line went to 200 uA): t90 1.27 ns tt, 1.75 ns ss_hot, 1.37 ns ss_cold, 1.05 ns ff_cold, at the lowest-Q tuning
+     - startup at every corner on the drawn core (CI run of c38091d): t90 1.36 ns tt, 1.94 ns ss_hot, 1.57 ns ss_cold, 1.09 ns ff_cold, at the lowest-Q tuning; with a 0.5 ns edge on the core's en
    * - DR-9
      - A level shift referenced to vtest, and sg13_lv gates seeing about 2 V with vtest up.
      - high
      - kf_lvl AC-coupled and re-biased from vdd; sg13_hv wherever a MOS can see more than 1.32 V.
-     - div_idle (idle_hbt_vce, idle_lv_max), sweep and top (every sg13_lv device of the IP): between gate, drain and source 1.37 to 1.51 V (B1 gate to its tail node) in the CI run; with B1's gates AC-coupled (sweep at each corner) 1.160 and 1.172 V at ss_hot and ss_cold (B1), 1.236 V at tt and 1.359 V at ff_cold (the core's enable replica XMenr, gate at vdd against a drain that dips 39 mV below vss at the en edge); with the bulk 1.56 to 1.84 V (tank nodes): both open in signoff/pending; the divider alone 1.353 V at ff_cold, open
+     - div_idle (idle_hbt_vce, idle_lv_max), sweep and top (every sg13_lv device of the IP), CI run of c38091d: between gate, drain and source 1.16 to 1.24 V at tt, ss_hot and ss_cold (B1 mended, D-4), 1.350 V at ff_cold (the buffer's enable inverter nodes, where vdd is itself 1.32 V); with the bulk 1.56 to 1.84 V (tank nodes): both open in signoff/pending; the divider alone 1.353 V at ff_cold, open
    * - DR-10
      - HBT self-heating stalls ngspice at zero current or cold.
      - medium
@@ -102,7 +103,7 @@ or document is wrong.
      - The LO at the mixer reaches 90% of its swing 2.65 to 4.4 ns after en, because the buffer's tail gates were pulled to vss with en low.
      - high
      - The buffer's tail gate line stays biased while vdd is up, with en on series switches; startup.t90_ns is the later of the core's and the LO's.
-     - startup at every corner, both tuning ends and the lowest-Q point, on the drawn core (signoff sim, after the core's gate line went to 200 uA): t90_ns 1.27 ns tt, 1.75 ns ss_hot, 1.37 ns ss_cold, 1.05 ns ff_cold
+     - startup at every corner, both tuning ends and the lowest-Q point, on the drawn core (CI run of c38091d, 200 uA gate line): t90_ns 1.36 ns tt, 1.94 ns ss_hot, 1.57 ns ss_cold, 1.09 ns ff_cold
    * - R-2
      - The segmenter benches fed iseg as about 115 uA, against 100 uA in the IP, so every segmenter row was judged on the wrong trajectory.
      - medium
@@ -112,7 +113,7 @@ or document is wrong.
      - After enable the swing overshoots to 1.3x and the pair sees up to 1.61 V, read only after 12 ns.
      - high
      - The core's enable switch under the tail mirror with a replica under the reference; the pair's Vds and Vgd read from the en edge on; every sg13_lv device's largest voltage printed by sweep and top.
-     - sweep and startup at every corner (core_vds_max, core_vds_max_startup): pair Vds or Vgd at most 1.14 V in the sweep at every corner on the drawn core; 1.12 and 1.17 V in startup at ss_cold and ff_cold; between gate, drain and source 1.37 to 1.51 V (B1 gate to its tail node) in the CI run; with B1's gates AC-coupled (sweep at each corner) 1.160 and 1.172 V at ss_hot and ss_cold (B1), 1.236 V at tt and 1.359 V at ff_cold (the core's enable replica XMenr, gate at vdd against a drain that dips 39 mV below vss at the en edge); with the bulk 1.56 to 1.84 V (tank nodes): both open in signoff/pending; the divider alone 1.353 V at ff_cold, open
+     - sweep and startup at every corner (core_vds_max, core_vds_max_startup), CI run of c38091d: pair Vds or Vgd 1.10 to 1.14 V in the sweep and 1.08 to 1.13 V in the start-ups on the drawn core; between gate, drain and source of every lv device 1.16 to 1.24 V at tt and the slow corners, 1.350 V at ff_cold (D-4); with the bulk 1.56 to 1.84 V (tank nodes): both open in signoff/pending; the divider alone 1.353 V at ff_cold, open
    * - R-4
      - The divider's hv reference starves at the slow corners, so the HBT tails carry 0.63 mA at ss_cold.
      - medium
@@ -127,7 +128,7 @@ or document is wrong.
      - The segmenter's gate noise is converted to FM and lies about 20 dB above the core's Leeson estimate, which also took f0 from the core-off tank.
      - medium
      - The noise bench adds the segmenter's FM term at the worst of both tuning ends and the lowest-Q point, with f0, Q and Rp at the running frequency.
-     - noise at tt: estimates on the drawn core (CI run): pn_10m_dbc -111.3, pn_seg_10m_dbc -83.7, pn_total_10m_dbc -83.7 dBc/Hz; the segmenter's FM term dominates and is not yet reduced
+     - noise at tt: estimates on the drawn core (CI run of c38091d): pn_10m_dbc -112.2, pn_seg_10m_dbc -83.3, pn_total_10m_dbc -83.3 dBc/Hz; the segmenter's FM term dominates and is not yet reduced
    * - R-7
      - The band's top falls on the s2-to-s3 hand-over, and a third of the tuning range tunes above the band.
      - medium
@@ -136,13 +137,13 @@ or document is wrong.
    * - R-8
      - The fine bench's tank was solved with the core off and read up to 9% away from the oscillator.
      - medium
-     - The fine bench takes the core's large-signal capacitance from two transients at its own corner; the worst hand-over is confirmed by a 5 mV transient.
-     - fine against the sweep: within 0.4% at tt and ff_cold, 0.53% at ss_hot and 0.73% at ss_cold (schematic); fine_tran at ss_cold: least rise 14.6 MHz across the s1-to-s2 hand-over and 15.4 MHz over s1's entry (whole IP, 5 mV steps, ss_cold, schematic)
+     - The fine bench takes the core's large-signal capacitance from three transients at its own corner (vg1 80 mV and 200 mV above threshold, and mid-band); the worst hand-over is confirmed by a 5 mV transient.
+     - fine against the sweep, on the drawn core with three calibration points and both on the trapezoidal rule: -0.33% tt, -0.23% ss_hot, -0.41% ss_cold, -0.46% ff_cold (`signoff sim` of each, then meas/fine_post.py --sweep); fine_tran at ss_cold: least rise 14.6 MHz across the s1-to-s2 hand-over and 15.4 MHz over s1's entry (whole IP, 5 mV steps, ss_cold, schematic)
    * - R-9
      - CI takes 220 CPU-minutes, where a 2-core machine has 120 minutes, and the extracted core is still to be added.
      - high
-     - Candidate cuts measured before they were made: the idle divider's thermal nodes off in the sweep, the top bench from 90 to 71 ns; shorter sweep levels failed the settle check.
-     - open in signoff/pending (ci_budget): two CI runs took 232 and 215 CPU-minutes (user and system time, 31 to 34 min on 8 cores), against 150; the sweep's runs are the bulk (doc/ci_time.md, README)
+     - Candidate cuts measured before they were made: the idle divider's thermal nodes off in the sweep, the top bench from 90 to 71 ns, the trapezoidal rule in sweep, top, startup and fine (more accurate and a sixth to a half faster), the sweep's first level from 12 to 8 ns, the divider fault caught at tt alone; shorter sweep levels failed the settle check, with the core's gate line at 100 or 200 uA, because the segmenter's gate drives settle slowly.
+     - open in signoff/pending (ci_budget): the CI run of c38091d took 199 CPU-minutes (26 min 31 s on 8 cores, about 100 minutes on 2), against 150; the two before took 232 and 215; the sweep's 14 runs are 107 of the run folders' 198 minutes (doc/ci_time.md, README)
    * - R-10
      - kf_buf's internal 26 GHz nets carry no wire load.
      - medium
@@ -153,3 +154,23 @@ or document is wrong.
      - low
      - meas/lvstress.py reads ngspice's own expanded netlist; the same module serves div_idle, divider, sweep and top.
      - div_idle figures equal on the same netlist (1.34899 V, 1.32 V, 1.30234 V), and the device list follows the netlist
+   * - D-1
+     - The startup bench stopped in ngspice ('timestep too small' in B2 or B3) at three corners, and its second and third start-ups began from false operating points (the core's tail node at 15.6 V with en low).
+     - high
+     - The start-up noise is 29 tones of the density that .noise gives (sine sources set no breakpoints), and each start-up follows a reset; the sweep's staircase is a behavioural source for the same reason.
+     - startup at every corner and at the six crossings (CI run; `signoff sim signoff/crossings/kemflux_crossings.toml startup --corner C`)
+   * - D-2
+     - Gear at the benches' 1 ps step read the frequency 0.5% and the swing 1.2% low, which hid a swing of 0.901 V at ff_cold against 0.9 V.
+     - high
+     - The sweep, top, startup and the fine calibration run on the trapezoidal rule (within 0.12% of the halved step); the core's tail trimmed from 100:10 to 96:10.
+     - sweep at tt with gear and the trapezoidal rule at 1 and 0.5 ps (doc/ci_time.md); sweep at every corner (swing_max)
+   * - D-3
+     - B2 and B3 saturate at every peak (internal base-collector voltage about 0.9 V at tt), which the buffer's comments had called soft.
+     - medium
+     - None: the LO, the divider input and the start-up meet their rows with it; lower loads or a lower base bias cost LO margin at ss_hot or the tails' headroom at ss_cold. The benches avoid breakpoints, where it made ngspice fail.
+     - startup at tt with every node saved (doc/failures.md)
+   * - D-4
+     - With B1 mended, the core's enable edge pulled the reference's source 23 to 39 mV below vss, so the replica XMenr (gate at vdd) saw 1.34 V at ff_cold.
+     - medium
+     - The core's en is fed through 5 kohm (about 0.5 ns at XMen's gate): the dip is 3 mV. The enable inverters' nodes in kf_buf still reach about 1.35 V at ff_cold, where vdd itself is 1.32 V.
+     - sweep and top at every corner (lv_channel_max_*, open in signoff/pending)

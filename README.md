@@ -34,52 +34,55 @@ stands in signoff/pending, because no sg13_lv CML /2 toggled at 6.5 GHz at ss_co
 kf_core and kf_seg are simulated from their drawn layout's extraction (Magic's capacitance,
 with each device's fingers merged back, `make extract`); every other block is a schematic
 with junction areas and estimated wire loads. No figure comes from a model. Run: the CI run
-of 2026-12-23 (`bash .ci/run` on a clean clone, which runs `make test`), whose table is left
-in build/signoff/kemflux/spec/table.md; a second CI run on the same design gave the same figures.
+of 2026-12-23 on commit c38091d (`bash .ci/run` on a clean clone, which runs `make test`),
+whose table is left in build/signoff/kemflux/spec/table.md. The transient benches use the
+trapezoidal rule (doc/ci_time.md has why).
 
 | row (specification) | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| f at vtune 0.1 V (coverage_low) | <= 22.5 GHz | 21.47 | 21.58 | 21.53 | 21.33 | met |
-| f at vtune 1.0 V (coverage_high) | >= 25.5 GHz | 26.15 | 25.89 | 25.98 | 26.05 | met |
-| least rise between 50 mV steps (monotonic) | >= 0 MHz | 30.7 | 29.0 | 16.8 | 28.3 | met |
-| tuning gain, largest over smallest (kvco_ratio) | <= 3 | 2.32 | 2.12 | 2.27 | 2.78 | met |
-| core swing, peak differential, in band | 0.4 to 0.9 V | 0.65 to 0.81 | 0.50 to 0.69 | 0.56 to 0.72 | 0.77 to 0.89 | met |
-| mission-mode power (power) | <= 30 mW | 20.6 | | | | met |
-| LO at the mixer, test mode, least of three tunings (function) | >= 300 mV | 507 | 419 | 460 | 561 | met |
-| f_LO / f_div - 128, largest (count) | <= 0.1 | 0.0009 | 0.0040 | 0.0046 | 0.0024 | met |
-| start-up t90, worst tuning (startup) | <= 3 ns | no value | no value | 2.09 | no value | pending |
+| f at vtune 0.1 V (coverage_low) | <= 22.5 GHz | 21.84 | 21.81 | 21.77 | 21.84 | met |
+| f at vtune 1.0 V (coverage_high) | >= 25.5 GHz | 26.57 | 26.18 | 26.25 | 26.66 | met |
+| least rise between 50 mV steps (monotonic) | >= 0 MHz | 28.0 | 21.7 | 13.3 | 26.2 | met |
+| tuning gain, largest over smallest (kvco_ratio) | <= 3 | 2.33 | 2.12 | 2.19 | 2.60 | met |
+| core swing, peak differential, in band | 0.4 to 0.9 V | 0.67 to 0.81 | 0.49 to 0.70 | 0.57 to 0.72 | 0.81 to 0.89 | met |
+| mission-mode power (power) | <= 30 mW | 20.5 | | | | met |
+| LO at the mixer, test mode, least of three tunings (function) | >= 300 mV | 500 | 370 | 448 | 555 | met |
+| f_LO / f_div - 128, largest (count) | <= 0.1 | 0.0013 | 0.0031 | 0.0086 | 0.0039 | met |
+| start-up t90, worst tuning (startup) | <= 3 ns | 1.36 | 1.94 | 1.57 | 1.09 | met |
 | divider ratio, 22/24/26 GHz, vtest 2.375 V | 127.9 to 128.1 | 128.00 | 128.00 | 128.00 | 128.00 | met |
 | HBT Vce, vtest 2.625 V (hbt_vce) | <= 1.5 V | 1.29 to 1.38 over the corners | | | | met |
-| segmenter drivers' phase margin (seg_loop_pm) | >= 60 deg | 78.96 to 82.62 over the corners | | | | met |
-| coverage, monotonic, gain ratio under mismatch (10 samples at tt) | as above | 21.40 to 21.59 / 26.05 to 26.32 GHz; least rise 27.9 MHz; kvco_ratio 1.97 to 2.80 | | | | met |
-| phase noise at 10 MHz, core and tank, Leeson estimate (stretch) | <= -110 dBc/Hz | -111.3 (an estimate) | | | | met (stretch) |
+| segmenter drivers' phase margin (seg_loop_pm) | >= 60 deg | 80.73 | 82.62 | 80.89 | 78.96 | met |
+| coverage, monotonic, gain ratio under mismatch (10 samples at tt) | as above | 21.77 to 21.93 / 26.50 to 26.70 GHz; least rise 23.2 MHz; kvco_ratio 1.87 to 2.78 | | | | met |
+| phase noise at 10 MHz, core and tank, Leeson estimate (stretch) | <= -110 dBc/Hz | -112.2 (an estimate) | | | | met (stretch) |
 | model, counter, reset, route, slack | | not built | | | | pending |
 
-The startup bench stops in ngspice ('timestep too small' in the buffer's HBTs during the
-LO's start) at three corners; the sweep, which holds the same blocks, runs at every corner.
-doc/failures.md has what was tried. The segmenter's own FM noise, stated apart from the
-core's Leeson estimate, is -83.7 dBc/Hz at 10 MHz (an estimate), so the total is set by the
-segmenter; it is printed as a stretch row and gates nothing.
+The startup bench starts the oscillator from a noise current of the density that .noise
+gives across the tank, injected as 29 tones, and takes the later of the core's and the LO's
+t90 at both tuning ends and at the lowest-Q tuning; the lowest-Q point is the latest at
+every corner. The segmenter's own FM noise, stated apart from the core's Leeson estimate, is
+-83.3 dBc/Hz at 10 MHz (an estimate), so the total is set by the segmenter; it is printed as
+a stretch row and gates nothing.
 
-The project's own rows (doc/design_review.rst): B1's input 7.5 to 7.9 fF per side
-(<= 15); segmenter on-level >= 0.92 V and off-level 0.18 V at ff_cold; the pair's Vds and
-Vgd from the en edge at most 1.14 V; least rise over 5 mV steps (.ac) 0.80 MHz at worst,
-1.41 MHz under mismatch; the core's boost loop 0.20 to 0.25 (<= 0.25); the divider's HBT
-tails at least 1.12 mA. Open: lv devices of the divider 1.353 V at ff_cold, and every lv
-device of the IP up to 1.36 V between its gate, drain and source (at ff_cold, the core's
-enable replica at the en edge, with B1 at most 1.17 V since its gates are AC-coupled) and up
-to 1.84 V against the substrate (the tank nodes), against the project's 1.32 V.
+The project's own rows (doc/design_review.rst): B1's input 7.5 to 7.9 fF per side on the
+tank (<= 15); segmenter on-level >= 0.92 V and off-level 0.18 V at ff_cold; the pair's Vds
+and Vgd from the en edge at most 1.14 V in the sweep and 1.13 V in the start-ups; least rise
+over 5 mV steps (.ac) 0.79 MHz at worst, 1.37 MHz under mismatch; the core's boost loop 0.20
+to 0.25 (<= 0.25); the divider's HBT tails at least 1.12 mA. Open, against the project's
+1.32 V: lv devices of the divider 1.353 V at ff_cold; between the gate, drain and source of
+every lv device of the IP 1.16 to 1.24 V at tt and the slow corners but 1.350 V at ff_cold,
+where vdd itself is 1.32 V and the buffer's enable inverter nodes carry the edge; and up to
+1.84 V against the substrate (the tank nodes, which swing above vdd).
 
 The sweep at typical on the drawn core (`make sim` makes it; this one is from the CI
 run's data): frequency, tuning gain, core swing and the three gate drives against vtune.
-At tt the band from 22.5 to 25.5 GHz spans vtune 0.30 to 0.74 V.
+At tt the band from 22.5 to 25.5 GHz spans vtune 0.23 to 0.68 V.
 
 ![sweep at typical](doc/sweep_tt.png)
 
 What is not met or not built yet stands in signoff/pending, which CI prints: the
 Verilog-A model, the test-mode counter with its reset test and flow, two of the four planted
-faults, the startup bench on the drawn core, the voltage rows above, the third HBT /2 (a
-departure), the parts of review findings R-7, R-8 and R-9 still open, with their figures.
+faults, the voltage rows above, the third HBT /2 (a departure), the parts of review findings
+R-7 and R-9 still open, and the crossings' misses, with their figures.
 
 ## Drawn core and segmenter
 
@@ -115,7 +118,7 @@ reference and gate line went to 200 uA.
 
 | cell | area | devices | Magic's wiring capacitance | row |
 |---|---|---|---|---|
-| kf_core | 3487 um2 | 13 | 229 fF | tail current over icore (200 uA), en high: 8.86 to 10.49 (7.5 to 12.5) |
+| kf_core | 3402 um2 | 13 | 226 fF | tail current over icore (200 uA), en high: 8.66 to 10.22 (7.5 to 12.5) |
 | kf_seg | 19937 um2 | 60 | 770 fF | least gate level at vtune 1.0 V: 0.917 to 0.954 V (at least 0.9 V) |
 
 Wiring capacitance of the nets that load the tank and the switch gates, each net's total to
@@ -141,29 +144,30 @@ through cmim caps. Band edges, worst corner, against the specification's 22.5 an
 |---|---|---|---|---|
 | schematic, first circuit (CI run of 2026-12-22) | 21.94 GHz (ss_cold) | 2.5% | 26.26 GHz (ff_cold) | 3.0% |
 | drawn core, merged extraction, with the trim (CI run of 2026-12-23) | 21.58 GHz (ss_hot) | 4.1% | 25.89 GHz (ss_hot) | 1.5% |
-| the same, B1 AC-coupled, 6.0 fF trim (sweep at each corner) | 21.74 GHz (ff_cold) | 3.4% | 26.04 GHz (ss_hot) | 2.1% |
+| the same, B1 AC-coupled, 6.0 fF trim (sweep at each corner, gear) | 21.74 GHz (ff_cold) | 3.4% | 26.04 GHz (ss_hot) | 2.1% |
+| the same, 200 uA gate line, 96:10 tail, trapezoidal rule (CI run of 2026-12-23, c38091d) | 21.84 GHz (ff_cold) | 2.9% | 26.18 GHz (ss_hot) | 2.7% |
 
 ## CI time
 
-Two CI runs of 2026-12-23 (`bash .ci/run` on a clean clone, 8 cores, `make test`) took 33 min
-43 s and 31 min 31 s of wall time, and 232 and 215 CPU-minutes (user and system time of the
-whole run); for part of each the crossings ran beside it at low priority. On a 2-core
-machine that is about 108 to 116 minutes of simulation, against CI's 120-minute limit, and over the 150 CPU-minutes the
-design review asked for (R-9, in signoff/pending as ci_budget). Each bench's runs, from the
-run folders' times in the first of those runs (runs share the cores, so a run's wall time
-grows with the load):
+The CI run of 2026-12-23 on commit c38091d (`bash .ci/run` on a clean clone, 8 cores, `make
+test`, nothing else running) took 26 min 31 s of wall time and 199 CPU-minutes (user and
+system time of the whole run; the two runs before the cuts recorded in doc/ci_time.md took 232 and 215). On a
+2-core machine that is about 100 minutes of simulation, within CI's 120-minute limit, but
+over the 150 CPU-minutes the design review asked for (R-9, in signoff/pending as
+ci_budget). Each bench's runs, from the run folders' times (runs share the cores, so a run's
+wall time grows with the load; their sum is 198 minutes):
 
-| bench | runs | each (min) | sum (min) |
-|---|---|---|---|
-| sweep (4 corners, 10 mismatch samples) | 14 | 9.1 to 16.2 | 148 |
-| top | 4 | 9.3 to 15.3 | 48 |
-| fine (4 corners, 10 samples) | 14 | 1.4 to 1.8 | 21 |
-| divider | 20 | 0.6 to 1.1 | 14 |
-| startup | 4 | 2.6 to 3.7 | 13 |
-| divider fault (planted, 12 reruns) | 12 | 0.5 to 0.8 | 8 |
-| div_idle | 4 | 0.8 to 1.3 | 4 |
-| noise | 1 | 2.7 | 3 |
-| seg_dc, seg_loop, buf_cin, boost_loop, kf_core.toml | 26 | under 0.1 | under 1 |
+| bench | runs | each (min) | sum (min) | 2-core share (min) |
+|---|---|---|---|---|
+| sweep (4 corners, 10 mismatch samples) | 14 | 6.1 to 10.1 | 107 | 54 |
+| top | 4 | 5.4 to 9.9 | 29 | 15 |
+| fine (4 corners, 10 samples) | 14 | 1.6 to 2.0 | 25 | 12 |
+| divider | 20 | 0.7 to 1.4 | 17 | 9 |
+| startup | 4 | 2.1 to 3.4 | 11 | 5 |
+| div_idle | 4 | 1.0 to 1.6 | 5 | 3 |
+| noise | 1 | 3.1 | 3 | 2 |
+| divider fault (planted, one rerun at tt) | 1 | 0.6 | 0.6 | 0.3 |
+| seg_dc, seg_loop, buf_cin, boost_loop, kf_core.toml | 26 | under 0.2 | under 1 | under 1 |
 
 The cuts measured before they were made, and those dropped, are in doc/ci_time.md.
 buf_tran, bias_dc and fine_tran carry no row and are run by hand (`make bench B=buf_tran`).

@@ -124,3 +124,14 @@ that passes at both corners.
 | p_mw | 20.80 | 20.80 | 15.19 | none |
 | settle_max_pct | 0.024 | 0.040 | 0.014 | fails (0.055) |
 | CPU s | 545 | 480 | 528 | 556 |
+
+## The CI run after these cuts
+
+The CI run of 2026-12-23 on commit c38091d (clean clone, 8 cores, nothing else running)
+took 199 CPU-minutes and 26 min 31 s of wall time, against 232 and 215 before. The run
+folders add up to 198 minutes: the sweep 107 (14 runs, 6.1 to 10.1 min each), top 29, fine
+25 (a third calibration transient came in), divider 17, startup 11, div_idle 5, noise 3,
+and the planted divider fault 0.6 (one rerun at tt, where it had been twelve). The 150
+CPU-minutes are not reached; on a 2-core machine the run is about 100 minutes of
+simulation, inside the 120-minute limit. The next cut in reach is the segmenter's settling
+after a tuning step, which holds the sweep's levels at 4 ns.

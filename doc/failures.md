@@ -633,3 +633,34 @@ it (2.67 GHz read where 1.63 GHz was due). The divider keeps three HBT /2 and fo
   ff_cold: least rs -38.7 mV before 3 ns, +25 mV after). At ff_cold vdd is itself 1.32 V, so
   any device with its gate at vdd and its source or drain at vss meets the row with no margin.
   B1 had hidden this term. It lies in kf_core, which is drawn, and was not changed here.
+- Not tried: the damping resistor spends tank Q (and phase noise) to hold the swing, where a
+  lower tail current would do it with less power. The tail was later trimmed to 96:10 for
+  the trapezoidal rule's swing (below) with the resistor kept; taking it out for a lower
+  tail still needs its sweep at every corner, because it also narrows the swing's spread
+  across the band.
+
+## Gear's damping hid a swing above 0.9 V at ff_cold
+- Seen: the sweep under the trapezoidal rule (same 1 ps step) read the largest in-band swing
+  at ff_cold as 0.901 V (first circuit's 100:5 tail, then 0.9013 V with B1 coupled and the
+  200 uA gate line), where gear had read 0.8947 V. At tt, gear at 1 ps read the frequency
+  0.5% and the swing 1.2% low against gear at 0.5 ps and the trapezoidal rule at 0.5 ps,
+  which agree with the trapezoidal rule at 1 ps within 0.12% (doc/ci_time.md).
+- Cause: gear's numerical damping at about 40 steps a period takes energy out of the tank
+  like a loss, so the swing window had been centred on figures 1% low.
+- Fix: the sweep, top, startup and the fine bench's calibration transients use the
+  trapezoidal rule, and the core's tail went from 100:10 to 96:10 (1.92 mA; 24 fingers in
+  each of the four blocks, so the array stays symmetric about the reference). The sweep then
+  read 0.8853 V at ff_cold and a least swing of 0.4905 V at ss_hot.
+
+## The core's enable edge pulled the reference's source below vss
+- Seen: with B1 no longer the worst term, the sweep's lv_channel_max at ff_cold was the
+  always-on replica XMenr, gate at vdd (1.32 V) against its drain rs, which dipped 39 mV
+  below vss at the en edge (23 mV with the 200 uA gate line): 1.343 V.
+- Cause: the bench's en edge (50 ps through 1 kohm) turned XMen on at once; xs fell 0.5 V in
+  0.1 ns and XMtail's channel charge pulled the gate line, and through XMref the node rs,
+  down.
+- Fix: the top cell feeds the core's en through 5 kohm of rppd, an edge of about 0.5 ns at
+  XMen's gate; rs then dips 3 mV (a 6 ns run of the sweep deck at ff_cold). The row stays
+  open at ff_cold, where vdd itself is 1.32 V: the buffer's enable inverter nodes (enb, ens),
+  held at a rail, carry a few tens of millivolts of the edge and of the tail switches'
+  ripple (1.350 V at ff_cold in the sweep).

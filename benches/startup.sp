@@ -41,7 +41,7 @@ xseg  vtune vg1 vg2 vg3 iseg vdd 0 kf_seg
 xcore p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore enc vdd 0 kf_core
 XRenc en enc 0 rppd w=0.5u l=9.3u b=0
 xtank p n vdd s1a s1b s2a s2b s3a s3b 0 kf_tank
-xbuf  p n lop lon divp divn ibuf en vdd 0 kf_buf
+xbuf  p n lop lon divp divn ibuf enc vdd 0 kf_buf
 xdiv  divp divn div_out idiv vtest vdd 0 kf_div
 XCtrim p n cap_cmim w=1.95u l=1.95u
 xcw_p p 0 cparasitic c=3f

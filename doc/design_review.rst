@@ -172,5 +172,5 @@ or document is wrong.
    * - D-4
      - With B1 mended, the core's enable edge pulled the reference's source 23 to 39 mV below vss, so the replica XMenr (gate at vdd) saw 1.34 V at ff_cold.
      - medium
-     - The core's en is fed through 5 kohm (about 0.5 ns at XMen's gate): the dip is 3 mV. The enable inverters' nodes in kf_buf still reach about 1.35 V at ff_cold, where vdd itself is 1.32 V.
+     - The core's and the buffer's en are fed through 5 kohm (about 0.5 ns at XMen's gate): the dip is 3 mV, and the buffer's first enable inverter no longer overshoots. The second inverter's output ens, which drives the tail switches, still carries about 25 mV of their ripple above vdd at ff_cold, where vdd itself is 1.32 V.
      - sweep and top at every corner (lv_channel_max_*, open in signoff/pending)

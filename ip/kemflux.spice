@@ -14,12 +14,13 @@
 xbias ibias en test_en icore ibuf iseg idiv vdd vss kf_bias
 xseg  vtune vg1 vg2 vg3 iseg vdd vss kf_seg
 xcore p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore enc vdd vss kf_core
-* core enable through 5 kohm: with XMen's ~90 fF of gate, an edge of about 0.5 ns. A fast
-* edge drops xs at once and pulled the reference's source rs 23 mV below vss (ff_cold), so
-* that the replica XMenr, gate at vdd, saw 1.34 V from gate to drain
+* core and buffer enable through 5 kohm: with XMen's ~90 fF of gate, an edge of about
+* 0.5 ns. A fast edge drops xs at once and pulled the reference's source rs 23 mV below vss
+* (ff_cold), so that the replica XMenr, gate at vdd, saw 1.34 V from gate to drain; in the
+* buffer it kicked the first enable inverter's output 30 mV above vdd through its Cgd
 XRenc en enc vss rppd w=0.5u l=9.3u b=0
 xtank p n vdd s1a s1b s2a s2b s3a s3b vss kf_tank
-xbuf  p n lop lon divp divn ibuf en vdd vss kf_buf
+xbuf  p n lop lon divp divn ibuf enc vdd vss kf_buf
 xdiv  divp divn div_out idiv vtest vdd vss kf_div selft={selft}
 * tank trim: 6.0 fF across p/n (kit MIM). The drawn core's extraction puts less capacitance
 * on p/n than the schematic's per-device estimate, and B1 loads p/n through its coupling caps

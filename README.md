@@ -95,7 +95,7 @@ tracks below and a substrate or well tie along its whole length; Metal3 channels
 the rows join the tracks of a net, and the ports are labelled on them.
 
 - kf_core, from the bottom: the boost mirror (XMpb, XMpo interdigitated), the tail mirror
-  in two rows of 25-finger blocks with five of the reference's ten fingers and one of XMcap's
+  in two rows of 24-finger blocks with five of the reference's ten fingers and one of XMcap's
   two in the middle of each row, the enable switch (under the mirror) with its replica XMenr and XMrb, the pair, and the three switches (s1 nearest
   the pair, each centred on the cell's axis with its a side to the left and its b side to
   the right). The pair is two rows, each one active whose fingers run ABBA... with a dummy

@@ -660,7 +660,12 @@ it (2.67 GHz read where 1.63 GHz was due). The divider keeps three HBT /2 and fo
   0.1 ns and XMtail's channel charge pulled the gate line, and through XMref the node rs,
   down.
 - Fix: the top cell feeds the core's en through 5 kohm of rppd, an edge of about 0.5 ns at
-  XMen's gate; rs then dips 3 mV (a 6 ns run of the sweep deck at ff_cold). The row stays
-  open at ff_cold, where vdd itself is 1.32 V: the buffer's enable inverter nodes (enb, ens),
-  held at a rail, carry a few tens of millivolts of the edge and of the tail switches'
-  ripple (1.350 V at ff_cold in the sweep).
+  XMen's gate; rs then dips 3 mV (a 6 ns run of the sweep deck at ff_cold). The next term
+  was the buffer's first enable inverter, whose output enb the fast en edge kicked 30 to 37
+  mV above vdd through its gate-drain capacitance at every corner (1.350 V at ff_cold in the
+  CI run of c38091d), so the buffer's en comes from the same slowed node. The sweep at
+  ff_cold then reads 1.3456 V, from ens, the inverter that drives the buffer's tail switches:
+  they couple the tails' ripple back onto it. startup at ss_hot went from 1.94 to 2.01 ns.
+- Open: at ff_cold vdd is itself 1.32 V, so a node held at a rail meets the row with no
+  margin, and ens carries about 25 mV of ripple. A decoupling MIM on ens would halve it,
+  not remove it.

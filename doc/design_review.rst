@@ -158,7 +158,7 @@ or document is wrong.
      - The startup bench stopped in ngspice ('timestep too small' in B2 or B3) at three corners, and its second and third start-ups began from false operating points (the core's tail node at 15.6 V with en low).
      - high
      - The start-up noise is 29 tones of the density that .noise gives (sine sources set no breakpoints), and each start-up follows a reset; the sweep's staircase is a behavioural source for the same reason.
-     - startup at every corner and at the six crossings (CI run; `signoff sim signoff/crossings/kemflux_crossings.toml startup --corner C`)
+     - startup at every corner (CI run) and at the six crossings (make crossings: t90 1.17 to 1.55 ns)
    * - D-2
      - Gear at the benches' 1 ps step read the frequency 0.5% and the swing 1.2% low, which hid a swing of 0.901 V at ff_cold against 0.9 V.
      - high

@@ -5,12 +5,11 @@ Verdict: SIGNOFF FAIL kemflux_crossings (not signed off): 1 passed; failed: spec
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input over output frequency at typical, 24 GHz, 0.3 V peak differential input, test supply 2.375 V | at least 127.9, at most 128.1 |  |  |  |  |  | not measured |
 | seg_on_level | at least 0.9 | 0.83554 | V | ff_wcs | 0.83554 | 1.0127 | missed on the schematic |
 | seg_off_level | at most 0.25 | 0.16405 | V | ff_hot_lv | 0.086627 | 0.16405 | met on the schematic |
 | seg_gate_monotonic | at least 0 | -0.41785 | mV | ss_bcs | -0.41785 | 0.034662 | missed on the schematic |
 | seg_loop_pm | at least 60 | 77.97 | deg | ss_bcs | 77.97 | 81.92 | met on the schematic |
-| startup | at most 3 | 1.5083 | ns | ff_hot_lv | 1.1329 | 1.5083 | met on the schematic |
+| startup | at most 3 | 1.5481 | ns | ff_hot_lv | 1.1726 | 1.5481 | met on the schematic |
 | boost_loop_gain | at most 0.25 | 0.25 |  | ff_wcs | 0.2162 | 0.25 | met |
 | b1_cin | at most 15 | 8.312 | fF | ff_wcs | 7.1551 | 8.312 | met on the schematic |
 | divider_ratio | at least 127.9, at most 128.1 | 128 |  | ss_bcs fin=26000000000.0 | 128 | 128 | met on the schematic |

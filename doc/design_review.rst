@@ -28,12 +28,12 @@ or document is wrong.
      - The planned couplings (K 0.33/0.25/0.18) tune only 1.15 to 1.17x once losses and the off-state reflection are solved at the oscillation frequency; the band needs at least 1.19x.
      - high
      - K 0.43/0.32/0.24, L1 1.0 nH, range solved with every loss in. On the drawn core a MIM across p/n (XCtrim) gives back the capacitance that the schematic's per-device estimate had, and, since B1 is coupled through its own caps, what B1 no longer loads. It is 6.0 fF.
-     - sweep at every corner on the drawn core (CI run of c38091d: B1 coupled, 6.0 fF trim, trapezoidal rule): f(0.1 V) 21.77 to 21.84 GHz, f(1.0 V) 26.18 to 26.66 GHz; under mismatch (10 samples at tt) 21.77 to 21.93 and 26.50 to 26.70 GHz
+     - sweep at every corner on the drawn core (CI run of 466b0c7: B1 coupled, 6.0 fF trim, trapezoidal rule): f(0.1 V) 21.77 to 21.84 GHz, f(1.0 V) 26.18 to 26.66 GHz; under mismatch (10 samples at tt) 21.77 to 21.93 and 26.50 to 26.70 GHz
    * - DR-2
      - Linear gate ramps across the windows give a tuning-gain ratio of 9 to 47, and each secondary's entry lowers f by 3 to 10 MHz.
      - high
      - Gate drives referenced to a replica of the switch threshold (shunt-feedback drivers whose NMOS has the switch's L), windows overlapping, s1's window starting below 0.1 V.
-     - sweep at every corner: kvco_ratio 2.12 to 2.60 over the four corners on the drawn core, 1.87 to 2.78 in 10 mismatch samples at tt (CI run of c38091d); fine at every corner and under mismatch (5 mV steps)
+     - sweep at every corner: kvco_ratio 2.11 to 2.60 over the four corners on the drawn core, 1.87 to 2.77 in 10 mismatch samples at tt (CI run of 466b0c7); fine at every corner and under mismatch (5 mV steps)
    * - DR-3
      - The model's f = 1/(2 pi sqrt(L C)) misses by 3 to 7%.
      - high
@@ -63,12 +63,12 @@ or document is wrong.
      - Start-up is set by re-biasing a large tail gate; a fixed mid vtune misses the lowest-Q point.
      - high
      - Tail gate biased while vdd is up, en on a series switch (now under the mirror, R-3), the gate line driven from a 200 uA reference so that it recovers from the enable edge in about half the time; the bench finds the lowest-Q tuning at its own corner.
-     - startup at every corner on the drawn core (CI run of c38091d): t90 1.36 ns tt, 1.94 ns ss_hot, 1.57 ns ss_cold, 1.09 ns ff_cold, at the lowest-Q tuning; with a 0.5 ns edge on the core's en
+     - startup at every corner on the drawn core (CI run of 466b0c7): t90 1.40 ns tt, 2.01 ns ss_hot, 1.95 ns ss_cold, 1.13 ns ff_cold, with a 0.5 ns edge on the core's and the buffer's en
    * - DR-9
      - A level shift referenced to vtest, and sg13_lv gates seeing about 2 V with vtest up.
      - high
      - kf_lvl AC-coupled and re-biased from vdd; sg13_hv wherever a MOS can see more than 1.32 V.
-     - div_idle (idle_hbt_vce, idle_lv_max), sweep and top (every sg13_lv device of the IP), CI run of c38091d: between gate, drain and source 1.16 to 1.24 V at tt, ss_hot and ss_cold (B1 mended, D-4), 1.350 V at ff_cold (the buffer's enable inverter nodes, where vdd is itself 1.32 V); with the bulk 1.56 to 1.84 V (tank nodes): both open in signoff/pending; the divider alone 1.353 V at ff_cold, open
+     - div_idle (idle_hbt_vce, idle_lv_max), sweep and top (every sg13_lv device of the IP), CI run of 466b0c7: between gate, drain and source 1.16 to 1.23 V at tt, ss_hot and ss_cold (B1 mended, D-4), 1.346 V at ff_cold (the buffer's enable line ens, where vdd is itself 1.32 V); with the bulk 1.56 to 1.84 V (tank nodes): both open in signoff/pending; the divider alone 1.353 V at ff_cold, open
    * - DR-10
      - HBT self-heating stalls ngspice at zero current or cold.
      - medium
@@ -103,7 +103,7 @@ or document is wrong.
      - The LO at the mixer reaches 90% of its swing 2.65 to 4.4 ns after en, because the buffer's tail gates were pulled to vss with en low.
      - high
      - The buffer's tail gate line stays biased while vdd is up, with en on series switches; startup.t90_ns is the later of the core's and the LO's.
-     - startup at every corner, both tuning ends and the lowest-Q point, on the drawn core (CI run of c38091d, 200 uA gate line): t90_ns 1.36 ns tt, 1.94 ns ss_hot, 1.57 ns ss_cold, 1.09 ns ff_cold
+     - startup at every corner, both tuning ends and the lowest-Q point, on the drawn core (CI run of 466b0c7, 200 uA gate line): t90_ns 1.40 ns tt, 2.01 ns ss_hot, 1.95 ns ss_cold, 1.13 ns ff_cold
    * - R-2
      - The segmenter benches fed iseg as about 115 uA, against 100 uA in the IP, so every segmenter row was judged on the wrong trajectory.
      - medium
@@ -113,7 +113,7 @@ or document is wrong.
      - After enable the swing overshoots to 1.3x and the pair sees up to 1.61 V, read only after 12 ns.
      - high
      - The core's enable switch under the tail mirror with a replica under the reference; the pair's Vds and Vgd read from the en edge on; every sg13_lv device's largest voltage printed by sweep and top.
-     - sweep and startup at every corner (core_vds_max, core_vds_max_startup), CI run of c38091d: pair Vds or Vgd 1.10 to 1.14 V in the sweep and 1.08 to 1.13 V in the start-ups on the drawn core; between gate, drain and source of every lv device 1.16 to 1.24 V at tt and the slow corners, 1.350 V at ff_cold (D-4); with the bulk 1.56 to 1.84 V (tank nodes): both open in signoff/pending; the divider alone 1.353 V at ff_cold, open
+     - sweep and startup at every corner (core_vds_max, core_vds_max_startup), CI run of 466b0c7: pair Vds or Vgd 1.09 to 1.13 V in the sweep and 1.07 to 1.12 V in the start-ups on the drawn core; between gate, drain and source of every lv device 1.16 to 1.23 V at tt and the slow corners, 1.346 V at ff_cold (D-4); with the bulk 1.56 to 1.84 V (tank nodes): both open in signoff/pending; the divider alone 1.353 V at ff_cold, open
    * - R-4
      - The divider's hv reference starves at the slow corners, so the HBT tails carry 0.63 mA at ss_cold.
      - medium
@@ -128,7 +128,7 @@ or document is wrong.
      - The segmenter's gate noise is converted to FM and lies about 20 dB above the core's Leeson estimate, which also took f0 from the core-off tank.
      - medium
      - The noise bench adds the segmenter's FM term at the worst of both tuning ends and the lowest-Q point, with f0, Q and Rp at the running frequency.
-     - noise at tt: estimates on the drawn core (CI run of c38091d): pn_10m_dbc -112.2, pn_seg_10m_dbc -83.3, pn_total_10m_dbc -83.3 dBc/Hz; the segmenter's FM term dominates and is not yet reduced
+     - noise at tt: estimates on the drawn core (CI run of 466b0c7): pn_10m_dbc -112.2, pn_seg_10m_dbc -83.3, pn_total_10m_dbc -83.3 dBc/Hz; the segmenter's FM term dominates and is not yet reduced
    * - R-7
      - The band's top falls on the s2-to-s3 hand-over, and a third of the tuning range tunes above the band.
      - medium
@@ -143,7 +143,7 @@ or document is wrong.
      - CI takes 220 CPU-minutes, where a 2-core machine has 120 minutes, and the extracted core is still to be added.
      - high
      - Candidate cuts measured before they were made: the idle divider's thermal nodes off in the sweep, the top bench from 90 to 71 ns, the trapezoidal rule in sweep, top, startup and fine (more accurate and a sixth to a half faster), the sweep's first level from 12 to 8 ns, the divider fault caught at tt alone; shorter sweep levels failed the settle check, with the core's gate line at 100 or 200 uA, because the segmenter's gate drives settle slowly.
-     - open in signoff/pending (ci_budget): the CI run of c38091d took 199 CPU-minutes (26 min 31 s on 8 cores, about 100 minutes on 2), against 150; the two before took 232 and 215; the sweep's 14 runs are 107 of the run folders' 198 minutes (doc/ci_time.md, README)
+     - open in signoff/pending (ci_budget): the CI run of 466b0c7 took 169 CPU-minutes (22 min 36 s on 8 cores, about 85 minutes on 2), against 150; earlier runs took 232, 215 and 199; the sweep's 14 runs are 92 of the run folders' 168 minutes (doc/ci_time.md, README)
    * - R-10
      - kf_buf's internal 26 GHz nets carry no wire load.
      - medium

@@ -34,7 +34,7 @@ stands in signoff/pending, because no sg13_lv CML /2 toggled at 6.5 GHz at ss_co
 kf_core and kf_seg are simulated from their drawn layout's extraction (Magic's capacitance,
 with each device's fingers merged back, `make extract`); every other block is a schematic
 with junction areas and estimated wire loads. No figure comes from a model. Run: the CI run
-of 2026-12-23 on commit c38091d (`bash .ci/run` on a clean clone, which runs `make test`),
+of 2026-12-23 on commit 466b0c7 (`bash .ci/run` on a clean clone, which runs `make test`),
 whose table is left in build/signoff/kemflux/spec/table.md. The transient benches use the
 trapezoidal rule (doc/ci_time.md has why).
 
@@ -42,36 +42,36 @@ trapezoidal rule (doc/ci_time.md has why).
 |---|---|---|---|---|---|---|
 | f at vtune 0.1 V (coverage_low) | <= 22.5 GHz | 21.84 | 21.81 | 21.77 | 21.84 | met |
 | f at vtune 1.0 V (coverage_high) | >= 25.5 GHz | 26.57 | 26.18 | 26.25 | 26.66 | met |
-| least rise between 50 mV steps (monotonic) | >= 0 MHz | 28.0 | 21.7 | 13.3 | 26.2 | met |
-| tuning gain, largest over smallest (kvco_ratio) | <= 3 | 2.33 | 2.12 | 2.19 | 2.60 | met |
-| core swing, peak differential, in band | 0.4 to 0.9 V | 0.67 to 0.81 | 0.49 to 0.70 | 0.57 to 0.72 | 0.81 to 0.89 | met |
+| least rise between 50 mV steps (monotonic) | >= 0 MHz | 28.0 | 21.7 | 13.4 | 26.1 | met |
+| tuning gain, largest over smallest (kvco_ratio) | <= 3 | 2.33 | 2.11 | 2.19 | 2.60 | met |
+| core swing, peak differential, in band | 0.4 to 0.9 V | 0.67 to 0.81 | 0.49 to 0.69 | 0.57 to 0.72 | 0.81 to 0.89 | met |
 | mission-mode power (power) | <= 30 mW | 20.5 | | | | met |
 | LO at the mixer, test mode, least of three tunings (function) | >= 300 mV | 500 | 370 | 448 | 555 | met |
-| f_LO / f_div - 128, largest (count) | <= 0.1 | 0.0013 | 0.0031 | 0.0086 | 0.0039 | met |
-| start-up t90, worst tuning (startup) | <= 3 ns | 1.36 | 1.94 | 1.57 | 1.09 | met |
+| f_LO / f_div - 128, largest (count) | <= 0.1 | 0.0017 | 0.0031 | 0.0092 | 0.0016 | met |
+| start-up t90, worst tuning (startup) | <= 3 ns | 1.40 | 2.01 | 1.95 | 1.13 | met |
 | divider ratio, 22/24/26 GHz, vtest 2.375 V | 127.9 to 128.1 | 128.00 | 128.00 | 128.00 | 128.00 | met |
 | HBT Vce, vtest 2.625 V (hbt_vce) | <= 1.5 V | 1.29 to 1.38 over the corners | | | | met |
 | segmenter drivers' phase margin (seg_loop_pm) | >= 60 deg | 80.73 | 82.62 | 80.89 | 78.96 | met |
-| coverage, monotonic, gain ratio under mismatch (10 samples at tt) | as above | 21.77 to 21.93 / 26.50 to 26.70 GHz; least rise 23.2 MHz; kvco_ratio 1.87 to 2.78 | | | | met |
+| coverage, monotonic, gain ratio under mismatch (10 samples at tt) | as above | 21.77 to 21.93 / 26.50 to 26.70 GHz; least rise 23.4 MHz; kvco_ratio 1.87 to 2.77 | | | | met |
 | phase noise at 10 MHz, core and tank, Leeson estimate (stretch) | <= -110 dBc/Hz | -112.2 (an estimate) | | | | met (stretch) |
 | model, counter, reset, route, slack | | not built | | | | pending |
 
 The startup bench starts the oscillator from a noise current of the density that .noise
 gives across the tank, injected as 29 tones, and takes the later of the core's and the LO's
 t90 at both tuning ends and at the lowest-Q tuning; the lowest-Q point is the latest at
-every corner. The segmenter's own FM noise, stated apart from the core's Leeson estimate, is
+every corner but ss_cold, where the LO at vtune 1.0 V is. The segmenter's own FM noise, stated apart from the core's Leeson estimate, is
 -83.3 dBc/Hz at 10 MHz (an estimate), so the total is set by the segmenter; it is printed as
 a stretch row and gates nothing.
 
 The project's own rows (doc/design_review.rst): B1's input 7.5 to 7.9 fF per side on the
 tank (<= 15); segmenter on-level >= 0.92 V and off-level 0.18 V at ff_cold; the pair's Vds
-and Vgd from the en edge at most 1.14 V in the sweep and 1.13 V in the start-ups; least rise
+and Vgd from the en edge at most 1.14 V in the sweep and 1.12 V in the start-ups; least rise
 over 5 mV steps (.ac) 0.79 MHz at worst, 1.37 MHz under mismatch; the core's boost loop 0.20
 to 0.25 (<= 0.25); the divider's HBT tails at least 1.12 mA. Open, against the project's
 1.32 V: lv devices of the divider 1.353 V at ff_cold; between the gate, drain and source of
-every lv device of the IP 1.16 to 1.24 V at tt and the slow corners but 1.350 V at ff_cold,
-where vdd itself is 1.32 V and the buffer's enable inverter nodes carry the edge; and up to
-1.84 V against the substrate (the tank nodes, which swing above vdd).
+every lv device of the IP 1.16 to 1.23 V at tt and the slow corners but 1.346 V at ff_cold,
+where vdd itself is 1.32 V and the buffer's enable line ens carries its tail switches'
+ripple; and up to 1.84 V against the substrate (the tank nodes, which swing above vdd).
 
 The sweep at typical on the drawn core (`make sim` makes it; this one is from the CI
 run's data): frequency, tuning gain, core swing and the three gate drives against vtune.
@@ -145,28 +145,29 @@ through cmim caps. Band edges, worst corner, against the specification's 22.5 an
 | schematic, first circuit (CI run of 2026-12-22) | 21.94 GHz (ss_cold) | 2.5% | 26.26 GHz (ff_cold) | 3.0% |
 | drawn core, merged extraction, with the trim (CI run of 2026-12-23) | 21.58 GHz (ss_hot) | 4.1% | 25.89 GHz (ss_hot) | 1.5% |
 | the same, B1 AC-coupled, 6.0 fF trim (sweep at each corner, gear) | 21.74 GHz (ff_cold) | 3.4% | 26.04 GHz (ss_hot) | 2.1% |
-| the same, 200 uA gate line, 96:10 tail, trapezoidal rule (CI run of 2026-12-23, c38091d) | 21.84 GHz (ff_cold) | 2.9% | 26.18 GHz (ss_hot) | 2.7% |
+| the same, 200 uA gate line, 96:10 tail, trapezoidal rule (CI run of 2026-12-23, 466b0c7) | 21.84 GHz (ff_cold) | 2.9% | 26.18 GHz (ss_hot) | 2.7% |
 
 ## CI time
 
-The CI run of 2026-12-23 on commit c38091d (`bash .ci/run` on a clean clone, 8 cores, `make
-test`, nothing else running) took 26 min 31 s of wall time and 199 CPU-minutes (user and
-system time of the whole run; the two runs before the cuts recorded in doc/ci_time.md took 232 and 215). On a
-2-core machine that is about 100 minutes of simulation, within CI's 120-minute limit, but
+The CI run of 2026-12-23 on commit 466b0c7 (`bash .ci/run` on a clean clone, 8 cores, `make
+test`, nothing else running) took 22 min 36 s of wall time and 169 CPU-minutes (user and
+system time of the whole run). The runs before the cuts recorded in doc/ci_time.md took
+232 and 215, and the one on c38091d, before the fine bench's tracked scan, 199. On a 2-core
+machine 169 CPU-minutes is about 85 minutes of simulation, within CI's 120-minute limit, but
 over the 150 CPU-minutes the design review asked for (R-9, in signoff/pending as
 ci_budget). Each bench's runs, from the run folders' times (runs share the cores, so a run's
-wall time grows with the load; their sum is 198 minutes):
+wall time grows with the load; their sum is 168 minutes):
 
 | bench | runs | each (min) | sum (min) | 2-core share (min) |
 |---|---|---|---|---|
-| sweep (4 corners, 10 mismatch samples) | 14 | 6.1 to 10.1 | 107 | 54 |
-| top | 4 | 5.4 to 9.9 | 29 | 15 |
-| fine (4 corners, 10 samples) | 14 | 1.6 to 2.0 | 25 | 12 |
-| divider | 20 | 0.7 to 1.4 | 17 | 9 |
-| startup | 4 | 2.1 to 3.4 | 11 | 5 |
-| div_idle | 4 | 1.0 to 1.6 | 5 | 3 |
-| noise | 1 | 3.1 | 3 | 2 |
-| divider fault (planted, one rerun at tt) | 1 | 0.6 | 0.6 | 0.3 |
+| sweep (4 corners, 10 mismatch samples) | 14 | 6.0 to 9.6 | 92 | 46 |
+| top | 4 | 5.4 to 9.0 | 28 | 14 |
+| fine (4 corners, 10 samples) | 14 | 1.2 to 1.5 | 18 | 9 |
+| divider | 20 | 0.5 to 1.0 | 14 | 7 |
+| startup | 4 | 1.8 to 2.7 | 9 | 4 |
+| div_idle | 4 | 0.8 to 1.4 | 4 | 2 |
+| noise | 1 | 2.5 | 2.5 | 1 |
+| divider fault (planted, one rerun at tt) | 1 | 0.5 | 0.5 | 0.3 |
 | seg_dc, seg_loop, buf_cin, boost_loop, kf_core.toml | 26 | under 0.2 | under 1 | under 1 |
 
 The cuts measured before they were made, and those dropped, are in doc/ci_time.md.

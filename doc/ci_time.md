@@ -135,3 +135,11 @@ and the planted divider fault 0.6 (one rerun at tt, where it had been twelve). T
 CPU-minutes are not reached; on a 2-core machine the run is about 100 minutes of
 simulation, inside the 120-minute limit. The next cut in reach is the segmenter's settling
 after a tuning step, which holds the sweep's levels at 4 ns.
+
+The fine bench's coarse scan was then narrowed to +-300 MHz around the previous point's
+zero (the whole range at the first point or where that finds none): the fine curves at tt
+and ss_cold were identical to the CI run's to the last digit, in 79 and 85 CPU s. The CI run
+on commit 466b0c7, with that and the buffer's enable slowed, took 169 CPU-minutes and 22 min
+36 s of wall time (run folders: sweep 92, top 28, fine 18, divider 14, startup 9, div_idle 4,
+noise 2.5, the divider fault 0.5). That is about 85 minutes on a 2-core machine, still over
+the 150 CPU-minutes asked.

@@ -133,7 +133,8 @@ if vcals[0] > vcals[1] - 0.05
 end
 * ---- 2. the oscillator at each calibration point. A reset follows each transient, because
 * the next operating point can otherwise converge to a false state. The three are written
-* out, not looped: a reset inside a foreach corrupted the loop's variable (ngspice crashed).
+* out, not looped: in one run the foreach's loop variable came back corrupted after the
+* first transient's measures, and ngspice stopped with a double free.
 setplot const
 let vc = vcals[0]
 alter vt dc = $&vc

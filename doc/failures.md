@@ -669,3 +669,13 @@ it (2.67 GHz read where 1.63 GHz was due). The divider keeps three HBT /2 and fo
 - Open: at ff_cold vdd is itself 1.32 V, so a node held at a rail meets the row with no
   margin, and ens carries about 25 mV of ripple. A decoupling MIM on ens would halve it,
   not remove it.
+
+## Fine bench: ngspice crashed inside the calibration loop
+- Seen: one run of the fine bench at ss_cold (a copy with the trapezoidal rule, three
+  calibration points): after the first calibration transient's two measures, the foreach's
+  loop variable read as garbage ('Unable to parse index expression') and ngspice stopped
+  with 'double free or corruption'. The same loop had run at the other corners and before.
+- Cause: not found; a memory fault in ngspice's control language, seen only inside that
+  foreach.
+- Fix: the three calibration transients are written out one after the other, with no loop
+  variable; the fine bench then ran at the four corners and in CI.

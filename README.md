@@ -155,8 +155,10 @@ system time of the whole run). The runs before the cuts recorded in doc/ci_time.
 232 and 215, and the one on c38091d, before the fine bench's tracked scan, 199. On a 2-core
 machine 169 CPU-minutes is about 85 minutes of simulation, within CI's 120-minute limit, but
 over the 150 CPU-minutes the design review asked for (R-9, in signoff/pending as
-ci_budget). Each bench's runs, from the run folders' times (runs share the cores, so a run's
-wall time grows with the load; their sum is 168 minutes):
+ci_budget). A second run on d6a4311, which changed documents only, gave the same figures in
+21 min 36 s and 163 CPU-minutes. Each bench's runs in the run on 466b0c7, from the run
+folders' times (runs share the cores, so a run's wall time grows with the load; their sum
+is 168 minutes):
 
 | bench | runs | each (min) | sum (min) | 2-core share (min) |
 |---|---|---|---|---|

@@ -143,3 +143,5 @@ on commit 466b0c7, with that and the buffer's enable slowed, took 169 CPU-minute
 36 s of wall time (run folders: sweep 92, top 28, fine 18, divider 14, startup 9, div_idle 4,
 noise 2.5, the divider fault 0.5). That is about 85 minutes on a 2-core machine, still over
 the 150 CPU-minutes asked.
+A second run on d6a4311 (documents only changed) gave the same figures in 21 min 36 s and
+163 CPU-minutes.

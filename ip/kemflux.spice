@@ -25,7 +25,8 @@ xdiv  divp divn div_out idiv vtest vdd vss kf_div selft={selft}
 * tank trim: 6.0 fF across p/n (kit MIM). The drawn core's extraction puts less capacitance
 * on p/n than the schematic's per-device estimate, and B1 loads p/n through its coupling caps
 * (about 7.6 fF per side against 12 to 14.5 fF driven directly). With it the band's top is
-* 0.54 GHz above 25.5 GHz at ss_hot and its bottom at least 0.76 GHz below 22.5 GHz.
+* at least 0.68 GHz above 25.5 GHz (ss_hot) and its bottom at least 0.66 GHz below 22.5 GHz
+* (ff_cold) in the CI run of 466b0c7.
 XCtrim p n cap_cmim w=1.95u l=1.95u
 * ---- estimated wire loads
 * core drains to the primary and to B1's gates: ~60 um of top metal each side, 0.05 fF/um

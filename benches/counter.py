@@ -4,6 +4,7 @@
 Prints err_pct (worst reported frequency against the model's fmon over the window) and
 failures (failed checks of the schedule below)."""
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -131,7 +132,7 @@ quit
 .endc
 .end
 """
-    return text, phases
+    return text, phases, stop
 
 
 def run(command, log):
@@ -152,16 +153,18 @@ def main():
     run(["iverilog", "-g2012", "-o", f"{directory}/counter_cosim.vvp",
          "rtl/kf_counter.sv", "benches/counter_cosim.sv"], f"{directory}/iverilog.log")
 
-    text, phases = deck(directory, header, vdd)
+    text, phases, stop = deck(directory, header, vdd)
     with open(f"{directory}/counter.sp", "w") as handle:
         handle.write(text)
     run(["ngspice", "-b", f"{directory}/counter.sp"], f"{directory}/ngspice.log")
     with open(f"{directory}/ngspice.log") as handle:
         log = handle.read()
-    if "rror" in log or not os.path.exists(f"{directory}/counter.dat"):
+    if re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE) or not os.path.exists(f"{directory}/counter.dat"):
         sys.exit(f"counter: ngspice reported an error or wrote no table, log {directory}/ngspice.log")
 
     data = counter_checks.load(f"{directory}/counter.dat")
+    if data["time"][-1] < 0.999 * stop:
+        sys.exit(f"counter: the transient stopped at {data['time'][-1] * 1e6:.3f} us of {stop * 1e6:.3f} us")
     checks, errors = counter_checks.evaluate(data, phases)
     for name, passed, detail in checks:
         print(f"check {'pass' if passed else 'FAIL'}: {name} ({detail})")

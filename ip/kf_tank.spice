@@ -1,72 +1,59 @@
-* kf_tank: lumped model of the split transformer (the Kemflux tuning element)
-*
-* Ports: p n ct s1a s1b s2a s2b s3a s3b sct
-*   p, n     primary (the resonator coil), differential; ct its centre tap (tied to vdd)
-*   sNa/sNb  secondary N, differential, loaded by its switch in kf_core; sct the
-*            secondaries' common centre tap (tied to vss, so every switch sits at 0 V DC)
-*
-* The technique follows "Magnetic-Tuning Millimeter-Wave CMOS Oscillators" (Liu, Huang,
-* Yin, Luong), section III.A "Fine magnetic tuning", equations (2) to (5): a secondary
-* loaded by a variable resistor R_V reflects w^2 M^2 / (R_L2 + jwL2 + Z_V) into the primary,
-* so the primary's inductance falls by up to K^2 as R_V goes from open to short, and the
-* worst Q along the way is Q_min ~ 2/K^2 - 1. Section IV "Magnetic-tuning with split
-* transformer" splits the range over N secondaries (Q_min ~ 2N/TR - 1) and tunes the
-* secondary with the smallest range last, at the high end, where Q matters most.
-*
-* This is a lumped coupled-coil model, not a drawn inductor (the kit has no inductor model).
-* Each differential coil is two coupled halves (coupling KH), so the centre taps carry the
-* common mode. The half-to-half couplings are scaled so that the differential-mode coupling
-* between the primary and secondary N is KN (cross halves get KN*KH), and so on for the
-* secondary-to-secondary coupling KSS. The coupling matrix was checked positive definite
-* (smallest eigenvalue 0.22 for the values below).
-*
-* Values (Kemflux architecture, section Tank and tuning; design review DR-1):
-*   L1 = 1.0 nH differential: centres the band with the core, buffer input, wires and
-*        winding on p/n (about 50 fF differential)
-*   L2 = 0.40 nH differential per secondary: wL2 = 60 ohm at 24 GHz, which the switch's
-*        on-resistance (about 10 ohm) is well below and its off-state resistance well above
-*   K1 0.43, K2 0.32, K3 0.24: non-uniform, largest range tuned first (s1), smallest last (s3).
-*        The plan's starting point (0.40/0.30/0.22) tuned only 1.15 to 1.19x with the 70u
-*        switches once losses were in (tank .ac, Im(Z) = 0); these, a little above it, reach
-*        the design range in the whole-IP transient sweep (see the sweep bench)
-*   KSS 0.04: the split keeps the secondaries apart, but never to zero
-*   Q = 10 at 24 GHz on every coil: series loss R = w*Lhalf*(1+KH)/10 per half
-*   winding capacitance: 6 fF across the primary, 3 fF across each secondary
+* kf_tank: split transformer, lumped coupled-coil model
 .subckt kf_tank p n ct s1a s1b s2a s2b s3a s3b sct
+* Each secondary, loaded by its switch as a variable resistor, pulls the primary's inductance
+* down by up to K^2 ("Magnetic-Tuning Millimeter-Wave CMOS Oscillators", section III.A,
+* equations (2) to (5)); three secondaries split the range so that Q_min stays near
+* 2N/TR - 1 (section IV, "Magnetic-tuning with split transformer"). s1 has the largest range
+* and is tuned first, s3 the smallest and last, at the high end where Q matters most.
+*
+* Each differential coil is two coupled halves (KH), so the centre taps carry the common
+* mode. The coupling matrix is positive definite (smallest eigenvalue 0.22).
+*
+* L1 1.0 nH differential centres the band on about 50 fF across p/n.
+* L2 0.40 nH per secondary: wL2 = 60 ohm at 24 GHz, far from the switch's ~10 ohm on and its off state.
+* K1/K2/K3 0.43/0.32/0.24: 0.40/0.30/0.22 tuned only 1.15 to 1.19x once the losses were in.
+* KSS 0.04: the split keeps the secondaries apart, never to zero.
+* Q = 10 at 24 GHz on every coil, as a series R per half.
 .param l1d=1.0n l2d=0.40n kh=0.5 k1=0.43 k2=0.32 k3=0.24 kss=0.04
 .param qcoil=10 fq=24e9 cw1=6f cw2=3f
 .param lh1={l1d/(2*(1+kh))} lh2={l2d/(2*(1+kh))}
 .param rh1={2*3.14159265*fq*lh1*(1+kh)/qcoil} rh2={2*3.14159265*fq*lh2*(1+kh)/qcoil}
-* primary: two halves p-ct and ct-n
+
+* primary
 Lp1 p xp1 {lh1}
 Rp1 xp1 ct {rh1}
 Lp2 ct xp2 {lh1}
 Rp2 xp2 n {rh1}
 Cwp p n {cw1}
+
 * secondary 1 (largest range, tuned first)
 Ls1a s1a xs1a {lh2}
 Rs1a xs1a sct {rh2}
 Ls1b sct xs1b {lh2}
 Rs1b xs1b s1b {rh2}
 Cws1 s1a s1b {cw2}
+
 * secondary 2
 Ls2a s2a xs2a {lh2}
 Rs2a xs2a sct {rh2}
 Ls2b sct xs2b {lh2}
 Rs2b xs2b s2b {rh2}
 Cws2 s2a s2b {cw2}
+
 * secondary 3 (smallest range, tuned last)
 Ls3a s3a xs3a {lh2}
 Rs3a xs3a sct {rh2}
 Ls3b sct xs3b {lh2}
 Rs3b xs3b s3b {rh2}
 Cws3 s3a s3b {cw2}
+
 * halves of each coil
 Kp   Lp1  Lp2  {kh}
 Ks1  Ls1a Ls1b {kh}
 Ks2  Ls2a Ls2b {kh}
 Ks3  Ls3a Ls3b {kh}
-* primary to secondaries: like halves K, crossed halves K*KH
+
+* primary to secondaries, crossed halves K*KH
 Kp1a Lp1 Ls1a {k1}
 Kp1b Lp2 Ls1b {k1}
 Kp1c Lp1 Ls1b {k1*kh}
@@ -79,6 +66,7 @@ Kp3a Lp1 Ls3a {k3}
 Kp3b Lp2 Ls3b {k3}
 Kp3c Lp1 Ls3b {k3*kh}
 Kp3d Lp2 Ls3a {k3*kh}
+
 * secondary to secondary
 K12a Ls1a Ls2a {kss}
 K12b Ls1b Ls2b {kss}

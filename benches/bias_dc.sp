@@ -1,14 +1,4 @@
 Kemflux kf_bias: output currents in each mode, and the enables' settling
-* 100 uA from a bench source (50 kohm in parallel) into ibias. Each output is loaded as its
-* receiving block loads it: icore by kf_core's 20u / 0.25u diode; ibuf by kf_buf's 8u / 0.13u
-* diode plus a gate replica of its copy to the tail line's own reference (8u / 0.13u), the
-* ammeter in the diode's drain so that it reads the current the mirror copies; iseg and idiv by
-* a 4u / 0.5u diode. Zero-volt sources read the currents. Transient, not .op.
-* Timeline: 0-20 ns en = test_en = 0; en rises at 20 ns; test_en rises at 60 ns; 100 ns.
-* Prints i_core_ua, i_seg_ua, i_buf_off_ua, i_div_off_ua (at 18 ns), i_buf_on_ua (58 ns),
-* i_div_on_ua (98 ns), and t_idiv_ns: time from test_en's edge to 95% of the final current.
-* ibuf is not switched (the buffer switches its own tails), so i_buf_off_ua should equal
-* i_buf_on_ua.
 Vdd  vdds 0 {vdd}
 Rdd  vdds vdd 0.1
 Ib   vdd ibias 100u

@@ -1,9 +1,5 @@
 Kemflux core: return ratio of the capped tail boost through the reference
-* kf_core alone, DC. The boost mirrors XMrb/XMcap's current back into the reference node,
-* which is the pin icore, so the loop is seen from the pin: its conductance is the
-* reference diode's less the returned part, T = 1 - Y_pin / g_diode. g_diode is taken at
-* the same pin voltage with vg2 = 0, where XMrb is off and nothing returns.
-* p and n sit at vdd (no tank: DC only), the secondaries at vss, en high.
+* T = 1 - Y_pin / g_diode, with g_diode taken at vg2 = 0, where nothing returns
 Vdd  vdds 0 {vdd}
 Rdd  vdds vdd 0.1
 Iin vdd icore dc 200u
@@ -18,6 +14,7 @@ xcore vdd vdd 0 0 0 0 0 0 vg1 vg2 vg3 icore en vdd 0 kf_core
 
 .csparam vtop = {vdd}
 .control
+
 * diode curve, nothing returned
 dc Iin 80u 400u 0.5u
 wrdata boost_ref.dat v(icore)

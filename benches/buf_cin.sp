@@ -1,7 +1,4 @@
 Kemflux kf_buf: B1's input capacitance per side on the tank at 24 GHz
-* Small-signal .ac with the buffer biased and loaded as in buf_tran (mixer and divider
-* loads, ibuf 100 uA, en = 1). The inputs sit at vdd, driven differentially (+-0.5 V AC,
-* the tank's mode) by bench sources; cin_ff = Im(I into inp) / (2 pi f x 0.5 V).
 Vdd  vdds 0 {vdd}
 Rdd  vdds vdd 0.1
 Ibuf vdd ibuf 100u
@@ -22,6 +19,7 @@ xcw_divn divn 0 cparasitic c=4f
 .control
 let cin_ff = -1
 ac lin 1 24e9 24e9
+
 * current into inp is -i(Vip)
 let cin_ff = imag(-i(vip)) / (2 * pi * 24e9 * 0.5) * 1e15
 echo "cin_ff = $&cin_ff"

@@ -1,16 +1,9 @@
 Kemflux kf_buf: LO and divider drive from the least core swing, 22 and 26 GHz
-* The tank nodes are driven as a tank drives them: a Norton current per side into 300 ohm
-* in parallel with 20 fF, returned to a DC level of vdd (the primary's centre tap). The
-* drive current is scaled once from a first run so that inp/inn carry 0.4 V peak
-* differential (the least core swing, Kemflux architecture, Budgets), whatever B1 loads.
-* Loads: mixer 40 fF cap_cmim per side plus the top cell's 6 fF wire estimate at lop/lon;
-* the divider's coupled input as 15 fF cap_cmim per side plus its 4 fF wire at divp/divn.
-* Prints: vin_mv (drive achieved, least of the two), lo_mv, div_mv (peak differential,
-* least over 22 and 26 GHz) and i_ma (buffer supply current, with ibuf, at 26 GHz).
 Vdd  vdds 0 {vdd}
 Rdd  vdds vdd 0.1
 Vdr  vdrs 0 {vdd}
 Rdr  vdrs vdr 0.1
+
 * ibuf: 100 uA from the buffer's supply, PMOS-like 50 kohm in parallel
 Ibuf vdd ibuf 100u
 Rbuf vdd ibuf 50k

@@ -1,7 +1,4 @@
 Kemflux kf_core: tail current by ratio, enable on, switches off
-* icore gets 200 uA (as from kf_bias) from a bench source (50 kohm in parallel); p and n sit at vdd through
-* zero-volt ammeters, the secondaries at 0 V and every switch gate at 0 V, so the boost on
-* vg2 is off. tail_ratio is the pair's supply current over the current into icore.
 Vdd  vdd 0 {vdd}
 Ii   vdd icore 200u
 Ri   vdd icore 50k

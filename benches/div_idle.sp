@@ -1,37 +1,15 @@
-* div_idle: kf_div in mission mode with the test supply up, and the test_en edges
-* Kemflux architecture, sections Modes and Blocks (kf_div); design review DR-9, DR-10.
-* Mission mode: idiv = 0 (test_en low), vtest = {vtest} (the project rows run it at
-* 2.625 V), vdd = {vdd}, and B2 driving the input as in mission mode (0.3 V peak
-* differential at 24 GHz through 200 ohm). At ton test_en rises and idiv turns on through
-* a PMOS source and series switch like the bias block's idiv branch; at toff it falls
-* again, and the run ends in mission mode, so both edges are covered. The divider's
-* bias lines carry about 2 pF of mirror gates each (idiv: the sg13_lv tails, nbh: the
-* sg13_hv ones), so from 100 uA the tails take about 20 ns to come fully on: the test
-* interval is 30 ns, and the run ends 12 ns after test_en falls.
-* Figures, from the transient (no operating point is used):
-*   vce_idle_max_v      largest collector-emitter voltage of any npn13G2 of kf_div, whole
-*                       run (idle, both edges, the test interval)
-*   lv_max_v            largest voltage across any terminal pair (d, g, s, b) of any
-*                       sg13_lv device of kf_div, whole run
-*   lv_max_idle_v       the same, mission mode before ton only
-*   ck_base_idle_min_v  lowest clock-pair base of the HBT /2 stages (vcb, ck2, ck3 and their
-*                       complements) in mission mode before ton: held from vtest, not floating
-*   ck_base_end_v       the same at the end of the run, after test_en fell
-* The devices come from ngspice's own expanded netlist (listing e), read by
-* meas/lvstress.py: every sg13_lv device and npn13G2 under xdut counts, so a device added
-* to kf_div is covered without an edit here. The run log names the worst pair.
-* Self-heating: selft = 0. With test_en low no HBT carries current, so this is exact
-* there (and the model stalls at zero current with it on). In the 8 ns test interval
-* the junctions would warm by at most P x Rth = 1.2 mW x 11 K/mW = 14 K, about
-* 25 mV of Vbe, which moves no collector-emitter voltage here by more than that.
+Kemflux div_idle: kf_div in mission mode with the test supply up, and the test_en edges
+* selft = 0 is exact while idle; the test interval warms the junctions by 14 K at most
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
 
 .param ton=4n toff=34n tstop=46n fidle=24e9
+
 * supplies
 VDD vdd 0 {vdd}
 VTEST vtest 0 {vtest}
+
 * idiv: a 100 uA PMOS reference (bench side), a 16u/0.5u PMOS copy and an 8u/0.13u PMOS
 * series switch, as in the bias block; tenb is test_en inverted, 50 ps edges
 IREF pgb 0 100u
@@ -39,6 +17,7 @@ XMP0 pgb pgb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.4u p
 XMPD xd pgb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.4u ps=25.4u
 XMSD idiv tenb xd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.04p pd=9.4u ps=14u
 VTENB tenb 0 PWL(0 {vdd} {ton} {vdd} {ton+50p} 0 {toff} 0 {toff+50p} {vdd})
+
 * B2's output as in mission mode: 0.15 V per side open-circuit, 200 ohm, 10 fF
 VINP sp 0 SIN({vdd-0.2} 0.15 {fidle})
 VINN sn 0 SIN({vdd-0.2} -0.15 {fidle})
@@ -46,6 +25,7 @@ RSP sp inp 200
 RSN sn inn 200
 CSP inp 0 10f
 CSN inn 0 10f
+
 * the divider, self-heating off (see above)
 XDUT inp inn div_out idiv vtest vdd 0 kf_div selft=0
 CLOAD div_out 0 10f
@@ -54,13 +34,16 @@ CLOAD div_out 0 10f
 .save v(tenb) v(xdut.vcb) v(xdut.ck1) v(xdut.ck1b) v(xdut.ck2) v(xdut.ck2b) v(xdut.ck3) v(xdut.ck3b)
 
 .control
+
 * device list from ngspice's own expanded netlist (meas/lvstress.py)
 listing e > lvstress.lst
 shell python3 $ROOT/meas/lvstress.py lvstress.lst --under xdut --lv lv_max_v --lv lv_max_idle_v:0:4e-9 --hbt vce_idle_max_v
 source lvstress_run.ctl
+
 * resample on the 2 ps grid first (ton = 4 ns is point 2000); every figure below is
 * taken from this plot
 linearize
+
 * the run must reach tstop: an aborted transient would leave partial vectors
 let tlast = time[length(time)-1]
 if tlast < 45.9e-9

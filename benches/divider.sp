@@ -1,18 +1,4 @@
-* divider: kf_div alone, 0.3 V peak differential sine at fin through B2's source impedance
-* Figures:
-*   ratio          fin times the mean div_out period over three periods after the divider
-*                  settled. A divider stuck or dividing by 256 gives no fourth edge in the
-*                  run: the measure fails and so does the run. A ratio of 64 prints 64, and
-*                  one input cycle slipped in any of the three periods moves it by 0.33.
-*                  r_12, r_23, r_34 are the single periods, printed for diagnosis.
-*   power_mw       test-mode power of kf_div from vdd and vtest (budget 40 mW).
-*   vce_max_v      largest collector-emitter voltage of any npn13G2 of kf_div over the run
-*                  (the devices from ngspice's expanded netlist, meas/lvstress.py).
-*   itail_hbt_ma   least tail current of the HBT latches, averaged after settling.
-* signoff sets vdd, vtest, fin, temperature and the models.
-* Self-heating: on (selft = 1, the cell's default); test mode carries current in every
-* HBT from the start, so the thermal nodes never sit at zero current; the run converges
-* with it on at ss_cold and ff_cold (-40 C).
+Kemflux divider: kf_div alone, 0.3 V peak differential sine at fin through B2's source impedance
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
@@ -20,20 +6,22 @@
 * supplies
 VDD vdd 0 {vdd}
 VTEST vtest 0 {vtest}
+
 * idiv: 100 uA from vdd with a PMOS-like 50 kohm output resistance (test mode)
 IDIV vdd idiv 100u
 RIDIV vdd idiv 50k
-* B2's output: common mode vdd - 0.2 V, 0.15 V per side open-circuit (0.3 V peak
-* differential), B2's 190 ohm rppd load as the source resistance (200 ohm) and 10 fF
-* of output capacitance per side
+
+* B2's output: 0.3 V peak differential through its 200 ohm and 10 fF
 VINP sp 0 SIN({vdd-0.2} 0.15 {fin})
 VINN sn 0 SIN({vdd-0.2} -0.15 {fin})
 RSP sp inp 200
 RSN sn inn 200
 CSP inp 0 10f
 CSN inn 0 10f
+
 * the divider
 XDUT inp inn div_out idiv vtest vdd 0 kf_div
+
 * div_out load: a CMOS gate and its wire, 10 fF
 CLOAD div_out 0 10f
 
@@ -46,9 +34,7 @@ CLOAD div_out 0 10f
 .ic v(xdut.xd6.mq)={vdd} v(xdut.xd6.mqb)={vdd-0.5} v(xdut.c7)={vdd} v(xdut.c7b)={vdd-0.5}
 .ic v(xdut.xd7.mq)={vdd} v(xdut.xd7.mqb)={vdd-0.5} v(xdut.c8)={vdd} v(xdut.c8b)={vdd-0.5}
 
-* 5 ns to settle (coupling time constants 0.2 and 0.75 ns, HBT thermal about 5 ns),
-* then four rising edges of div_out: the first within one output period, the fourth
-* three periods later, and 0.2 periods of margin; 2 ps steps resolve the 26 GHz input
+* 5 ns to settle (the HBTs' thermal time), then four div_out edges
 .param tsettle=5n
 .param vmid={vdd/2}
 .param tstop={tsettle + 4.2*128/fin}

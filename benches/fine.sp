@@ -1,30 +1,5 @@
-fine: the oscillator's tuning curve from .ac, vtune 0.1 to 1.0 V in 5 mV steps
-* A small-signal estimate of the tuning curve, fine enough to see a frequency reversal
-* between the sweep bench's 50 mV points. The mission-mode oscillator is built as the top
-* cell builds it, without the divider (its input coupling is kept as B2's load). The
-* core's tail has its own enable here: off for the .ac scans, on for one transient.
-*
-* The core's large-signal capacitance. In the running oscillator the core's fundamental
-* current cancels the rest of the circuit's admittance across p/n at f_osc, so its
-* susceptance is -Im(Y_rest(f_osc)). A transient gives f_osc; an .ac at the same vtune with
-* the core's tail off gives Y_rest; C_eff = -Im(Y_rest(f_osc)) / (2 pi f_osc) is added
-* across p/n. It holds all that the small-signal circuit lacks there: the core's
-* swing-averaged capacitance, B1 at its swing, and the switches at the secondaries' swing,
-* which conduct more than at their DC point where a gate is just above threshold (s1 near
-* the bottom of the band, where the swing is also largest: there one C_eff for the whole
-* curve left the .ac up to 1.2% low at tt). So it is taken at three points, where vg1 is
-* 80 mV and 200 mV above the switch threshold and at vcal (mid-band), and interpolated in
-* vtune between them. With two points (no 200 mV one) the curve stood up to 0.76% above the
-* sweep's at ss_cold near vtune 0.25 V, where s1 is nearly on and s2 not yet.
-*
-* Steps: (1) .dc of the segmenter, gate voltages to fine_seg.dat, and the calibration
-* points; (2) a 6.5 ns transient at each (fine_cal_tran0.dat, 1, 2; the frequency is steady
-* within 0.005% from 4 ns); (3) the .ac there, core off
-* (fine_cal_ac.dat, "freq vtune Re Im"); (4) at each of the 181 tuning points a coarse .ac
-* (+-300 MHz around the previous point's zero, 50 MHz; 18 to 32 GHz, 100 MHz, at the first
-* point or where that finds none) finds the zero of Im(Y_pn) + w C_eff, then a fine one
-* (+-30 MHz, 1 MHz) goes to fine_ac.dat. meas/fine_post.py takes f_osc and C_eff again from the
-* calibration files and gives the resonance, Q and Rp at each point.
+Kemflux fine: the oscillator's tuning curve from .ac, vtune 0.1 to 1.0 V in 5 mV steps
+* The core's large-signal C_eff comes from three calibration transients (doc/benches.md)
 .param vcal=0.55
 
 Vdd  vdds 0 {vdd}
@@ -35,13 +10,16 @@ Rbias vdd ibias 10meg
 Ven ens 0 dc {vdd}
 Ren ens en 1k
 Rten 0 test_en 1k
+
 * the core's own enable: 0 V for the scans, vdd for the calibration transient
 Vcen cens 0 dc 0
 Rcen cens cen 1k
 Vt vts 0 dc 0.1
+
 * threshold probe: one switch finger at 1 uA/um, as in seg_dc
 XMth vth vth 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.7u ps=5.7u
 Ith vdd vth 2.5u
+
 * the calibration point, read by the control section
 Vcal vcalx 0 dc {vcal}
 Rt vts vtune 2k
@@ -68,9 +46,11 @@ xcw_lop lop 0 cparasitic c=6f
 xcw_lon lon 0 cparasitic c=6f
 xcw_divp divp 0 cparasitic c=4f
 xcw_divn divn 0 cparasitic c=4f
+
 * mixer inputs
 XCmp lop 0 cap_cmim w=5.16u l=5.16u
 XCmn lon 0 cap_cmim w=5.16u l=5.16u
+
 * divider input coupling, as in kf_div (its idle first stage left out)
 XCI1 divp ck1 cap_cmim w=8.2u l=8.2u
 XCI2 divn ck1b cap_cmim w=8.2u l=8.2u
@@ -78,13 +58,12 @@ XRI1 ck1 vcb 0 rppd w=0.5u l=3.8u b=0
 XRI2 ck1b vcb 0 rppd w=0.5u l=3.8u b=0
 XRV1 vtest vcb 0 rppd w=0.5u l=17.5u b=0
 XRV2 vcb 0 0 rppd w=0.5u l=20.2u b=0
+
 * AC probe: 1 A into n, out of p; Z_pn = v(n) - v(p)
 Iac p n dc 0 ac 1
 .ic v(p)=1.25 v(n)=1.15
 
-* Trapezoidal integration: with gear at a 1 ps step the frequency read 0.5% and the
-* swing 1.2% low (gear at 0.5 ps and trap at 0.5 ps agree with trap at 1 ps within 0.12%),
-* and trap takes a sixth less time (the CI time notes)
+* trap: gear at this step read f 0.5% and the swing 1.2% low (doc/ci_time.md)
 .options method=trap
 .control
 setplot const
@@ -105,9 +84,8 @@ let fosc = vector(3)
 let ceff = vector(3)
 let ta = -1
 let tb = -2
-* ---- 1. the segmenter's gate voltages over the tuning range, core off; the calibration
-* points: vtune where vg1 is 80 mV above the switch threshold (s1 part-way on, the largest
-* swing), where it is 200 mV above (s1 nearly on), and vcal
+
+* ---- 1. gate voltages along vtune, core off, and the calibration points
 save v(vg1) v(vg2) v(vg3) v(vth) v(vdd) v(vcalx)
 dc vt 0.1 1.0 0.005
 wrdata fine_seg.dat v(vg1) v(vg2) v(vg3)
@@ -131,10 +109,10 @@ if vcals[0] > vcals[1] - 0.05
   let nbad = nbad + 1
   let vcals[0] = vcals[1] - 0.05
 end
-* ---- 2. the oscillator at each calibration point. A reset follows each transient, because
-* the next operating point can otherwise converge to a false state. The three are written
-* out, not looped: in one run the foreach's loop variable came back corrupted after the
-* first transient's measures, and ngspice stopped with a double free.
+
+* ---- 2. the oscillator at each calibration point
+* A reset follows each transient, or the next operating point can converge to a false
+* state. Written out, not looped: a foreach here once crashed ngspice (a double free).
 setplot const
 let vc = vcals[0]
 alter vt dc = $&vc
@@ -195,6 +173,7 @@ if fosc[2] < 15e9
   let nbad = nbad + 1
   let fosc[2] = 24e9
 end
+
 * ---- 3. the rest of the circuit at each calibration point, core off: C_eff
 set wr_singlescale
 set appendwrite
@@ -221,6 +200,7 @@ let vc = vcals[1]
 echo "fine_deck_cal2_vt_v = $&vc"
 let vc = vcals[2]
 echo "fine_deck_cal3_vt_v = $&vc"
+
 * ---- 4. the oscillator's resonance at each tuning point, C_eff taken between the
 * calibration points in proportion to vtune, and held beyond them
 while k < npts

@@ -1,10 +1,5 @@
 Kemflux fine transient: vtune in 5 mV steps across one hand-over, whole IP, mission mode
-* The oscillator itself over the stretch of tuning where the fine bench's .ac gives its
-* least rise: 13 levels from vt0 in 5 mV steps, the first held 10 ns for start-up, the
-* others 3 ns each, through the loop filter's 2 kohm. meas/fine_tran_post.py measures the
-* frequency over the last 1.5 ns of each level (checked as settled) and prints
-* ftran_rise_min_mhz. It is run by hand (signoff sim ... fine_tran --corner C --at vt0=V),
-* not in CI: a whole-IP transient of 46 ns.
+* run by hand, not in CI
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
@@ -21,6 +16,7 @@ Ven ens 0 pwl(0 0 0.5n 0 0.55n {vdd})
 Ren ens en 1k
 Vten tens 0 0
 Rten tens test_en 1k
+
 * 5 mV levels, 100 ps ramps
 Vtune vts 0 pwl(0 {vt0} 10n {vt0} 10.1n {vt0+0.005} 13n {vt0+0.005} 13.1n {vt0+0.010}
 + 16n {vt0+0.010} 16.1n {vt0+0.015} 19n {vt0+0.015} 19.1n {vt0+0.020} 22n {vt0+0.020}

@@ -1,25 +1,5 @@
-Kemflux noise: phase noise at 10 MHz offset from the core and tank (Leeson) and from the segmenter (FM)
-* An ESTIMATE, not a simulation of phase noise: ngspice has no periodic noise analysis and
-* its devices are silent in transient. The mission-mode oscillator is built as the top
-* cell builds it, with the tank nodes p/n brought out; the core's tail has its own enable
-* (the buffer stays on when the core is off), and a 0 V source in series with each gate
-* drive lets the deck step one gate alone. It runs at vtune 0.1 V, 1.0 V and the lowest-Q
-* vtune, which it finds at its own corner. At each point:
-* 1. A 6 ns transient, core on: the settled swing A and the running frequency f_osc.
-* 2. Core off, .ac across p/n near f_osc: Y_rest. The core's large-signal capacitance
-*    C_eff = -Im(Y_rest(f_osc)) / (2 pi f_osc) is added, so the loaded tank resonates at
-*    f_osc; Rp and Q are read there (post script).
-* 3. .noise across p/n near f_osc, core off and core on (balanced): noise current densities
-*    S_off, S_on; F = S_on / S_off. Leeson: L = 2 F k T / Ps (f_osc / (2 Q fm))^2,
-*    Ps = A^2 / (2 Rp).
-* 4. The segmenter's FM: .noise of each gate vgN at 10 MHz and of each pair's difference
-*    (their correlation), with the loop filter's 2 kohm made noiseless (the input source
-*    named in .noise is the p/n probe, which sets no output figure), times df/dvgN, the
-*    shift of the C_eff-loaded tank's resonance for a +-5 mV step of that gate alone.
-*    S_f = sum K_i K_j S_ij, L_seg = S_f / (2 fm^2).
-* The lowest-Q vtune: .ac along vtune (0.1 to 1.0 V, 50 mV), core off, with C_eff taken
-* between the two ends' values in proportion to vtune; Q is the centre over the 3 dB
-* bandwidth, counted on the 50 MHz grid.
+Kemflux noise: phase noise estimate at 10 MHz, core and tank (Leeson) and segmenter (FM)
+* An estimate only, since ngspice has no periodic noise analysis
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
@@ -33,6 +13,7 @@ Rbias vdd ibias 10meg
 Ven ens 0 dc {vdd}
 Ren ens en 1k
 Rten 0 test_en 1k
+
 * the core's own enable
 Vcen cens 0 dc {vdd}
 Rcen cens cen 1k

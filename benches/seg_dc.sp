@@ -1,39 +1,15 @@
-seg_dc: kf_seg transfer, vtune -0.3 to 1.0 V, loaded by three tuning-switch replicas
-* kf_seg takes iseg from kf_bias, fed with ibias as in the sweep bench, and
-* loads three sg13_lv_nmos switches of kf_core's size (70u / 0.13u, 28 fingers), source and
-* drain at 0 V. vtune comes through 2 kohm, as in the sweep bench. Vth is taken as the
-* gate voltage of a one-finger replica (2.5u / 0.13u) at 1 uA/um, at this bench's corner.
-* The .dc runs from -0.3 V so that a crossing just below the tuning range is still found;
-* every level and step figure is read over 0.1 to 1.0 V.
-* Prints: off_max_v (largest of vg2, vg3 at vtune 0.1 V), on_min_v (least of vg1..vg3 at
-* vtune 1.0 V), xN_lo / xN_hi (vtune where vgN crosses 0.45 V and 0.80 V: at tt, where
-* switch N does its tuning in the whole-IP transient; xN_lo is left out, with a note, at a
-* corner where the driver's bottom clamp sits above 0.45 V), wN_lo / wN_hi (the same window
-* referenced to this corner's threshold: vtune where vgN crosses Vth + 0.04 V and
-* Vth + 0.39 V), slopeN_max / slopeN_min (largest / least dvgN/dvtune inside wN),
-* rise_min_mv (least step of any vgN over the 5 mV steps of the sweep, 0.1 to 1.0 V), i_ma
-* (largest kf_seg supply current over 0.1 to 1.0 V), vth_v, off2, off3, on1..on3.
-* Stage currents (design review: a starved middle tap at ss_cold): iN is stage N's drive,
-* the net current its transconductor draws out of its driver's input xN (vgN - Vgs of
-* the driver, over Rf): s1 XM1k less XM1v; s2 XM2nk and XM2pk less XM2tk and XM2pv; s3
-* XM3nk less XM3tk. Inside window wN: sN_i_lo_ua / sN_i_hi_ua at its ends,
-* sN_di_min_ua_per_v (least dIN/dvtune: > 0 is monotonic), sN_di_ratio (largest
-* dIN/dvtune over the window's mean: a jump or a dead zone shows as a large ratio), and
-* s2_in_i_min_ua (least current of s2's four input devices over w2). These probe devices
-* by their schematic names (xdut.xm2nk ...): on an extracted netlist they need
-* --schematic or new names.
-* Speed (the sweep bench's staircase): after the .dc, a transient of the same staircase
-* with the gates loaded as in kf_core and the top cell. seg_lag_mv is the largest |vgN -
-* its .dc value| at the end of a level; seg_drift_mv the largest change of any vgN over a
-* level's last 2 ns (the window in which the sweep bench checks that f has settled).
+Kemflux seg_dc: kf_seg transfer, vtune -0.3 to 1.0 V, loaded by three tuning-switch replicas
+* The stage-current figures probe schematic device names, so run them with --schematic
 
 Vdd vdd 0 {vdd}
+
 * bias as in the top cell: ibias 100 uA with 10 Mohm into kf_bias, whose iseg feeds kf_seg;
 * kf_bias runs from its own copy of the supply so that i_ma is kf_seg's current alone
 Vdb vdb 0 {vdd}
 Ibias vdb ibias 100u
 Rbias vdb ibias 10meg
 Xbias ibias vdb 0 icore ibuf iseg idiv vdb 0 kf_bias
+
 * the other outputs into diodes like their blocks' references
 XMic icore icore 0 0 sg13_lv_nmos w=20u l=0.25u ng=10 ad=6p as=6p pd=40u ps=40u
 XMib ibuf ibuf 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.68u ps=2.68u
@@ -73,6 +49,7 @@ save @n.xdut.xm2tk.nsg13_lv_pmos[ids] @n.xdut.xm2pv.nsg13_lv_pmos[ids]
 save @n.xdut.xm3nk.nsg13_lv_nmos[ids] @n.xdut.xm3tk.nsg13_lv_pmos[ids]
 save @n.xdut.xm2t.nsg13_lv_nmos[ids] @n.xdut.xm2v.nsg13_lv_nmos[ids]
 save @n.xdut.xm2pt.nsg13_lv_pmos[ids]
+
 * every measure starts from a value that cannot pass, and is checked after
 setplot const
 let nbad = 0
@@ -169,6 +146,7 @@ end
 let d1 = deriv(v(vg1))
 let d2 = deriv(v(vg2))
 let d3 = deriv(v(vg3))
+
 * ---- stage drives: net current out of each driver input xN
 let i1 = @n.xdut.xm1k.nsg13_lv_nmos[ids] - abs(@n.xdut.xm1v.nsg13_lv_pmos[ids])
 let i2 = @n.xdut.xm2nk.nsg13_lv_nmos[ids] + @n.xdut.xm2pk.nsg13_lv_nmos[ids] - abs(@n.xdut.xm2tk.nsg13_lv_pmos[ids]) - abs(@n.xdut.xm2pv.nsg13_lv_pmos[ids])
@@ -201,6 +179,7 @@ meas dc s3_di_max max di3 from=$&w3_lo to=$&w3_hi
 meas dc s2_in_i_min min i2in from=$&w2_lo to=$&w2_hi
 let idd = -i(vdd)
 meas dc imax max idd from=0.1 to=1.0
+
 * (currents may be negative: a measure that did not run keeps -99, below any of them)
 if slope1_max < -90
   echo "error: seg_dc measure slope1_max did not run"
@@ -295,6 +274,7 @@ let s1_di_ratio = s1_di_max * (w1_hi - w1_lo) / (s1_i_hi - s1_i_lo)
 let s2_di_ratio = s2_di_max * (w2_hi - w2_lo) / (s2_i_hi - s2_i_lo)
 let s3_di_ratio = s3_di_max * (w3_hi - w3_lo) / (s3_i_hi - s3_i_lo)
 let s2_in_i_min_ua = s2_in_i_min * 1e6
+
 * steps over 0.1 to 1.0 V: points 80 to 260 of the 5 mV sweep from -0.3 V
 let g1 = v(vg1)
 let g2 = v(vg2)
@@ -320,6 +300,7 @@ end
 if on3 < on_min_v
   let on_min_v = on3
 end
+
 * a step inside +-1 uV (the solver's voltage tolerance, vntol) is flat, not a fall
 if abs(rmin) < 1e-6
   let rmin = 0
@@ -344,6 +325,7 @@ print slope1_min slope2_min slope3_min
 print s1_i_lo_ua s1_i_hi_ua s2_i_lo_ua s2_i_hi_ua s3_i_lo_ua s3_i_hi_ua
 print s1_di_min_ua_per_v s2_di_min_ua_per_v s3_di_min_ua_per_v s1_di_ratio s2_di_ratio s3_di_ratio
 print s2_in_i_min_ua
+
 * ---- speed: the staircase in transient against the .dc above (dc1, 5 mV grid from
 * -0.3 V: the level at 0.1 + 0.05 k V is point 80 + 10 k)
 setplot const

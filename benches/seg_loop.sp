@@ -1,46 +1,15 @@
-seg_loop: stability of kf_seg's three shunt-feedback gate drivers (loop gain, phase margin)
-* Each gate vgN of kf_seg is held by a shunt-feedback driver: NMOS MaN (drain vgN, gate xN),
-* a PMOS source MbN into vgN, and Rf||Cf from vgN back to xN. This bench shows each loop's
-* gain and phase margin at three tuning points: vtune where vgN sits at the bottom, middle
-* and top of its window at this bench's corner, i.e. where vgN = Vth + 0.04, Vth + 0.215
-* and Vth + 0.39 V (seg_dc's threshold-referenced window wN; Vth from the same one-finger
-* replica of the switch at 1 uA/um).
-*
-* Method: return ratio from the two loop nodes (exact, not an equivalent from peaking).
-* The loop closes wholly inside the cell, through the port vgN and the inner net xN, and
-* through no single wire that a series probe (Middlebrook, Tian) could be put in without
-* editing the cell. So the real cell is left as it is and, at its operating point, the
-* 2 x 2 impedance matrix of the nodes (vgN, xN) is measured: two .ac runs, 1 A into vgN,
-* then 1 A into xN (AC current sources with 0 A DC: they do not move the operating point).
-* Everything between the two nodes is reciprocal except MaN's transconductance (and, for
-* s3, the body transconductance of the clamp XMc3, off inside the window), so the post
-* script (meas/seg_loop_post.py) takes Bode's return ratio of MaN from the matrix:
-*     T = Z_xv (Z_xv - Z_vx) / (Z_xx Z_vv - Z_xv^2)
-* and the phase margin where |T| falls through 1, the crossover, the low-frequency loop
-* gain, the closed-loop peaking max|T/(1+T)| and the rise of the closed-loop output
-* impedance |Z_vv| at the port. xN is reached by its schematic name (xdut.x1 ..): on an
-* extracted netlist that net must keep its label, or the bench runs with --schematic.
-* Cross-checked once outside the benches, at tt on all nine points, against Middlebrook's
-* double injection at MaN's gate in a scratch copy of the cell with that gate broken out:
-* phase margins within 1.4 deg; crossovers 10 to 15% lower there (a different break point).
-*
-* Fixture as seg_dc: iseg from kf_bias (ibias 100 uA with 10 Mohm), vtune from a DC
-* source through 2 kohm (the loop filter's side, an AC ground through 2 kohm), and at each
-* vgN a switch of kf_core's size (sg13_lv_nmos 70u/0.13u, 28 fingers, source and drain at
-* 0 V) plus 10 fF of wire.
-* Prints (post script): sN_P_* for each driver N and point P (lo, mid, hi), and
-* seg_pm_min_deg, seg_peak_db_max, seg_zout_rise_db_max, seg_t0_min_db, seg_fc_min_mhz,
-* seg_fc_max_mhz. The deck prints seg_loop_points (blocks written, 9 when complete) and
-* seg_loop_failed; a point whose .dc crossing or operating point fails is not written, and
-* the post script then fails.
+Kemflux seg_loop: loop gain and phase margin of kf_seg's three gate drivers
+* xN is reached by its schematic name
 
 Vdd vdd 0 {vdd}
+
 * bias as in the top cell: ibias 100 uA with 10 Mohm into kf_bias, whose iseg feeds kf_seg;
 * kf_bias runs from its own copy of the supply so that i_ma is kf_seg's current alone
 Vdb vdb 0 {vdd}
 Ibias vdb ibias 100u
 Rbias vdb ibias 10meg
 Xbias ibias vdb 0 icore ibuf iseg idiv vdb 0 kf_bias
+
 * the other outputs into diodes like their blocks' references
 XMic icore icore 0 0 sg13_lv_nmos w=20u l=0.25u ng=10 ad=6p as=6p pd=40u ps=40u
 XMib ibuf ibuf 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.68u ps=2.68u
@@ -76,6 +45,7 @@ Ix3 0 xdut.x3 dc 0 ac 0
 
 .control
 save v(vg1) v(vg2) v(vg3) v(vth) v(xdut.x1) v(xdut.x2) v(xdut.x3)
+
 * vectors used across plots live in const, defined before the analyses
 setplot const
 let nbad = 0
@@ -87,6 +57,7 @@ let idx = 0
 let vv = 0
 let lvk = 0
 let vgop = -99
+
 * ---- 1. the tuning points: .dc from -0.3 V (as seg_dc), vtune where vgN first rises
 * through Vth + 0.04 / + 0.215 / + 0.39 V
 dc vt -0.3 1.0 0.005
@@ -109,6 +80,7 @@ foreach n 1 2 3
     end
   end
 end
+
 * ---- 2. at each point: operating point (checked), then the two .ac runs
 set wr_singlescale
 set appendwrite

@@ -1,6 +1,4 @@
 Kemflux kf_seg: switch gate on-levels at the top of the tuning range
-* iseg gets 100 uA from a bench source (50 kohm in parallel), vtune sits at 1.0 V and the
-* gates are unloaded (DC). on_min_v is the least of vg1, vg2 and vg3.
 Vdd  vdd 0 {vdd}
 Iseg vdd iseg 100u
 Rseg vdd iseg 50k

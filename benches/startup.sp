@@ -1,24 +1,4 @@
 Kemflux start-up: en stepped at vtune 0.1 V, 1.0 V and the lowest-Q tuning
-* The mission-mode IP built as the top cell builds it (same blocks and wire loads), with
-* the tank nodes p/n brought out so that a noise current can start the oscillation and
-* an AC source can find the lowest-Q tuning. The divider is idle in mission mode; its
-* input coupling is kept as B2's load.
-* 1. en = 0 (core off): for vtune = 0.1 to 1.0 V in 0.05 V steps, the segmenter's
-*    operating point and an .ac of the loaded tank give the resonance and its Q
-*    (3 dB bandwidth); the deck picks the lowest-Q vtune at this corner.
-* 2. .noise of the tank's differential voltage at that resonance gives the noise current
-*    density that starts the oscillator. ngspice's devices are silent in transient, so a
-*    current of that density is injected across p/n: 29 tones, one in each 1 GHz bin
-*    from 12 to 41 GHz at a fixed random offset and phase, each of amplitude
-*    in_density * sqrt(2 * 1 GHz). Tones, not trrandom: every trrandom sample is a
-*    breakpoint, ngspice now and then steps to within a femtosecond of one, and in the
-*    buffer's saturated HBTs that step failed ('timestep too small').
-* 3. Three transients (vtune 0.1, lowest-Q, 1.0), each from its own operating point after
-*    a reset: with en low the core's tail node floats, and an operating point solved from
-*    the previous transient's end left it at 15 V. en rises at 0.5 ns (it closes the
-*    core's and the buffer's tail switches); the post script gives t90, the time from the
-*    en edge to 90% of the settled swing, of the core (p/n) and of the LO at the mixer
-*    (lop/lon), and prints the later of the two at the worst tuning, startup.t90_ns.
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
@@ -65,6 +45,7 @@ XCdo div_out 0 cparasitic c=5f
 
 * AC probe of the tank (zero in transient) and the start-up noise current
 Iac p n dc 0 ac 1
+
 * noise tones: offsets and phases drawn once (Python random, seed 1)
 .param inoise_a=1n
 Inz01 n p dc 0 sin(0 {inoise_a} 12.134g 0 0 305.1)
@@ -97,10 +78,10 @@ Inz27 n p dc 0 sin(0 {inoise_a} 38.882g 0 0 304.6)
 Inz28 n p dc 0 sin(0 {inoise_a} 39.505g 0 0 212.0)
 Inz29 n p dc 0 sin(0 {inoise_a} 40.035g 0 0 87.4)
 
-* Trapezoidal integration, as in the sweep: at the four corners t90 moved by at most 0.05 ns
-* against gear and the run took 30 to 45% less time
+* trap: t90 within 0.05 ns of gear, 30 to 45% less time
 .options method=trap
 .control
+
 * ---- 1. lowest-Q tuning, core off
 let qbest = 1e9
 let vbest = 0
@@ -127,19 +108,23 @@ foreach vt 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75
 end
 echo "q_low = $&qbest"
 echo "vtune_low_q_v = $&vbest"
+
 * ---- 2. noise current density at that resonance, core off
 alter vtune dc = $&vbest
 setplot const
 let fna = fbest * 0.999
 let fnb = fbest * 1.001
 noise v(n,p) Iac lin 5 $&fna $&fnb
+
 * the integrated output noise over that 0.2% band, as a density, divided by the tank's
 * peak impedance: the equivalent noise current density across p/n (A/sqrt(Hz))
 let in_density = sqrt(onoise_total^2 / (fnb - fna)) / rbest
+
 * one tone a 1 GHz bin: its peak carries the bin's noise power
 let tone_a = in_density * sqrt(2 * 1e9)
 echo "noise_in_pa_rthz = $&in_density"
 alterparam inoise_a = $&tone_a
+
 * ---- 3. three start-ups
 reset
 save v(p) v(n) v(lop) v(lon) v(xcore.tail)

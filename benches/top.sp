@@ -1,11 +1,4 @@
 Kemflux top: the whole IP in test mode at vtune 0.1, 0.55 and 1.0 V
-* The kemflux top cell, every block as transistors, en = 1 and test_en = 1: the LO drives
-* the mixer's 40 fF per side and the divider gives div_out = f_LO / 128 to the counter's
-* input (a CMOS gate). vtune steps through 0.1, 0.55 and 1.0 V through 2 kohm: 0 to 29 ns,
-* then 21 ns each. The post script measures over the last 18 ns of each level (three periods
-* of div_out at 172 MHz), and prints lo_min_mv and ratio_err. The first window opens at
-* 11 ns, because the LO drifts by about 0.2% over the first 10 ns while the buffer's HBTs
-* warm up; after a step 3 ns is enough.
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
@@ -19,6 +12,7 @@ Ibias vdd ibias 100u
 Rbias vdd ibias 10meg
 Ven ens 0 pwl(0 0 0.5n 0 0.55n {vdd})
 Ren ens en 1k
+
 * test_en is high from the operating point: the tester sets test mode before it reads, and the
 * divider's bias lines (about 2 pF of mirror gates each, from 100 uA) take about 20 ns to come up
 Vten tens 0 dc {vdd}
@@ -32,13 +26,13 @@ XCmn lon 0 cap_cmim w=5.16u l=5.16u
 XCdo div_out 0 cparasitic c=5f
 
 .ic v(xi.p)=1.25 v(xi.n)=1.15
-* Trapezoidal integration: with gear at this 1 ps step the frequency read 0.5% and the
-* swing 1.2% low (gear at 0.5 ps and trap at 0.5 ps agree with trap at 1 ps within 0.12%),
-* and trap takes a sixth less time (the CI time notes)
+
+* trap: gear at this step read f 0.5% and the swing 1.2% low (doc/ci_time.md)
 .options method=trap
 .tran 1p 71n 0 1p
 .save v(lop) v(lon) v(div_out) i(vdd) i(vtst)
 .control
+
 * every sg13_lv device of the IP from ngspice's expanded netlist, as in the sweep
 listing e > lvstress.lst
 shell python3 $ROOT/meas/lvstress.py lvstress.lst --under xi --lv lv_max_v:0.5e-9:71e-9 --lv-channel lv_channel_max_v:0.5e-9:71e-9

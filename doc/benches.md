@@ -1,0 +1,80 @@
+# Testbenches
+
+Every bench is a plain ngspice deck in benches/ that signoff runs at each corner, with a
+post script in meas/ where the figures need more than .meas. The benches share no results,
+so each one builds what it needs at its own corner. Where a bench builds the mission-mode
+oscillator without the top cell (fine, noise, startup), it instantiates the same blocks and
+wire loads as ip/kemflux.spice, keeps the divider's input coupling as B2's load, and brings
+the tank nodes p/n out.
+
+## Whole IP
+
+**sweep** runs the whole IP in mission mode (en = 1, test_en = 0), so the divider's tails
+are off and only its input coupling loads B2. The mixer's inputs are 40 fF per side. vtune
+comes from the loop filter as a staircase through 2 kohm with 100 ps ramps, 19 levels of
+4 ns (the first 8 ns, for start-up). The staircase is a behavioural source rather than a
+PWL, because a PWL breakpoint stopped the run at ss_cold while B2 was saturated.
+meas/sweep_post.py measures frequency and swing over the last 2 ns of each level and
+requires the two halves of that window to agree within 0.05% (settled). It also records
+the three gate drives at each level and reads the largest voltage across any sg13_lv device
+from ngspice's expanded netlist (meas/lvstress.py), so a device added to a cell is covered.
+The idle divider runs with selft = 0, which is exact with no current in its HBTs.
+
+**top** runs the whole IP in test mode at vtune 0.1, 0.55 and 1.0 V (0 to 29 ns, then
+21 ns each) and compares f_LO with div_out over the last 18 ns of each level. The first
+window opens at 11 ns, because the LO drifts by about 0.2% over the first 10 ns while the
+buffer's HBTs warm up. test_en is high from the operating point, since the tester sets
+test mode before it reads and the divider's bias lines take about 20 ns to come up.
+
+**startup** steps en through kf_bias at vtune 0.1 V, 1.0 V and the lowest-Q tuning, which
+it finds at its own corner from the segmenter's operating point and an .ac of the loaded
+tank (Q from the 3 dB bandwidth, core off). ngspice's devices are silent in transient, so
+the oscillation is started by a current of the density that .noise gives across the tank,
+injected as 29 tones (one in each 1 GHz bin from 12 to 41 GHz, at fixed random offsets and
+phases). Tones are used rather than trrandom because every trrandom sample is a breakpoint
+and a step near one failed in the buffer's saturated HBTs. Each start-up follows a reset,
+because an operating point solved from the previous transient's end left the core's
+floating tail node at 15 V. t90 is the later of the core's and the LO's time from the en
+edge to 90% of the settled swing.
+
+**fine_tran** (by hand, not in CI) steps vtune in 5 mV levels across one hand-over, 13
+levels of 3 ns after a 10 ns first one, and prints the least frequency rise:
+`signoff sim signoff/kemflux.toml fine_tran --corner C --at vt0=V`.
+
+## Tuning curve and noise
+
+**fine** gives the tuning curve from .ac in 5 mV steps, fine enough to see a reversal
+between the sweep's 50 mV points. In the running oscillator the core's fundamental current
+cancels the rest of the circuit's admittance across p/n, so the core's large-signal
+capacitance is C_eff = -Im(Y_rest(f_osc)) / (2 pi f_osc), with f_osc from a 6.5 ns
+transient and Y_rest from an .ac with the core's tail off. C_eff holds all that the small
+signal circuit lacks, including the switches at the secondaries' swing, so it is taken at
+three points (vg1 80 mV and 200 mV above the switch threshold, and mid-band) and
+interpolated in vtune. One C_eff for the whole curve left the .ac up to 1.2% low at tt, two
+points 0.76% high at ss_cold. At each of the 181 points a coarse .ac around the previous
+zero and then a fine one (1 MHz) find the zero of Im(Y_pn) + w C_eff. The three
+calibration blocks are written out rather than looped, because the looped form crashed once.
+
+**noise** is an estimate, since ngspice has no periodic noise analysis. At vtune 0.1 V,
+1.0 V and the lowest-Q tuning it takes the settled swing A and f_osc from a 6 ns transient,
+then Y_rest and C_eff as in fine, Rp and Q at f_osc, and the noise current densities across
+p/n with the core off and on (F = S_on / S_off). Leeson's estimate is
+L = 2 F k T / Ps (f_osc / (2 Q fm))^2 with Ps = A^2 / (2 Rp). The segmenter's FM term is
+the .noise of each gate and of each pair's difference, with the loop filter's 2 kohm made
+noiseless, times df/dvgN from a 5 mV step of that gate alone:
+S_f = sum K_i K_j S_ij and L_seg = S_f / (2 fm^2).
+
+## Blocks
+
+| bench | circuit and method |
+|---|---|
+| seg_dc | kf_seg from kf_bias, loaded by three switch replicas, .dc of vtune from -0.3 V so that a crossing just below the range is found. Vth is a one-finger replica at 1 uA/um. Windows where vgN crosses 0.45 and 0.80 V, and Vth + 0.04 and Vth + 0.39 V. Stage currents probe the schematic's device names, so those figures need `--schematic`. A transient of the sweep's staircase gives the gates' lag and drift. |
+| seg_loop | Bode's return ratio of each gate driver's MaN from the 2 x 2 impedance matrix of (vgN, xN), two .ac runs with 1 A injected, at the bottom, middle and top of each window. The loop closes inside the cell through no wire a series probe could break. Checked once against Middlebrook's double injection on a scratch copy: margins within 1.4 deg. |
+| seg_on | kf_seg on-levels at vtune 1.0 V, DC. |
+| bias_dc | kf_bias's outputs in each mode, each loaded as its block loads it, from a transient (not .op), and the idiv turn-on time. |
+| boost_loop | kf_core's capped tail boost, seen from the icore pin at DC: T = 1 - Y_pin / g_diode, with g_diode from vg2 = 0. |
+| core_tail | kf_core's tail over its reference current, switches off. |
+| buf_cin | B1's input capacitance per side at 24 GHz, .ac with the buffer biased and loaded. |
+| buf_tran | kf_buf from a Norton drive scaled to 0.4 V peak differential at the tank, LO and divider swing at 22 and 26 GHz. |
+| divider | kf_div alone from 0.3 V peak differential through B2's source impedance. The ratio is fin times the mean div_out period over three periods, so a stuck divider or one dividing by 256 fails the measure. Self-heating stays on, since every HBT carries current from the start. |
+| div_idle | kf_div in mission mode with vtest up, then test_en on for 30 ns and off again (the bias lines carry about 2 pF each, so the tails take about 20 ns). Largest HBT Vce and sg13_lv voltage over the whole run. selft = 0: in the 8 ns test interval the junctions would warm by at most 14 K, about 25 mV of Vbe. |

@@ -1,10 +1,4 @@
-# Kemflux: build, simulate and sign off.
-#   make sim     the main job: the mission-mode sweep at typical, and its plot in doc/
-#   make layout  kf_core and kf_seg drawn by layout/kf_core.py: build/layout/*.gds, and the
-#                plots doc/layout_kf_core.png and doc/layout_kf_seg.png (generated, committed)
-#   make extract their extraction, with each device's fingers merged (what the benches simulate)
-#   make test    what CI runs: the measurement tests, the layout, then signoff run on each configuration
-# One bench at one corner while designing: make bench B=sweep C=tt
+# Kemflux: build, simulate and sign off (targets in README.md)
 
 PYTHON ?= python3
 # the kit's PCells need the klayout module, which the EDA Python has

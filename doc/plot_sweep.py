@@ -1,10 +1,4 @@
-"""Plot of the sweep bench: frequency, tuning gain, swing and the three gate drives against
-vtune (doc/sweep_tt.png).
-
-Usage: python3 doc/plot_sweep.py STEPS_CSV OUT_PNG
-STEPS_CSV is the sweep_steps.csv that meas/sweep_post.py writes in the run's folder
-(`make sim` runs the sweep at typical and then this script).
-"""
+"""Plot of the sweep bench: frequency, tuning gain, swing and the three gate drives against vtune (doc/sweep_tt.png)."""
 import sys
 
 import matplotlib

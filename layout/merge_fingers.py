@@ -2,13 +2,9 @@
 # Magic's extraction of a drawn cell with its fingers merged back into the schematic's devices.
 # Usage: merge_fingers.py SCHEMATIC EXTRACTED OUT
 #
-# Magic writes every gate finger as its own one-finger device. The kit's MOS model divides
-# its outer fringe capacitance by ng, so one-finger devices carry that fringe once per
-# finger (a 12-finger pair device reads about 9 fF more gate capacitance than as ng=12),
-# on top of the wiring that Magic extracts; they also simulate several times slower. Here
-# the fingers of each schematic device are summed into one device of that name (w, ng and
-# the layout's junction areas and perimeters per net), dummies (every terminal on one net)
-# are dropped, and every capacitor and resistor Magic wrote is kept as it is.
+# The kit's MOS model divides its outer fringe capacitance by ng, so Magic's one-finger
+# devices carry that fringe once per finger (about 9 fF more on a 12-finger pair device) and
+# simulate several times slower. Dummies are dropped; Magic's capacitors and resistors stay.
 import re
 import sys
 from collections import defaultdict

@@ -1,27 +1,4 @@
-"""Post script of the fine bench: the oscillator's tuning curve from .ac, at 5 mV steps.
-
-Reads, in $SIGNOFF_DIR, what benches/fine.sp wrote: fine_cal_tran0.dat to 2 (the
-oscillator's differential voltage at the three calibration points), fine_cal_ac.dat (a block
-"freq vtune Re Im" of Z_pn at each, core off), fine_ac.dat (for each tuning point, vtune 0.1 to 1.0 V in 5 mV steps, a block of
-rows "freq vtune Re Im" of Z_pn around the resonance) and fine_seg.dat (the gate voltages).
-The core's large-signal capacitance C_eff = -Im(Y_pn(f_osc)) / (2 pi f_osc), found at each
-calibration point and taken between them in proportion to vtune (held beyond), is added
-across p/n at every point; the resonance is then the falling zero of Im(Z), Q = f0/2 |dphi/df|
-and Rp = Re(Z) there. It prints, as "name = value":
-  fine_rise_min_mhz   least rise of f0 between adjacent 5 mV points (negative: a reversal)
-  fine_rise_min_vt_v  the lower vtune of that step
-  fine_kvco_ratio     largest over smallest tuning gain across 22.5 to 25.5 GHz, the gain
-                      taken over 25 mV (the mean of five adjacent 5 mV slopes), counted
-                      where the span's mid frequency is in band
-  fine_kvco_max_ghz_per_v, fine_kvco_min_ghz_per_v
-  f_fine_low_ghz, f_fine_high_ghz   f0 at vtune 0.1 and 1.0 V
-  fine_q_min, fine_q_min_vt_v       least Q along the tuning and where
-  fine_calK_vt_v, fine_calK_ghz, fine_ceffK_ff   each calibration point's vtune, f_osc, C_eff
-and writes fine_curve.csv beside the data. With --sweep (a sweep_steps.csv of the same
-corner) it also prints fine_sweep_err_pct, the largest difference from the sweep's
-frequencies at its levels, and where. Exits non-zero when an input is missing, garbled
-or incomplete, or a resonance can't be found: such a figure is never printed.
-"""
+"""Post script of the fine bench: the oscillator's tuning curve from .ac, at 5 mV steps."""
 import argparse
 import math
 import os

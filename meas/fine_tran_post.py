@@ -1,12 +1,4 @@
-"""Post script of the fine transient: the oscillator's least rise over 5 mV tuning steps.
-
-Reads fine_tran.dat (the core's differential voltage, written by benches/fine_tran.sp) and
-the deck's ftran_vt0_v from run.log, in $SIGNOFF_DIR or --dir. Each of the 13 levels (the
-first ends at 10 ns, the others last 3 ns) is measured over its last 1.5 ns, whose halves
-must agree within SETTLE_TOL. Prints ftran_f<k>_ghz for each level, ftran_rise_min_mhz
-and ftran_rise_min_vt_v (the lower vtune of that step). Fails on a missing, garbled or
-unsettled record.
-"""
+"""Post script of the fine transient: the oscillator's least rise over 5 mV tuning steps."""
 import argparse
 import os
 import re

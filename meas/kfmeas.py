@@ -1,9 +1,4 @@
-"""Kemflux measurements: frequency, swing, tuning gain, start-up time and division ratio.
-
-Product code used by the benches' post scripts. Every function raises MeasError when its
-input is missing, garbled or too short to give the figure: a figure that can't be measured
-is never a zero or a pass.
-"""
+"""Kemflux measurements: frequency, swing, tuning gain, start-up time and division ratio."""
 import math
 import numpy as np
 

@@ -1,11 +1,4 @@
-"""Largest sg13_lv terminal-pair and npn13G2 collector-emitter voltages, from ngspice's
-own expanded netlist.
-
-A deck writes `listing e > lvstress.lst`, runs this script with `shell`, sources
-lvstress_run.ctl (saves the devices' nodes and runs the deck's own analysis), then sources
-lvstress_max.ctl, which echoes each figure. The maxima are taken inside ngspice, so no
-waveform goes to disk, and the listing is deleted once read.
-"""
+"""Largest sg13_lv terminal-pair and npn13G2 collector-emitter voltages, from ngspice's own expanded netlist."""
 import argparse
 import os
 import re

@@ -1,13 +1,4 @@
-"""Post script of the noise bench: phase noise at 10 MHz offset, an estimate from .noise.
-
-Reads what benches/noise.sp printed (run.log in $SIGNOFF_DIR) and wrote (noise_swingK.dat,
-noise_acK.dat for the points K = 0, 1, 2: vtune 0.1 V, 1.0 V and the lowest-Q tuning). At
-each point the core-and-tank term is Leeson's, at the running frequency with the core's
-large-signal capacitance added to the rest of the circuit, and the segmenter's term is the
-FM of its gate noise. Prints, as "name = value", each point's figures (ptK_*) and the worst
-over the points: pn_10m_dbc (core and tank), pn_seg_10m_dbc (segmenter), pn_total_10m_dbc
-(their sum), and as atK_* the figures of each point. Every figure is an estimate: ngspice has no periodic noise analysis.
-"""
+"""Post script of the noise bench: phase noise at 10 MHz offset, an estimate from .noise."""
 import math
 import os
 import re

@@ -1,12 +1,4 @@
-"""Gate drives of the segmenter bench (seg_dc) against those the whole-IP sweep recorded.
-
-    python3 meas/seg_levels.py SEG_DC_FOLDER SWEEP_FOLDER [--tol-mv 5]
-
-Reads seg_dc_gates.dat (the .dc of vg1..vg3 against vtune) and sweep_steps.csv (the gate
-drives averaged over each level's settled window), prints each gate's largest difference at
-the sweep's levels as seg_sweep_dvgN_mv (with its sign and vtune), and exits non-zero when
-one is over the tolerance or an input is missing or garbled.
-"""
+"""Gate drives of the segmenter bench (seg_dc) against those the whole-IP sweep recorded."""
 import argparse
 import os
 import sys

@@ -1,40 +1,4 @@
-"""Post script of the seg_loop bench: loop gain and phase margin of kf_seg's gate drivers.
-
-Each driver N of kf_seg is a shunt-feedback stage: NMOS MaN (gate xN, drain vgN) with Rf||Cf
-from vgN back to xN. Its loop closes wholly inside the cell, through the two nodes xN and
-vgN, and through no single wire that a probe could be put in series with. The bench
-therefore measures the 2 x 2 impedance matrix of the two nodes (1 A AC into vgN, then into
-xN, at an unchanged operating point) and this script takes the loop gain from it.
-
-Return ratio. Inverting Z gives the nodes' admittance matrix Y. Everything between xN and
-vgN (Rf, Cf, the MOS capacitances, the switch load, the mirrors' output conductance) is
-reciprocal except the transconductance of MaN, from xN into vgN, so Y_vx - Y_xv is that
-transconductance gm (with MaN's small non-reciprocal capacitance). Bode's return ratio of
-it is T = gm * Zr_xv, Zr the impedance matrix with gm taken out (Y_vx replaced by Y_xv).
-In Z terms:
-
-    T = Z_xv (Z_xv - Z_vx) / (Z_xx Z_vv - Z_xv^2)
-
-(Z_ab: voltage at a per ampere into b; v = vgN, x = xN.) T > 0 at low frequency is negative
-feedback. The phase margin is 180 deg plus the phase of T where |T| falls through 1 (the
-least over all crossings, if more than one); a loop whose |T| stays below 1 at every
-frequency has no crossover and is given 180 deg. Two peaking figures go with it:
-  peak_db       closed-loop peaking, max |T/(1+T)| over its low-frequency value (dB)
-  zout_rise_db  rise of the driver's closed-loop output impedance at the port vgN, max
-                |Z_vv| over its low-frequency value (dB), straight from the port. It holds
-                the benign shelf where Cf's divider lowers the feedback above 1/(Rf Cf)
-                (about (Cf + C_xN) / Cf) as well as any resonant peak
-
-Reads $SIGNOFF_DIR/seg_loop_ac.dat (ngspice wrdata, single scale), one block of rows a
-point: "freq driver point vtune vgN_op Re/Im(Z_vv) Re/Im(Z_xv) Re/Im(Z_vx) Re/Im(Z_xx)",
-drivers 1..3, points 0..2 (bottom, middle, top of the driver's window). Prints, as
-"name = value", each point's figures (sN_P_vt_v, _vg_v, _t0_db, _fc_mhz, _pm_deg, _peak_db,
-_zout_rise_db; P = lo, mid, hi) and the worst over all nine: seg_pm_min_deg (with
-seg_pm_min_driver, seg_pm_min_vt_v), seg_peak_db_max, seg_zout_rise_db_max, seg_t0_min_db,
-seg_fc_min_mhz, seg_fc_max_mhz. Writes seg_loop.csv beside the data. Exits non-zero, and
-prints no figure, when the file is missing, garbled or incomplete, a loop is not negative
-feedback at low frequency, or |T| is still above 1 at the top of the scan.
-"""
+"""Post script of the seg_loop bench: loop gain and phase margin of kf_seg's gate drivers."""
 import argparse
 import math
 import os

@@ -1,11 +1,4 @@
-"""Post script of the sweep bench: figures of the vtune staircase from sweep.dat.
-
-Reads $SIGNOFF_DIR/sweep.dat (columns written by benches/sweep.sp: core differential
-voltage, LO differential voltage, vdd current, vtest current, the two pair drain-source
-voltages, the three switch gate drives) and prints the sweep's figures as "name = value".
-Writes sweep_steps.csv, one row per tuning level, beside it. Exits non-zero if any level cannot be measured or has
-not settled.
-"""
+"""Post script of the sweep bench: figures of the vtune staircase from sweep.dat."""
 import argparse
 import os
 import sys

@@ -1,8 +1,4 @@
-"""Post script of the top bench: LO swing at the mixer and the division ratio.
-
-Reads $SIGNOFF_DIR/top.dat (LO differential voltage, div_out, vdd and vtest currents)
-written by benches/top.sp and prints lo_min_mv, ratio_err and per-level figures.
-"""
+"""Post script of the top bench: LO swing at the mixer and the division ratio."""
 import os
 import sys
 

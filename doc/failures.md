@@ -1,7 +1,8 @@
-# Design failures met, with cause and fix
+# Design failures
 
-Each entry says what failed, in which run, why, and what was changed. Runs are
-`signoff sim signoff/kemflux.toml BENCH --corner CORNER` unless said otherwise.
+These are the failures we met while designing Kemflux, each with the run that showed it,
+its cause and the fix. Runs are `signoff sim signoff/kemflux.toml BENCH --corner CORNER`
+unless said otherwise.
 
 ## Tank coupling too low for the band (design review DR-1)
 - Seen: a tank .ac study (Im(Z) = 0 with every loss, switch gates at 0 and 1.08 V) on the

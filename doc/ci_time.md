@@ -145,3 +145,8 @@ noise 2.5, the divider fault 0.5). That is about 85 minutes on a 2-core machine,
 the 150 CPU-minutes asked.
 A second run on d6a4311 (documents only changed) gave the same figures in 21 min 36 s and
 163 CPU-minutes.
+
+The counter's benches add about 2.3 CPU-minutes (`signoff sim signoff/kemflux.toml BENCH
+--corner tt --samples 0` at commit 33ab8a0, user plus system time): the stock flow 86 s (74 s
+wall on its 2 cores), the counter bench on the model 26 s, the Icarus reset test 1.2 s, and
+the planted logic fault one more counter run of about 26 s.

@@ -61,11 +61,30 @@ meanwhile times out with count 0.
 
 ## Verification
 
-| bench | what | run and figures |
-|---|---|---|
-| reset | Icarus testbench: reset at power-up, during a window with div_clk running, during a window with div_clk stopped, and with both clocks stopped; output bits X or Z after each | `signoff sim signoff/kemflux.toml reset --corner tt --samples 0`: unknown_bits 0 |
-| counter | the RTL in ngspice (d_cosim with Icarus) reading the Verilog-A model with its LO off: four tunings, a time-out, a reset with div_clk stopped and a measurement after it, 23 checks | see below |
-| flow | the stock ORFS flow on IHP SG13G2, timed at the slow and fast corners | see below |
+| bench | what it runs |
+|---|---|
+| reset | Icarus testbench: reset at power-up, during a window with div_clk running, during a window with div_clk stopped, and with both clocks stopped, counting the output bits that are X or Z after each |
+| counter | the RTL in ngspice (d_cosim with Icarus) reading the Verilog-A model with its LO off: four tunings, a time-out, a reset with div_clk stopped halfway through a window, and a measurement after it (23 checks) |
+| flow | the stock ORFS flow on IHP SG13G2, timed at the slow and fast corners |
+
+The counter bench drives ref_clk, start, rst_n and the bench's gate on div_out from sources
+with 1 ns edges through 50 ohm into 1 pF. Each count must lie within one count of fmon x
+4 us / 128, with fmon averaged over the window. The figures below are from `signoff sim
+signoff/kemflux.toml BENCH --corner tt --samples 0` at commit 33ab8a0 (the model's first
+cut merged). CPU time is user plus system time of the whole command.
+
+| bench | figure | result | CPU time |
+|---|---|---|---|
+| reset | output bits unknown after reset (unknown_bits) | 0 | 1.2 s |
+| counter | worst error of count x 32 MHz against the model (err_pct) | 0.122 % at vtune 0.1 V (count 681, model 21.819 GHz) | 26 s |
+| counter | failed checks (failures) | 0 of 23 | |
+| flow | detailed-route DRC plus antenna violations (violations) | 0 | 86 s (74 s wall, 2 cores) |
+| flow | worst slack at the slow corner, 1.08 V, 125 C (slack_slow_ns) | 0.276 ns (hold; setup 2.829 ns) | |
+| flow | worst slack at the fast corner, 1.32 V, -40 C (slack_fast_ns) | 0.115 ns (hold; setup 4.031 ns) | |
+
+The other tunings read 730 (23.359 GHz), 803 (25.681 GHz), 830 (26.557 GHz) and, after
+the reset, 766 (24.503 GHz), all within 0.06 %. The routed block has 232 standard cells
+(3961 um2, 46 flip-flops) in a 18742 um2 die.
 
 The stock flow is flow/run.sh with flow/config.mk and flow/kf_counter.sdc. ref_clk is
 constrained at 40 ns and div_clk at 4.9 ns (205 MHz, a little above the band's top), as
@@ -75,3 +94,7 @@ bus is still for a ref_clk period before it is copied. The flow repairs at both 
 Liberty loaded at a time, with the parasitics extracted by the flow and a 5% derate (0.95
 early, 1.05 late). violations is the detailed router's DRC count plus the antenna checker's
 net and pin violations after routing.
+
+The planted logic fault (tests/faults/counter_window_99.patch) closes the window after 99
+reference periods. On a patched copy the counter bench reads every count 1% low: err_pct
+1.072 % and 5 failed checks, so the counter row catches it.

@@ -22,9 +22,11 @@ export PLACE_DENSITY = 0.6
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# tracks on the cells' own grid; decap cells break the rules next to routing
+# tracks on the cells' own pin grid
 export MAKE_TRACKS = $(KF_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(KF_ROOT)/flow/fastroute.tcl
+
+# no decap cells among the fillers, because they break the rules next to routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export NUM_CORES = 2

@@ -1,8 +1,8 @@
 // Test-mode frequency counter: counts div_clk edges while a window of exactly 100 ref_clk
-// cycles (4 us) is open, so that f_LO = count x 32 MHz. The window is opened in the ref_clk
-// domain and passed to the div_clk domain through two flops; once its close has come back
-// through two more flops, the held count is copied across and valid rises. If the div_clk
-// side never answers, valid rises with count 0.
+// cycles (4 us) is open, so that f_LO = count x 32 MHz. The window is opened by ref_clk and
+// passed into the div_clk domain through two flops. Once its close has come back through
+// two more flops, the held count is copied across and valid rises. If the div_clk side
+// never answers, valid rises with count 0.
 module kf_counter (
   input  logic       ref_clk,
   input  logic       div_clk,

@@ -93,7 +93,7 @@ or document is wrong.
      - The counter can report an old count when div_clk has stopped.
      - high
      - Rule for the counter: start clears valid and count in the ref_clk domain, a timeout without div_clk raises valid with count 0, reset acts asynchronously in the div_clk domain, all tested with div_clk stopped.
-     - reset (Icarus, reset with div_clk running, stopped, and both clocks stopped): unknown_bits 0; counter on the model at tt: start clears valid and count, time-out with div_clk stopped gives valid with count 0, reset with div_clk stopped halfway through a window clears the div_clk side, 0 of 23 checks failed (commit 33ab8a0)
+     - reset (Icarus, reset with div_clk running, stopped, and both clocks stopped): unknown_bits 0; counter on the model at tt: start clears valid and count, time-out with div_clk stopped gives valid with count 0, reset with div_clk stopped halfway through a window clears the div_clk side, 0 of 23 checks failed (commit 6356dc1)
    * - C-4
      - With the divider off and vtest up, unheld HBT bases leave about 2.2 V across the lower HBTs.
      - high

@@ -146,7 +146,8 @@ the 150 CPU-minutes asked.
 A second run on d6a4311 (documents only changed) gave the same figures in 21 min 36 s and
 163 CPU-minutes.
 
-The counter's benches add about 2.3 CPU-minutes (`signoff sim signoff/kemflux.toml BENCH
---corner tt --samples 0` at commit 33ab8a0, user plus system time): the stock flow 86 s (74 s
-wall on its 2 cores), the counter bench on the model 26 s, the Icarus reset test 1.2 s, and
-the planted logic fault one more counter run of about 26 s.
+The counter's benches add about 2 to 3 CPU-minutes (`signoff sim signoff/kemflux.toml BENCH
+--corner tt --samples 0` at commit 6356dc1, user plus system time): the stock flow 79 s (69 s
+wall on its 2 cores), the counter bench on the model 25 s, the Icarus reset test 0.9 s, and
+the planted logic fault one more counter run (56 s when run by hand on a patched copy,
+beside other jobs).

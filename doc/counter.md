@@ -70,15 +70,15 @@ meanwhile times out with count 0.
 The counter bench drives ref_clk, start, rst_n and the bench's gate on div_out from sources
 with 1 ns edges through 50 ohm into 1 pF. Each count must lie within one count of fmon x
 4 us / 128, with fmon averaged over the window. The figures below are from `signoff sim
-signoff/kemflux.toml BENCH --corner tt --samples 0` at commit 33ab8a0 (the model's first
+signoff/kemflux.toml BENCH --corner tt --samples 0` at commit 6356dc1 (the model's first
 cut merged). CPU time is user plus system time of the whole command.
 
 | bench | figure | result | CPU time |
 |---|---|---|---|
-| reset | output bits unknown after reset (unknown_bits) | 0 | 1.2 s |
-| counter | worst error of count x 32 MHz against the model (err_pct) | 0.122 % at vtune 0.1 V (count 681, model 21.819 GHz) | 26 s |
+| reset | output bits unknown after reset (unknown_bits) | 0 | 0.9 s |
+| counter | worst error of count x 32 MHz against the model (err_pct) | 0.122 % at vtune 0.1 V (count 681, model 21.819 GHz) | 25 s |
 | counter | failed checks (failures) | 0 of 23 | |
-| flow | detailed-route DRC plus antenna violations (violations) | 0 | 86 s (74 s wall, 2 cores) |
+| flow | detailed-route DRC plus antenna violations (violations) | 0 | 79 s (69 s wall, 2 cores) |
 | flow | worst slack at the slow corner, 1.08 V, 125 C (slack_slow_ns) | 0.276 ns (hold; setup 2.829 ns) | |
 | flow | worst slack at the fast corner, 1.32 V, -40 C (slack_fast_ns) | 0.115 ns (hold; setup 4.031 ns) | |
 
@@ -96,5 +96,5 @@ early, 1.05 late). violations is the detailed router's DRC count plus the antenn
 net and pin violations after routing.
 
 The planted logic fault (tests/faults/counter_window_99.patch) closes the window after 99
-reference periods. On a patched copy the counter bench reads every count 1% low: err_pct
+reference periods. On a patched copy of commit 6356dc1 the counter bench reads every count 1% low: err_pct
 1.072 % and 5 failed checks, so the counter row catches it.

@@ -96,5 +96,6 @@ early, 1.05 late). violations is the detailed router's DRC count plus the antenn
 net and pin violations after routing.
 
 The planted logic fault (tests/faults/counter_window_99.patch) closes the window after 99
-reference periods. On a patched copy of commit 6356dc1 the counter bench reads every count 1% low: err_pct
-1.072 % and 5 failed checks, so the counter row catches it.
+reference periods. Run by hand at tt (`python3 benches/counter.py` on a patched copy of
+commit 6356dc1), the counter bench reads every count 1% low: err_pct 1.072 % and 5 failed
+checks, so the counter row catches it.

@@ -34,9 +34,11 @@ TABLE_FIRST, TABLE_STEP, TABLE_POINTS = 0.1, 0.025, 37
 LEVELS = [round(0.1 + 0.05 * k, 3) for k in range(19)]
 CAL_LEVELS = [0.125, 0.225, 0.325, 0.425, 0.525, 0.625, 0.775]
 # .ac scan
-F_FIRST, F_LAST, F_POINTS = 15e9, 35e9, 801
-# transistor staircase
-FIRST_LEVEL, LEVEL, RAMP, WINDOW = 5e-9, 4e-9, 0.1e-9, 2e-9
+F_FIRST, F_LAST, F_POINTS = 15e9, 35e9, 401
+# transistor staircase: after each step the same 2 ns of settling as the sweep, then a
+# 1.5 ns window (over 2 to 3.5 ns after a step the frequency differed from 2 to 4 ns by
+# at most 0.002% at tt, in a 37-level run)
+FIRST_LEVEL, LEVEL, RAMP, WINDOW = 5e-9, 3.5e-9, 0.1e-9, 1.5e-9
 SETTLE_TOL, SWING_TOL = 5e-4, 0.03
 # model staircase
 MODEL_LEVEL, MODEL_WINDOW = 1e-9, 0.6e-9

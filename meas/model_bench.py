@@ -406,6 +406,7 @@ def main(argv=None):
     err, vt_err, signed = mm.worst_error(LEVELS, f_lo, f_tr)
     mon_err, _, _ = mm.worst_error(LEVELS, f_mon, f_lo)
     fig = km.tuning_figures(np.array(LEVELS), f_lo, BAND)
+    fig_tr = km.tuning_figures(np.array(LEVELS), f_tr, BAND)
     with open(os.path.join(wd, "model_levels.csv"), "w") as fh:
         fh.write("vtune_v,f_transistor_ghz,f_model_ghz,fmon_ghz,err_pct,swing_v,vg1_v,vg2_v,vg3_v\n")
         for v, fm, fn, ft in zip(LEVELS, f_lo, f_mon, f_tr):
@@ -418,6 +419,7 @@ def main(argv=None):
     print(f"f_low_ghz = {f_lo[0] / 1e9:.5f}")
     print(f"f_high_ghz = {f_lo[-1] / 1e9:.5f}")
     print(f"kvco_ratio = {fig['kvco_ratio']:.4f}")
+    print(f"kvco_ratio_transistors = {fig_tr['kvco_ratio']:.4f}")
     print(f"fmon_err_pct = {mon_err * 100:.4f}")
     print(f"f_tran_low_ghz = {f_tr[0] / 1e9:.5f}")
     print(f"f_tran_high_ghz = {f_tr[-1] / 1e9:.5f}")

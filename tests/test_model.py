@@ -119,3 +119,20 @@ def test_staircase_reaches_each_level():
     assert value(1e-9) == pytest.approx(0.1)
     assert value(10e-9) == pytest.approx(0.15)
     assert value(14e-9) == pytest.approx(0.3)
+
+
+def test_model_frequencies_per_level(tmp_path):
+    # a model record with a known frequency on each 1 ns level: 22, 24, 26 GHz
+    levels = [0.1, 0.55, 1.0]
+    t = np.arange(0, 3001) * 1e-12
+    f = np.select([t < 1.01e-9, t < 2.01e-9], [22e9, 24e9], 26e9)
+    phase = np.cumsum(f) * 1e-12
+    vlo = 0.4 * np.sin(2 * math.pi * phase)
+    rows = np.column_stack([t, vlo, t, f / 1e9, t, 0.6 + 0 * t])
+    path = tmp_path / "model_lo.dat"
+    np.savetxt(path, rows)
+    got = mb.model_frequencies(str(path), levels)
+    assert [g[0] for g in got] == pytest.approx([22e9, 24e9, 26e9], rel=1e-4)
+    assert [g[1] for g in got] == pytest.approx([22e9, 24e9, 26e9], rel=1e-9)
+    with pytest.raises(km.MeasError):
+        mb.model_frequencies(str(path), levels + [0.2])

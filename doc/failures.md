@@ -679,3 +679,41 @@ it (2.67 GHz read where 1.63 GHz was due). The divider keeps three HBT /2 and fo
   foreach.
 - Fix: the three calibration transients are written out one after the other, with no loop
   variable; the fine bench then ran at the four corners and in CI.
+
+## Model tables: the core's pair counted in the tank
+- Seen: model bench, first development run at tt: the tables took L_eq and Q from an .ac of
+  the tank with the core attached, and read L_eq 1.3 to 2.8 nH and Q 1.1 to 1.8, against
+  about 1 nH and Q 3 to 5 for the coils and switches.
+- Cause: the pair's capacitance then sat inside the "tank", whose series form near its own
+  parallel resonance inflates L and lowers Q. f = f_LC / sqrt(1 + 1/Q^2) still held at the
+  table points, but the tables no longer described the tank.
+- Fix: a third .ac scan, of the core alone (its p/n and secondaries fed through chokes, its
+  gates on the same drives). Tank less core alone is the tank with its switches, and the
+  core's admittance goes into C: L_eq 0.78 to 1.24 nH, Q 2.96 to 5.26, C 41.3 to 42.8 fF at tt.
+
+## Model: four calibration levels missed the dips of the core's swing capacitance
+- Seen: model bench, development run at tt with calibration levels at 0.175, 0.325, 0.525
+  and 0.775 V: the tables stood 0.36% below the transistors at vtune 0.45 V.
+- Cause: the core's excess capacitance at its working swing dips by about 0.3 to 0.5 fF in
+  each switch's window (a 37-level transistor run at tt: -1.43 fF at 0.125 V, -0.49 at
+  0.325, -0.73 at 0.425, -0.20 at 0.575, -0.27 at 0.625, -0.08 at 0.7), which a straight
+  line between four points does not follow; 0.4 fF is about 0.5% of the 42 fF, so 0.25% in f.
+- Fix: seven levels, 0.1 V apart from 0.125 to 0.625 V, then 0.775 V; the bench's worst
+  error at tt went to 0.15%. To pay for them, the transistor levels are 3.5 ns long
+  with the sweep's 2 ns of settling after each step, and the first level 5 ns.
+
+## Model: OSDI instance parameters and loading in batch mode
+- Seen: ngspice rejected `lo_on=1` on the model's N line ("unknown parameter"), and a
+  `pre_osdi` line in the control section did not load the model before the netlist was read.
+- Cause: OpenVAF makes every parameter a model parameter unless it is marked as an instance
+  parameter; in batch mode ngspice reads the netlist before it runs the control section.
+- Fix: lo_on and vdd are declared `(*type="instance"*)`; the bench writes the model's osdi
+  line into its run folder's .spiceinit after compiling it.
+
+## Planted tank fault: a K3 or K2 slip does not move the band's top enough
+- Seen: the model bench at tt on patched copies: K3 entered as 0.024 gave f_high 25.93 GHz,
+  K2 entered as 0.032 gave 25.40 GHz, against the 25.5 GHz row.
+- Cause: at vtune 1.0 V every switch is on, and the top of the band rests mostly on s1 and
+  s2 (K1^2 = 0.18, K2^2 = 0.10, K3^2 = 0.06); s3 alone gives about 0.6 GHz of it.
+- Fix: the planted fault is K1 entered as 0.043 (tests/faults/tank_k1_slip.patch), which
+  gives f_high 24.38 GHz, 1.1 GHz below the row.

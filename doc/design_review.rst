@@ -37,8 +37,8 @@ or document is wrong.
    * - DR-3
      - The model's f = 1/(2 pi sqrt(L C)) misses by 3 to 7%.
      - high
-     - Tables along the segmenter's trajectory, f = f_LC / sqrt(1 + 1/Q^2).
-     - not built yet: the model row stands in signoff/pending
+     - Tables along the segmenter's trajectory at each corner, f = f_LC / sqrt(1 + 1/Q^2): the segmenter's .dc gives the gate drives at 37 points; .ac scans of the tank with its three switches, of the core alone and of B1 with the trim and wires give L_eq and Q at the resonance and the total C there (found with a first C, C taken again, found again). The core's capacitance at its working swing is taken from the transistor oscillator at seven calibration levels between the comparison levels.
+     - model at every corner (``signoff sim signoff/kemflux.toml model --corner C --samples 0`` on 69f3842, 19 levels against the transistors in the same run): 0.148% at tt, 0.098% at ss_hot, 0.149% at ss_cold, 0.153% at ff_cold (limit 1%). The planted K1 slip in the tank drops the model's f(1.0 V) at tt from 26.56 to 24.38 GHz (model_f_high_tt, at least 25.5)
    * - DR-4
      - One buffer stage cannot both keep at most 15 fF per side on the tank and drive the mixer.
      - high

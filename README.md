@@ -54,7 +54,11 @@ trapezoidal rule (doc/ci_time.md has why).
 | segmenter drivers' phase margin (seg_loop_pm) | >= 60 deg | 80.73 | 82.62 | 80.89 | 78.96 | met |
 | coverage, monotonic, gain ratio under mismatch (10 samples at tt) | as above | 21.77 to 21.93 / 26.50 to 26.70 GHz; least rise 23.4 MHz; kvco_ratio 1.87 to 2.77 | | | | met |
 | phase noise at 10 MHz, core and tank, Leeson estimate (stretch) | <= -110 dBc/Hz | -112.2 (an estimate) | | | | met (stretch) |
-| model, counter, reset, route, slack | | not built | | | | pending |
+| model against the transistors, worst of 19 tuning levels (model) | <= 1 % | 0.148 | 0.098 | 0.149 | 0.153 | met |
+| counter, reset, route, slack | | not built | | | | pending |
+
+The model row is not from that CI run: it is from `signoff sim signoff/kemflux.toml model
+--corner C --samples 0` at each corner on commit 69f3842 (doc/model.md).
 
 The startup bench starts the oscillator from a noise current of the density that .noise
 gives across the tank, injected as 29 tones, and takes the later of the core's and the LO's
@@ -80,9 +84,9 @@ At tt the band from 22.5 to 25.5 GHz spans vtune 0.23 to 0.68 V.
 ![sweep at typical](doc/sweep_tt.png)
 
 What is not met or not built yet stands in signoff/pending, which CI prints: the
-Verilog-A model, the test-mode counter with its reset test and flow, two of the four planted
-faults, the voltage rows above, the third HBT /2 (a departure), the parts of review findings
-R-7 and R-9 still open, and the crossings' misses, with their figures.
+test-mode counter with its reset test and flow, the planted logic fault, the voltage rows
+above, the third HBT /2 (a departure), the parts of review findings R-7 and R-9 still open,
+and the crossings' misses, with their figures.
 
 ## Drawn core and segmenter
 
@@ -185,6 +189,7 @@ The crossings run outside CI (`make crossings`, doc/crossings.md).
 - ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, GNU make, Python 3 with numpy, scipy,
   pytest and matplotlib, and the EDA Python ($PYTHON_EXE) with its klayout module for the
   layout script.
+- OpenVAF, which the model bench calls to compile the Verilog-A model (model/kemflux.va).
 
 ## Set-up
 
@@ -203,6 +208,7 @@ The crossings run outside CI (`make crossings`, doc/crossings.md).
   kf_div and kemflux (the top, with the estimated wire loads cw_*).
 - `layout/` the script that draws kf_core and kf_seg (kf_core.py) and the one that merges
   the fingers of their extraction (merge_fingers.py).
+- `model/` the Verilog-A model (kemflux.va); doc/model.md describes it and its accuracy.
 - `benches/` plain ngspice decks run through signoff; `meas/` the measurement code (Python,
   numpy and scipy) that the benches' post scripts use; `tests/` its tests, with the inputs
   that the project writes in `tests/cases/`.

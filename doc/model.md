@@ -3,8 +3,8 @@
 model/kemflux.va is a Verilog-A model of the Kemflux LO for system and counter simulations.
 It gives the oscillator's frequency against vtune from tables made on the transistor-level
 blocks at one corner, and produces the LO and the divided clock from one continuous phase.
-It compiles with OpenVAF and runs in ngspice through OSDI. It is continuous time: no events,
-so it runs in any analog solver with a bounded time step.
+It compiles with OpenVAF and runs in ngspice through OSDI. It is continuous time, with no
+events, so it runs in any analog solver with a bounded time step.
 
 ## Use
 
@@ -82,10 +82,11 @@ from their extraction:
    coupling, the 6 fF trim, the cw_* wires). Tank less core alone is the tank with its
    three switches; core alone and the rest give C.
 3. The core's capacitance at its working swing differs from its small-signal one by -1.9 to
-   +0.02 fF over the corners. This figure is taken from the transistor oscillator itself: at seven calibration
-   levels (vtune 0.125, 0.225, 0.325, 0.425, 0.525, 0.625, 0.775 V, none of them a
-   comparison level) the running oscillator's frequency is measured, and the excess is
-   -Im(Y_p/n(f_osc)) / (2 pi f_osc) there. Between the levels it is linear in vtune.
+   +0.02 fF over the corners. This figure is taken from the transistor oscillator itself.
+   At seven calibration levels (vtune 0.125, 0.225, 0.325, 0.425, 0.525, 0.625 and 0.775 V,
+   none of them a comparison level) the running oscillator's frequency is measured, and the
+   excess is -Im(Y_p/n(f_osc)) / (2 pi f_osc) there, Y_p/n being the sum of the three scans.
+   Between the levels it is linear in vtune, and beyond them it is held.
 4. At each point the resonance Im(Y_tank) + 2 pi f C = 0 is found with C taken at 24 GHz,
    C is taken again at that resonance and the resonance found once more. L_eq and Q are
    read there.
@@ -115,8 +116,8 @@ that command, measured with /usr/bin/time, with at most one other of these runs 
 The worst level is vtune 0.70 V at every corner, where s3's window is steepest and the
 core's swing capacitance lies furthest from the straight line between the calibration
 levels at 0.625 and 0.775 V. The model's frequency is within 0.16% everywhere, but its
-tuning gain over a 50 mV step can be off by up to about a tenth, because a 0.15% error in f is
-0.04 GHz against steps of 0.2 to 0.5 GHz. Its kvco_ratio therefore reads 0.14 to 0.33 above
+tuning gain over a 50 mV step can be off by up to about a tenth, because a 0.15% error in
+f is 0.04 GHz against steps of 0.2 to 0.5 GHz. Its kvco_ratio therefore reads 0.14 to 0.33 above
 the transistors' own and should not stand in for the sweep's. The fmon output and the
 frequency read from the model's own LO agree within 0.0003%.
 

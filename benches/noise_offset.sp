@@ -1,0 +1,101 @@
+Kemflux segmenter noise against offset: the gate drives' .noise from 100 kHz to 100 MHz
+* For the datasheet's phase-noise plot (no row; outside CI). The circuit is the noise
+* bench's, line for line; only the analysis differs. At vtune 0.1 V, 1.0 V and {vtlow} (the
+* lowest-Q tuning that the noise bench finds at tt) it writes the noise density of each gate
+* vgN and of each pair's difference, 10 points a decade, to noise_offset_<point>.dat as
+* "f S11 S22 S33 S12d S13d S23d" in V^2/Hz (the differences give the cross terms). The core is
+* on and the loop filter's 2 kohm noiseless, as in the noise bench's step 4. The FM term
+* needs df/dvgN as well, which the plot script takes from the noise bench's own run.
+.param vtlow=0.5
+.csparam vtlow={vtlow}
+.include $ROOT/ip/kf_div2_hbt.spice
+.include $ROOT/ip/kf_div2_cml.spice
+.include $ROOT/ip/kf_div.spice
+
+Vdd  vdds 0 {vdd}
+Rdd  vdds vdd 0.1
+Vtst vtsts 0 {vtest}
+Rtst vtsts vtest 0.1
+Ibias vdd ibias 100u
+Rbias vdd ibias 10meg
+Ven ens 0 dc {vdd}
+Ren ens en 1k
+Rten 0 test_en 1k
+* the core's own enable
+Vcen cens 0 dc {vdd}
+Rcen cens cen 1k
+Vtune vts 0 dc 0.1
+Rtune vts vtune 2k noisy=0
+
+* ---- the top cell's blocks and wire loads (as in ip/kemflux.spice)
+xbias ibias en test_en icore ibuf iseg idiv vdd 0 kf_bias
+xseg  vtune vs1 vs2 vs3 iseg vdd 0 kf_seg
+Vp1 vg1 vs1 dc 0
+Vp2 vg2 vs2 dc 0
+Vp3 vg3 vs3 dc 0
+xcore p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore cen vdd 0 kf_core
+xtank p n vdd s1a s1b s2a s2b s3a s3b 0 kf_tank
+xbuf  p n lop lon divp divn ibuf en vdd 0 kf_buf
+xdiv  divp divn div_out idiv vtest vdd 0 kf_div
+XCtrim p n cap_cmim w=1.95u l=1.95u
+xcw_p p 0 cparasitic c=3f
+xcw_n n 0 cparasitic c=3f
+xcw_s1a s1a 0 cparasitic c=2f
+xcw_s1b s1b 0 cparasitic c=2f
+xcw_s2a s2a 0 cparasitic c=2f
+xcw_s2b s2b 0 cparasitic c=2f
+xcw_s3a s3a 0 cparasitic c=2f
+xcw_s3b s3b 0 cparasitic c=2f
+xcw_vg1 vg1 0 cparasitic c=10f
+xcw_vg2 vg2 0 cparasitic c=10f
+xcw_vg3 vg3 0 cparasitic c=10f
+xcw_lop lop 0 cparasitic c=6f
+xcw_lon lon 0 cparasitic c=6f
+xcw_divp divp 0 cparasitic c=4f
+xcw_divn divn 0 cparasitic c=4f
+XCmp lop 0 cap_cmim w=5.16u l=5.16u
+XCmn lon 0 cap_cmim w=5.16u l=5.16u
+XCdo div_out 0 cparasitic c=5f
+Iac p n dc 0 ac 1
+.ic v(p)=1.25 v(n)=1.15
+
+
+.control
+* one file a point and a density, "f S" (V^2/Hz): noise_offset_<k>_<name>.dat, k = 0, 1, 2
+* for vtune 0.1 V, 1.0 V and vtlow
+let vpts = vector(3)
+let vpts[0] = 0.1
+let vpts[1] = 1.0
+let vpts[2] = vtlow
+foreach kp 0 1 2
+  let vv = vpts[$kp]
+  alter vtune dc = $&vv
+  noise v(vg1) Iac dec 10 1e5 1e8
+  setplot previous
+  let s = onoise_spectrum^2
+  wrdata noise_offset_{$kp}_s11.dat s
+  noise v(vg2) Iac dec 10 1e5 1e8
+  setplot previous
+  let s = onoise_spectrum^2
+  wrdata noise_offset_{$kp}_s22.dat s
+  noise v(vg3) Iac dec 10 1e5 1e8
+  setplot previous
+  let s = onoise_spectrum^2
+  wrdata noise_offset_{$kp}_s33.dat s
+  noise v(vg1,vg2) Iac dec 10 1e5 1e8
+  setplot previous
+  let s = onoise_spectrum^2
+  wrdata noise_offset_{$kp}_sd12.dat s
+  noise v(vg1,vg3) Iac dec 10 1e5 1e8
+  setplot previous
+  let s = onoise_spectrum^2
+  wrdata noise_offset_{$kp}_sd13.dat s
+  noise v(vg2,vg3) Iac dec 10 1e5 1e8
+  setplot previous
+  let s = onoise_spectrum^2
+  wrdata noise_offset_{$kp}_sd23.dat s
+  setplot const
+  echo "pt{$kp}_vt_v = $&vv"
+end
+.endc
+.end

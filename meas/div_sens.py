@@ -1,12 +1,7 @@
 """The divider's input sensitivity: the least peak differential amplitude at which kf_div
-divides by exactly 128, searched at each input frequency with runs of benches/div_sens.sp.
+divides by exactly 128, at each input frequency, from runs of benches/div_sens.sp.
 
-Each point is one `signoff sim signoff/kemflux.toml div_sens` run at the corner. At each
-frequency the search starts from the last frequency's answer, steps down (or up) by 1.5x
-until it has a passing and a failing amplitude, then halves the bracket in log until the
-two are within 20%. Writes one line per frequency (the bracket) and one per run.
-
-    python3 meas/div_sens.py --corner tt --out build/datasheet/div_sens_tt.csv
+Usage: python3 meas/div_sens.py --corner tt --out build/datasheet/div_sens_tt.csv
 """
 import argparse
 import csv

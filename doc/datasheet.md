@@ -83,8 +83,8 @@ kf_core and kf_seg are schematics.
 |---|---|---|---|
 | vdd | supply | main | 1.08 to 1.32 V |
 | vss | supply | | ground and substrate |
-| vtest | supply | test | 2.375 to 2.625 V, used by the divider in test mode; may stay up in mission mode |
-| vtune | analog input | vdd | tuning voltage, 0.1 to 1.0 V, from the PLL loop filter; drives gates only |
+| vtest | supply | test | 2.375 to 2.625 V, the divider's supply in test mode, and may stay up in mission mode |
+| vtune | analog input | vdd | tuning voltage, 0.1 to 1.0 V, from the PLL loop filter (drives gates only) |
 | ibias | analog input | vdd | 100 uA reference current flowing into the pin |
 | en | digital input | vdd | CMOS enable of the core and the buffer |
 | test_en | digital input | vdd | CMOS enable of the divider |
@@ -179,6 +179,7 @@ from the same CI run.
 | core pair's Vds and Vgd over the sweep (core_vds_max) | at most 1.32 V | 1.114 | 1.093 | 1.120 | 1.134 | extracted | sweep |
 | core pair's Vds and Vgd over three start-ups (core_vds_max_startup) | at most 1.32 V | 1.105 | 1.072 | 1.091 | 1.122 | extracted | startup |
 | tail boost's loop return ratio (boost_loop_gain) | at most 0.25 | 0.228 | 0.200 | 0.217 | 0.250 | extracted (kf_core) | boost_loop |
+| divider ratio at tt, 24 GHz, the planted fault's row (divider_ratio_tt) | 127.9 to 128.1 | 127.997 | | | | schematic | divider |
 | divider's least HBT tail current, vtest 2.375 V (div_hbt_tail) | at least 1 mA | 1.401 | 1.272 | 1.115 | 1.491 | schematic | divider |
 | divider's HBT Vce in mission mode and on test_en edges (idle_hbt_vce) | at most 1.5 V | 1.287 | 1.299 | 1.360 | 1.314 | schematic | div_idle |
 | divider's sg13_lv devices, any two terminals (idle_lv_max) | at most 1.32 V | 1.229 | 1.117 | 1.134 | **1.353** | schematic | div_idle |

@@ -297,7 +297,8 @@ def plot_div_sens(paths, out):
     ax.set_xlabel("input frequency (GHz)")
     ax.set_ylabel("input amplitude, peak differential (mV)")
     ax.set_title("kf_div input sensitivity (bar: down to the greatest amplitude that failed)", fontsize=10)
-    ax.set_ylim(bottom=0)
+    # room above the 0.3 V line for the legend
+    ax.set_ylim(0, max(420.0, 1.15 * ax.get_ylim()[1]))
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8, loc="upper left")
     if notes:

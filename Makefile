@@ -61,7 +61,7 @@ crossings: extract
 SPEC ?= build/signoff/kemflux/spec
 SOURCE ?= sign-off run in $(SPEC)
 DS := build/datasheet
-DIV_SENS ?= $(wildcard $(DS)/div_sens_tt.csv $(DS)/div_sens_ss_cold.csv)
+DIV_SENS ?= $(filter-out %_runs.csv,$(wildcard $(DS)/div_sens_*.csv))
 
 datasheet:
 	$(PYTHON) doc/plot_datasheet.py $(SPEC) --source "$(SOURCE)" --div-sens $(DIV_SENS) \

@@ -20,6 +20,7 @@ import noise_post  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 COLOURS = {"tt": "k", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
+MARKERS = {"tt": "o", "ss_hot": "s", "ss_cold": "D", "ff_cold": "^"}
 BAND_GHZ = (22.5, 25.5)
 SWING_LIMITS_V = (0.4, 0.9)
 STARTUP_LIMIT_NS = 3.0
@@ -270,8 +271,9 @@ def plot_startup(spec, source, out):
 def plot_div_sens(paths, out):
     fig, ax = plt.subplots(figsize=(8, 5))
     notes = []
-    for path, marker in zip(paths, ("o", "s", "^")):
+    for path in paths:
         corner = os.path.basename(path).replace("div_sens_", "").replace(".csv", "")
+        marker = MARKERS.get(corner, "o")
         rows = read_div_sens(path)
         ok = [r for r in rows if r["status"] == "ok"]
         if not ok:
@@ -297,14 +299,15 @@ def plot_div_sens(paths, out):
     ax.set_xlabel("input frequency (GHz)")
     ax.set_ylabel("input amplitude, peak differential (mV)")
     ax.set_title("kf_div input sensitivity (bar: down to the greatest amplitude that failed)", fontsize=10)
-    # room above the 0.3 V line for the legend
     ax.set_ylim(0, max(420.0, 1.15 * ax.get_ylim()[1]))
     ax.grid(alpha=0.3)
-    ax.legend(fontsize=8, loc="upper left")
+    ax.legend(fontsize=8, loc="center left")
     if notes:
         ax.text(0.99, 0.02, "\n".join(notes), transform=ax.transAxes, fontsize=7, ha="right", va="bottom")
     fig.tight_layout(rect=(0, 0.04, 1, 1))
-    finish(fig, out, "meas/div_sens.py runs of benches/div_sens.sp: " + ", ".join(paths))
+    folders = sorted({os.path.dirname(p) or "." for p in paths})
+    names = ", ".join(os.path.basename(p) for p in paths)
+    finish(fig, out, f"meas/div_sens.py runs of benches/div_sens.sp: {names} in {', '.join(folders)}")
 
 
 def plot_noise(spec, source, offset_dir, out):

@@ -14,7 +14,7 @@ drives that close the switches one at a time, the largest-range secondary (s1) f
 smallest (s3) last, so that the tank's Q stays highest at the top of the band, where it
 matters most. Each secondary takes over from the last without a band switch. At tt the band
 from 22.5 to 25.5 GHz spans vtune 0.23 to 0.69 V, and at the other corners it starts between
-0.21 and 0.27 V and ends between 0.67 and 0.72 V.
+0.21 and 0.27 V and ends between 0.67 and 0.72 V (read between the sweep's 50 mV levels).
 
 ```
  vtune --[kf_seg]--vg1,vg2,vg3--+      +------------+
@@ -52,8 +52,8 @@ rppd ladder, whose taps move with the resistor corner as vtune's windows must. E
 a source-degenerated pseudo-differential pair between vtune and its tap, summed into a
 shunt-feedback gate driver whose NMOS has the switch's length, so that each drive is
 referenced to the switch's threshold at every corner. Inside its window a drive runs from
-about 50 mV below threshold to about 350 mV above it, then on to its on-level. The windows
-overlap by about a quarter. vtune reaches gates only, so the loop filter sees no DC load.
+about 40 mV to 390 mV above the switch's threshold, where nearly all of that secondary's
+tuning lies, then on to its on-level. Each window overlaps the next by a quarter to a third. vtune reaches gates only, so the loop filter sees no DC load.
 kf_seg is drawn too, and simulated from its extraction.
 
 **kf_buf** has three CML stages. B1 is an sg13_lv pair whose gates are coupled to the tank
@@ -151,9 +151,9 @@ because the rows in "Not met" below stand on the pending list.
 | model frequency against the transistors' (model) | at most 1% | not yet run | not yet run | not yet run | not yet run | model | model |
 | counter against the model (counter) | at most 0.5% | not yet run | | | | model | counter |
 | failed checks of the counter's bench (counter_failures) | 0 | not yet run | | | | model | counter |
-| output bits unknown after reset (reset) | 0 | not yet run | | | | RTL | reset |
-| routing and DRC violations of the counter's flow (route) | 0 | not yet run | | | | layout | flow |
-| worst slack at the slow and fast corners, 5% derate (slack_slow, slack_fast) | at least 0 ns | not yet run | | | | layout | flow |
+| output bits unknown after reset (reset) | 0 | not yet run | | | | RTL (Icarus) | reset |
+| routing and DRC violations of the counter's flow (route) | 0 | not yet run | | | | stock flow | flow |
+| worst slack at the slow and fast corners, 5% derate (slack_slow, slack_fast) | at least 0 ns | not yet run | | | | stock flow | flow |
 
 Rows left blank at a corner are held at tt alone by the specification. The power in
 parentheses is printed by the sweep at the other corners but is not a row there. The
@@ -229,7 +229,19 @@ and its t90 is taken against its mean after 5.5 ns, as the core's is.
 
 ![divider input sensitivity](ds_div_sens.png)
 
-DIVSENS_TEXT
+The divider's input sensitivity, the least input amplitude (peak differential) at which
+kf_div divides by exactly 128, against input frequency. Each point is a search over runs of
+benches/div_sens.sp, the divider bench's fixture with the amplitude free (kf_div alone,
+schematic, through B2's 200 ohm and 10 fF, vtest at the corner's value). A run passes when
+the three output periods after 5 ns of settling are each 128 input cycles within 0.25 and
+their mean within 0.1. The search stops once its passing and failing amplitudes are within
+20%, and the bar reaches down to the failing one. From 16 to 32 GHz the least amplitude is 66 to 80 mV at tt, 26 to 89 mV at ss_hot, 40 to
+66 mV at ss_cold and 66 to 73 mV at ff_cold, and at most 80 mV anywhere in 22 to 26 GHz, so
+the specification's 0.3 V is at least 3.4 times the threshold at every corner. Below its threshold the
+divider does not stop. Every failing run still gave four output edges, at ratios of 56 to
+127 instead of 128 (85 at 16 GHz and 73 mV, tt), so a weak input would be read by the
+counter as a wrong frequency, not as a missing one. The search assumes one threshold and does not look for a failing band
+below the passing amplitudes.
 
 ![phase noise estimates](ds_phase_noise.png)
 
@@ -276,7 +288,7 @@ These stand in signoff/pending, each with its best figure. A release needs every
 - **The third HBT /2 stage.** A departure from the two that the specification names, kept
   because no sg13_lv CML /2 toggled at 6.5 GHz at ss_cold and 1.08 V.
 - **Window placement (review finding R-7, in part).** The band spans 0.45 V of vtune at tt
-  (0.23 to 0.68 V), and the hand-over from s2 to s3 stays near 25.5 GHz. Moving it into the
+  (0.23 to 0.69 V), and the hand-over from s2 to s3 stays near 25.5 GHz. Moving it into the
   band needs a tank split that raises the parallel resistance at the bottom of the band past
   the swing limit at ff_cold.
 - **CI time (review finding R-9).** The review asked for 150 CPU-minutes. The CI run of
@@ -302,13 +314,22 @@ The test-mode counter's ports, timing and use are documented in doc/counter.md f
 
 ## Runs for the datasheet
 
-The plots need two runs beside the CI run, neither of which is part of CI.
+The plots need two kinds of run beside the CI run, neither of which is part of CI.
 
 | run | command | corner | result | CPU |
 |---|---|---|---|---|
-| NOISERUN
-DIVRUNS
+| gate noise against offset | `make noise_offset SPEC=build/ci_c28f1d4/spec`, which runs `signoff sim signoff/kemflux.toml noise_offset --corner tt --samples 0 --at vtlow=0.5` | tt | at 10 MHz the gate noise equals the noise bench's (59.6, 108.3 and 31.4 nV/rtHz on vg1, vg2 and vg3 at vtune 0.1 V) | 6 s |
+| divider sensitivity | `python3 meas/div_sens.py --corner tt --out build/datasheet/div_sens_tt.csv` (what `make div_sens C=tt` runs), 42 runs of `signoff sim signoff/kemflux.toml div_sens --corner tt --samples 0 --at fin=F --at vpk=A` | tt | 66 to 80 mV, 16 to 32 GHz | 1383 s |
+| the same | `make div_sens C=ss_hot` in the same way, 43 runs | ss_hot | 26 to 89 mV | 1607 s |
+| the same | `make div_sens C=ss_cold` in the same way, 44 runs | ss_cold | 40 to 66 mV | 1647 s |
+| the same | `make div_sens C=ff_cold` in the same way, 42 runs | ff_cold | 66 to 73 mV | 2600 s |
+
+These runs were made on the design of c28f1d4, which this datasheet's commits leave
+unchanged (they add decks and scripts, no cell). The start-up plot needs no run of its own,
+because the startup bench writes its waveforms for its post script and the CI run kept them.
 
 `make datasheet` remakes the PNGs from a spec folder (SPEC, by default
 build/signoff/kemflux/spec, and SOURCE, the run's name for the captions) with the data of
-`make div_sens C=tt` and `make noise_offset`.
+`make div_sens` (every corner whose csv is in build/datasheet/) and `make noise_offset`. The
+committed PNGs were made by `make datasheet SPEC=build/ci_c28f1d4/spec SOURCE="CI run of
+c28f1d4"`, with the CI run's spec folder copied to build/ci_c28f1d4/spec.

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Counter bench: kf_counter (Icarus, through d_cosim) reading the Kemflux model in ngspice.
-
-Prints err_pct (worst reported frequency against the model's fmon over the window) and
-failures (failed checks of the schedule below)."""
+"""Counter bench: kf_counter (Icarus, through d_cosim) reading the Kemflux model in ngspice."""
 import os
 import re
 import resource

@@ -1,11 +1,5 @@
 Kemflux kf_div: does it divide by 128 at input amplitude {vpk} and frequency {fin}
-* One point of the divider's input sensitivity, for the datasheet (no row; outside CI).
-* The fixture is the divider bench's: B2's source impedance (200 ohm, 10 fF a side), idiv
-* 100 uA, the same initial state and the same 5 ns to settle. Only the amplitude is free
-* (vpk, peak differential). meas/div_sens.py searches it at each frequency.
-* Prints edges (rising edges of div_out found after settling, up to 4) and, where all four
-* are there, r_12, r_23, r_34 (single output periods in input cycles) and ratio. Fewer than
-* four edges means the divider did not divide; the missing measures are listed in may_fail.
+* One point of the divider's input sensitivity, for the datasheet (no row, outside CI)
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice

@@ -1,11 +1,5 @@
 Kemflux segmenter noise against offset: the gate drives' .noise from 100 kHz to 100 MHz
-* For the datasheet's phase-noise plot (no row; outside CI). The circuit is the noise
-* bench's, line for line; only the analysis differs. At vtune 0.1 V, 1.0 V and {vtlow} (the
-* lowest-Q tuning that the noise bench finds at tt) it writes the noise density of each gate
-* vgN and of each pair's difference, 10 points a decade, to noise_offset_<point>.dat as
-* "f S11 S22 S33 S12d S13d S23d" in V^2/Hz (the differences give the cross terms). The core is
-* on and the loop filter's 2 kohm noiseless, as in the noise bench's step 4. The FM term
-* needs df/dvgN as well, which the plot script takes from the noise bench's own run.
+* For the datasheet's phase-noise plot (no row, outside CI); the noise bench's circuit
 .param vtlow=0.5
 .csparam vtlow={vtlow}
 .include $ROOT/ip/kf_div2_hbt.spice

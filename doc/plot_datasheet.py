@@ -1,7 +1,4 @@
-"""Plots of the datasheet (doc/datasheet.md), generated: rerun `make datasheet`, never edit a PNG.
-
-Usage: python3 doc/plot_datasheet.py SPEC_DIR --source NAME --div-sens CSV [CSV] --noise-offset DIR
-"""
+"""Plots of the datasheet (doc/datasheet.md), generated: rerun `make datasheet`, never edit a PNG."""
 import argparse
 import csv
 import glob

@@ -1,10 +1,4 @@
-"""Plot of the model bench: the model's frequency against the transistors', and its error,
-against vtune (doc/model_tt.png).
-
-Usage: python3 doc/plot_model.py RUN_FOLDER OUT_PNG
-RUN_FOLDER is a model bench run's folder, which holds model_levels.csv and
-model_tables.csv (meas/model_bench.py writes them).
-"""
+"""Plot of the model bench: the model's frequency against the transistors', and its error, against vtune (doc/model_tt.png)."""
 import os
 import sys
 

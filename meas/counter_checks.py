@@ -1,8 +1,4 @@
-"""Checks of the counter bench (benches/counter.py) on its sampled waveforms.
-
-The bench writes one table: time, vtune, fmon (GHz), the counter's window and valid, a
-flag that the div_clk side is all clear, and count[9:0], the digital ones as 0 or 1 V.
-Each measurement phase in the schedule says what must hold at which time."""
+"""Checks of the counter bench (benches/counter.py) on its sampled waveforms."""
 import numpy as np
 
 WINDOW_S = 100 * 40e-9

@@ -1,8 +1,4 @@
-"""The divider's input sensitivity: the least peak differential amplitude at which kf_div
-divides by exactly 128, at each input frequency, from runs of benches/div_sens.sp.
-
-Usage: python3 meas/div_sens.py --corner tt --out build/datasheet/div_sens_tt.csv
-"""
+"""The divider's input sensitivity: the least peak differential amplitude at which kf_div divides by exactly 128, at each input frequency, from runs of benches/div_sens.sp."""
 import argparse
 import csv
 import math

@@ -1,8 +1,4 @@
-"""Routing figures of the counter's ORFS run: detailed-route DRC plus antenna violations.
-
-Usage: python3 meas/flow_report.py 5_2_route.log
-Prints violations (the detailed router's last count plus the antenna checker's net and
-pin violations after the last repair) and fails if either count is missing."""
+"""Routing figures of the counter's ORFS run: detailed-route DRC plus antenna violations."""
 import re
 import sys
 

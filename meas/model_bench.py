@@ -1,16 +1,4 @@
-"""Model bench: builds the Verilog-A model's tables at one corner, runs the model and the
-transistors at the same tuning levels, and prints the model's error.
-
-Run by signoff as a command bench, in the project's root, with $SIGNOFF_DIR,
-$SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_CORNER set. Exits non-zero when a
-simulation or a measurement fails. With --defaults RUN_DIR it writes the tables of a run
-into model/kemflux.va's generated block instead.
-
-One figure of the tables comes from the transistor oscillator itself: the core's excess
-capacitance at its working swing over its small-signal one. It is taken at seven
-calibration levels between the sweep's levels (never at them), as
--Im(Y_rest(f_osc)) / (2 pi f_osc), and interpolated in vtune between them.
-"""
+"""Model bench: builds the Verilog-A model's tables at one corner, runs the model and the transistors at the same tuning levels, and prints the model's error."""
 import argparse
 import os
 import re

@@ -1,9 +1,4 @@
-"""Kemflux model tables: the tank's L_eq and Q and the capacitance on p/n at the
-resonance, from .ac scans along the segmenter's trajectory, and the model's error figures.
-
-Product code of the model bench (meas/model_bench.py). Every function raises
-kfmeas.MeasError when its input can't give the figure.
-"""
+"""Kemflux model tables: the tank's L_eq and Q and the capacitance on p/n at the resonance, from .ac scans along the segmenter's trajectory, and the model's error figures."""
 import math
 
 import numpy as np

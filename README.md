@@ -23,20 +23,27 @@ divide-by-128 gives the production tester the frequency at about 190 MHz.
                                                v
                vtest (2.5 V test supply) -> [kf_div: 3 x HBT /2, kf_lvl,
                                               4 x CML /2, kf_cml2cmos] --> div_out = f/128
+                                                                               |
+                                         ref_clk 25 MHz --> [kf_counter, RTL] <-+--> count, valid
 ```
 
 kf_core and kf_seg are drawn and simulated from their extraction; the other blocks are
 schematics. The specification names two HBT /2 stages: the third is a departure that
-stands in signoff/pending, because no sg13_lv CML /2 toggled at 6.5 GHz at ss_cold.
+stands in signoff/pending, because no sg13_lv CML /2 toggled at 6.5 GHz at ss_cold. The
+counter (rtl/kf_counter.sv) is hardened through the kit's stock OpenROAD flow, and a
+Verilog-A model (model/kemflux.va) gives the frequency against vtune from tables that its
+bench makes at each corner. The datasheet is doc/datasheet.md.
 
 ## Results
 
 kf_core and kf_seg are simulated from their drawn layout's extraction (Magic's capacitance,
 with each device's fingers merged back, `make extract`); every other block is a schematic
-with junction areas and estimated wire loads. No figure comes from a model. Run: the CI run
-of 2026-12-23 on commit 466b0c7 (`bash .ci/run` on a clean clone, which runs `make test`),
-whose table is left in build/signoff/kemflux/spec/table.md. The transient benches use the
-trapezoidal rule (doc/ci_time.md has why).
+with junction areas and estimated wire loads. The model row compares the Verilog-A model
+with those transistors at the same corner, and the counter's rows run on the model. Run:
+the CI run of 2026-12-23 on commit 6cde097 (`bash .ci/run` on a clean clone, which runs
+`make test`), whose table is left in build/signoff/kemflux/spec/table.md. Every figure that
+the run of 466b0c7 also made came out the same. The transient benches use the trapezoidal
+rule (doc/ci_time.md has why).
 
 | row (specification) | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -55,10 +62,16 @@ trapezoidal rule (doc/ci_time.md has why).
 | coverage, monotonic, gain ratio under mismatch (10 samples at tt) | as above | 21.77 to 21.93 / 26.50 to 26.70 GHz; least rise 23.4 MHz; kvco_ratio 1.87 to 2.77 | | | | met |
 | phase noise at 10 MHz, core and tank, Leeson estimate (stretch) | <= -110 dBc/Hz | -112.2 (an estimate) | | | | met (stretch) |
 | model against the transistors, worst of 19 tuning levels (model) | <= 1 % | 0.148 | 0.098 | 0.149 | 0.153 | met |
-| counter, reset, route, slack | | not built | | | | pending |
+| counter's frequency against the model's (counter) | <= 0.5 % | 0.032 | | | | met |
+| failed checks of the counter's bench (counter_failures) | 0 | 0 | | | | met |
+| output bits unknown after reset, Icarus (reset) | 0 | 0 | | | | met |
+| counter's stock flow: route violations, slack slow / fast, 5% derate | 0; >= 0 ns | 0; 0.276 / 0.115 ns | | | | met |
 
-The model row is not from that CI run: it is from `signoff sim signoff/kemflux.toml model
---corner C --samples 0` at each corner on commit 69f3842 (doc/model.md).
+Four planted faults stand in the configuration, each a patch applied to a copy, and the CI
+run caught each: the CML /2's slave clocked like its master (divider_ratio_tt), K1 of the
+tank entered as 0.043 (model_f_high_tt, the model's f(1.0 V) at tt), the pair's drain
+tracks overlapping in the layout (LVS of kf_core), and the counter's window cut to 99
+reference periods (counter).
 
 The startup bench starts the oscillator from a noise current of the density that .noise
 gives across the tank, injected as 29 tones, and takes the later of the core's and the LO's
@@ -83,10 +96,9 @@ At tt the band from 22.5 to 25.5 GHz spans vtune 0.23 to 0.68 V.
 
 ![sweep at typical](doc/sweep_tt.png)
 
-What is not met or not built yet stands in signoff/pending, which CI prints: the
-test-mode counter with its reset test and flow, the planted logic fault, the voltage rows
-above, the third HBT /2 (a departure), the parts of review findings R-7 and R-9 still open,
-and the crossings' misses, with their figures.
+What is not met stands in signoff/pending, which CI prints, with its best figure: the
+voltage rows above, the third HBT /2 (a departure), the part of review finding R-7 still
+open, and the crossings' misses.
 
 ## Drawn core and segmenter
 
@@ -153,32 +165,38 @@ through cmim caps. Band edges, worst corner, against the specification's 22.5 an
 
 ## CI time
 
-The CI run of 2026-12-23 on commit 466b0c7 (`bash .ci/run` on a clean clone, 8 cores, `make
-test`, nothing else running) took 22 min 36 s of wall time and 169 CPU-minutes (user and
-system time of the whole run). The runs before the cuts recorded in doc/ci_time.md took
-232 and 215, and the one on c38091d, before the fine bench's tracked scan, 199. On a 2-core
-machine 169 CPU-minutes is about 85 minutes of simulation, within CI's 120-minute limit, but
-over the 150 CPU-minutes the design review asked for (R-9, in signoff/pending as
-ci_budget). A second run on d6a4311, which changed documents only, gave the same figures in
-21 min 36 s and 163 CPU-minutes. Each bench's runs in the run on 466b0c7, from the run
-folders' times (runs share the cores, so a run's wall time grows with the load; their sum
-is 168 minutes):
+The CI run of 2026-12-23 on commit 6cde097 (`bash .ci/run` on a clean clone, 8 cores, `make
+test`) took 26 min 5 s of wall time and 170 CPU-minutes (user and system time of the whole
+run), within the 180 CPU-minutes budgeted with the model and the logic. On a 2-core machine
+that is about 85 minutes, within CI's 120-minute limit. Each bench's runs, from the run
+folders' times (runs share the cores, so a run's wall time grows with the load; the run
+folders and the faults add up to 170 minutes):
 
 | bench | runs | each (min) | sum (min) | 2-core share (min) |
 |---|---|---|---|---|
-| sweep (4 corners, 10 mismatch samples) | 14 | 6.0 to 9.6 | 92 | 46 |
-| top | 4 | 5.4 to 9.0 | 28 | 14 |
-| fine (4 corners, 10 samples) | 14 | 1.2 to 1.5 | 18 | 9 |
-| divider | 20 | 0.5 to 1.0 | 14 | 7 |
-| startup | 4 | 1.8 to 2.7 | 9 | 4 |
-| div_idle | 4 | 0.8 to 1.4 | 4 | 2 |
-| noise | 1 | 2.5 | 2.5 | 1 |
-| divider fault (planted, one rerun at tt) | 1 | 0.5 | 0.5 | 0.3 |
+| sweep (4 corners, 10 mismatch samples) | 14 | 5.4 to 8.0 | 82 | 41 |
+| top | 4 | 4.8 to 7.6 | 24 | 12 |
+| fine (4 corners, 10 samples) | 14 | 1.1 to 1.4 | 17 | 8.5 |
+| model | 4 | 2.8 to 4.2 | 13.3 | 6.7 |
+| divider | 20 | 0.5 to 1.0 | 12.6 | 6.3 |
+| startup | 4 | 1.6 to 2.5 | 7.9 | 4 |
+| planted faults (tank 4.7, divider 0.5, counter 0.4) | 3 | 0.4 to 4.7 | 5.5 | 2.8 |
+| div_idle | 4 | 0.8 to 1.3 | 3.9 | 2 |
+| noise | 1 | 2.2 | 2.2 | 1.1 |
+| flow (the counter through ORFS, 2 threads) | 1 | 1.1 | 1.1 | 0.6 |
+| counter, reset | 2 | 0.4, under 0.1 | 0.4 | 0.2 |
 | seg_dc, seg_loop, buf_cin, boost_loop, kf_core.toml | 26 | under 0.2 | under 1 | under 1 |
 
-The cuts measured before they were made, and those dropped, are in doc/ci_time.md.
-buf_tran, bias_dc and fine_tran carry no row and are run by hand (`make bench B=buf_tran`).
-The crossings run outside CI (`make crossings`, doc/crossings.md).
+Before the model and the logic came in, the same benches took 169 CPU-minutes on 466b0c7
+and 153 on c28f1d4, against the 150 that the design review asked for (R-9); in the run on
+6cde097 they took 150. The cuts measured before they were made, and those dropped, are in
+doc/ci_time.md. buf_tran, bias_dc, fine_tran, div_sens and noise_offset carry no row and are
+run by hand (`make bench B=buf_tran`, `make div_sens C=tt`, `make noise_offset`). The
+crossings run outside CI (`make crossings`, doc/crossings.md).
+
+## Release check
+
+RELEASE_PLACEHOLDER
 
 ## Tools
 
@@ -190,6 +208,9 @@ The crossings run outside CI (`make crossings`, doc/crossings.md).
   pytest and matplotlib, and the EDA Python ($PYTHON_EXE) with its klayout module for the
   layout script.
 - OpenVAF, which the model bench calls to compile the Verilog-A model (model/kemflux.va).
+- Icarus Verilog (iverilog, vvp) and ngspice's d_cosim with its ivlng library for the
+  counter's benches, and OpenROAD-flow-scripts in $FLOW_HOME (Yosys, OpenROAD, KLayout) with
+  its ihp-sg13g2 platform for the counter's flow.
 
 ## Set-up
 
@@ -198,6 +219,7 @@ The crossings run outside CI (`make crossings`, doc/crossings.md).
     make layout     # build/layout/kf_core.gds and kf_seg.gds, and their plots in doc/
     make extract    # their extraction, Magic's and with each device's fingers merged
     make crossings  # outside CI: each block's shortest bench at the range crossings, doc/crossings.md
+    make datasheet  # the datasheet's plots in doc/, from a sign-off run's spec folder (SPEC=...)
 
 `make bench B=NAME C=CORNER` runs one bench at one corner while designing.
 
@@ -208,12 +230,15 @@ The crossings run outside CI (`make crossings`, doc/crossings.md).
   kf_div and kemflux (the top, with the estimated wire loads cw_*).
 - `layout/` the script that draws kf_core and kf_seg (kf_core.py) and the one that merges
   the fingers of their extraction (merge_fingers.py).
-- `model/` the Verilog-A model (kemflux.va); doc/model.md describes it and its accuracy.
+- `model/` the Verilog-A model (kemflux.va); the datasheet describes it and its accuracy.
+- `rtl/` the test-mode counter (kf_counter.sv); `flow/` the script that takes it through the
+  stock OpenROAD flow and times it at the slow and fast corners.
 - `benches/` plain ngspice decks run through signoff; `meas/` the measurement code (Python,
   numpy and scipy) that the benches' post scripts use; `tests/` its tests, with the inputs
   that the project writes in `tests/cases/`.
 - `signoff/` the configuration (`kemflux.toml` and its parts), the specification's locked
   limits (`kemflux.limits.toml`, a copy that is never edited here) and `pending`, the list of
   what is not met or not built yet, which CI prints.
-- `doc/` the review table (design_review.rst), the design failures met (failures.md), the
-  CI-time record, the crossings, and the plots.
+- `doc/` the datasheet (datasheet.md), the testbenches (benches.md), the segmenter's design
+  notes (segmenter.md), the review table (design_review.rst), the design failures met
+  (failures.md), the CI-time record, the crossings, and the plots.

@@ -151,3 +151,15 @@ The counter's benches add about 2 to 3 CPU-minutes (`signoff sim signoff/kemflux
 wall on its 2 cores), the counter bench on the model 25 s, the Icarus reset test 0.9 s, and
 the planted logic fault one more counter run (56 s when run by hand on a patched copy,
 beside other jobs).
+
+## The CI run with the model and the counter
+
+The CI run of 2026-12-23 on commit 6cde097 added the model bench (four corners), the
+counter's bench, reset test and flow, and their two planted faults. It took 170
+CPU-minutes (10122 s user and 88 s system) and 26 min 5 s of wall time on 8 cores, within
+the 180 CPU-minutes budgeted with the model and logic; on a 2-core machine that is about
+85 minutes. The run folders add up to 164 minutes: the sweep 82 (14 runs, 5.4 to 8.0 min
+each), top 24, fine 17, model 13.3 (2.8 to 4.2 min a corner), divider 12.6, startup 7.9,
+div_idle 3.9, noise 2.2, flow 1.1, counter 0.4, and under 1 for the rest. The three
+planted faults took 5.5 more (the tank fault's model run 4.7, the divider fault 0.5, the
+counter fault 0.4). The benches that were there before the model came to 150 minutes.

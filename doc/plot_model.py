@@ -33,5 +33,5 @@ def main(src, out):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit(__doc__)
+        sys.exit("usage: python3 doc/plot_model.py RUN_FOLDER OUT_PNG")
     main(sys.argv[1], sys.argv[2])

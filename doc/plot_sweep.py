@@ -34,5 +34,5 @@ def main(src, out):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit(__doc__)
+        sys.exit("usage: python3 doc/plot_sweep.py STEPS_CSV OUT_PNG")
     main(sys.argv[1], sys.argv[2])

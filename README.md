@@ -196,7 +196,22 @@ crossings run outside CI (`make crossings`, doc/crossings.md).
 
 ## Release check
 
-RELEASE_PLACEHOLDER
+`signoff run signoff/kemflux.toml --release` was run once, on a clean clone of commit
+6cde097 (the design of this commit) after its CI run, on 2026-12-23: SIGNOFF FAIL kemflux,
+exit 1, 27 min 42 s. A release allows nothing open, and five rows of the specification stand
+unmet there, each in signoff/pending with its best figure and reason:
+
+| row | limit | best figure | why it stands |
+|---|---|---|---|
+| idle_lv_max | <= 1.32 V | 1.353 V at ff_cold, vtest 2.625 V | the divider's CML outputs overshoot the rails on their edges; three recorded attempts (1.336, 1.329, 1.321 V, doc/failures.md) |
+| lv_channel_max_mission | <= 1.32 V | 1.346 V at ff_cold | the buffer's enable line ens carries its tail switches' ripple where vdd itself is 1.32 V |
+| lv_channel_max_test | <= 1.32 V | 1.345 V at ff_cold | as above, in test mode |
+| lv_max_mission | <= 1.32 V | 1.56 to 1.84 V over the corners | the tank nodes swing above vdd against the substrate; no sizing meets it with the primary's centre tap at vdd |
+| lv_max_test | <= 1.32 V | 1.56 to 1.84 V | as above, in test mode |
+
+Every other row passed, and so did the three planted faults of that configuration. The
+departure of the third HBT /2, review finding R-7 in part and the crossings' misses stand
+open beside them as the project's own items.
 
 ## Tools
 

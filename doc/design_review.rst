@@ -143,7 +143,7 @@ or document is wrong.
      - CI takes 220 CPU-minutes, where a 2-core machine has 120 minutes, and the extracted core is still to be added.
      - high
      - Candidate cuts measured before they were made: the idle divider's thermal nodes off in the sweep, the top bench from 90 to 71 ns, the trapezoidal rule in sweep, top, startup and fine (more accurate and a sixth to a half faster), the sweep's first level from 12 to 8 ns, the divider fault caught at tt alone; shorter sweep levels failed the settle check, with the core's gate line at 100 or 200 uA, because the segmenter's gate drives settle slowly.
-     - CI run of 6cde097, with the model, the counter and the flow added: 170 CPU-minutes in all (26 min 5 s on 8 cores, about 85 minutes on 2), within the 180 budgeted with the model and logic, and the run of 627eb0c 180.5 (met with no margin, ci_budget in signoff/pending); without the model bench (13.3 run-folder minutes), its fault (4.7), the flow, counter, reset and logic fault (1.9), the same benches took 150. Earlier runs took 232, 215, 199, 169 and 153 (doc/ci_time.md, README)
+     - CI run of 6cde097, with the model, the counter and the flow added: 170 CPU-minutes in all (26 min 5 s on 8 cores, about 85 minutes on 2), within the 180 budgeted with the model and logic, and the run of 627eb0c 180.5, over by 0.5 (ci_budget in signoff/pending); without the model bench (13.3 run-folder minutes), its fault (4.7), the flow, counter, reset and logic fault (1.9), the same benches took 150. Earlier runs took 232, 215, 199, 169 and 153 (doc/ci_time.md, README)
    * - R-10
      - kf_buf's internal 26 GHz nets carry no wire load.
      - medium

@@ -169,7 +169,7 @@ The CI run of 2026-12-23 on commit 6cde097 (`bash .ci/run` on a clean clone, 8 c
 test`) took 26 min 5 s of wall time and 170 CPU-minutes (user and system time of the whole
 run), within the 180 CPU-minutes budgeted with the model and the logic. On a 2-core machine
 that is about 85 minutes, within CI's 120-minute limit. The CI run of 627eb0c, with the same
-benches, took 180.5 CPU-minutes (27 min 21 s), so the budget is met with no margin and
+benches, took 180.5 CPU-minutes (27 min 21 s), 0.5 over the budget, so it
 stands in signoff/pending as ci_budget. Each bench's runs, from the run
 folders' times (runs share the cores, so a run's wall time grows with the load; the run
 folders and the faults add up to 170 minutes):

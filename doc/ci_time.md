@@ -164,5 +164,5 @@ div_idle 3.9, noise 2.2, flow 1.1, counter 0.4, and under 1 for the rest. The th
 planted faults took 5.5 more (the tank fault's model run 4.7, the divider fault 0.5, the
 counter fault 0.4). The benches that were there before the model came to 150 minutes.
 The next CI run, on 627eb0c with the same benches, took 180.5 CPU-minutes (10740 s user and
-93 s system, 27 min 21 s), so the 180 are met with no margin; ci_budget stands in
+93 s system, 27 min 21 s), 0.5 over the 180; ci_budget stands in
 signoff/pending.

@@ -1,4 +1,5 @@
-"""Plots of the datasheet (doc/datasheet.md), generated: rerun `make datasheet`, never edit a PNG."""
+"""Plots of the datasheet (doc/datasheet.md), generated: rerun `make datasheet`, never edit a
+PNG."""
 import argparse
 import csv
 import glob

@@ -1,4 +1,5 @@
-"""Plot of the model bench: the model's frequency against the transistors', and its error, against vtune (doc/model_tt.png)."""
+"""Plot of the model bench: the model's frequency against the transistors', and its error,
+against vtune (doc/model_tt.png)."""
 import os
 import sys
 

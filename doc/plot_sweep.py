@@ -1,4 +1,5 @@
-"""Plot of the sweep bench: frequency, tuning gain, swing and the three gate drives against vtune (doc/sweep_tt.png)."""
+"""Plot of the sweep bench: frequency, tuning gain, swing and the three gate drives against
+vtune (doc/sweep_tt.png)."""
 import sys
 
 import matplotlib

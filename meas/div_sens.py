@@ -1,4 +1,5 @@
-"""The divider's input sensitivity: the least peak differential amplitude at which kf_div divides by exactly 128, at each input frequency, from runs of benches/div_sens.sp."""
+"""The divider's input sensitivity: the least peak differential amplitude at which kf_div
+divides by exactly 128, at each input frequency, from runs of benches/div_sens.sp."""
 import argparse
 import csv
 import math
@@ -129,7 +130,7 @@ def chain(corner, freqs, start, out_root, results, runs, lock):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description=" ".join(__doc__.split()))
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--freqs", default="16,18,20,22,24,26,28,30,32", help="GHz")
     ap.add_argument("--start", type=float, default=0.3, help="first amplitude, V")

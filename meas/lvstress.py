@@ -1,4 +1,5 @@
-"""Largest sg13_lv terminal-pair and npn13G2 collector-emitter voltages, from ngspice's own expanded netlist."""
+"""Largest sg13_lv terminal-pair and npn13G2 collector-emitter voltages, from ngspice's own
+expanded netlist."""
 import argparse
 import os
 import re

@@ -1,4 +1,5 @@
-"""Model bench: builds the Verilog-A model's tables at one corner, runs the model and the transistors at the same tuning levels, and prints the model's error."""
+"""Model bench: builds the Verilog-A model's tables at one corner, runs the model and the
+transistors at the same tuning levels, and prints the model's error."""
 import argparse
 import os
 import re
@@ -19,6 +20,9 @@ TABLE_FIRST, TABLE_STEP, TABLE_POINTS = 0.1, 0.025, 37
 # the transistors' levels: the sweep's 19 for the comparison, and the calibration levels
 # between them; the calibration is spaced 0.1 V, because the core's excess capacitance
 # has a dip of about 0.5 fF in each switch's window
+# The calibration is the one figure taken from the transistor oscillator itself: the core's
+# excess capacitance at its working swing, -Im(Y_rest(f_osc)) / (2 pi f_osc) at these
+# levels, interpolated between them and never taken at a comparison level.
 LEVELS = [round(0.1 + 0.05 * k, 3) for k in range(19)]
 CAL_LEVELS = [0.125, 0.225, 0.325, 0.425, 0.525, 0.625, 0.775]
 # .ac scan

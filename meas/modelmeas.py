@@ -1,4 +1,5 @@
-"""Kemflux model tables: the tank's L_eq and Q and the capacitance on p/n at the resonance, from .ac scans along the segmenter's trajectory, and the model's error figures."""
+"""Kemflux model tables: the tank's L_eq and Q and the capacitance on p/n at the resonance,
+from .ac scans along the segmenter's trajectory, and the model's error figures."""
 import math
 
 import numpy as np

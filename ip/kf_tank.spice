@@ -13,38 +13,39 @@
 * L2 0.40 nH per secondary: wL2 = 60 ohm at 24 GHz, far from the switch's ~10 ohm on and its off state.
 * K1/K2/K3 0.43/0.32/0.24: 0.40/0.30/0.22 tuned only 1.15 to 1.19x once the losses were in.
 * KSS 0.04: the split keeps the secondaries apart, never to zero.
-* Q = 10 at 24 GHz on every coil, as a series R per half.
+* Q = 10 at 24 GHz and 27 C on every coil, as a series R per half.
+* tcr 0.002/K: skin-limited top metal, so Q is about 11.6 at -40 C and 9.0 at 85 C
 .param l1d=1.0n l2d=0.40n kh=0.5 k1=0.43 k2=0.32 k3=0.24 kss=0.04
-.param qcoil=10 fq=24e9 cw1=6f cw2=3f
+.param qcoil=10 fq=24e9 cw1=6f cw2=3f tcr=0.002
 .param lh1={l1d/(2*(1+kh))} lh2={l2d/(2*(1+kh))}
 .param rh1={2*3.14159265*fq*lh1*(1+kh)/qcoil} rh2={2*3.14159265*fq*lh2*(1+kh)/qcoil}
 
 * primary
 Lp1 p xp1 {lh1}
-Rp1 xp1 ct {rh1}
+Rp1 xp1 ct {rh1} tc1={tcr}
 Lp2 ct xp2 {lh1}
-Rp2 xp2 n {rh1}
+Rp2 xp2 n {rh1} tc1={tcr}
 Cwp p n {cw1}
 
 * secondary 1 (largest range, tuned first)
 Ls1a s1a xs1a {lh2}
-Rs1a xs1a sct {rh2}
+Rs1a xs1a sct {rh2} tc1={tcr}
 Ls1b sct xs1b {lh2}
-Rs1b xs1b s1b {rh2}
+Rs1b xs1b s1b {rh2} tc1={tcr}
 Cws1 s1a s1b {cw2}
 
 * secondary 2
 Ls2a s2a xs2a {lh2}
-Rs2a xs2a sct {rh2}
+Rs2a xs2a sct {rh2} tc1={tcr}
 Ls2b sct xs2b {lh2}
-Rs2b xs2b s2b {rh2}
+Rs2b xs2b s2b {rh2} tc1={tcr}
 Cws2 s2a s2b {cw2}
 
 * secondary 3 (smallest range, tuned last)
 Ls3a s3a xs3a {lh2}
-Rs3a xs3a sct {rh2}
+Rs3a xs3a sct {rh2} tc1={tcr}
 Ls3b sct xs3b {lh2}
-Rs3b xs3b s3b {rh2}
+Rs3b xs3b s3b {rh2} tc1={tcr}
 Cws3 s3a s3b {cw2}
 
 * halves of each coil

@@ -46,7 +46,7 @@ XCdo div_out 0 cparasitic c=5f
 * trap: gear at this step read f 0.5% and the swing 1.2% low (doc/ci_time.md)
 .options method=trap
 .tran 1p 80n 0 1p
-.save v(xi.p) v(xi.n) v(lop) v(lon) v(xi.xcore.tail) i(vdd) i(vtst) v(xi.vg1) v(xi.vg2) v(xi.vg3)
+.save v(xi.p) v(xi.n) v(lop) v(lon) i(vdd) i(vtst) v(xi.vg1) v(xi.vg2) v(xi.vg3)
 .control
 
 * every sg13_lv device of the IP from the en edge on, from ngspice's expanded netlist: the run script
@@ -59,9 +59,9 @@ let vlo = v(lop) - v(lon)
 let isup = -i(vdd)
 let itst = -i(vtst)
 
-* largest drain-source voltage across the core pair (drains swing above vdd)
-let vdsa = v(xi.p) - v(xi.xcore.tail)
-let vdsb = v(xi.n) - v(xi.xcore.tail)
+* largest drain-source voltage across the core pair, whose sources are at vss
+let vdsa = v(xi.p) * 1
+let vdsb = v(xi.n) * 1
 wrdata sweep.dat vd vlo isup itst vdsa vdsb v(xi.vg1) v(xi.vg2) v(xi.vg3)
 source lvstress_max.ctl
 .endc

@@ -9,13 +9,14 @@
 XMn0 ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=9.4u ps=17.4u
 XMn1 pg ibias vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=9.4u ps=17.4u
 
+* icore 200 uA, drawn from the core's PMOS reference
+XMnc icore ibias vss vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.72p as=2.72p pd=18.8u ps=18.8u
+
 * PMOS reference and outputs
 * 32u/1u: Vsd,sat ~ 0.15 V leaves compliance to ~0.75 V at 1.08 V. At L = 0.5u the outputs
 * copied 15% low at ss_cold (bias_dc), at 1u 5 to 10% low.
 XMp0 pg pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
 
-* icore 200 uA: the core's tail gate line settles from its reference's 1/gm, twice as fast
-XMpc icore pg vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ad=9.52p as=12.24p pd=74.8u ps=90.8u
 XMps iseg pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
 XMpb ibuf pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
 XMpd xd pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u

@@ -1,39 +1,49 @@
-* kf_core: cross-coupled NMOS core, tail and tuning switches
-.subckt kf_core p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore en vdd vss
-* The tail's gate stays biased while vdd is up and en closes a series switch, so start-up
-* is the oscillation's growth and not the re-biasing of a 0.5 pF gate.
+* kf_core: cross-coupled NMOS core, top-biased, and tuning switches
+.subckt kf_core p n ct s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore en vdd vss
+* The tail feeds the primary's centre tap from vdd, so ct sits near the pair's Vgs and the
+* tank nodes stay below 1.32 V. Its gate stays biased while vdd is up and en closes a series
+* switch, so start-up is the oscillation's growth and not the re-biasing of the gate line.
 * cross-coupled pair
-* 24u: gm ~ 14 mS, loop gain >= 1.8 at the lowest-Q tuning (Rp ~ 450 ohm), ~20 fF on the tank
-XMa p n tail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=7.2p as=7.2p pd=48u ps=48u
-XMb n p tail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=7.2p as=7.2p pd=48u ps=48u
+* 24u: gm 7 to 9 mS at 1.1 mA each; wider pairs gave no more loop gain once the tank was
+* re-centred on their capacitance
+XMa p n vss vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=7.2p as=7.2p pd=48u ps=48u
+XMb n p vss vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=7.2p as=7.2p pd=48u ps=48u
 
-* tail and enable
-* The switch sits under the mirror. Above it, the pair's floating sources shared charge with
-* the mirror's drain at enable and kicked the swing to 1.3x (pair Vds 1.61 V at ff_cold).
-* XMen 40u: ~30 mV at 2.2 to 2.7 mA
-XMen xs en vss vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=12p as=12p pd=80u ps=80u
+* PMOS tail mirror 116:10 from the reference drawn out of icore
+* 2.32 mA at 27 C: icore is PTAT, so the tail follows the pair's gm and the coils' loss
+* with temperature (ss_hot wants 20% more than tt, ff_cold 10% less)
+* l = 0.25u at 10 uA/um: Vsg 0.65 V at tt, 0.70 V at ss_cold, which leaves ct its 0.76 V
+XMref icore icore rs vdd sg13_lv_pmos w=20u l=0.25u ng=10 ad=6p as=6p pd=40u ps=40u
+XMtail ct icore xs vdd sg13_lv_pmos w=232u l=0.25u ng=116 ad=69.6p as=69.6p pd=464u ps=464u
 
-* always-on replica of XMen (1:10), so that the mirror ratio holds
-XMenr rs vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.2p as=1.2p pd=9.2u ps=9.2u
+* 2 pF on the gate line: with the reference's 1/gm a pole near 170 MHz for the bias noise
+* that the pair mixes down from 2 f0, and only ~20 mV of en kick through the tail's Cgs
+XCg icore vdd cap_cmim w=36.5u l=36.5u
 
-* mirror 96:10, 1.92 mA: set by the swing at ff_cold near 22.5 GHz, where Rp is highest
-* (100:10 gave 0.901 V against 0.9 V). Mid-band, where Rp is least, the boost below adds.
-* Reference at 200 uA: at 100 uA the enable edge pulled the gate line from 0.57 to 0.41 V
-* and its 2 ns recovery set the start-up (startup at ss_hot on the schematic: 3.44 ns, 2.45 ns at 200 uA).
-XMref icore icore rs vss sg13_lv_nmos w=20u l=0.25u ng=10 ad=6p as=6p pd=40u ps=40u
-XMtail tail icore xs vss sg13_lv_nmos w=192u l=0.25u ng=96 ad=57.6p as=57.6p pd=384u ps=384u
+* enable switch above the tail and its always-on replica above the reference, at the mirror's
+* ratio: ~40 mV at 2.9 mA at ss_hot (96u left the tail 0.25 V at ss_cold with no swing)
+XMen xs enb vdd vdd sg13_lv_pmos w=232u l=0.13u ng=116 ad=69.6p as=69.6p pd=464u ps=464u
+XMenr rs vss vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 ad=6p as=6p pd=40u ps=40u
+
+* en inverted for the switch's 0.35 pF gate
+XMi1 enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=1.2p as=1.2p pd=9.2u ps=9.2u
+XMi2 enb en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.2p as=1.2p pd=9.2u ps=9.2u
+
+* centre tap to vss, 0.5 pF with the tail's own drain: more holds ct at its no-swing level
+* while the swing grows, lifting p and slowing start-up
+XCct ct vss cap_cmim w=18.3u l=18.3u
 
 * tail boost on s2's gate drive, capped
-* XMrb, a long replica of s2's switch, conducts as vg2 enters s2's window, and XMcap (1:5 of
-* the reference) caps it, so the boost adds at most a quarter to the tail from mid-band up
-* and nothing at the bottom. XMcap's gate is the node that the boost feeds: a positive
-* current loop of gain 0.2 at most, with no integrator in it.
-XMrb rb vg2 rc vss sg13_lv_nmos w=4u l=1u ng=2 ad=1.2p as=1.2p pd=9.2u ps=9.2u
-XMcap rc icore rs vss sg13_lv_nmos w=4u l=0.25u ng=2 ad=1.2p as=1.2p pd=9.2u ps=9.2u
-
-* boost mirror into the reference, Vsg ~ 0.5 V at 50 uA
-XMpb rb rb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ad=2.4p as=2.4p pd=16u ps=16u
-XMpo icore rb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ad=2.4p as=2.4p pd=16u ps=16u
+* XMrb, a long replica of s2's switch with its source at vss, conducts as vg2 enters s2's
+* window and draws more from the reference; XMcap above it holds that to a fifth of the
+* reference through XMpc and XMnb, so the boost adds at most a quarter to the tail from
+* mid-band up. A positive current loop of gain 0.2 at most, with no integrator in it.
+* XMcap sits above XMrb because icore is only ~0.38 V at ss_hot: as a follower under it
+* XMrb gave almost no boost there.
+XMcap icore nb rc vss sg13_lv_nmos w=4.4u l=1u ng=2 ad=1.32p as=1.32p pd=9.6u ps=9.6u
+XMrb rc vg2 vss vss sg13_lv_nmos w=8u l=1u ng=4 ad=2.4p as=2.4p pd=18.4u ps=18.4u
+XMnb nb nb vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=1.5p as=1.5p pd=11.2u ps=11.2u
+XMpc nb icore vdd vdd sg13_lv_pmos w=5u l=0.25u ng=2 ad=1.5p as=1.5p pd=10u ps=10u
 
 * tuning switches
 * 70u: R_on ~ 12 ohm at a 1.08 V gate (0.2 wL2), C_off ~ 45 fF, R_on*C_off ~ 0.55 ps, so the

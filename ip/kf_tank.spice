@@ -9,13 +9,13 @@
 * Each differential coil is two coupled halves (KH), so the centre taps carry the common
 * mode. The coupling matrix is positive definite (smallest eigenvalue 0.22).
 *
-* L1 1.0 nH differential centres the band on about 50 fF across p/n.
+* L1 0.9 nH differential centres the band on about 55 fF across p/n.
 * L2 0.40 nH per secondary: wL2 = 60 ohm at 24 GHz, far from the switch's ~10 ohm on and its off state.
 * K1/K2/K3 0.43/0.32/0.24: 0.40/0.30/0.22 tuned only 1.15 to 1.19x once the losses were in.
 * KSS 0.04: the split keeps the secondaries apart, never to zero.
 * Q = 10 at 24 GHz and 27 C on every coil, as a series R per half.
 * tcr 0.002/K: skin-limited top metal, so Q is about 11.6 at -40 C and 9.0 at 85 C
-.param l1d=1.0n l2d=0.40n kh=0.5 k1=0.43 k2=0.32 k3=0.24 kss=0.04
+.param l1d=0.9n l2d=0.40n kh=0.5 k1=0.43 k2=0.32 k3=0.24 kss=0.04
 .param qcoil=10 fq=24e9 cw1=6f cw2=3f tcr=0.002
 .param lh1={l1d/(2*(1+kh))} lh2={l2d/(2*(1+kh))}
 .param rh1={2*3.14159265*fq*lh1*(1+kh)/qcoil} rh2={2*3.14159265*fq*lh2*(1+kh)/qcoil}

@@ -1,5 +1,6 @@
 Kemflux fine: the oscillator's tuning curve from .ac, vtune 0.1 to 1.0 V in 5 mV steps
 * The core's large-signal C_eff comes from three calibration transients (doc/benches.md)
+.include $ROOT/ip/kf_osc.spice
 .param vcal=0.55
 
 Vdd  vdds 0 {vdd}
@@ -24,28 +25,8 @@ Ith vdd vth 2.5u
 Vcal vcalx 0 dc {vcal}
 Rt vts vtune 2k
 
-* ---- the top cell's blocks and wire loads (as in ip/kemflux.spice), no divider
-xbias ibias en test_en icore ibuf iseg idiv vdd 0 kf_bias
-xseg  vtune vg1 vg2 vg3 iseg vdd 0 kf_seg
-xcore p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore cen vdd 0 kf_core
-xtank p n vdd s1a s1b s2a s2b s3a s3b 0 kf_tank
-xbuf  p n lop lon divp divn ibuf en vdd 0 kf_buf
-XCtrim p n cap_cmim w=1.95u l=1.95u
-xcw_p p 0 cparasitic c=3f
-xcw_n n 0 cparasitic c=3f
-xcw_s1a s1a 0 cparasitic c=2f
-xcw_s1b s1b 0 cparasitic c=2f
-xcw_s2a s2a 0 cparasitic c=2f
-xcw_s2b s2b 0 cparasitic c=2f
-xcw_s3a s3a 0 cparasitic c=2f
-xcw_s3b s3b 0 cparasitic c=2f
-xcw_vg1 vg1 0 cparasitic c=10f
-xcw_vg2 vg2 0 cparasitic c=10f
-xcw_vg3 vg3 0 cparasitic c=10f
-xcw_lop lop 0 cparasitic c=6f
-xcw_lon lon 0 cparasitic c=6f
-xcw_divp divp 0 cparasitic c=4f
-xcw_divn divn 0 cparasitic c=4f
+* ---- the oscillator (ip/kf_osc.spice), no divider; the core on its own enable cen
+xosc  p n lop lon divp divn vtune vg1 vg2 vg3 vg1 vg2 vg3 ibias en enc cen test_en idiv vdd 0 kf_osc
 
 * mixer inputs
 XCmp lop 0 cap_cmim w=5.16u l=5.16u

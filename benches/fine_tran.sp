@@ -3,6 +3,7 @@ Kemflux fine transient: vtune in 5 mV steps across one hand-over, whole IP, miss
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
+.include $ROOT/ip/kf_osc.spice
 .include $ROOT/ip/kemflux.spice
 .param vt0=0.1
 

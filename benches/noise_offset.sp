@@ -5,6 +5,7 @@ Kemflux segmenter noise against offset: the gate drives' .noise from 100 kHz to 
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
+.include $ROOT/ip/kf_osc.spice
 
 Vdd  vdds 0 {vdd}
 Rdd  vdds vdd 0.1
@@ -21,32 +22,13 @@ Rcen cens cen 1k
 Vtune vts 0 dc 0.1
 Rtune vts vtune 2k noisy=0
 
-* ---- the top cell's blocks and wire loads (as in ip/kemflux.spice)
-xbias ibias en test_en icore ibuf iseg idiv vdd 0 kf_bias
-xseg  vtune vs1 vs2 vs3 iseg vdd 0 kf_seg
+* ---- the oscillator and the divider as in ip/kemflux.spice, but with 0 V probes from the
+* segmenter's outputs vs1..vs3 to the switch gates vg1..vg3 and the core on its own enable
+xosc  p n lop lon divp divn vtune vs1 vs2 vs3 vg1 vg2 vg3 ibias en enc cen test_en idiv vdd 0 kf_osc
 Vp1 vg1 vs1 dc 0
 Vp2 vg2 vs2 dc 0
 Vp3 vg3 vs3 dc 0
-xcore p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore cen vdd 0 kf_core
-xtank p n vdd s1a s1b s2a s2b s3a s3b 0 kf_tank
-xbuf  p n lop lon divp divn ibuf en vdd 0 kf_buf
 xdiv  divp divn div_out idiv vtest vdd 0 kf_div
-XCtrim p n cap_cmim w=1.95u l=1.95u
-xcw_p p 0 cparasitic c=3f
-xcw_n n 0 cparasitic c=3f
-xcw_s1a s1a 0 cparasitic c=2f
-xcw_s1b s1b 0 cparasitic c=2f
-xcw_s2a s2a 0 cparasitic c=2f
-xcw_s2b s2b 0 cparasitic c=2f
-xcw_s3a s3a 0 cparasitic c=2f
-xcw_s3b s3b 0 cparasitic c=2f
-xcw_vg1 vg1 0 cparasitic c=10f
-xcw_vg2 vg2 0 cparasitic c=10f
-xcw_vg3 vg3 0 cparasitic c=10f
-xcw_lop lop 0 cparasitic c=6f
-xcw_lon lon 0 cparasitic c=6f
-xcw_divp divp 0 cparasitic c=4f
-xcw_divn divn 0 cparasitic c=4f
 XCmp lop 0 cap_cmim w=5.16u l=5.16u
 XCmn lon 0 cap_cmim w=5.16u l=5.16u
 XCdo div_out 0 cparasitic c=5f

@@ -2,6 +2,7 @@ Kemflux start-up: en stepped at vtune 0.1 V, 1.0 V and the lowest-Q tuning
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
+.include $ROOT/ip/kf_osc.spice
 
 Vdd  vdds 0 {vdd}
 Rdd  vdds vdd 0.1
@@ -15,30 +16,9 @@ Rten 0 test_en 1k
 Vtune vts 0 dc 0.1
 Rtune vts vtune 2k
 
-* ---- the top cell's blocks and wire loads (as in ip/kemflux.spice)
-xbias ibias en test_en icore ibuf iseg idiv vdd 0 kf_bias
-xseg  vtune vg1 vg2 vg3 iseg vdd 0 kf_seg
-xcore p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore enc vdd 0 kf_core
-XRenc en enc 0 rppd w=0.5u l=9.3u b=0
-xtank p n vdd s1a s1b s2a s2b s3a s3b 0 kf_tank
-xbuf  p n lop lon divp divn ibuf enc vdd 0 kf_buf
+* ---- the oscillator and the divider, joined as in ip/kemflux.spice, p/n brought out
+xosc  p n lop lon divp divn vtune vg1 vg2 vg3 vg1 vg2 vg3 ibias en enc enc test_en idiv vdd 0 kf_osc
 xdiv  divp divn div_out idiv vtest vdd 0 kf_div
-XCtrim p n cap_cmim w=1.95u l=1.95u
-xcw_p p 0 cparasitic c=3f
-xcw_n n 0 cparasitic c=3f
-xcw_s1a s1a 0 cparasitic c=2f
-xcw_s1b s1b 0 cparasitic c=2f
-xcw_s2a s2a 0 cparasitic c=2f
-xcw_s2b s2b 0 cparasitic c=2f
-xcw_s3a s3a 0 cparasitic c=2f
-xcw_s3b s3b 0 cparasitic c=2f
-xcw_vg1 vg1 0 cparasitic c=10f
-xcw_vg2 vg2 0 cparasitic c=10f
-xcw_vg3 vg3 0 cparasitic c=10f
-xcw_lop lop 0 cparasitic c=6f
-xcw_lon lon 0 cparasitic c=6f
-xcw_divp divp 0 cparasitic c=4f
-xcw_divn divn 0 cparasitic c=4f
 XCmp lop 0 cap_cmim w=5.16u l=5.16u
 XCmn lon 0 cap_cmim w=5.16u l=5.16u
 XCdo div_out 0 cparasitic c=5f
@@ -127,31 +107,31 @@ alterparam inoise_a = $&tone_a
 
 * ---- 3. three start-ups
 reset
-save v(p) v(n) v(lop) v(lon) v(xcore.tail)
+save v(p) v(n) v(lop) v(lon) v(xosc.xcore.tail)
 alter vtune dc = 0.1
 tran 1p 8n 0 1p
 let vd = v(p) - v(n)
 let vlo = v(lop) - v(lon)
-let vdsa = v(p) - v(xcore.tail)
-let vdsb = v(n) - v(xcore.tail)
+let vdsa = v(p) - v(xosc.xcore.tail)
+let vdsb = v(n) - v(xosc.xcore.tail)
 wrdata startup_vt0p1.dat vd vlo vdsa vdsb
 reset
-save v(p) v(n) v(lop) v(lon) v(xcore.tail)
+save v(p) v(n) v(lop) v(lon) v(xosc.xcore.tail)
 alter vtune dc = $&vbest
 tran 1p 8n 0 1p
 let vd = v(p) - v(n)
 let vlo = v(lop) - v(lon)
-let vdsa = v(p) - v(xcore.tail)
-let vdsb = v(n) - v(xcore.tail)
+let vdsa = v(p) - v(xosc.xcore.tail)
+let vdsb = v(n) - v(xosc.xcore.tail)
 wrdata startup_lowq.dat vd vlo vdsa vdsb
 reset
-save v(p) v(n) v(lop) v(lon) v(xcore.tail)
+save v(p) v(n) v(lop) v(lon) v(xosc.xcore.tail)
 alter vtune dc = 1.0
 tran 1p 8n 0 1p
 let vd = v(p) - v(n)
 let vlo = v(lop) - v(lon)
-let vdsa = v(p) - v(xcore.tail)
-let vdsb = v(n) - v(xcore.tail)
+let vdsa = v(p) - v(xosc.xcore.tail)
+let vdsb = v(n) - v(xosc.xcore.tail)
 wrdata startup_vt1p0.dat vd vlo vdsa vdsb
 .endc
 .end

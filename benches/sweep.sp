@@ -2,6 +2,7 @@ Kemflux sweep: mission mode, vtune staircase 0.1 to 1.0 V in 0.05 V steps
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
+.include $ROOT/ip/kf_osc.spice
 .include $ROOT/ip/kemflux.spice
 
 * supplies: bench sources behind 0.1 ohm (package and on-chip grid)
@@ -46,7 +47,7 @@ XCdo div_out 0 cparasitic c=5f
 * trap: gear at this step read f 0.5% and the swing 1.2% low (doc/ci_time.md)
 .options method=trap
 .tran 1p 80n 0 1p
-.save v(xi.p) v(xi.n) v(lop) v(lon) v(xi.xcore.tail) i(vdd) i(vtst) v(xi.vg1) v(xi.vg2) v(xi.vg3)
+.save v(xi.p) v(xi.n) v(lop) v(lon) v(xi.xosc.xcore.tail) i(vdd) i(vtst) v(xi.vg1) v(xi.vg2) v(xi.vg3)
 .control
 
 * every sg13_lv device of the IP from the en edge on, from ngspice's expanded netlist: the run script
@@ -60,8 +61,8 @@ let isup = -i(vdd)
 let itst = -i(vtst)
 
 * largest drain-source voltage across the core pair (drains swing above vdd)
-let vdsa = v(xi.p) - v(xi.xcore.tail)
-let vdsb = v(xi.n) - v(xi.xcore.tail)
+let vdsa = v(xi.p) - v(xi.xosc.xcore.tail)
+let vdsb = v(xi.n) - v(xi.xosc.xcore.tail)
 wrdata sweep.dat vd vlo isup itst vdsa vdsb v(xi.vg1) v(xi.vg2) v(xi.vg3)
 source lvstress_max.ctl
 .endc

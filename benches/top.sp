@@ -2,6 +2,7 @@ Kemflux top: the whole IP in test mode at vtune 0.1, 0.55 and 1.0 V
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
+.include $ROOT/ip/kf_osc.spice
 .include $ROOT/ip/kemflux.spice
 
 Vdd  vdds 0 {vdd}

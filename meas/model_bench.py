@@ -14,6 +14,8 @@ import modelmeas as mm  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VA = os.path.join(ROOT, "model", "kemflux.va")
+# the oscillator's parent cell, which the signoff netlist (leaf cells only) leaves out
+OSC = f".include {os.path.join(ROOT, 'ip', 'kf_osc.spice')}\n"
 
 # table grid along vtune
 TABLE_FIRST, TABLE_STEP, TABLE_POINTS = 0.1, 0.025, 37
@@ -56,19 +58,11 @@ Rten 0 test_en 1k
 """
 
 
-def loads(p, n, tag=""):
-    """What the top cell hangs on p/n besides the tank and core: the buffer with its
-    loads, the trim and the p/n wires."""
+def b2_loads(tag=""):
+    """What a bench hangs on the LO and divider outputs: the mixer's inputs, and the
+    divider's input coupling (a copy of kf_div's, its idle first stage left out)."""
     t = tag
-    return f"""xbuf{t} {p} {n} lop{t} lon{t} divp{t} divn{t} ibuf en vdd 0 kf_buf
-XCtrim{t} {p} {n} cap_cmim w=1.95u l=1.95u
-xcw_p{t} {p} 0 cparasitic c=3f
-xcw_n{t} {n} 0 cparasitic c=3f
-xcw_lop{t} lop{t} 0 cparasitic c=6f
-xcw_lon{t} lon{t} 0 cparasitic c=6f
-xcw_divp{t} divp{t} 0 cparasitic c=4f
-xcw_divn{t} divn{t} 0 cparasitic c=4f
-XCmp{t} lop{t} 0 cap_cmim w=5.16u l=5.16u
+    return f"""XCmp{t} lop{t} 0 cap_cmim w=5.16u l=5.16u
 XCmn{t} lon{t} 0 cap_cmim w=5.16u l=5.16u
 XCI1{t} divp{t} ck1{t} cap_cmim w=8.2u l=8.2u
 XCI2{t} divn{t} ck1b{t} cap_cmim w=8.2u l=8.2u
@@ -79,8 +73,26 @@ XRV2{t} vcb{t} 0 0 rppd w=0.5u l=20.2u b=0
 """
 
 
+def loads(p, n, tag=""):
+    """The tables' load side: what the top cell hangs on p/n besides the tank and core (the
+    buffer with its loads, the trim and the p/n wires). A part of ip/kf_osc.spice's wiring,
+    written here because the tables scan it apart (buffer on en, no enable resistor)."""
+    t = tag
+    return f"""xbuf{t} {p} {n} lop{t} lon{t} divp{t} divn{t} ibuf en vdd 0 kf_buf
+XCtrim{t} {p} {n} cap_cmim w=1.95u l=1.95u
+xcw_p{t} {p} 0 cparasitic c=3f
+xcw_n{t} {n} 0 cparasitic c=3f
+xcw_lop{t} lop{t} 0 cparasitic c=6f
+xcw_lon{t} lon{t} 0 cparasitic c=6f
+xcw_divp{t} divp{t} 0 cparasitic c=4f
+xcw_divn{t} divn{t} 0 cparasitic c=4f
+""" + b2_loads(tag)
+
+
 def tank(p, n, cen):
-    """The tank with the core (its switches and pair), the secondaries' and gates' wires."""
+    """The tables' tank side: the tank with the core (its switches and pair), the
+    secondaries' and gates' wires. A part of ip/kf_osc.spice's wiring, written here because
+    the tables scan it apart: keep it in step with kf_osc (kf_core's ports)."""
     return f"""xcore {p} {n} s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore {cen} vdd 0 kf_core
 xtank {p} {n} vdd s1a s1b s2a s2b s3a s3b 0 kf_tank
 xcw_s1a s1a 0 cparasitic c=2f
@@ -178,14 +190,14 @@ def staircase(levels, first, step, ramp):
 
 
 def transistor_deck(env, levels):
-    """The mission-mode oscillator as the top cell builds it, without the divider (its
-    input coupling stays on B2), through a vtune staircase."""
+    """The mission-mode oscillator as the top cell builds it (ip/kf_osc.spice, joined as
+    ip/kemflux.spice joins it), without the divider (its input coupling stays on B2),
+    through a vtune staircase."""
     stop = FIRST_LEVEL + LEVEL * (len(levels) - 1)
     stair = staircase(levels, FIRST_LEVEL, LEVEL, RAMP).format(name="tune", node="vts")
-    return head("model: the transistors' frequency at the tuning levels", env) + supplies() + stair + f"""Rt vts vtune 2k
-xbias ibias en test_en icore ibuf iseg idiv vdd 0 kf_bias
-xseg  vtune vg1 vg2 vg3 iseg vdd 0 kf_seg
-{tank('p', 'n', 'en')}{loads('p', 'n')}.ic v(p)=1.25 v(n)=1.15
+    return head("model: the transistors' frequency at the tuning levels", env) + OSC + supplies() + stair + f"""Rt vts vtune 2k
+xosc  p n lop lon divp divn vtune vg1 vg2 vg3 vg1 vg2 vg3 ibias en enc enc test_en idiv vdd 0 kf_osc
+{b2_loads()}.ic v(p)=1.25 v(n)=1.15
 * trapezoidal rule at 1 ps, as the sweep
 .options method=trap
 .tran 1p {stop:.6g} 0 1p

@@ -244,7 +244,9 @@ open beside them as the project's own items.
 
 - `ip/` one block a file, hand-written SPICE: kf_tank, kf_core, kf_seg, kf_buf, kf_bias,
   kf_latch_hbt, kf_latch_cml, kf_lvl, kf_cml2cmos and the parents kf_div2_hbt, kf_div2_cml,
-  kf_div and kemflux (the top, with the estimated wire loads cw_*).
+  kf_div, kf_osc (the mission-mode oscillator's wiring, written once: the blocks, the enable
+  resistor, the trim and the estimated wire loads cw_*) and kemflux (the top: kf_osc and
+  kf_div). The whole-IP benches instantiate kf_osc (doc/benches.md).
 - `layout/` the script that draws kf_core and kf_seg (kf_core.py) and the one that merges
   the fingers of their extraction (merge_fingers.py).
 - `model/` the Verilog-A model (kemflux.va); the datasheet describes it and its accuracy.

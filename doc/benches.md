@@ -2,10 +2,32 @@
 
 Every bench is a plain ngspice deck in benches/ that signoff runs at each corner, with a
 post script in meas/ where the figures need more than .meas. The benches share no results,
-so each one builds what it needs at its own corner. Where a bench builds the mission-mode
-oscillator without the top cell (fine, noise, startup), it instantiates the same blocks and
-wire loads as ip/kemflux.spice, keeps the divider's input coupling as B2's load, and brings
-the tank nodes p/n out.
+so each one builds what it needs at its own corner.
+
+The mission-mode oscillator's wiring is written once, in ip/kf_osc.spice: kf_bias, kf_seg,
+kf_core, the enable resistor XRenc, kf_tank, kf_buf, the trim XCtrim and the cw_* wire
+loads, that is kemflux less its divider. ip/kemflux.spice instantiates it with the divider,
+and so do the benches that need the tank nodes brought out (startup, fine, noise,
+noise_offset and the model bench's transistor deck, which meas/model_bench.py writes); like
+kf_div it is a parent, which signoff's leaf-cell netlist leaves out, so each deck
+`.include`s it (the model bench by its path). Its ports are
+
+    p n lop lon divp divn vtune vs1 vs2 vs3 vg1 vg2 vg3 ibias en enc cen test_en idiv vdd vss
+
+p/n are the tank, lop/lon the LO, divp/divn B2's outputs to the divider. The segmenter's
+outputs vs1..vs3 and the switch gates vg1..vg3 (with their wire loads) are ports apart,
+and the core's enable cen is apart from the enable resistor's far end enc, which drives the
+buffer: kemflux joins each pair by name (`vg1 vg2 vg3 vg1 vg2 vg3` and `en enc enc`), so
+no ideal source sits in the IP, and a bench may put its own between them. startup and the
+model bench join them as kemflux does; noise and noise_offset put 0 V probes Vp1..Vp3 from
+vs to vg and drive cen on its own; fine drives cen on its own. The divider is not in
+kf_osc: startup, noise and noise_offset add kf_div as kemflux does, while fine and the
+model bench have B2 loaded by a copy of the divider's input coupling instead. The mixer's
+40 fF per side and the counter's 5 fF on div_out are the benches' own loads. When kf_core's
+ports change (its primary's centre tap `ct`, to which kf_tank's `ct` then connects instead
+of vdd), kf_osc is the one file to edit among the whole-IP decks; the model bench's table
+deck (its tank side, core alone and load side, each scanned apart) and the block benches
+(boost_loop, core_tail, seg_*) instantiate kf_core or kf_tank themselves.
 
 ## Whole IP
 

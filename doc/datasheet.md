@@ -73,8 +73,9 @@ rail-to-rail div_out. The specification names two HBT stages. The third is a dep
 because no sg13_lv CML /2 toggled at 6.5 GHz at ss_cold and 1.08 V. With test_en low every
 tail of the divider is off and no HBT carries current.
 
-The top cell, ip/kemflux.spice, joins the blocks with estimated wire loads (named cw_*) and a
-6.0 fF MIM across p/n (XCtrim) that centres the band on the drawn core. The blocks other than
+The top cell, ip/kemflux.spice, joins the oscillator (ip/kf_osc.spice: the blocks with
+estimated wire loads named cw_*, and a 6.0 fF MIM across p/n, XCtrim, that centres the band
+on the drawn core) and the divider. The blocks other than
 kf_core and kf_seg are schematics.
 
 ## Pins

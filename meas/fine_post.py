@@ -17,24 +17,6 @@ CAL_WINDOW = (4.5e-9, 6.5e-9)        # the calibration transient's settled part
 CAL_TOL = 1e-3                       # its two halves agree within 0.1%
 
 
-def read_ac_blocks(path):
-    """Blocks of the fine .ac scans: returns a list of (vtune, f, zr, zi), in file order.
-
-    Rows are "freq vtune Re Im"; a block is a run of rows with one vtune. Raises
-    MeasError on a missing file, a row that doesn't parse or has the wrong column count,
-    a non-finite value, a block shorter than 5 points or with frequency not rising."""
-    d = km.read_table(path, 4)
-    cut = np.nonzero(np.abs(np.diff(d[:, 1])) > 1e-9)[0] + 1
-    blocks = []
-    for blk in np.split(d, cut):
-        if len(blk) < 5:
-            raise km.MeasError(f"{path}: block at vtune {blk[0, 1]:.4f} has {len(blk)} points")
-        if np.any(np.diff(blk[:, 0]) <= 0):
-            raise km.MeasError(f"{path}: frequency does not rise in the block at vtune {blk[0, 1]:.4f}")
-        blocks.append((float(blk[0, 1]), blk[:, 0], blk[:, 2], blk[:, 3]))
-    return blocks
-
-
 def resonance(f, zr, zi):
     """(f0, Q, Rp) of one scan: f0 at the falling zero of Im(Z), Q = f0/2 |dphi/df| there,
     Rp = Re(Z) there. Exactly one falling zero must lie inside the scan."""
@@ -59,16 +41,11 @@ def resonance(f, zr, zi):
 def calibration(t, vd, f, zr, zi, window=CAL_WINDOW, tol=CAL_TOL):
     """(f_osc, C_eff): the oscillator's frequency over the settled window of vd(t), and the
     capacitance across p/n that the rest of the circuit lacks there,
-    C_eff = -Im(1/Z(f_osc)) / (2 pi f_osc), Z interpolated on the .ac scan (f, zr, zi)."""
+    C_eff = -Im(1/Z(f_osc)) / (2 pi f_osc) on the .ac scan (f, zr, zi), by kfmeas.c_eff
+    (at least 3 points, f_osc anywhere in the scan)."""
     fosc, _ = km.settled(t, vd, window[0], window[1], tol)
-    f = np.asarray(f, float)
-    if len(f) < 3 or np.any(np.diff(f) <= 0):
-        raise km.MeasError("calibration scan: frequency must rise over at least 3 points")
-    if not f[0] <= fosc <= f[-1]:
-        raise km.MeasError(f"f_osc {fosc:.6g} Hz outside the calibration scan {f[0]:.6g}..{f[-1]:.6g}")
     y = 1 / (np.asarray(zr, float) + 1j * np.asarray(zi, float))
-    yi = float(np.interp(fosc, f, y.imag))
-    return float(fosc), -yi / (2 * math.pi * fosc)
+    return float(fosc), km.c_eff(f, y, fosc, what="calibration scan")
 
 
 def ceff_along(vt, vt_cal, c_cal):
@@ -151,19 +128,19 @@ def main(argv=None):
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     ap.add_argument("--sweep", help="sweep_steps.csv of a sweep run at the same corner")
     args = ap.parse_args(argv)
-    cal_blocks = read_ac_blocks(os.path.join(args.dir, "fine_cal_ac.dat"))
+    cal_blocks = km.read_ac_blocks(os.path.join(args.dir, "fine_cal_ac.dat"), 2)
     if len(cal_blocks) != N_CAL:
         raise km.MeasError(f"{len(cal_blocks)} calibration scans, expected {N_CAL}")
     cal = []
-    for k, (vtc, fc, zrc, zic) in enumerate(cal_blocks):
+    for k, (vtc, fc, (zrc, zic)) in enumerate(cal_blocks):
         tcal, (vdcal,) = km.read_wrdata(os.path.join(args.dir, f"fine_cal_tran{k}.dat"), 1)
         cal.append((vtc, *calibration(tcal, vdcal, fc, zrc, zic)))
-    blocks = read_ac_blocks(os.path.join(args.dir, "fine_ac.dat"))
+    blocks = km.read_ac_blocks(os.path.join(args.dir, "fine_ac.dat"), 2)
     vt = np.array([b[0] for b in blocks])
     check_grid(vt)
     ceff = ceff_along(vt, [c[0] for c in cal], [c[2] for c in cal])
     res = np.array([resonance(f, *add_capacitance(f, zr, zi, ck))
-                    for (_, f, zr, zi), ck in zip(blocks, ceff)])
+                    for (_, f, (zr, zi)), ck in zip(blocks, ceff)])
     f0, q, rp = res[:, 0], res[:, 1], res[:, 2]
     tseg, (vg1, vg2, vg3) = km.read_wrdata(os.path.join(args.dir, "fine_seg.dat"), 3)
     if len(tseg) != len(vt) or np.max(np.abs(tseg - vt)) > 1e-6:

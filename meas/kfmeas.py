@@ -1,4 +1,5 @@
-"""Kemflux measurements: frequency, swing, tuning gain, start-up time and division ratio."""
+"""Kemflux measurements: frequency, swing, tuning gain, start-up time and division ratio,
+the blocks of .ac scans, and C_eff."""
 import math
 import numpy as np
 
@@ -71,6 +72,53 @@ def read_wrdata(path, ncols):
     if np.any(np.diff(t) < 0):
         raise MeasError(f"{path}: time does not rise")
     return t, [data[:, 2 * k + 1] for k in range(ncols)]
+
+
+AC_BLOCK_MIN = 5     # points of one .ac block, at least
+
+
+def read_ac_blocks(path, nvals):
+    """Blocks of .ac scans written as rows "freq vtune v1 .. vN" (wrdata with
+    wr_singlescale): a block is a run of rows with one vtune. Returns
+    [(vtune, f, values)] in file order, values an array [nvals, points].
+
+    Raises MeasError on a missing file, a row that does not parse or has other than
+    2 + nvals columns, a non-finite value, a block shorter than 5 points or with
+    frequency not rising."""
+    d = read_table(path, 2 + nvals)
+    cut = np.nonzero(np.abs(np.diff(d[:, 1])) > 1e-9)[0] + 1
+    blocks = []
+    for blk in np.split(d, cut):
+        if len(blk) < AC_BLOCK_MIN:
+            raise MeasError(f"{path}: block at vtune {blk[0, 1]:.4f} has {len(blk)} points")
+        if np.any(np.diff(blk[:, 0]) <= 0):
+            raise MeasError(f"{path}: frequency does not rise in the block at vtune {blk[0, 1]:.4f}")
+        blocks.append((float(blk[0, 1]), blk[:, 0], blk[:, 2:].T))
+    return blocks
+
+
+def c_eff(f, y, fosc, min_points=3, inner=False, what="scan"):
+    """The capacitance that an admittance y lacks to resonate at fosc:
+    C_eff = -Im(Y(fosc)) / (2 pi fosc), Im(Y) interpolated linearly on the scan f.
+
+    In a running oscillator the core's fundamental current cancels the rest of the
+    circuit's admittance across p/n, so with y that rest's (core off) this is the core's
+    capacitance at its working swing. The scan must rise over at least min_points
+    points and hold fosc, end points allowed; inner=True keeps fosc between the second
+    and the second-last point (for a slope taken at fosc). `what` names the scan in the
+    error messages."""
+    f = np.asarray(f, float)
+    y = np.asarray(y, complex)
+    if f.ndim != 1 or y.shape != f.shape:
+        raise MeasError(f"{what}: frequency and admittance differ in shape")
+    if len(f) < min_points or np.any(np.diff(f) <= 0):
+        raise MeasError(f"{what}: frequency must rise over at least {min_points} points")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(y)) and math.isfinite(fosc)) or not fosc > 0:
+        raise MeasError(f"{what}: non-finite value or f_osc not positive")
+    lo, hi = (f[1], f[-2]) if inner else (f[0], f[-1])
+    if not lo <= fosc <= hi:
+        raise MeasError(f"f_osc {fosc:.6g} Hz outside the {what} {f[0]:.6g}..{f[-1]:.6g}")
+    return -float(np.interp(fosc, f, y.imag)) / (2 * math.pi * fosc)
 
 
 def _window(t, v, t0, t1):

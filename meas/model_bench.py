@@ -290,7 +290,7 @@ def build_tables(workdir, cal_f):
     tseg, vgs = seg[:, 0], seg[:, 1:].T
     if len(tseg) != len(grid) or np.max(np.abs(tseg - grid)) > 1e-6:
         raise km.MeasError("model_seg.dat is not on the table grid")
-    blocks = {round(v, 4): (f, vals) for v, f, vals in mm.read_ac_blocks(os.path.join(workdir, "model_ac.dat"), 6)}
+    blocks = {round(v, 4): (f, vals) for v, f, vals in km.read_ac_blocks(os.path.join(workdir, "model_ac.dat"), 6)}
 
     def admittances(v):
         """Tank with its switches, core, load: admittances across p/n on the scan."""
@@ -304,7 +304,8 @@ def build_tables(workdir, cal_f):
     cal = []
     for v in CAL_LEVELS:
         f, yt, yc, yl = admittances(v)
-        cal.append(mm.core_capacitance(cal_f[v], mm.at(f, yt + yc + yl, cal_f[v])))
+        # the core's fundamental current cancels the rest's admittance at f_osc
+        cal.append(km.c_eff(f, yt + yc + yl, cal_f[v], what="calibration scan"))
     c_swing = mm.along(grid, CAL_LEVELS, cal)
     rows = []
     for k, v in enumerate(grid):

@@ -19,21 +19,6 @@ def f_model(leq, cap, q):
     return 1 / (TWO_PI * np.sqrt(leq * cap)) / np.sqrt(1 + 1 / q**2)
 
 
-def read_ac_blocks(path, nvals):
-    """Blocks of .ac scans written as rows "freq vtune v1 .. vN": a block is a run of rows
-    with one vtune. Returns [(vtune, f, values[nvals, npoints])] in file order."""
-    d = km.read_table(path, 2 + nvals)
-    cut = np.nonzero(np.abs(np.diff(d[:, 1])) > 1e-9)[0] + 1
-    blocks = []
-    for blk in np.split(d, cut):
-        if len(blk) < 5:
-            raise km.MeasError(f"{path}: block at vtune {blk[0, 1]:.4f} has {len(blk)} points")
-        if np.any(np.diff(blk[:, 0]) <= 0):
-            raise km.MeasError(f"{path}: frequency does not rise in the block at vtune {blk[0, 1]:.4f}")
-        blocks.append((float(blk[0, 1]), blk[:, 0], blk[:, 2:].T))
-    return blocks
-
-
 def capacitance(f, y):
     """Capacitance of an admittance: Im(Y) / (2 pi f), at each frequency."""
     return np.imag(y) / (TWO_PI * np.asarray(f, float))
@@ -80,15 +65,6 @@ def tank_point(f, y_tank, c_load, c_core, f_start=24e9):
         raise km.MeasError(f"tank at {f0:.6g} Hz is not a lossy inductor: Z = {z:.4g}")
     leq = z.imag / (TWO_PI * f0)
     return dict(f0=f0, leq=leq, q=z.imag / z.real, cap=cap)
-
-
-def core_capacitance(f_osc, y_rest):
-    """The core's capacitance at its working swing, from a running oscillator: its
-    fundamental current cancels the rest of the circuit's admittance across p/n, so
-    C = -Im(Y_rest(f_osc)) / (2 pi f_osc)."""
-    if not f_osc > 0:
-        raise km.MeasError("oscillation frequency must be positive")
-    return -complex(y_rest).imag / (TWO_PI * f_osc)
 
 
 def along(vt, vt_cal, c_cal):

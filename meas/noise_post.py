@@ -53,14 +53,11 @@ def fm_noise(kvg, sv, sdiff, offset=OFFSET):
 def tank_at(f, zr, zi, fosc):
     """(C_eff, Rp, Q) of the rest of the circuit at the running frequency: C_eff =
     -Im(Y(fosc)) / (2 pi fosc) makes it resonate at fosc; Rp = 1 / Re(Y(fosc)); Q =
-    fosc / (2 G) dB/df, B the susceptance with C_eff in."""
+    fosc / (2 G) dB/df, B the susceptance with C_eff in. C_eff by kfmeas.c_eff, with the
+    stricter scan that the slope needs: at least 5 points, f_osc inside the end points."""
     f = np.asarray(f, float)
-    if len(f) < 5 or np.any(np.diff(f) <= 0):
-        raise km.MeasError("tank scan: frequency must rise over at least 5 points")
-    if not f[1] <= fosc <= f[-2]:
-        raise km.MeasError(f"f_osc {fosc:.6g} Hz outside the tank scan {f[0]:.6g}..{f[-1]:.6g}")
     y = 1 / (np.asarray(zr, float) + 1j * np.asarray(zi, float))
-    ceff = -float(np.interp(fosc, f, y.imag)) / (2 * math.pi * fosc)
+    ceff = km.c_eff(f, y, fosc, min_points=5, inner=True, what="tank scan")
     g = float(np.interp(fosc, f, y.real))
     if g <= 0:
         raise km.MeasError(f"Re(Y) = {g:.3g} S at f_osc: not a lossy tank")

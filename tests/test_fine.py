@@ -43,18 +43,19 @@ def test_resonance_needs_a_falling_zero_of_im_z():
 
 
 def test_read_blocks_good_case():
-    blocks = fp.read_ac_blocks(os.path.join(CASES, "fine_ac_good.dat"))
+    # the fine bench's files through the shared reader, kfmeas.read_ac_blocks
+    blocks = km.read_ac_blocks(os.path.join(CASES, "fine_ac_good.dat"), 2)
     assert [round(b[0], 4) for b in blocks] == [0.1, 0.105, 0.11]
-    f0 = [fp.resonance(f, zr, zi)[0] for (_, f, zr, zi) in blocks]
+    f0 = [fp.resonance(f, zr, zi)[0] for (_, f, (zr, zi)) in blocks]
     assert f0 == pytest.approx([24.000e9, 24.030e9, 24.060e9], abs=20e3)
-    q = [fp.resonance(f, zr, zi)[1] for (_, f, zr, zi) in blocks]
+    q = [fp.resonance(f, zr, zi)[1] for (_, f, (zr, zi)) in blocks]
     assert q == pytest.approx([5.0] * 3, rel=0.01)
 
 
 def test_read_blocks_garbled_short_or_missing_fail():
     for name in ("fine_ac_garbled.dat", "fine_ac_short_row.dat", "no_such_file.dat"):
         with pytest.raises(km.MeasError):
-            fp.read_ac_blocks(os.path.join(CASES, name))
+            km.read_ac_blocks(os.path.join(CASES, name), 2)
 
 
 def grid():

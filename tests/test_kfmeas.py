@@ -151,3 +151,100 @@ def test_leeson_known_answer_and_scaling():
     assert pn2 == pytest.approx(pn - 20 * math.log10(2) + 10 * math.log10(300.15 / 300), abs=1e-6)
     with pytest.raises(km.MeasError):
         npost.leeson(24e9, 0.0, 500.0, 0.5, 2e-23, 1e-23, 27)
+
+
+# ---- the shared .ac block reader and C_eff (fine, noise and the model bench)
+
+def test_read_ac_blocks_known_values():
+    blocks = km.read_ac_blocks(os.path.join(CASES, "ac_blocks_good.dat"), 2)
+    assert [b[0] for b in blocks] == pytest.approx([0.3, 0.305], abs=1e-12)
+    (_, f0, v0), (_, f1, v1) = blocks
+    assert len(f0) == 5 and len(f1) == 6            # a 5-point block is the least allowed
+    assert f1 == pytest.approx(20e9 + 1e9 * np.arange(6))
+    assert v1.shape == (2, 6)
+    assert v1[0] == pytest.approx(f1 / 1e9)          # first value column, not vtune or f
+    assert v1[1] == pytest.approx(-3.05 - np.arange(6))
+
+
+def test_read_ac_blocks_bad_inputs_fail():
+    for name, nvals in (("ac_blocks_short_block.dat", 2),   # a 4-point block
+                        ("ac_blocks_freq_falls.dat", 2),    # frequency falls in a block
+                        ("ac_blocks_nan.dat", 2),           # a non-finite value
+                        ("ac_blocks_good.dat", 3),          # too few columns for 3 values
+                        ("ac_blocks_good.dat", 1),          # too many columns for 1
+                        ("no_such_file.dat", 2)):
+        with pytest.raises(km.MeasError):
+            km.read_ac_blocks(os.path.join(CASES, name), nvals)
+
+
+def rest_admittance(f, f_r, c0, g):
+    """A parallel G, C0, L resonating at f_r: Y = G + j (w C0 - 1 / (w L))."""
+    w = 2 * math.pi * np.asarray(f, float)
+    lp = 1 / ((2 * math.pi * f_r) ** 2 * c0)
+    return g + 1j * (w * c0 - 1 / (w * lp))
+
+
+def test_c_eff_known_answer_and_sign():
+    # resonating at 27 GHz with 40 fF, running at 24.3 GHz: C_eff = C0 ((27/24.3)^2 - 1)
+    f = np.linspace(24.2e9, 24.4e9, 21)
+    c0 = 40e-15
+    y = rest_admittance(f, 27e9, c0, 2e-3)
+    assert km.c_eff(f, y, 24.3e9) == pytest.approx(c0 * ((27 / 24.3) ** 2 - 1), rel=1e-4)
+    # resonating below f_osc: the core must take capacitance away (negative C_eff)
+    y = rest_admittance(f, 22e9, c0, 2e-3)
+    want = c0 * ((22 / 24.3) ** 2 - 1)
+    assert want < 0
+    assert km.c_eff(f, y, 24.3e9) == pytest.approx(want, rel=1e-4)
+    # a rest that already resonates at f_osc needs none
+    y = rest_admittance(f, 24.3e9, c0, 2e-3)
+    assert abs(km.c_eff(f, y, 24.3e9)) < 1e-3 * c0
+
+
+def test_c_eff_end_points_and_least_points():
+    f = np.linspace(24.2e9, 24.4e9, 5)
+    y = rest_admittance(f, 27e9, 40e-15, 2e-3)
+    want = -y.imag / (2 * math.pi * f)
+    # the fine and model benches' checks: end points allowed, 3 points enough
+    assert km.c_eff(f, y, f[0]) == pytest.approx(want[0], rel=1e-12)
+    assert km.c_eff(f, y, f[-1]) == pytest.approx(want[-1], rel=1e-12)
+    assert km.c_eff(f[:3], y[:3], f[1]) == pytest.approx(want[1], rel=1e-12)
+    # the noise bench's: 5 points, f_osc from the second to the second-last point
+    assert km.c_eff(f, y, f[1], min_points=5, inner=True) == pytest.approx(want[1], rel=1e-12)
+    assert km.c_eff(f, y, f[-2], min_points=5, inner=True) == pytest.approx(want[-2], rel=1e-12)
+    for fosc in (f[0], f[-1], 0.5 * (f[0] + f[1])):
+        with pytest.raises(km.MeasError):
+            km.c_eff(f, y, fosc, min_points=5, inner=True)
+    with pytest.raises(km.MeasError):
+        km.c_eff(f[:4], y[:4], f[1], min_points=5, inner=True)
+    with pytest.raises(km.MeasError):
+        km.c_eff(f[:2], y[:2], f[0])                  # 2 points
+
+
+def test_c_eff_bad_inputs_fail():
+    f = np.linspace(24.2e9, 24.4e9, 21)
+    y = rest_admittance(f, 27e9, 40e-15, 2e-3)
+    bad_y = y.copy()
+    bad_y[4] = complex(float("nan"), 0)
+    for args in ((f, y, 24.5e9),                      # outside the scan
+                 (f, y, 24.1e9),
+                 (f[::-1], y[::-1], 24.3e9),          # frequency not rising
+                 (f, bad_y, 24.3e9),                  # non-finite admittance
+                 (f, y[:-1], 24.3e9),                 # lengths differ
+                 (f, y, 0.0),                         # no oscillation
+                 (f, y, float("nan"))):
+        with pytest.raises(km.MeasError):
+            km.c_eff(*args)
+
+
+def test_fine_and_noise_take_the_same_c_eff():
+    import fine_post as fp
+    import noise_post as npost
+    f = np.linspace(24.2e9, 24.4e9, 201)
+    y = rest_admittance(f, 27e9, 40e-15, 2e-3)
+    z = 1 / y
+    t = np.arange(0, 6.501e-9, 0.5e-12)
+    vd = 0.6 * np.sin(2 * math.pi * 24.3e9 * t)
+    fosc, c_fine = fp.calibration(t, vd, f, z.real, z.imag)
+    c_noise = npost.tank_at(f, z.real, z.imag, fosc)[0]
+    assert c_fine == c_noise == km.c_eff(f, y, fosc)
+    assert c_fine == pytest.approx(40e-15 * ((27e9 / fosc) ** 2 - 1), rel=1e-4)

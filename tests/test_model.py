@@ -61,15 +61,6 @@ def test_tank_point_with_no_resonance_fails():
         mm.tank_point(f, series_rl(f, 0.1e-9, 6, 25e9), np.full_like(f, 5e-15), 0.0)
 
 
-def test_core_capacitance_sign():
-    # a rest of the circuit that is inductive at f_osc (negative Im Y) needs positive C
-    w = 2 * math.pi * 24e9
-    assert mm.core_capacitance(24e9, complex(1e-3, -w * 12e-15)) == pytest.approx(12e-15, rel=1e-9)
-    assert mm.core_capacitance(24e9, complex(1e-3, w * 3e-15)) == pytest.approx(-3e-15, rel=1e-9)
-    with pytest.raises(km.MeasError):
-        mm.core_capacitance(0.0, 1j)
-
-
 def test_along_calibration_points():
     c = mm.along([0.1, 0.25, 0.5, 0.9], [0.2, 0.3, 0.8], [10e-15, 14e-15, 6e-15])
     assert c == pytest.approx([10e-15, 12e-15, 12e-15, 6e-15], rel=1e-9)
@@ -98,12 +89,13 @@ def test_worst_error_bad_input_fails():
 
 
 def test_ac_blocks_good_and_garbled():
-    blocks = mm.read_ac_blocks(os.path.join(CASES, "model_ac_good.dat"), 4)
+    # the model bench's files through the shared reader, kfmeas.read_ac_blocks
+    blocks = km.read_ac_blocks(os.path.join(CASES, "model_ac_good.dat"), 4)
     assert [b[0] for b in blocks] == pytest.approx([0.1, 0.125])
     assert blocks[1][2].shape == (4, 6)
     for name in ("model_ac_garbled.dat", "model_ac_short_row.dat", "no_such_file.dat"):
         with pytest.raises(km.MeasError):
-            mm.read_ac_blocks(os.path.join(CASES, name), 4)
+            km.read_ac_blocks(os.path.join(CASES, name), 4)
 
 
 def test_staircase_reaches_each_level():

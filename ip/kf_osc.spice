@@ -13,6 +13,7 @@ xcore p n s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore cen vdd vss kf_core
 * en slowed to about 0.5 ns: a fast edge pulled the core's reference source 23 mV below vss
 * at ff_cold (1.34 V on XMenr) and kicked the buffer's enable inverter 30 mV above vdd
 XRenc en enc vss rppd w=0.5u l=9.3u b=0
+* kf_tank's ct, the primary's centre tap, on vdd
 xtank p n vdd s1a s1b s2a s2b s3a s3b vss kf_tank
 xbuf  p n lop lon divp divn ibuf enc vdd vss kf_buf
 

@@ -84,7 +84,11 @@ p/n with the core off and on (F = S_on / S_off). Leeson's estimate is
 L = 2 F k T / Ps (f_osc / (2 Q fm))^2 with Ps = A^2 / (2 Rp). The segmenter's FM term is
 the .noise of each gate and of each pair's difference, with the loop filter's 2 kohm made
 noiseless, times df/dvgN from a 5 mV step of that gate alone:
-S_f = sum K_i K_j S_ij and L_seg = S_f / (2 fm^2).
+S_f = sum K_i K_j S_ij and L_seg = S_f / (2 fm^2). The densities after a transient are
+not exact to the last digits: moving one line of the deck (xbias, at tt) moved S_off and
+S_on at vtune 1.0 V by 0.38%, df/dvg1 and df/dvg3 there by one printed digit and L_seg by
+0.015 dB, with no change to the circuit, so a difference of that size between two runs is
+no change of the circuit.
 
 ## Blocks
 

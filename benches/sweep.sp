@@ -2,6 +2,7 @@ Kemflux sweep: mission mode, vtune staircase 0.1 to 1.0 V in 0.05 V steps
 .include $ROOT/ip/kf_div2_hbt.spice
 .include $ROOT/ip/kf_div2_cml.spice
 .include $ROOT/ip/kf_div.spice
+.include $ROOT/ip/kf_osc.spice
 .include $ROOT/ip/kemflux.spice
 
 * supplies: bench sources behind 0.1 ohm (package and on-chip grid)

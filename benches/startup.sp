@@ -107,31 +107,31 @@ alterparam inoise_a = $&tone_a
 
 * ---- 3. three start-ups
 reset
-save v(p) v(n) v(lop) v(lon) v(xosc.xcore.tail)
+save v(p) v(n) v(lop) v(lon)
 alter vtune dc = 0.1
 tran 1p 8n 0 1p
 let vd = v(p) - v(n)
 let vlo = v(lop) - v(lon)
-let vdsa = v(p) - v(xosc.xcore.tail)
-let vdsb = v(n) - v(xosc.xcore.tail)
+let vdsa = v(p) * 1
+let vdsb = v(n) * 1
 wrdata startup_vt0p1.dat vd vlo vdsa vdsb
 reset
-save v(p) v(n) v(lop) v(lon) v(xosc.xcore.tail)
+save v(p) v(n) v(lop) v(lon)
 alter vtune dc = $&vbest
 tran 1p 8n 0 1p
 let vd = v(p) - v(n)
 let vlo = v(lop) - v(lon)
-let vdsa = v(p) - v(xosc.xcore.tail)
-let vdsb = v(n) - v(xosc.xcore.tail)
+let vdsa = v(p) * 1
+let vdsb = v(n) * 1
 wrdata startup_lowq.dat vd vlo vdsa vdsb
 reset
-save v(p) v(n) v(lop) v(lon) v(xosc.xcore.tail)
+save v(p) v(n) v(lop) v(lon)
 alter vtune dc = 1.0
 tran 1p 8n 0 1p
 let vd = v(p) - v(n)
 let vlo = v(lop) - v(lon)
-let vdsa = v(p) - v(xosc.xcore.tail)
-let vdsb = v(n) - v(xosc.xcore.tail)
+let vdsa = v(p) * 1
+let vdsb = v(n) * 1
 wrdata startup_vt1p0.dat vd vlo vdsa vdsb
 .endc
 .end

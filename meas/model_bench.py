@@ -93,8 +93,8 @@ def tank(p, n, cen):
     """The tables' tank side: the tank with the core (its switches and pair), the
     secondaries' and gates' wires. A part of ip/kf_osc.spice's wiring, written here because
     the tables scan it apart: keep it in step with kf_osc (kf_core's ports)."""
-    return f"""xcore {p} {n} s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore {cen} vdd 0 kf_core
-xtank {p} {n} vdd s1a s1b s2a s2b s3a s3b 0 kf_tank
+    return f"""xcore {p} {n} ct s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore {cen} vdd 0 kf_core
+xtank {p} {n} ct s1a s1b s2a s2b s3a s3b 0 kf_tank
 xcw_s1a s1a 0 cparasitic c=2f
 xcw_s1b s1b 0 cparasitic c=2f
 xcw_s2a s2a 0 cparasitic c=2f
@@ -132,9 +132,9 @@ Rbiasc vdd ibiasc 10meg
 xbiasc ibiasc en test_en icorec ibufc isegc idivc vdd 0 kf_bias
 Rbufc ibufc vdd 1k
 Rsegc isegc 0 1k
-xcorec pc nc cs1a cs1b cs2a cs2b cs3a cs3b vg1 vg2 vg3 icorec en vdd 0 kf_core
-Lfpc vdd pc 1
-Lfnc vdd nc 1
+xcorec pc nc cct cs1a cs1b cs2a cs2b cs3a cs3b vg1 vg2 vg3 icorec en vdd 0 kf_core
+Lfpc cct pc 1
+Lfnc cct nc 1
 {chokes}
 Iacc pc nc dc 0 ac 1
 * load side, its p/n at vdd through chokes as the primary's centre tap holds them

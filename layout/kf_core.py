@@ -317,7 +317,7 @@ class Sheet:
         return self
 
     # -- wiring beside the rows
-    def channels(self, left, right):
+    def channels(self, left, right, wide=("vdd", "vss")):
         """Metal3 channels: each net of left beside the left ends of the rows it spans, of right beside the right."""
         loose = [net for net, tracks in self.tracks.items()
                  if (len(tracks) > 1 or net in self.ports) and net not in left + right]
@@ -327,7 +327,7 @@ class Sheet:
                 tracks = self.tracks[net]
                 low = min(y for y, _, _, _ in tracks) - 0.3
                 high = max(y for y, _, _, _ in tracks) + 0.3
-                width = 0.8 if net in ("vdd", "vss") else 0.4
+                width = 0.8 if net in wide else 0.4
                 ends = [x1 if side < 0 else x2 for x1, x2, bottom, top in self.rows
                         if bottom < high and low < top]
                 x = (min(ends) if side < 0 else max(ends)) + side * 0.8
@@ -400,20 +400,27 @@ def draw_core(layout):
     sheet = Sheet(layout, "kf_core", devices, ports)
     ng = lambda name: devices[name].ng
 
-    # boost mirror, PMOS, interdigitated
-    sheet.mos_row("pmos", [(n, 1) for n in centroid("XMpb", "XMpo", ng("XMpb"))])
+    # boost: XMcap over XMrb with the diode XMnb, then XMpc
+    sheet.mos_row("nmos", [("XMnb", ng("XMnb")), ("XMcap", ng("XMcap")), ("XMrb", ng("XMrb"))])
+    sheet.mos_row("pmos", [("XMpc", ng("XMpc"))])
 
-    # tail mirror in two rows, the reference and the boost cap in the middle of each
-    tail = split(ng("XMtail"), 4)
-    ref = split(ng("XMref"), 2)
-    cap = split(ng("XMcap"), 2)
-    sheet.mos_row("nmos", [("XMtail", tail[0])] + [("XMref", 1)] * ref[0] + [("XMcap", 1)] * cap[0]
-                  + [("XMtail", tail[1])], wide=("tail", "xs"))
-    sheet.mos_row("nmos", [("XMtail", tail[2])] + [("XMref", 1)] * ref[1] + [("XMcap", 1)] * cap[1]
-                  + [("XMtail", tail[3])], wide=("tail", "xs"))
+    # enable inverter
+    sheet.mos_row("nmos", [("XMi2", ng("XMi2"))])
+    sheet.mos_row("pmos", [("XMi1", ng("XMi1"))])
 
-    # enable switch under the mirror, its replica under the reference, the boost's replica switch
-    sheet.mos_row("nmos", [("XMrb", ng("XMrb")), ("XMenr", ng("XMenr")), ("XMen", ng("XMen"))], wide=("xs",))
+    # enable switch and its replica, then the tail mirror and its reference, each in two
+    # rows of four blocks with half the replica's or the reference's fingers in the middle
+    # of each row, so that the replica sits under the reference
+    for big, small, drain in (("XMen", "XMenr", "xs"), ("XMtail", "XMref", "ct")):
+        blocks = split(ng(big), 4)
+        middle = split(ng(small), 2)
+        for k in (0, 1):
+            sheet.mos_row("pmos", [(big, blocks[2 * k])] + [(small, 1)] * middle[k] + [(big, blocks[2 * k + 1])],
+                          wide=(drain, "xs"))
+
+    # one row of capacitors on the mirror's gate tracks and under the pair: the centre
+    # tap's on the side where ct leaves the cell, the gate line's beside it
+    sheet.bar_row([("XCct", "ct"), ("XCg", "icore")], gap=1.2)
 
     # cross-coupled pair, common centroid in two rows, each one active whose fingers run
     # ABBA... so that the pair's drains alternate with shared sources; the upper row is the
@@ -428,8 +435,9 @@ def draw_core(layout):
     for k in (1, 2, 3):
         sheet.mos_row("nmos", [("XMs%d" % k, ng("XMs%d" % k))], dummies=False)
 
-    loose = sheet.channels(left=["p", "s1a", "s2a", "s3a", "vss", "xs", "icore"],
-                           right=["n", "s1b", "s2b", "s3b", "vdd", "tail", "rs", "rb", "rc", "vg2"])
+    loose = sheet.channels(left=["p", "s1a", "s2a", "s3a", "vss", "ct", "xs", "enb", "en"],
+                           right=["n", "s1b", "s2b", "s3b", "vdd", "rs", "icore", "nb", "rc", "vg2"],
+                           wide=("vdd", "vss", "ct", "xs"))
     for net in loose:
         sheet.label_track(net, 1)
     sheet.check()

@@ -400,10 +400,6 @@ def draw_core(layout):
     sheet = Sheet(layout, "kf_core", devices, ports)
     ng = lambda name: devices[name].ng
 
-    # boost: XMcap over XMrb with the diode XMnb, then XMpc
-    sheet.mos_row("nmos", [("XMnb", ng("XMnb")), ("XMcap", ng("XMcap")), ("XMrb", ng("XMrb"))])
-    sheet.mos_row("pmos", [("XMpc", ng("XMpc"))])
-
     # enable inverter
     sheet.mos_row("nmos", [("XMi2", ng("XMi2"))])
     sheet.mos_row("pmos", [("XMi1", ng("XMi1"))])
@@ -434,6 +430,11 @@ def draw_core(layout):
     # tuning switches, s1 nearest the pair
     for k in (1, 2, 3):
         sheet.mos_row("nmos", [("XMs%d" % k, ng("XMs%d" % k))], dummies=False)
+
+    # boost over the switches, so that vg2 stays as short as vg1 and vg3 and the long run
+    # is the gate line's, which XCg holds
+    sheet.mos_row("nmos", [("XMnb", ng("XMnb")), ("XMcap", ng("XMcap")), ("XMrb", ng("XMrb"))])
+    sheet.mos_row("pmos", [("XMpc", ng("XMpc"))])
 
     loose = sheet.channels(left=["p", "s1a", "s2a", "s3a", "vss", "ct", "xs", "enb", "en"],
                            right=["n", "s1b", "s2b", "s3b", "vdd", "rs", "icore", "nb", "rc", "vg2"],

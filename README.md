@@ -110,13 +110,20 @@ its gates on Metal2 tracks above the active, its drains on tracks over it, its s
 tracks below and a substrate or well tie along its whole length; Metal3 channels beside
 the rows join the tracks of a net, and the ports are labelled on them.
 
-- kf_core, from the bottom: the boost mirror (XMpb, XMpo interdigitated), the tail mirror
-  in two rows of 24-finger blocks with five of the reference's ten fingers and one of XMcap's
-  two in the middle of each row, the enable switch (under the mirror) with its replica XMenr and XMrb, the pair, and the three switches (s1 nearest
-  the pair, each centred on the cell's axis with its a side to the left and its b side to
-  the right). The pair is two rows, each one active whose fingers run ABBA... with a dummy
-  at each end; the upper row is the lower one turned by 180 degrees with XMa and XMb
-  exchanged, so the pair is common-centroid and n's routes are p's turned about its centre.
+- kf_core, from the bottom: the enable inverter (XMi2, then XMi1), the enable switch in
+  two PMOS rows of four XMen blocks with five of its replica XMenr's ten fingers in the
+  middle of each row, the tail mirror in two rows drawn the same way (XMtail blocks with
+  five of XMref's fingers in the middle, so the replica sits under the reference and the
+  reference inside the tail's array), one row of the centre-tap capacitor XCct (on the
+  left, where ct leaves the cell) and the gate-line capacitor XCg (over the mirror's gate
+  tracks), the pair, the three switches (s1 nearest the pair, each centred on the cell's
+  axis with its a side to the left and its b side to the right), and the boost (XMnb, XMcap
+  and XMrb, then XMpc) over the switches, so vg2 runs no longer than vg1 and vg3. The pair
+  is two rows, each one active whose fingers run ABBA... with a dummy at each end; the
+  upper row is the lower one turned by 180 degrees with XMa and XMb exchanged, so the pair
+  is common-centroid and n's routes are p's turned about its centre. The capacitor row
+  lies under the pair and is as wide as the mirror, so the p and n channels run beside the
+  pair's rows alone.
 - kf_seg, from the bottom: the pairs' source resistors (each pair side by side, a grounded
   dummy between every two, tap sides' tracks apart from the vtune sides'), the bias
   capacitor, the bias rows, the ladder (one rppd string with a dummy segment at each end),
@@ -126,15 +133,14 @@ the rows join the tracks of a net, and the ports are labelled on them.
 ![kf_core](doc/layout_kf_core.png)
 ![kf_seg](doc/layout_kf_seg.png)
 
-`signoff run signoff/kf_core.toml` signs both cells (CI run): DRC clean, LVS matched, extracted,
+`signoff run signoff/kf_core.toml` signs both cells: DRC clean, LVS matched, extracted,
 and one row each at tt, ss_cold and ff_cold. The planted layout fault (the pair's drain
-tracks overlapping) is caught by LVS.
-kf_core's figures below are from a later run of the same command, after the core's
-reference and gate line went to 200 uA.
+tracks overlapping) is caught by LVS. The figures below are from that command on commit
+5872ab6, the second-version core; kf_seg's are the same as in the earlier CI run.
 
 | cell | area | devices | Magic's wiring capacitance | row |
 |---|---|---|---|---|
-| kf_core | 3402 um2 | 13 | 226 fF | tail current over icore (200 uA), en high: 8.66 to 10.22 (7.5 to 12.5) |
+| kf_core | 9050 um2 | 17 | 349 fF | tail current into ct (0.7 V) over the 200 uA drawn out of icore, en high: 10.79 to 11.63 (8.7 to 14.5) |
 | kf_seg | 19937 um2 | 60 | 770 fF | least gate level at vtune 1.0 V: 0.917 to 0.954 V (at least 0.9 V) |
 
 Wiring capacitance of the nets that load the tank and the switch gates, each net's total to
@@ -142,10 +148,11 @@ every other net (Magic):
 
 | net | kf_core | kf_seg | of which |
 |---|---|---|---|
-| p, n | 9.5 fF each | | 2.8 fF between p and n |
+| p, n | 9.7 fF each | | 2.8 fF between p and n |
+| ct | 57 fF | | mostly to the tail's own source (xs, 24 fF) and gate line (icore, 16 fF) |
 | s1a, s2a, s3a | 9.8 to 9.9 fF | | about 8 fF to the switch's b side, mostly its fingers' Metal1 strips |
-| s1b, s2b, s3b | 11.5 to 11.6 fF | | |
-| vg1, vg2, vg3 | 5.8, 13.0, 5.7 fF | 18.5, 14.5, 37.9 fF | |
+| s1b, s2b, s3b | 11.5 fF | | |
+| vg1, vg2, vg3 | 5.8, 11.9, 5.8 fF | 18.5, 14.5, 37.9 fF | vg2 also runs to XMrb's gate |
 
 The benches simulate the extraction with each device's fingers merged back into the
 schematic's device (`make extract`, layout/merge_fingers.py): Magic writes every finger as

@@ -12,22 +12,43 @@
 * near weak inversion, so that the tails stay saturated on the 0.1 to 0.15 V left at ss_cold
 XMref ibuf ibuf vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=9.36u ps=9.36u
 
+* B1 gate level: a PMOS follower on the ibuf line, about 1.05 V at tt. It stays under 1.32 V
+* with the 0.24 V gate swing on top, and both gate-source voltages rise at the slow corners,
+* where the follower turns off and its current source holds the level at vdd as B1's tail
+* needs. A copy of ibuf into rppd was tried first: the short copy moved 16 to 27 uA with its
+* drain, the wrong way for both ends.
+XMgn gm ibuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMgd gm gm vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMgc vb1 gm vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMgf vss ibuf vb1 vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* holds the level against the gates' common-mode ripple through the 10 kohm
+XCgl vb1 vss cap_cmim w=20u l=20u
+
 * en buffered twice, for the switches' 1 pF
-XMie1 enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMie2 enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMib1 ens enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.4p as=3.4p pd=11.36u ps=11.36u
-XMib2 ens enb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=5.68u ps=5.68u
+XMie1 enb en vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
+XMie2 enb en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
+
+* 160u, about 10 ohm: once enabled, the tails settle upwards for some ns and the switches'
+* gate-channel capacitance (0.9 pF) carries about 0.3 mA into ens, which held it 6 mV over
+* vdd behind 40u at ff_cold (23 mV behind the first 20u, with the 2f ripple on top)
+XMib1 ens enb vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 ad=27.2p as=27.2p pd=90.9u ps=90.9u
+XMib2 ens enb vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=6.8p pd=45.4u ps=45.4u
+
+* 1 pF against the switches' Cgd at 2f, with the emitter tails' ripple shorted at its source
+* (XCt2, XCt3)
+XCens ens vss cap_cmim w=26u l=26u
 
 * coupling from the tank
 * B1 driven directly saw 1.51 V gate to source. 13 fF against B1's 13 to 14 fF passes half
 * the tank swing: 4.5u caps gave 1.30 V at ss_cold, smaller ones lose LO at ss_hot.
-* A gate bias below vdd starved the tail at ss_cold.
+* A gate bias below vdd starved the tail at ss_cold, so the level presses against vdd there.
 XCi1a inp g1p cap_cmim w=2.9u l=2.9u
 XCi1b inn g1n cap_cmim w=2.9u l=2.9u
 
 * gate bias 10 kohm, far above B1's 0.5 kohm input reactance
-XRg1a vdd g1p vss rppd w=0.5u l=19u b=0
-XRg1b vdd g1n vss rppd w=0.5u l=19u b=0
+XRg1a vb1 g1p vss rppd w=0.5u l=19u b=0
+XRg1b vb1 g1n vss rppd w=0.5u l=19u b=0
 
 * 6.5 kohm across the tank puts back the loss that B1 took when driven directly: without it
 * the swing at ff_cold rose to 0.95 V. The gate bias resistors cannot do it.
@@ -72,6 +93,9 @@ XCn2b divn g2n cap_cmim w=2u l=2u
 XMs2 t2 ens m2 vss sg13_lv_nmos w=180u l=0.13u ng=72 ad=30.6p as=30.6p pd=114.5u ps=114.5u
 XMt2 m2 ibuf vss vss sg13_lv_nmos w=464u l=0.13u ng=184 ad=78.9p as=78.9p pd=294.6u ps=294.6u
 
+* 2 pF, 1.8 ohm at 2f: the emitters' rectified 2f ripple reached ens through XMs2's Cgd
+XCt2 t2 vss cap_cmim w=36u l=36u
+
 * coupling to B3, small: 0.8 of B2's swing is twice what B3 needs, and it hides B3's input
 XCc3a divp g3p cap_cmim w=8.3u l=8.3u
 XCc3b divn g3n cap_cmim w=8.3u l=8.3u
@@ -94,6 +118,9 @@ XCn3b lon g3n cap_cmim w=1.41u l=1.41u
 * tail 6.2 mA
 XMs3 t3 ens m3 vss sg13_lv_nmos w=200u l=0.13u ng=80 ad=34p as=34p pd=127.2u ps=127.2u
 XMt3 m3 ibuf vss vss sg13_lv_nmos w=496u l=0.13u ng=200 ad=84.3p as=84.3p pd=316u ps=316u
+
+* 2 pF, as XCt2
+XCt3 t3 vss cap_cmim w=36u l=36u
 
 * estimated wire loads, 0.05 fF/um of upper metal
 * B1 gates, ~10 um

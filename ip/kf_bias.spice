@@ -2,28 +2,71 @@
 .subckt kf_bias ibias en test_en icore ibuf iseg idiv vdd vss
 * icore, ibuf and iseg flow whenever vdd is up, since the core and the buffer switch their
 * own tails with en and their gate lines must not recharge at enable. en is unused here.
-* The receiving diodes sit at 0.45 to 0.7 V, so each PMOS output must stay saturated up to
-* about 0.7 V at 1.08 V.
-* input diode and its copy
-* L = 2u: pg sits about 0.1 V above the diode, which then moves the copy by under 2%
-XMn0 ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=9.4u ps=17.4u
-XMn1 pg ibias vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=9.4u ps=17.4u
+* Every mirror is a wide-swing cascode: this kit's sg13_lv NMOS loses 30 to 100 %/V of drain
+* current even at L = 2u, so the single copies moved by 20 %/V over the supply range.
+* NMOS input
+* The pin is the NMOS cascode line: 100 uA over 2 kohm sets the mains' Vds near 0.3 V, where
+* the L = 2u mains have left their knee, and still leaves the copies' cascodes 0.2 V under gp
+* at ss_hot, 1.08 V.
+XRn ibias gn vss rppd w=1u l=8u b=0
+XMn0c gn ibias xn0 vss sg13_lv_nmos w=32u l=1u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u
+XMn0 xn0 gn vss vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u
 
-* PMOS reference and outputs
-* 32u/1u: Vsd,sat ~ 0.15 V leaves compliance to ~0.75 V at 1.08 V. At L = 0.5u the outputs
-* copied 15% low at ss_cold (bias_dc), at 1u 5 to 10% low.
-XMp0 pg pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
+* NMOS copies: PMOS reference 100 uA, Widlar reference 25 uA, PMOS cascode line 25 uA
+XMn1c gp ibias xn1 vss sg13_lv_nmos w=32u l=1u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u
+XMn1 xn1 gn vss vss sg13_lv_nmos w=16u l=2u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u
+XMn2c ga ibias xn2 vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+XMn2 xn2 gn vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMn3 vcp gn vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* icore 200 uA: the core's tail gate line settles from its reference's 1/gm, twice as fast
-XMpc icore pg vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ad=9.52p as=12.24p pd=74.8u ps=90.8u
-XMps iseg pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
-XMpb ibuf pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
-XMpd xd pg vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=4.76p as=6.12p pd=37.4u ps=45.4u
+* PMOS cascode line
+* the cascodes' own density over 0.2 V of rppd: the mains run at Vsd near 0.2 V
+XRpl vdd xpl vss rppd w=1u l=30u b=0
+XMpl vcp vcp xpl vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u
+
+* PMOS reference
+* W/L 128 keeps Vsg near 0.55 V at ss_cold, so gp leaves the NMOS copy its 0.5 V
+XMp0 yp gp vdd vdd sg13_lv_pmos w=128u l=1u ng=16 ad=21.76p as=24.48p pd=133.4u ps=150.1u
+XMp0c gp vcp yp vdd sg13_lv_pmos w=128u l=0.5u ng=16 ad=21.76p as=24.48p pd=133.4u ps=150.1u
+
+* PMOS outputs, 100 uA each
+* The receiving diodes and the ladder top sit at 0.39 to 0.64 V, 0.25 V under the mains' drains
+* at 1.08 V.
+XMps yps gp vdd vdd sg13_lv_pmos w=128u l=1u ng=16 ad=21.76p as=24.48p pd=133.4u ps=150.1u
+XMpsc iseg vcp yps vdd sg13_lv_pmos w=128u l=0.5u ng=16 ad=21.76p as=24.48p pd=133.4u ps=150.1u
+XMpb ypb gp vdd vdd sg13_lv_pmos w=128u l=1u ng=16 ad=21.76p as=24.48p pd=133.4u ps=150.1u
+XMpbc ibuf vcp ypb vdd sg13_lv_pmos w=128u l=0.5u ng=16 ad=21.76p as=24.48p pd=133.4u ps=150.1u
+XMpd ypd gp vdd vdd sg13_lv_pmos w=128u l=1u ng=16 ad=21.76p as=24.48p pd=133.4u ps=150.1u
+XMpdc xd vcp ypd vdd sg13_lv_pmos w=128u l=0.5u ng=16 ad=21.76p as=24.48p pd=133.4u ps=150.1u
 
 * idiv switch, ~10 mV drop when on
-XMsd idiv tenb xd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.04p pd=9.4u ps=14u
+XMsd idiv tenb xd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 
 * test_en inverter
 XMit1 tenb test_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMit2 tenb test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* icore = 4 x (25 uA copy + 25 uA PTAT), 200 uA at 27 C rising about 900 ppm/K
+* copy of ibias, 4 of 16 fingers
+XMpa ypa gp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u
+XMpac vcs vcp ypa vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u
+
+* PTAT: Widlar from the 25 uA copy, eight times the density difference across XRw (about
+* 90 mV). Its log term halves the 1/T slope, so the PTAT share is half of the sum.
+* Made from ibias, it needs no start-up.
+XMa ga ga vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
+XRw vdd xw vss rppd w=1u l=12u b=0
+XMb xb ga xw vdd sg13_lv_pmos w=320u l=0.5u ng=64 ad=54.4p as=56.1p pd=341.8u ps=352.4u
+
+* wide, so that its source sits 0.15 V under xw
+XMbc vcs vcp xb vdd sg13_lv_pmos w=128u l=0.5u ng=16 ad=21.76p as=24.48p pd=133.4u ps=150.1u
+
+* sum and icore, 1:4
+* The output holds its current down to about 0.35 V on the pin. L = 2u cascodes: 1u gave
+* 1 %/V more.
+XRs vcs gs vss rppd w=1u l=8u b=0
+XMsc gs vcs xs vss sg13_lv_nmos w=192u l=2u ng=24 ad=32.64p as=35.36p pd=200.2u ps=216.8u
+XMs xs gs vss vss sg13_lv_nmos w=48u l=2u ng=12 ad=8.16p as=9.52p pd=52.08u ps=60.76u
+XMoc icore vcs xo vss sg13_lv_nmos w=768u l=2u ng=96 ad=130.6p as=133.3p pd=800.6u ps=817.3u
+XMo xo gs vss vss sg13_lv_nmos w=192u l=2u ng=48 ad=32.64p as=34p pd=208.3u ps=217u
 .ends kf_bias

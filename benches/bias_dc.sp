@@ -12,7 +12,9 @@ Vmc icore lc 0
 Vmb lb lbd 0
 Vms iseg ls 0
 Vmd idiv ld 0
-XMlc lc lc 0 0 sg13_lv_nmos w=20u l=0.25u ng=10 ad=6p as=6p pd=40u ps=40u
+* icore sinks from the core's PMOS reference and its always-on enable replica
+XMlc lc lc xr vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=6.8p as=8.16p pd=42.72u ps=51.26u
+XMle xr 0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMlb lbd lb 0 0 sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=9.36u ps=9.36u
 XMlg 0 lb 0 0 sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=9.36u ps=9.36u
 XMls ls ls 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -30,7 +32,7 @@ meas tran ibo avg i(vmb) from=17n to=19n
 meas tran ido avg i(vmd) from=17n to=19n
 meas tran ibn avg i(vmb) from=57n to=59n
 meas tran idn avg i(vmd) from=97n to=99n
-let i_core_ua = ic * 1e6
+let i_core_ua = -ic * 1e6
 let i_seg_ua = is * 1e6
 let i_buf_off_ua = ibo * 1e6
 let i_div_off_ua = ido * 1e6

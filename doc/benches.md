@@ -72,6 +72,7 @@ S_f = sum K_i K_j S_ij and L_seg = S_f / (2 fm^2).
 | seg_loop | Bode's return ratio of each gate driver's MaN from the 2 x 2 impedance matrix of (vgN, xN), two .ac runs with 1 A injected, at the bottom, middle and top of each window. The loop closes inside the cell through no wire a series probe could break. Checked once against Middlebrook's double injection on a scratch copy: margins within 1.4 deg. |
 | seg_on | kf_seg on-levels at vtune 1.0 V, DC. |
 | bias_dc | kf_bias's outputs in each mode, each loaded as its block loads it, from a transient (not .op), and the idiv turn-on time. |
+| bias_vdd | kf_bias's outputs over a .dc of vdd from 1.08 to 1.32 V, ibias as in the whole-IP benches (100 uA with 10 Mohm), iseg into kf_seg, ibuf into kf_buf, icore into a copy of the core's PMOS reference and its enable replica. Prints each output's largest slope over 10 mV steps in %/V of its current at the corner's own vdd, and the currents there (icore_ua gives the temperature slope across the corners). |
 | boost_loop | kf_core's capped tail boost, seen from the icore pin at DC: T = 1 - Y_pin / g_diode, with g_diode from vg2 = 0. |
 | core_tail | kf_core's tail over its reference current, switches off. |
 | buf_cin | B1's input capacitance per side at 24 GHz, .ac with the buffer biased and loaded. |

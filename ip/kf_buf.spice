@@ -2,8 +2,8 @@
 .subckt kf_buf inp inn lop lon divp divn ibuf en vdd vss
 * B2 and B3 are npn13G2: three sg13_lv stages, sized by search within 14 to 18 mA, gave at
 * best 0.48 V/V from the tank to the mixer at 26 GHz, where 1 is needed.
-* Every stage is AC-coupled with its bases at vdd, which leaves about 0.17 V under the HBT
-* emitters at ss_cold for the tail and its enable switch. The tail gate line stays biased
+* Every stage is AC-coupled, B2 and B3 with their bases at vdd, which leaves about 0.17 V under
+* the HBT emitters at ss_cold for the tail and its enable switch. The tail gate line stays biased
 * while vdd is up, and en closes a series switch above each tail.
 * B2 and B3 keep the kit's thermal node: with it off and each junction set warmer by
 * P x Rth, the sweep stopped with 'timestep too small' at a tuning step.
@@ -17,12 +17,16 @@ XMref ibuf ibuf vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=9.36
 * where the follower turns off and its current source holds the level at vdd as B1's tail
 * needs. A copy of ibuf into rppd was tried first: the short copy moved 16 to 27 uA with its
 * drain, the wrong way for both ends.
+* a quarter of XMref, about 20 uA
 XMgn gm ibuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMgd gm gm vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMgc vb1 gm vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* 6u: 1.04 V at tt, 1.03 V at ss_hot, 1.08 V at ss_cold, 1.03 to 1.07 V at ff_cold as the
+* swing builds (4u gave 1.075 V at tt)
 XMgf vss ibuf vb1 vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* holds the level against the gates' common-mode ripple through the 10 kohm
+* 0.6 pF holds the level against the gates' common-mode ripple through the 10 kohm
 XCgl vb1 vss cap_cmim w=20u l=20u
 
 * en buffered twice, for the switches' 1 pF

@@ -7,10 +7,11 @@ Ven  en 0 {vdd}
 Vten test_en 0 {vdd}
 xbias ibias en test_en icore ibuf iseg idiv vdd 0 kf_bias
 
-* icore into the core's PMOS reference and its always-on enable replica
+* icore into the core itself (its PMOS reference and boost, switch gates on the segmenter's
+* drives), the tail into ct held at its working level
 Vmc icore lc 0
-XMpr lc lc xr vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=6.8p as=8.16p pd=42.72u ps=51.26u
-XMpe xr 0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Vct ct 0 0.65
+xcore ct ct ct 0 0 0 0 0 0 vg1 vg2 vg3 lc en vdd 0 kf_core
 
 * iseg into the segmenter, ibuf into the buffer (enabled, tank inputs at rest)
 Vms iseg ls 0

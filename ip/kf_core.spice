@@ -12,9 +12,10 @@ XMb n p vss vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=7.2p as=7.2p pd=48u ps=48u
 * PMOS tail mirror 116:10 from the reference drawn out of icore
 * 2.32 mA at 27 C: icore is PTAT, so the tail follows the pair's gm and the coils' loss
 * with temperature (ss_hot wants 20% more than tt, ff_cold 10% less)
-* l = 0.25u at 10 uA/um: Vsg 0.65 V at tt, 0.70 V at ss_cold, which leaves ct its 0.76 V
-XMref icore icore rs vdd sg13_lv_pmos w=20u l=0.25u ng=10 ad=6p as=6p pd=40u ps=40u
-XMtail ct icore xs vdd sg13_lv_pmos w=232u l=0.25u ng=116 ad=69.6p as=69.6p pd=464u ps=464u
+* 3u fingers, l = 0.25u, ~8 uA/um: Vsg 0.70 V at ss_hot with the boost, so the icore pin stays
+* above the 0.35 V that kf_bias's cascoded sink needs at 1.08 V (2u fingers left it 0.23 V)
+XMref icore icore rs vdd sg13_lv_pmos w=30u l=0.25u ng=10 ad=9p as=9p pd=50u ps=50u
+XMtail ct icore xs vdd sg13_lv_pmos w=348u l=0.25u ng=116 ad=104.4p as=104.4p pd=580u ps=580u
 
 * 2 pF on the gate line: with the reference's 1/gm a pole near 170 MHz for the bias noise
 * that the pair mixes down from 2 f0, and only ~20 mV of en kick through the tail's Cgs
@@ -43,7 +44,7 @@ XCct ct vss cap_cmim w=18.3u l=18.3u
 XMcap icore nb rc vss sg13_lv_nmos w=4.4u l=1u ng=2 ad=1.32p as=1.32p pd=9.6u ps=9.6u
 XMrb rc vg2 vss vss sg13_lv_nmos w=8u l=1u ng=4 ad=2.4p as=2.4p pd=18.4u ps=18.4u
 XMnb nb nb vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=1.5p as=1.5p pd=11.2u ps=11.2u
-XMpc nb icore vdd vdd sg13_lv_pmos w=5u l=0.25u ng=2 ad=1.5p as=1.5p pd=10u ps=10u
+XMpc nb icore vdd vdd sg13_lv_pmos w=7.5u l=0.25u ng=2 ad=2.25p as=2.25p pd=12.5u ps=12.5u
 
 * tuning switches
 * 70u: R_on ~ 12 ohm at a 1.08 V gate (0.2 wL2), C_off ~ 45 fF, R_on*C_off ~ 0.55 ps, so the

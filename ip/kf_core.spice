@@ -21,6 +21,11 @@ XMtail ct icore xs vdd sg13_lv_pmos w=348u l=0.25u ng=116 ad=104.4p as=104.4p pd
 * that the pair mixes down from 2 f0, and only ~20 mV of en kick through the tail's Cgs
 XCg icore vdd cap_cmim w=36.5u l=36.5u
 
+* en kick compensation: when the switch closes, xs jumps ~0.5 V and the tail's Cgs lifts the
+* gate line, which then took 2.5 ns to recover (startup 3.6 ns at tt). enb falls by vdd at the
+* same moment, so 0.2 pF from enb cancels that charge.
+XCk icore enb cap_cmim w=11.5u l=11.5u
+
 * enable switch above the tail and its always-on replica above the reference, at the mirror's
 * ratio: ~40 mV at 2.9 mA at ss_hot (96u left the tail 0.25 V at ss_cold with no swing)
 XMen xs enb vdd vdd sg13_lv_pmos w=232u l=0.13u ng=116 ad=69.6p as=69.6p pd=464u ps=464u

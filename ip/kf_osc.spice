@@ -18,7 +18,7 @@ xtank p n ct s1a s1b s2a s2b s3a s3b vss kf_tank
 xbuf  p n lop lon divp divn ibuf enc vdd vss kf_buf
 
 * tank trim 6.0 fF: the extraction and B1's coupling caps left less on p/n than planned
-XCtrim p n cap_cmim w=2.7u l=2.7u
+XCtrim p n cap_cmim w=2.35u l=2.35u
 
 * estimated wire loads, 0.05 fF/um
 * core to the primary and B1, ~60 um

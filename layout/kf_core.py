@@ -415,8 +415,9 @@ def draw_core(layout):
                           wide=(drain, "xs"))
 
     # one row of capacitors on the mirror's gate tracks and under the pair: the centre
-    # tap's on the side where ct leaves the cell, the gate line's beside it
-    sheet.bar_row([("XCct", "ct"), ("XCg", "icore")], gap=1.2)
+    # tap's on the side where ct leaves the cell, the gate line's and its kick
+    # compensation beside it
+    sheet.bar_row([("XCct", "ct"), ("XCg", "icore"), ("XCk", "icore")], gap=1.2)
 
     # cross-coupled pair, common centroid in two rows, each one active whose fingers run
     # ABBA... so that the pair's drains alternate with shared sources; the upper row is the

@@ -42,7 +42,7 @@ XRV2 vcb 0 0 rppd w=0.5u l=20.2u b=0
 
 * AC probe: 1 A into n, out of p; Z_pn = v(n) - v(p)
 Iac p n dc 0 ac 1
-.ic v(p)=1.25 v(n)=1.15
+.ic v(p)=0.05 v(n)=0
 
 * trap: gear at this step read f 0.5% and the swing 1.2% low (doc/ci_time.md)
 .options method=trap

@@ -33,7 +33,7 @@ XCmp lop 0 cap_cmim w=5.16u l=5.16u
 XCmn lon 0 cap_cmim w=5.16u l=5.16u
 XCdo div_out 0 cparasitic c=5f
 
-.ic v(xi.p)=1.25 v(xi.n)=1.15
+.ic v(xi.p)=0.05 v(xi.n)=0
 .control
 save v(xi.p) v(xi.n) v(vt0x)
 tran 1p 46n 0 1p

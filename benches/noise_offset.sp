@@ -33,7 +33,7 @@ XCmp lop 0 cap_cmim w=5.16u l=5.16u
 XCmn lon 0 cap_cmim w=5.16u l=5.16u
 XCdo div_out 0 cparasitic c=5f
 Iac p n dc 0 ac 1
-.ic v(p)=1.25 v(n)=1.15
+.ic v(p)=0.05 v(n)=0
 
 
 .control

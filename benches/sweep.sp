@@ -42,7 +42,9 @@ XCmn lon 0 cap_cmim w=5.16u l=5.16u
 * the counter's input on div_out: a CMOS gate, ~5 fF
 XCdo div_out 0 cparasitic c=5f
 
-.ic v(xi.p)=1.25 v(xi.n)=1.15
+* the tank's off-state level with a 50 mV kick: starting p/n at 1.2 V, a vdd-tapped tank's
+* level, jolted the core's gate line through the tail's Cgd and slowed its settling by 8 ns
+.ic v(xi.p)=0.05 v(xi.n)=0
 
 * trap: gear at this step read f 0.5% and the swing 1.2% low (doc/ci_time.md)
 .options method=trap

@@ -22,9 +22,9 @@ XMgn gm ibuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 XMgd gm gm vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMgc vb1 gm vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* 6u: 1.04 V at tt, 1.03 V at ss_hot, 1.08 V at ss_cold, 1.03 to 1.07 V at ff_cold as the
-* swing builds (4u gave 1.075 V at tt)
-XMgf vss ibuf vb1 vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 32u: 1.07 V at ss_cold, where 6u pressed against vdd and B1's gates peaked at 1.325 V on
+* the out-of-band swing at vtune 0.1 V (4u gave 1.075 V at tt)
+XMgf vss ibuf vb1 vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=4.8p as=4.8p pd=36u ps=36u
 
 * 0.6 pF holds the level against the gates' common-mode ripple through the 10 kohm
 XCgl vb1 vss cap_cmim w=20u l=20u
@@ -44,11 +44,11 @@ XMib2 ens enb vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=6.8p pd=45.4u p
 XCens ens vss cap_cmim w=26u l=26u
 
 * coupling from the tank
-* B1 driven directly saw 1.51 V gate to source. 13 fF against B1's 13 to 14 fF passes half
-* the tank swing: 4.5u caps gave 1.30 V at ss_cold, smaller ones lose LO at ss_hot.
+* B1 driven directly saw 1.51 V gate to source. 11 fF against B1's 13 to 14 fF passes 0.46
+* of the tank swing: 13 fF lifted the gates to 1.325 V at ss_cold, smaller ones lose LO at ss_hot.
 * A gate bias below vdd starved the tail at ss_cold, so the level presses against vdd there.
-XCi1a inp g1p cap_cmim w=2.9u l=2.9u
-XCi1b inn g1n cap_cmim w=2.9u l=2.9u
+XCi1a inp g1p cap_cmim w=2.7u l=2.7u
+XCi1b inn g1n cap_cmim w=2.7u l=2.7u
 
 * gate bias 10 kohm, far above B1's 0.5 kohm input reactance
 XRg1a vb1 g1p vss rppd w=0.5u l=19u b=0

@@ -197,7 +197,7 @@ def transistor_deck(env, levels):
     stair = staircase(levels, FIRST_LEVEL, LEVEL, RAMP).format(name="tune", node="vts")
     return head("model: the transistors' frequency at the tuning levels", env) + OSC + supplies() + stair + f"""Rt vts vtune 2k
 xosc  p n lop lon divp divn vtune vg1 vg2 vg3 vg1 vg2 vg3 ibias en enc enc test_en idiv vdd 0 kf_osc
-{b2_loads()}.ic v(p)=1.25 v(n)=1.15
+{b2_loads()}.ic v(p)=0.05 v(n)=0
 * trapezoidal rule at 1 ps, as the sweep
 .options method=trap
 .tran 1p {stop:.6g} 0 1p

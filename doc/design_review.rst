@@ -3,8 +3,10 @@ Kemflux design review record
 
 Three reviews found the faults below: the review of the plan (DR-1 to DR-11), a second
 reading of the plan and the specification (C-1 to C-4), and the review of the first circuit
-at its four corners (R-1 to R-11); D-1 to D-4 were met while signing the drawn core. Each
-finding was taken through a run of its own. The
+at its four corners (R-1 to R-11); D-1 to D-4 were met while signing the drawn core. The
+review of the built design (B-1 to B-7) and of the second version's plan (V-1 to V-5)
+follow; the lines below cover the core's part of them (B-3, B-7, V-1, V-2 and kf_bias's part
+of V-4). Each finding was taken through a run of its own. The
 table gives the failing case in our words, its severity, what was changed (or why nothing
 was), and the run that covers it. Runs are ``signoff sim signoff/kemflux.toml BENCH
 --corner C`` or the CI run (``make test``). A figure "on the drawn core" was simulated with
@@ -174,3 +176,28 @@ or document is wrong.
      - medium
      - The core's and the buffer's en are fed through 5 kohm (about 0.5 ns at XMen's gate): the dip is 3 mV, and the buffer's first enable inverter no longer overshoots. The second inverter's output ens, which drives the tail switches, still carries about 25 mV of their ripple above vdd at ff_cold, where vdd itself is 1.32 V.
      - sweep and top at every corner (lv_channel_max_*, open in signoff/pending)
+   * - B-3
+     - kf_tank held Q = 10 at every temperature. With the coil loss's coefficient the built design swung 0.854 to 0.925 V at ff_cold (against 0.9 V) and 0.444 to 0.659 V at ss_hot.
+     - high
+     - Each coil's loss resistor carries tc1 = 0.002/K (Q 11.6 at -40 C, 9.0 at 85 C). The second-version core's tail rises with temperature (V-1).
+     - sweep at ff_cold and ss_hot on the built core with the new tank, before anything else changed: f 21.87 to 26.79 GHz and 21.77 to 26.00 GHz, swing as in the failing case; sweep at every corner on the second version (CI run, README)
+   * - B-7
+     - The tank nodes reached 1.56 to 1.84 V against the substrate, because the primary's centre tap was vdd.
+     - high
+     - Top-biased core: the pair's sources at vss, a PMOS tail mirror from vdd into the centre tap ct, which settles near the pair's Vgs (doc/core.md). B1's gates biased from a level near 1.05 V from ibuf (V-2).
+     - sweep and top at every corner: lv_max_mission 1.23 to 1.31 V at tt, ss_hot and ss_cold (the tank nodes and B1); at ff_cold the enable inverters' outputs blip 3 mV over the 1.32 V supply, and in test mode the divider's CML edges reach 1.35 V (idle_lv_max): both open in signoff/pending
+   * - V-1
+     - With the coil's coefficient Rp rises 6.8% at ff_cold and falls 4.1% at ss_hot, so a tail that falls with temperature makes both ends of the swing window worse.
+     - high
+     - icore from kf_bias is half a copy of ibias and half a PTAT current (a Widlar stage from ibias): about 905 ppm/K. Steeper coefficients lifted the swing at ss_hot but raised the tuning-gain ratio at ff_cold (doc/failures.md), and an amplitude loop was not needed.
+     - sweep at every corner on the extracted core (CI run): swing_min and swing_max; bias_vdd prints icore at each corner
+   * - V-2
+     - B1's gates sat at vdd plus half the coupled swing (1.52 V at ff_cold), and a large ct capacitor holds ct at its no-swing level while the swing grows.
+     - high
+     - B1's gates from a PMOS follower on the ibuf line (1.03 to 1.07 V), with 11 fF coupling caps; ct carries 0.5 pF of MIM, about 0.9 pF in all with the tail's drain and wiring; the tail's gate line gets 2 pF and a 0.2 pF kick compensation from enb. The PMOS tail keeps at least 0.25 V at rest (row core_tail_headroom).
+     - startup at every corner (t90 0.95 to 1.76 ns, pair from the en edge at most 1.21 V); loop_gain: tail headroom 0.27 V at ss_cold; sweep and top: lv_max
+   * - V-4 (kf_bias)
+     - iseg and icore moved with vdd, so the ladder top and the core's current pushed the frequency.
+     - medium
+     - Every copy in kf_bias is a wide-swing cascode with L = 2u mains. bias_dc's 50 kohm source had itself added 20 uA/V to the built design's figure; bias_vdd feeds ibias as the whole-IP benches do. icore still moves 3.0 to 3.8 %/V, set by its sink's output conductance, since the pin follows vdd through the core's PMOS reference: open in signoff/pending.
+     - bias_vdd at every corner, loaded by kf_seg, kf_buf and kf_core: iseg 1.56 to 1.98 %/V (at most 2), icore 3.0 to 3.8 %/V

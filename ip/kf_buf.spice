@@ -36,6 +36,9 @@ XMie2 enb en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=9.36u p
 * 160u, about 10 ohm: once enabled, the tails settle upwards for some ns and the switches'
 * gate-channel capacitance (0.9 pF) carries about 0.3 mA into ens, which held it 6 mV over
 * vdd behind 40u at ff_cold (23 mV behind the first 20u, with the 2f ripple on top)
+* 1 pF on enb: the en edge's Miller kick through the first inverter lifted it 9 mV over vdd
+* at ff_cold, 3 mV with this
+XCenb enb vss cap_cmim w=26u l=26u
 XMib1 ens enb vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 ad=27.2p as=27.2p pd=90.9u ps=90.9u
 XMib2 ens enb vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=6.8p pd=45.4u ps=45.4u
 

@@ -40,14 +40,16 @@ XMi2 enb en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.2p as=1.2p pd=9.2u ps=9.
 XCct ct vss cap_cmim w=18.3u l=18.3u
 
 * tail boost on s2's gate drive, capped
-* XMrb, a long replica of s2's switch with its source at vss, conducts as vg2 enters s2's
+* XMrb, a longer replica of s2's switch with its source at vss, conducts as vg2 enters s2's
 * window and draws more from the reference; XMcap above it holds that to a fifth of the
 * reference through XMpc and XMnb, so the boost adds at most a quarter to the tail from
 * mid-band up. A positive current loop of gain 0.2 at most, with no integrator in it.
 * XMcap sits above XMrb because icore is only ~0.38 V at ss_hot: as a follower under it
 * XMrb gave almost no boost there.
 XMcap icore nb rc vss sg13_lv_nmos w=4.4u l=1u ng=2 ad=1.32p as=1.32p pd=9.6u ps=9.6u
-XMrb rc vg2 vss vss sg13_lv_nmos w=8u l=1u ng=4 ad=2.4p as=2.4p pd=18.4u ps=18.4u
+* 4u/0.5u: 8u/1u loaded vg2 with 64 fF, and its driver's slower settling moved f 0.055%
+* within a sweep level at ff_cold
+XMrb rc vg2 vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=1.2p as=1.2p pd=9.2u ps=9.2u
 XMnb nb nb vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=1.5p as=1.5p pd=11.2u ps=11.2u
 XMpc nb icore vdd vdd sg13_lv_pmos w=7.5u l=0.25u ng=2 ad=2.25p as=2.25p pd=12.5u ps=12.5u
 

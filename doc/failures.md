@@ -718,3 +718,108 @@ it (2.67 GHz read where 1.63 GHz was due). The divider keeps three HBT /2 and fo
   s2 (K1^2 = 0.18, K2^2 = 0.10, K3^2 = 0.06); s3 alone gives about 0.6 GHz of it.
 - Fix: the planted fault is K1 entered as 0.043 (tests/faults/tank_k1_slip.patch), which
   gives f_high 24.38 GHz, 1.1 GHz below the row.
+
+## Core, second version: the first top-biased cut
+These were met while moving the core's tail from an NMOS mirror under the pair to a PMOS
+mirror into the primary's centre tap. Runs are `--samples 0`, on the schematic unless said.
+
+- The band fell 5% (sweep at tt: 20.72 to 25.04 GHz). With the pair's drains at about 0.7 V
+  instead of vdd, their junctions and Cgd carry more capacitance. L1 went from 1.0 to 0.9 nH.
+- The swing at ss_hot fell to 0.32 to 0.41 V in band with the same tail current as before
+  (0.44 to 0.66 V with the NMOS tail). At ss_hot the pair's loop gain at rest is only 1.1 to
+  1.2, so the swing is set by gm and not by the tail current, and it grows fast with
+  current: a 10% larger tail gave 0.34 -> 0.44 V at vtune 0.7 V (core and tank transients).
+  The tail went to 116:10 and icore got its PTAT share (below).
+- The boost gave almost nothing at ss_hot. XMrb was a follower under XMcap with its drain
+  on icore, which sits only about 0.38 V above vss at 1.08 V. XMcap now sits above XMrb,
+  whose source is at vss like s2's switch.
+- Wider pairs (36u, 48u) were tried for loop gain: at the same current the small-signal
+  resonance fell 14% and 24% and the loop gain stayed at 1.14 and 1.12 at ss_hot, because
+  the tank has to be re-centred on their capacitance and Rp falls with L1.
+- icore's temperature coefficient: with the coil loss's coefficient the sweeps gave
+  (ss_hot swing least, ff_cold kvco_ratio): flat icore 0.44 V and 2.94; 850 ppm/K 0.52 V and
+  3.14; 1500 ppm/K 0.54 V and 3.24; icore proportional to T (3300 ppm/K) 0.60 V and 3.63
+  (behavioural icore, schematic, scratch runs only). The ratio at ff_cold grows as the swing
+  falls, because the top-biased pair's capacitance moves with the swing, so a steep PTAT
+  buys swing at ss_hot with tuning gain at ff_cold. kf_bias's 905 ppm/K was kept; the band
+  was then moved up 2% on the extraction, which put the s2-to-s3 hand-over's steep step
+  above 25.5 GHz and brought kvco_ratio to 1.9 to 2.1.
+- The extraction read the band 4.1 to 5.0% above the schematic at tt (the drawn pair and
+  switches have less junction area than the schematic's estimate). The trim XCtrim went from
+  6 fF to 11 fF (the band then sat 1% low, f(1.0 V) 25.57 GHz at ss_hot) and then to 8.3 fF.
+- Start-up at the lowest-Q tuning took 3.04 ns at tt and 3.62 ns at ss_hot on the first
+  drawn cut: the swing reached 80% in 1.5 ns and then crept up for 6 ns. When the enable
+  switch closes, xs jumps by about 0.5 V and the tail's Cgs lifts the gate line by 50 mV,
+  which recovers through the reference's 1/gm, 2 pF and the boost's positive loop. 6 pF on
+  the gate line gave 2.75 ns; removing the boost made it worse (4.25 ns). XCk, 0.2 pF from
+  enb to the gate line, cancels the kick: 1.21 ns at tt, 0.94 to 1.77 ns at the four corners
+  on the extraction.
+- The sweep then read the pair's Vds at 1.326 V and B1's gates at 1.347 V at ss_cold in the
+  first 3 ns. The deck's initial condition put p and n at 1.25 and 1.15 V, a vdd-tapped
+  tank's level: the jolt reached the gate line through the tail's Cgd, and the tail current
+  settled 30% high over 8 ns. The benches now start the tank at its off-state level with a
+  50 mV kick (p at 0.05 V, n at 0): pair 1.20 V.
+- B1's gates then still peaked at 1.325 V at ss_cold, on the out-of-band swing at vtune
+  0.1 V (about 1 V), because their level pressed against vdd there. A wider follower (XMgf
+  32u) gave 1.07 V, and coupling caps of 11 fF instead of 13 fF pass 0.46 of the swing.
+
+## kf_bias, second version
+- First cut: the PMOS cascode line came from a resistor in the reference branch, which left
+  the NMOS copy about 0.1 V at ss_cold, so iseg moved 12 to 15 %/V. A separate cascode-line
+  branch and L = 2u mains at Vds near 0.3 V gave 1.6 to 2.0 %/V.
+- NMOS mains at W/L 16, L = 1u and Vds 0.13 V were still in the knee (it starts near
+  0.25 V). L = 2u mains under 2 kohm fixed that.
+- The PTAT stage without a cascode moved 3.3 %/V; XMbc brought it to about 1 %/V.
+- The first PTAT share (5/16 copy with a 19.5 uA PTAT current) gave 730 ppm/K. Half of the
+  sum from the PTAT stage gives 905 ppm/K.
+- The icore sink: L = 1u cascodes added about 1 %/V, so they are L = 2u. With the core's
+  first reference (2u fingers) the pin sat at 0.23 V at ss_hot, under the cascode's knee,
+  and icore moved 36 %/V there; 3u fingers put it at 0.39 to 0.40 V at the slow corners.
+  icore still moves 3.0 to 3.8 %/V (bias_vdd), against 2: about 1.2 %/V comes with the
+  PMOS copies and the PTAT stage, the rest is the sink's output conductance, since the pin
+  follows vdd one to one through the PMOS reference. It stays open (signoff/pending).
+- bias_dc fed ibias through 50 kohm, which alone adds 20 uA/V: the 20 %/V of the built
+  design's iseg was mostly the bench. bias_vdd feeds it as the whole-IP benches do.
+
+## kf_buf: B1's gate level and the enable line
+- A 25 uA copy of ibuf into rppd (then rppd over an NMOS diode) as B1's gate level: the
+  L = 0.13u copy moved 16 to 27 uA with its vdd-referenced drain, so the level came out at
+  0.88 V at ss_cold, which starved B1 (its tail node at 0.05 V), and 1.15 V at ff_cold. A
+  PMOS follower on the ibuf line replaced it.
+- Enable switches moved under the tail mirrors: ens became quiet, but at enable the floating
+  mirror sources kicked the ibuf line down through Cgs, the level fell to 0.83 V and the
+  tails took over 6 ns to recover. Reverted.
+- 2 pF on ens with the 20u/40u drivers: ens still reached 1.325 V (a 6 mV settling offset)
+  and the enable edge at ss_cold slowed (ens 0.65 V at 2 ns). A stronger driver (160u/40u),
+  1 pF on ens and 2 pF on each emitter tail replaced it.
+
+## Enable inverters blip over the supply at ff_cold (lv_channel_max_*)
+- Seen: sweep at ff_cold on the second version: lv_channel_max_v 1.3293 V at the buffer's
+  enb, 0.09 ns after en starts to rise, where vdd is 1.3198 V behind the bench's 0.1 ohm.
+- Cause: while en climbs to the NMOS threshold, the inverter's input devices carry charge
+  through Cgd onto the output, which the PMOS holds at vdd only through its on-resistance.
+- Attempts, each a 10 ns start of the ff_cold sweep deck: a 16u pull-up instead of 8u,
+  1.3272 V; 1 pF on enb, 1.3228 V, after which the core's own enb is the worst at 1.3231 V;
+  the en edge slowed through 10 kohm instead of 5, 1.3263 V. The 1 pF is kept. The row is
+  left open: at ff_cold any node switching off the 1.32 V rail meets it with no margin.
+
+## Core loop gain at rest under 1.8 at the slow corners
+- Seen: loop_gain, least over the 19 tunings (at the s2-to-s3 hand-over, the lowest-Q
+  tuning): first top-biased cut 1.14 at ss_hot; wider pairs (36u, 48u) 1.14 and 1.12;
+  116:10 tail with the PTAT icore and the reworked boost 1.36 at ss_hot and 1.72 at ss_cold.
+- Cause: for a current-limited pair the loop gain is about (gm/I) (pi/8) times the swing,
+  so at the window's least swing it needs gm/I near 10. Wider pairs reach that only with
+  capacitance that the tank must then be re-centred on, which lowers Rp in proportion.
+- Left open (signoff/pending, core_loop_gain). Start-up meets its row at every corner.
+
+## Sweep level not settled at ff_cold (vtune 0.5 V)
+- Seen: the sweep at ff_cold stopped at the settle check of the level ending at 40 ns: the
+  two halves of the window differed by 0.055% (0.05% allowed); the levels from 0.3 to 0.6 V
+  all drifted downwards after their step.
+- Tried: 0.7 pF instead of 2 pF on the core's gate line, the boost's cap disabled, an ideal
+  icore, the built design's kf_buf, no emitter-tail caps in kf_buf: each still 0.053 to
+  0.056%.
+- Cause: XMrb, the boost's replica on s2's gate drive, had grown to 8u/1u (64 fF of gate on
+  vg2), which slowed vg2's driver after each step (vg2 moved 2 mV within the window), and
+  f moves 8 GHz/V with vg2 there.
+- Fix: XMrb 4u/0.5u, the same W/L with a quarter of the gate: settle 0.029% at worst.

@@ -8,14 +8,14 @@ with no varactor and no band switch. A three-stage CML buffer drives the mixer, 
 divide-by-128 gives the production tester the frequency at about 190 MHz.
 
 ```
-              vdd (primary centre tap)
-                 |
+                                         ct: primary centre tap, fed by kf_core's PMOS tail
+                                                 |
  vtune --[kf_seg]--vg1,vg2,vg3--+      +------------+
  0.1..1.0 V   rppd ladder       |      |  kf_tank   |  split transformer:
                           +-----v---+  |  primary   |  primary + s1 s2 s3,
  ibias --[kf_bias]-icore->| kf_core |==|  s1 s2 s3  |  Q = 10 coils
  100 uA    |  |  |        | pair,   |  +-----+------+
- en -------+  |  |        | tail,   |        | p/n (6.0 fF trim MIM across them)
+ en -------+  |  |        | tail,   |        | p/n (8.3 fF trim MIM across them)
  test_en -----+  |        | 3 switches       v
                  |        +---------+  [kf_buf: B1 > B2 > B3] ==> lop/lon (mixer, 40 fF/side)
                  | ibuf, iseg                  |
@@ -28,7 +28,8 @@ divide-by-128 gives the production tester the frequency at about 190 MHz.
 ```
 
 kf_core and kf_seg are drawn and simulated from their extraction; the other blocks are
-schematics. The specification names two HBT /2 stages: the third is a departure that
+schematics. The core is top-biased: its pair's sources are at vss and a PMOS tail drives the
+primary's centre tap, so the tank nodes stay under 1.32 V (doc/core.md). The specification names two HBT /2 stages: the third is a departure that
 stands in signoff/pending, because no sg13_lv CML /2 toggled at 6.5 GHz at ss_cold. The
 counter (rtl/kf_counter.sv) is hardened through the kit's stock OpenROAD flow, and a
 Verilog-A model (model/kemflux.va) gives the frequency against vtune from tables that its
@@ -115,8 +116,8 @@ the rows join the tracks of a net, and the ports are labelled on them.
   middle of each row, the tail mirror in two rows drawn the same way (XMtail blocks with
   five of XMref's fingers in the middle, so the replica sits under the reference and the
   reference inside the tail's array), one row of the centre-tap capacitor XCct (on the
-  left, where ct leaves the cell) and the gate-line capacitor XCg (over the mirror's gate
-  tracks), the pair, the three switches (s1 nearest the pair, each centred on the cell's
+  left, where ct leaves the cell), the gate-line capacitor XCg (over the mirror's gate
+  tracks) and its kick compensation XCk, the pair, the three switches (s1 nearest the pair, each centred on the cell's
   axis with its a side to the left and its b side to the right), and the boost (XMnb, XMcap
   and XMrb, then XMpc) over the switches, so vg2 runs no longer than vg1 and vg3. The pair
   is two rows, each one active whose fingers run ABBA... with a dummy at each end; the
@@ -136,11 +137,11 @@ the rows join the tracks of a net, and the ports are labelled on them.
 `signoff run signoff/kf_core.toml` signs both cells: DRC clean, LVS matched, extracted,
 and one row each at tt, ss_cold and ff_cold. The planted layout fault (the pair's drain
 tracks overlapping) is caught by LVS. The figures below are from that command on commit
-5872ab6, the second-version core; kf_seg's are the same as in the earlier CI run.
+b2090d8 (the second-version core) and from its extraction; kf_seg's are unchanged.
 
 | cell | area | devices | Magic's wiring capacitance | row |
 |---|---|---|---|---|
-| kf_core | 9050 um2 | 17 | 349 fF | tail current into ct (0.7 V) over the 200 uA drawn out of icore, en high: 10.79 to 11.63 (8.7 to 14.5) |
+| kf_core | 11531 um2 | 18 | 394 fF | tail current into ct (0.7 V) over the 200 uA drawn out of icore, en high: 10.85 to 11.74 (8.7 to 14.5) |
 | kf_seg | 19937 um2 | 60 | 770 fF | least gate level at vtune 1.0 V: 0.917 to 0.954 V (at least 0.9 V) |
 
 Wiring capacitance of the nets that load the tank and the switch gates, each net's total to
@@ -149,10 +150,10 @@ every other net (Magic):
 | net | kf_core | kf_seg | of which |
 |---|---|---|---|
 | p, n | 9.7 fF each | | 2.8 fF between p and n |
-| ct | 57 fF | | mostly to the tail's own source (xs, 24 fF) and gate line (icore, 16 fF) |
+| ct | 68 fF | | mostly to the tail's own source xs and its gate line icore |
 | s1a, s2a, s3a | 9.8 to 9.9 fF | | about 8 fF to the switch's b side, mostly its fingers' Metal1 strips |
 | s1b, s2b, s3b | 11.5 fF | | |
-| vg1, vg2, vg3 | 5.8, 11.9, 5.8 fF | 18.5, 14.5, 37.9 fF | vg2 also runs to XMrb's gate |
+| vg1, vg2, vg3 | 5.8, 9.6, 5.8 fF | 18.5, 14.5, 37.9 fF | vg2 also runs to XMrb's gate |
 
 The benches simulate the extraction with each device's fingers merged back into the
 schematic's device (`make extract`, layout/merge_fingers.py): Magic writes every finger as
@@ -205,8 +206,9 @@ crossings run outside CI (`make crossings`, doc/crossings.md).
 
 ## Release check
 
-`signoff run signoff/kemflux.toml --release` was run once, on a clean clone of commit
-6cde097 (the design of this commit) after its CI run, on 2026-12-23: SIGNOFF FAIL kemflux,
+`signoff run signoff/kemflux.toml --release` was last run on the built design before its
+second version, on a clean clone of commit 6cde097 after its CI run, on 2026-12-23, and has
+not been run on the second version: SIGNOFF FAIL kemflux,
 exit 1, 27 min 42 s. A release allows nothing open, and five rows of the specification stand
 unmet there, each in signoff/pending with its best figure and reason:
 

@@ -41,32 +41,23 @@ kf_core and kf_seg are simulated from their drawn layout's extraction (Magic's c
 with each device's fingers merged back, `make extract`); every other block is a schematic
 with junction areas and estimated wire loads. The model row compares the Verilog-A model
 with those transistors at the same corner, and the counter's rows run on the model. Run:
-the CI run of 2026-12-23 on commit 6cde097 (`bash .ci/run` on a clean clone, which runs
-`make test`), whose table is left in build/signoff/kemflux/spec/table.md. Every figure that
-the run of 466b0c7 also made came out the same. The transient benches use the trapezoidal
+the CI run of 2026-12-23 on commit b2090d8, the second version's core (`bash .ci/run` on a
+clean clone, which runs `make test`), read from its run folders in
+build/signoff/kemflux/spec; the rows not listed (power, divider, counter, flow and the
+project's own) are in that run's table.md. The transient benches use the trapezoidal
 rule (doc/ci_time.md has why).
 
 | row (specification) | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| f at vtune 0.1 V (coverage_low) | <= 22.5 GHz | 21.84 | 21.81 | 21.77 | 21.84 | met |
-| f at vtune 1.0 V (coverage_high) | >= 25.5 GHz | 26.57 | 26.18 | 26.25 | 26.66 | met |
-| least rise between 50 mV steps (monotonic) | >= 0 MHz | 28.0 | 21.7 | 13.4 | 26.1 | met |
-| tuning gain, largest over smallest (kvco_ratio) | <= 3 | 2.33 | 2.11 | 2.19 | 2.60 | met |
-| core swing, peak differential, in band | 0.4 to 0.9 V | 0.67 to 0.81 | 0.49 to 0.69 | 0.57 to 0.72 | 0.81 to 0.89 | met |
-| mission-mode power (power) | <= 30 mW | 20.5 | | | | met |
-| LO at the mixer, test mode, least of three tunings (function) | >= 300 mV | 500 | 370 | 448 | 555 | met |
-| f_LO / f_div - 128, largest (count) | <= 0.1 | 0.0017 | 0.0031 | 0.0092 | 0.0016 | met |
-| start-up t90, worst tuning (startup) | <= 3 ns | 1.40 | 2.01 | 1.95 | 1.13 | met |
-| divider ratio, 22/24/26 GHz, vtest 2.375 V | 127.9 to 128.1 | 128.00 | 128.00 | 128.00 | 128.00 | met |
-| HBT Vce, vtest 2.625 V (hbt_vce) | <= 1.5 V | 1.29 to 1.38 over the corners | | | | met |
-| segmenter drivers' phase margin (seg_loop_pm) | >= 60 deg | 80.73 | 82.62 | 80.89 | 78.96 | met |
-| coverage, monotonic, gain ratio under mismatch (10 samples at tt) | as above | 21.77 to 21.93 / 26.50 to 26.70 GHz; least rise 23.4 MHz; kvco_ratio 1.87 to 2.77 | | | | met |
-| phase noise at 10 MHz, core and tank, Leeson estimate (stretch) | <= -110 dBc/Hz | -112.2 (an estimate) | | | | met (stretch) |
-| model against the transistors, worst of 19 tuning levels (model) | <= 1 % | 0.148 | 0.098 | 0.149 | 0.153 | met |
-| counter's frequency against the model's (counter) | <= 0.5 % | 0.032 | | | | met |
-| failed checks of the counter's bench (counter_failures) | 0 | 0 | | | | met |
-| output bits unknown after reset, Icarus (reset) | 0 | 0 | | | | met |
-| counter's stock flow: route violations, slack slow / fast, 5% derate | 0; >= 0 ns | 0; 0.276 / 0.115 ns | | | | met |
+| f at vtune 0.1 V (coverage_low) | <= 22.5 GHz | 22.11 | 21.98 | 22.00 | 22.25 | met |
+| f at vtune 1.0 V (coverage_high) | >= 25.5 GHz | 27.06 | 26.45 | 26.83 | 27.44 | met |
+| tuning gain, largest over smallest (kvco_ratio) | <= 3 | 2.06 | 2.07 | 2.00 | 2.38 | met |
+| core swing, peak differential, in band | 0.4 to 0.9 V | 0.72 to 0.86 | 0.55 to 0.79 | 0.64 to 0.78 | 0.81 to 0.87 | met |
+| LO at the mixer, test mode, least of three tunings (function) | >= 300 mV | 495 | 376 | 463 | 543 | met |
+| f_LO / f_div - 128, largest (count) | <= 0.1 | 0.0052 | 0.0155 | 0.0082 | 0.0037 | met |
+| start-up t90, worst tuning (startup) | <= 3 ns | 1.12 | 1.71 | 2.13 | 0.96 | met |
+| model against the transistors, worst of 19 tuning levels (model) | <= 1 % | 0.113 | 0.075 | 0.161 | 0.232 | met |
+| phase noise at 10 MHz, core and tank, Leeson estimate (stretch) | <= -110 dBc/Hz | -112.9 (an estimate) | | | | met (stretch) |
 
 Four planted faults stand in the configuration, each a patch applied to a copy, and the CI
 run caught each: the CML /2's slave clocked like its master (divider_ratio_tt), K1 of the
@@ -170,6 +161,15 @@ through cmim caps. Band edges, worst corner, against the specification's 22.5 an
 | drawn core, merged extraction, with the trim (CI run of 2026-12-23) | 21.58 GHz (ss_hot) | 4.1% | 25.89 GHz (ss_hot) | 1.5% |
 | the same, B1 AC-coupled, 6.0 fF trim (sweep at each corner, gear) | 21.74 GHz (ff_cold) | 3.4% | 26.04 GHz (ss_hot) | 2.1% |
 | the same, 200 uA gate line, 96:10 tail, trapezoidal rule (CI run of 2026-12-23, 466b0c7) | 21.84 GHz (ff_cold) | 2.9% | 26.18 GHz (ss_hot) | 2.7% |
+| second version, top-biased core, 8.3 fF trim, extracted (CI run of 2026-12-23, b2090d8) | 22.25 GHz (ff_cold) | 1.1% | 26.45 GHz (ss_hot) | 3.7% |
+| second version, first drawn cut with a 6.0 fF trim, tt only: schematic / extracted (sweep runs on 5872ab6) | 21.70 / 22.59 GHz (tt) | | 26.45 / 27.77 GHz (tt) | |
+
+On the second version the extraction reads the band 4 to 5% above the schematic, because the
+drawn pair and switches have less junction area than the schematic's estimate; no schematic
+sweep of the final trim was run. The noise bench's core-and-tank estimate at 10 MHz is
+-112.9 dBc/Hz on the second version (CI run of b2090d8) against -112.2 on the built design
+(CI run of 6cde097); the run that would separate what the 0.5 pF on ct does was started
+without XCct but stopped unfinished, so its share is not known.
 
 ## CI time
 

@@ -173,6 +173,14 @@ without XCct but stopped unfinished, so its share is not known.
 
 ## CI time
 
+The CI run of 2026-12-23 on commit b2090d8 (the second version's core; `bash .ci/run` on a
+clean clone, 8 cores, with other simulations sharing the machine) passed in 38 min 43 s of
+wall time and took 251 CPU-minutes (14940 s user, 114 s system). That is over the 190
+CPU-minutes budgeted, and about 125 minutes on a 2-core machine, past CI's 120-minute limit
+there; it stands in signoff/pending as ci_budget. Each bench's share was not measured for
+that run. The table below is the built design's, before the second version.
+
+
 The CI run of 2026-12-23 on commit 6cde097 (`bash .ci/run` on a clean clone, 8 cores, `make
 test`) took 26 min 5 s of wall time and 170 CPU-minutes (user and system time of the whole
 run), within the 180 CPU-minutes budgeted with the model and the logic. On a 2-core machine

@@ -780,6 +780,28 @@ mirror into the primary's centre tap. Runs are `--samples 0`, on the schematic u
   follows vdd one to one through the PMOS reference. It stays open (signoff/pending).
 - bias_dc fed ibias through 50 kohm, which alone adds 20 uA/V: the 20 %/V of the built
   design's iseg was mostly the bench. bias_vdd feeds it as the whole-IP benches do.
+- Holding the icore pin at a fixed voltage split its 3.0 to 3.8 %/V into 1.35 to 1.55 %/V
+  from the mirrors ahead of the sink and the rest from the sink's output conductance. The sink
+  is now a regulated cascode. A PMOS pair with a 13 uA tail from gp drives XMoc's gate so that
+  xo stays at xs, and icore holds within 0.1 % from 0.25 V on the pin. The loop has about 26 dB
+  of gain, a unity gain of 3.5 to 5.3 MHz and 90 degrees of phase margin at every corner and
+  at both supply ends (.ac with the core as load, injected at the pair's input).
+- The PMOS reference current, which every output copies, moved 1.25 to 1.66 %/V because xn1
+  followed gp by 40 mV/V through a cascode with little gain. L = 4u NMOS mains and cascodes
+  (16u fingers for the cascodes, whose Vgs is lower than with 4u fingers) and XRn at 1.5 kohm
+  brought it to 0.75 to 0.98 %/V. The cascode line's own current, uncascoded, moved 22 to
+  28 %/V and shifted vcp against vdd, which the Widlar output felt. It is cascoded now, and the
+  Widlar current moves 0.38 to 0.80 %/V (1.04 to 1.16 before). The PMOS cascodes went from
+  L = 0.5u to 1u, since at 0.5u the 25 uA copy moved 0.35 %/V more than the reference.
+- bias_vdd after these changes (tt, ss_hot, ss_cold, ff_cold) gives icore 0.85, 1.13, 0.95
+  and 0.80 %/V, so bias_icore_vdd is met, and iseg 1.03, 1.18, 1.04 and 0.99 %/V. ibuf moves
+  1.14 to 1.34 %/V and idiv 1.24 to 2.93 %/V (1.98 to 4.11 before). icore is 199.9 uA at tt
+  (201.1 before) and rises 896 ppm/K from -40 to 85 C (915 before by the same measure), and
+  iseg is 100.3 uA. The ibias pin sits 85 mV lower (0.63 V at tt), so bias_dc, which feeds
+  ibias through 50 kohm, reads 1 to 2.5 % more current at every output than before.
+- The core sees the same icore. loop_gain gives 1.353 at ss_hot and 1.712 at ss_cold (1.354
+  and 1.713 before) with the tail's headroom at 0.287 and 0.271 V, and startup at ss_hot gives
+  t90 1.71 ns as before.
 
 ## kf_buf: B1's gate level and the enable line
 - A 25 uA copy of ibuf into rppd (then rppd over an NMOS diode) as B1's gate level: the

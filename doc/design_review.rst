@@ -199,5 +199,5 @@ or document is wrong.
    * - V-4 (kf_bias)
      - iseg and icore moved with vdd, so the ladder top and the core's current pushed the frequency.
      - medium
-     - Every copy in kf_bias is a wide-swing cascode with L = 2u mains. bias_dc's 50 kohm source had itself added 20 uA/V to the built design's figure; bias_vdd feeds ibias as the whole-IP benches do. icore still moves 3.0 to 3.8 %/V, set by its sink's output conductance, since the pin follows vdd through the core's PMOS reference: open in signoff/pending.
-     - bias_vdd at every corner, loaded by kf_seg, kf_buf and kf_core: iseg 1.56 to 1.98 %/V (at most 2), icore 3.0 to 3.8 %/V
+     - Every copy in kf_bias is a wide-swing cascode, the NMOS mirrors with L = 4u, the cascode line's own current cascoded too. icore's sink is a regulated cascode (a PMOS pair holds its main's drain at the reference's), because the pin follows vdd through the core's PMOS reference. bias_dc's 50 kohm source had itself added 20 uA/V to the built design's figure; bias_vdd feeds ibias as the whole-IP benches do.
+     - bias_vdd at every corner, loaded by kf_seg, kf_buf and kf_core: iseg 0.99 to 1.18 %/V and icore 0.80 to 1.13 %/V (at most 2; 1.56 to 1.98 and 3.0 to 3.8 before the regulated sink)

@@ -33,6 +33,12 @@ XCgl vb1 vss cap_cmim w=20u l=20u
 XMie1 enb en vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
 XMie2 enb en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
 
+* enb and ens sit ~10 and ~30 mV inside the rails while en is low, held there by leaks
+* larger than the en edge's Miller current: at ff_cold vdd is 1.32 V, so a kick of a few mV
+* past either rail put 1.32 V across XMie2 or XMib1
+XMl enb vdd vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XRl vdd ens vss rppd w=0.5u l=29u b=0
+
 * 160u, about 10 ohm: once enabled, the tails settle upwards for some ns and the switches'
 * gate-channel capacitance (0.9 pF) carries about 0.3 mA into ens, which held it 6 mV over
 * vdd behind 40u at ff_cold (23 mV behind the first 20u, with the 2f ripple on top)
@@ -40,7 +46,8 @@ XMie2 enb en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=9.36u p
 * at ff_cold, 3 mV with this
 XCenb enb vss cap_cmim w=26u l=26u
 XMib1 ens enb vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 ad=27.2p as=27.2p pd=90.9u ps=90.9u
-XMib2 ens enb vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=6.8p pd=45.4u ps=45.4u
+* 4u: ~0.4 kohm, so that XRl's 90 uA sets ens's low level
+XMib2 ens enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * 1 pF against the switches' Cgd at 2f, with the emitter tails' ripple shorted at its source
 * (XCt2, XCt3)
@@ -71,6 +78,9 @@ XR1a vdd o1n vss rppd w=1u l=1.085u b=0
 XR1b vdd o1p vss rppd w=1u l=1.085u b=0
 
 * enable switch 25 to 30 mV at ss_cold, tail 2.5 mA
+* always-on 60 uA: when ens rises, XMs1's Cgd lifts t1 and cut B1 off, and its loads
+* kicked 1 mV over vdd; with this bleed they sit 10 mV under it
+XMtb t1 ibuf vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 ad=0.82p as=0.82p pd=5.62u ps=5.62u
 XMs1 t1 ens m1 vss sg13_lv_nmos w=80u l=0.13u ng=32 ad=13.6p as=13.6p pd=50.88u ps=50.88u
 XMt1 m1 ibuf vss vss sg13_lv_nmos w=200u l=0.13u ng=80 ad=34p as=34p pd=127.2u ps=127.2u
 

@@ -13,7 +13,8 @@ XMb n p vss vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=7.2p as=7.2p pd=48u ps=48u
 * 2.32 mA at 27 C: icore is PTAT, so the tail follows the pair's gm and the coils' loss
 * with temperature (ss_hot wants 20% more than tt, ff_cold 10% less)
 * 3u fingers, l = 0.25u, ~8 uA/um: Vsg 0.70 V at ss_hot with the boost, so the icore pin stays
-* above the 0.35 V that kf_bias's cascoded sink needs at 1.08 V (2u fingers left it 0.23 V)
+* near 0.38 V at 1.08 V, above the 0.25 V that kf_bias's regulated sink needs (2u fingers
+* left it 0.23 V)
 XMref icore icore rs vdd sg13_lv_pmos w=30u l=0.25u ng=10 ad=9p as=9p pd=50u ps=50u
 XMtail ct icore xs vdd sg13_lv_pmos w=348u l=0.25u ng=116 ad=104.4p as=104.4p pd=580u ps=580u
 
@@ -34,6 +35,10 @@ XMenr rs vss vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 ad=6p as=6p pd=40u ps=40u
 * en inverted for the switch's 0.35 pF gate
 XMi1 enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=1.2p as=1.2p pd=9.2u ps=9.2u
 XMi2 enb en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.2p as=1.2p pd=9.2u ps=9.2u
+
+* enb held ~20 mV under vdd by a ~20 uA leak while en is low: the en edge's Miller kick
+* through XMi1/XMi2 lifted it 3 mV over the supply, past 1.32 V at ff_cold
+XMl enb vdd vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * centre tap to vss, 0.5 pF with the tail's own drain: more holds ct at its no-swing level
 * while the swing grows, lifting p and slowing start-up

@@ -13,6 +13,9 @@ xcore p n ct s1a s1b s2a s2b s3a s3b vg1 vg2 vg3 icore cen vdd vss kf_core
 * en slowed to about 0.5 ns: a fast edge pulled the core's reference source 23 mV below vss
 * at ff_cold (1.34 V on XMenr) and kicked the buffer's enable inverter 30 mV above vdd
 XRenc en enc vss rppd w=0.5u l=9.3u b=0
+* ~5 uA bleed: enc's high level sits ~25 mV under en, so the inverters' gate-drain voltage
+* stays under 1.32 V when their outputs ring below vss
+XMbl enc vdd vss vss sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 * the primary's centre tap, fed by the core's tail
 xtank p n ct s1a s1b s2a s2b s3a s3b vss kf_tank
 xbuf  p n lop lon divp divn ibuf enc vdd vss kf_buf

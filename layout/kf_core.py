@@ -401,7 +401,7 @@ def draw_core(layout):
     ng = lambda name: devices[name].ng
 
     # enable inverter
-    sheet.mos_row("nmos", [("XMi2", ng("XMi2"))])
+    sheet.mos_row("nmos", [("XMi2", ng("XMi2")), ("XMl", ng("XMl"))])
     sheet.mos_row("pmos", [("XMi1", ng("XMi1"))])
 
     # enable switch and its replica, then the tail mirror and its reference, each in two

@@ -20,9 +20,10 @@ in ip/kf_osc.spice.
 | device | size | why |
 |---|---|---|
 | XMa, XMb | 24u/0.13u, 12 fingers | gm 7 to 9 mS at about 1.1 mA each; wider pairs gave no more loop gain once the tank was re-centred on their capacitance |
-| XMref, XMtail | 30u and 348u, l = 0.25u, 3u fingers | about 8 uA/um, so Vsg is 0.70 V at ss_hot and the icore pin stays above the 0.35 V that kf_bias's cascoded sink needs |
+| XMref, XMtail | 30u and 348u, l = 0.25u, 3u fingers | about 8 uA/um, so Vsg is 0.70 V at ss_hot and the icore pin stays near 0.38 V at 1.08 V, above the 0.25 V that kf_bias's regulated sink needs |
 | XMen, XMenr | 232u and 20u, at the mirror's ratio | the enable switch above the tail and its always-on replica above the reference, about 40 mV at 2.9 mA |
 | XMi1, XMi2 | 4u | en inverted for the switch's 0.35 pF gate |
+| XMl | 0.5u/2u, gate at vdd | a ~20 uA leak that holds enb about 20 mV under vdd while en is low, so the en edge cannot kick it past the supply |
 | XCct | 0.5 pF | ct to vss; with the tail's drain and wiring about 0.9 pF, under the 1 pF at which ct holds its no-swing level while the swing grows |
 | XCg | 2 pF | gate line to vdd: with the reference's 1/gm a pole near 170 MHz for bias noise that the pair mixes down from 2 f0 |
 | XCk | 0.2 pF | gate line to enb: cancels the charge that the tail's Cgs puts on the gate line when xs jumps at enable |

@@ -820,10 +820,19 @@ mirror into the primary's centre tap. Runs are `--samples 0`, on the schematic u
   enb, 0.09 ns after en starts to rise, where vdd is 1.3198 V behind the bench's 0.1 ohm.
 - Cause: while en climbs to the NMOS threshold, the inverter's input devices carry charge
   through Cgd onto the output, which the PMOS holds at vdd only through its on-resistance.
+  At ff_cold vdd is 1.32 V, so a kick of any size past either rail meets the rows.
 - Attempts, each a 10 ns start of the ff_cold sweep deck: a 16u pull-up instead of 8u,
   1.3272 V; 1 pF on enb, 1.3228 V, after which the core's own enb is the worst at 1.3231 V;
-  the en edge slowed through 10 kohm instead of 5, 1.3263 V. The 1 pF is kept. The row is
-  left open: at ff_cold any node switching off the 1.32 V rail meets it with no margin.
+  the en edge slowed through 10 kohm instead of 5, 1.3263 V.
+- With both enb nodes held down, the next nodes over were ens undershooting vss by 3 mV
+  (XMib1's Cgd as enb falls), enc against an enb that rings 0.1 to 0.8 mV under vss, and
+  B1's loads 1 mV over vdd when XMs1's Cgd lifts t1 and cuts the pair off.
+- Fix: every enable node sits a few mV inside the rails while en is low, held there by a
+  leak larger than the Miller current of the edge: a 0.5u/2u NMOS on each enb (about 20 uA,
+  enb 9 to 20 mV under vdd), 15 kohm from vdd to ens with XMib2 cut to 4u (ens about 30 mV),
+  a 5 uA bleed on enc (25 mV under en) and a 60 uA always-on share of B1's tail (loads 10 mV
+  under vdd). En low, the IP draws about 0.2 mA more. The ff_cold sweep then reads
+  lv_max_v 1.31987 V, which is vdd itself.
 
 ## Core loop gain at rest under 1.8 at the slow corners
 - Seen: loop_gain, least over the 19 tunings (at the s2-to-s3 hand-over, the lowest-Q

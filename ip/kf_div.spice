@@ -65,20 +65,41 @@ XRF4 ck3b vss vss rppd w=0.5u l=77u b=0
 * third HBT /2, 5.5 to 6.5 GHz
 XD3 ck3 ck3b q3 q3b nbh vtest vss kf_div2_hbt selft={selft}
 
+* local rail vdl of the vdd-domain stages
+* Their edges overshoot their high level by up to 35 mV (gate-drain feed-through), so
+* in test mode the rail sits 30 to 40 mV under vdd, and in mission mode it is switched off.
+* switch gate: an idiv copy pulls it low in test mode
+XMG ng idiv vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.4u ps=9.4u
+
+* 10 kohm up, 200 kohm down: at rest ng sits at 0.95 vdd, where its own kicks stay under vdd
+XRG vdd ng vss rppd w=0.5u l=19u b=0
+XRH ng vss vss rhigh w=0.5u l=62u b=0
+
+* rail switch, 4 ohm with ng at 0.45 V (ff_cold) and 5 ohm with ng at 0.15 V (ss_cold)
+XMR vsw ng vdd vdd sg13_lv_pmos w=600u l=0.13u ng=60 ad=102p as=102p pd=651u ps=651u
+
+* 3 ohm more: 37 mV under vdd at ff_cold, 41 mV at ss_cold, from the stages' 5.5 mA
+XRR vsw vdl vss rppd w=80u l=0.65u b=0
+XCR vdl vss cap_cmim w=25u l=25u
+
+* 100 kohm holds the idle rail near 0.3 V. Left at 0 V, the rail was pulled 22 mV below
+* vss by the switch's gate edge through its Cgd, over the switch's own 1.32 V.
+XRU vdd vdl vss rhigh w=0.5u l=31u b=0
+
 * to the vdd domain
-XLV q3 q3b c4 c4b ilvl vtest vdd vss kf_lvl
+XLV q3 q3b c4 c4b ilvl vtest vdl vss kf_lvl
 
 * kf_lvl tail 1 mA
 XMTL ilvl idiv vss vss sg13_lv_nmos w=80u l=0.5u ng=20 ad=13.6p as=13.6p pd=86.8u ps=86.8u
 
 * four CML /2, 2.75 to 3.25 GHz down to 340 to 410 MHz
-XD4 c4 c4b c5 c5b idiv vdd vss kf_div2_cml
-XD5 c5 c5b c6 c6b idiv vdd vss kf_div2_cml
-XD6 c6 c6b c7 c7b idiv vdd vss kf_div2_cml
-XD7 c7 c7b c8 c8b idiv vdd vss kf_div2_cml
+XD4 c4 c4b c5 c5b idiv vdl vss kf_div2_cml
+XD5 c5 c5b c6 c6b idiv vdl vss kf_div2_cml
+XD6 c6 c6b c7 c7b idiv vdl vss kf_div2_cml
+XD7 c7 c7b c8 c8b idiv vdl vss kf_div2_cml
 
 * to CMOS, 172 to 203 MHz
-XCC c8 c8b div_out ic2c vdd vss kf_cml2cmos
+XCC c8 c8b div_out ic2c vdl vss kf_cml2cmos
 
 * kf_cml2cmos tail 100 uA
 XMTC ic2c idiv vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.4u ps=9.4u

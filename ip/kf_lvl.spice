@@ -21,4 +21,9 @@ XM2 outp gn ilvl vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=5.44p as=5.44p pd=34.7u 
 * 500 ohm, 0.5 V as the CML latches; 30 ps with the first CML /2's clock gates
 XRL1 vdd outn vss rppd w=1u l=1.65u b=0
 XRL2 vdd outp vss rppd w=1u l=1.65u b=0
+
+* neutralisation, about the pair's Cgd: the input's edges no longer kick the outputs over
+* their high level (after test mode the outputs' drop fades faster than the HBT input swing)
+XCN1 gn outn cap_cmim w=2.6u l=2.6u
+XCN2 gp outp cap_cmim w=2.6u l=2.6u
 .ends kf_lvl

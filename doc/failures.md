@@ -350,7 +350,23 @@ it (2.67 GHz read where 1.63 GHz was due). The divider keeps three HBT /2 and fo
   their 5 mA): 1.3211 V; what remains are excursions of about 1 mV above vdd on the CML and
   kf_lvl outputs.
 - None of the three was kept (each still misses, and each costs headroom at ss_cold that
-  was not checked across the corners); the row stays open: 1.349 V on the first circuit, 1.353 V with the R-4 bias (div_idle, ff_cold).
+  was not checked across the corners): 1.349 V on the first circuit, 1.353 V with the R-4 bias (div_idle, ff_cold).
+- Attempt 4, kept: attempts 3 and 1 together. First as resistors alone (a 5 ohm rail, 25 mV,
+  and 60 ohm above each latch's loads): 1.3228 V. Every other node had come down, but in
+  mission mode the domain rests at vdd with no margin. The idiv step at the test_en edge
+  kicks the CML outputs 1.3 mV over it through the tails' Cgd, and after test mode kf_lvl's
+  drop fades before its HBT input swing does (2.8 mV over vdd).
+- What was kept: the rail vdl is switched, a 600u sg13_lv PMOS turned on by an idiv copy,
+  in series with 3 ohm of rppd and with 0.94 pF of cmim. It sits 37 mV under vdd at ff_cold
+  in test mode and is off in mission mode. Each latch has 60 ohm above its loads (30 mV
+  more), and kf_lvl's pair is neutralised with 10 fF across it. A rail left at 0 V when off
+  was pulled 22 mV below vss by the switch's gate edge (1.342 V across the switch), so
+  100 kohm holds it near 0.3 V, and the switch's gate rests at 0.95 vdd for the same reason.
+- Result: idle_lv_max 1.3124 V at ff_cold (kf_lvl's outputs), 1.191 V at tt, 1.076 V at
+  ss_hot and 1.094 V at ss_cold. The ratio is 128 at all four corners. At ss_cold the CML
+  tail nodes dip to 0.10 V (0.14 V before), the latch swing is 6% smaller and div_out's high
+  level falls from 1.137 to 1.100 V. idle_hbt_vce rose to 1.344 V at ff_cold and 1.386 V at
+  ss_cold (1.314 and 1.360 V before, at most 1.5 V). We did not look into why.
 
 ## Segmenter: mismatch and window placement
 - Seen (first-circuit review): the segmenter benches fed iseg as 100 uA with 50 kohm from

@@ -367,6 +367,9 @@ it (2.67 GHz read where 1.63 GHz was due). The divider keeps three HBT /2 and fo
   tail nodes dip to 0.10 V (0.14 V before), the latch swing is 6% smaller and div_out's high
   level falls from 1.137 to 1.100 V. idle_hbt_vce rose to 1.344 V at ff_cold and 1.386 V at
   ss_cold (1.314 and 1.360 V before, at most 1.5 V). We did not look into why.
+- Top bench at ff_cold: lv_max_test and lv_channel_max_test are 1.3225 V, now set by the
+  core's enb (see "Enable inverters blip over the supply at ff_cold"), no longer by the
+  divider. At ss_cold they are 1.312 V and 1.199 V.
 
 ## Segmenter: mismatch and window placement
 - Seen (first-circuit review): the segmenter benches fed iseg as 100 uA with 50 kohm from

@@ -27,11 +27,13 @@ CSP inp 0 10f
 CSN inn 0 10f
 
 * the divider, self-heating off (see above)
-XDUT inp inn div_out idiv vtest vdd 0 kf_div selft=0
+* 0 V probe on the divider's own vdd: its idle draw, which the sweep leaves out
+Vpdd vdd vdd_div 0
+XDUT inp inn div_out idiv vtest vdd_div 0 kf_div selft=0
 CLOAD div_out 0 10f
 
 .tran 2p {tstop} 0 4p
-.save v(tenb) v(xdut.vcb) v(xdut.ck1) v(xdut.ck1b) v(xdut.ck2) v(xdut.ck2b) v(xdut.ck3) v(xdut.ck3b)
+.save i(vpdd) v(tenb) v(xdut.vcb) v(xdut.ck1) v(xdut.ck1b) v(xdut.ck2) v(xdut.ck2b) v(xdut.ck3) v(xdut.ck3b)
 
 .control
 
@@ -61,5 +63,9 @@ foreach n xdut.ck1 xdut.ck1b xdut.ck2 xdut.ck2b xdut.ck3 xdut.ck3b
 end
 echo "ck_base_idle_min_v = $&ckmin"
 echo "ck_base_end_v = $&ckend"
+
+* idle supply current, 0.5 ns before test_en rises
+let idle_vdd = i(vpdd)[1750] * 1e6
+echo "idle_vdd_ua = $&idle_vdd"
 .endc
 .end

@@ -1,7 +1,4 @@
 Kemflux start-up: en stepped at vtune 0.1 V, 1.0 V and the lowest-Q tuning
-.include $ROOT/ip/kf_div2_hbt.spice
-.include $ROOT/ip/kf_div2_cml.spice
-.include $ROOT/ip/kf_div.spice
 .include $ROOT/ip/kf_osc.spice
 
 Vdd  vdds 0 {vdd}
@@ -16,12 +13,19 @@ Rten 0 test_en 1k
 Vtune vts 0 dc 0.1
 Rtune vts vtune 2k
 
-* ---- the oscillator and the divider, joined as in ip/kemflux.spice, p/n brought out
+* ---- the oscillator as in ip/kemflux.spice, p/n brought out
 xosc  p n lop lon divp divn vtune vg1 vg2 vg3 vg1 vg2 vg3 ibias en enc enc test_en idiv vdd 0 kf_osc
-xdiv  divp divn div_out idiv vtest vdd 0 kf_div
 XCmp lop 0 cap_cmim w=5.16u l=5.16u
 XCmn lon 0 cap_cmim w=5.16u l=5.16u
-XCdo div_out 0 cparasitic c=5f
+
+* the divider's input network, as in kf_div: its stages are idle in mission mode and cost
+* the run more than the oscillator does; div_idle holds their voltages at every corner
+XCI1 divp ck1 cap_cmim w=8.2u l=8.2u
+XCI2 divn ck1b cap_cmim w=8.2u l=8.2u
+XRI1 ck1 vcb 0 rppd w=0.5u l=3.8u b=0
+XRI2 ck1b vcb 0 rppd w=0.5u l=3.8u b=0
+XRV1 vtest vcb 0 rppd w=0.5u l=17.5u b=0
+XRV2 vcb 0 0 rppd w=0.5u l=20.2u b=0
 
 * AC probe of the tank (zero in transient) and the start-up noise current
 Iac p n dc 0 ac 1

@@ -1,9 +1,5 @@
 Kemflux sweep: mission mode, vtune staircase 0.1 to 1.0 V in 0.05 V steps
-.include $ROOT/ip/kf_div2_hbt.spice
-.include $ROOT/ip/kf_div2_cml.spice
-.include $ROOT/ip/kf_div.spice
 .include $ROOT/ip/kf_osc.spice
-.include $ROOT/ip/kemflux.spice
 
 * supplies: bench sources behind 0.1 ohm (package and on-chip grid)
 Vdd  vdds 0 {vdd}
@@ -32,40 +28,46 @@ Btune vts 0 V = 0.1 + 0.5e9 * (
 + uramp(time-68n)-uramp(time-68.1n) + uramp(time-72n)-uramp(time-72.1n) + uramp(time-76n)-uramp(time-76.1n) )
 Rtune vts vtune 2k
 
-* selft = 0, exact with the divider idle
-xi vdd 0 vtest vtune ibias en test_en lop lon div_out kemflux selft=0
+* the oscillator as in ip/kemflux.spice
+xosc  p n lop lon divp divn vtune vg1 vg2 vg3 vg1 vg2 vg3 ibias en enc enc test_en idiv vdd 0 kf_osc
+
+* the divider's input network, as in kf_div: its stages are idle in mission mode and cost
+* the run more than the oscillator does; div_idle holds their voltages at every corner
+XCI1 divp ck1 cap_cmim w=8.2u l=8.2u
+XCI2 divn ck1b cap_cmim w=8.2u l=8.2u
+XRI1 ck1 vcb 0 rppd w=0.5u l=3.8u b=0
+XRI2 ck1b vcb 0 rppd w=0.5u l=3.8u b=0
+XRV1 vtest vcb 0 rppd w=0.5u l=17.5u b=0
+XRV2 vcb 0 0 rppd w=0.5u l=20.2u b=0
 
 * mixer inputs: 40 fF per side, kit MIM (5.16 um square)
 XCmp lop 0 cap_cmim w=5.16u l=5.16u
 XCmn lon 0 cap_cmim w=5.16u l=5.16u
 
-* the counter's input on div_out: a CMOS gate, ~5 fF
-XCdo div_out 0 cparasitic c=5f
-
 * the tank's off-state level with a 50 mV kick: starting p/n at 1.2 V, a vdd-tapped tank's
 * level, jolted the core's gate line through the tail's Cgd and slowed its settling by 8 ns
-.ic v(xi.p)=0.05 v(xi.n)=0
+.ic v(p)=0.05 v(n)=0
 
 * trap: gear at this step read f 0.5% and the swing 1.2% low (doc/ci_time.md)
 .options method=trap
 .tran 1p 80n 0 1p
-.save v(xi.p) v(xi.n) v(lop) v(lon) i(vdd) i(vtst) v(xi.vg1) v(xi.vg2) v(xi.vg3)
+.save v(p) v(n) v(lop) v(lon) i(vdd) i(vtst) v(vg1) v(vg2) v(vg3)
 .control
 
-* every sg13_lv device of the IP from the en edge on, from ngspice's expanded netlist: the run script
+* every sg13_lv device of the oscillator from the en edge on, from ngspice's expanded netlist: the run script
 * saves their nodes and runs the transient, the max script prints the largest voltages
 listing e > lvstress.lst
-shell python3 $ROOT/meas/lvstress.py lvstress.lst --under xi --lv lv_max_v:0.5e-9:80e-9 --lv-channel lv_channel_max_v:0.5e-9:80e-9
+shell python3 $ROOT/meas/lvstress.py lvstress.lst --under xosc --lv lv_max_v:0.5e-9:80e-9 --lv-channel lv_channel_max_v:0.5e-9:80e-9
 source lvstress_run.ctl
-let vd = v(xi.p) - v(xi.n)
+let vd = v(p) - v(n)
 let vlo = v(lop) - v(lon)
 let isup = -i(vdd)
 let itst = -i(vtst)
 
 * largest drain-source voltage across the core pair, whose sources are at vss
-let vdsa = v(xi.p) * 1
-let vdsb = v(xi.n) * 1
-wrdata sweep.dat vd vlo isup itst vdsa vdsb v(xi.vg1) v(xi.vg2) v(xi.vg3)
+let vdsa = v(p) * 1
+let vdsb = v(n) * 1
+wrdata sweep.dat vd vlo isup itst vdsa vdsb v(vg1) v(vg2) v(vg3)
 source lvstress_max.ctl
 .endc
 .end

@@ -50,8 +50,13 @@ XMpdc xd vcp ypd vdd sg13_lv_pmos w=256u l=1u ng=32 ad=43.52p as=46.24p pd=266.9
 XMsd idiv tenb xd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 
 * test_en inverter
-XMit1 tenb test_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMit2 tenb test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* test_en through 5 kohm with a ~5 uA bleed, so its high level inside sits ~25 mV under the
+* pin: at ff_cold the pin is at 1.32 V, and tenb rings a fraction of a mV under vss when
+* the divider's current switches on
+XRte test_en tei vss rppd w=0.5u l=9.3u b=0
+XMbt tei vdd vss vss sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XMit1 tenb tei vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMit2 tenb tei vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * icore = 4 x (25 uA copy + 25 uA PTAT), 200 uA at 27 C rising about 900 ppm/K
 * copy of ibias, 4 of 16 fingers

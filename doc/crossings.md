@@ -5,14 +5,17 @@ Verdict: SIGNOFF FAIL kemflux_crossings (not signed off): 1 passed; failed: spec
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| seg_on_level | at least 0.9 | 0.83554 | V | ff_wcs | 0.83554 | 1.0127 | missed on the schematic |
-| seg_off_level | at most 0.25 | 0.16405 | V | ff_hot_lv | 0.086627 | 0.16405 | met on the schematic |
-| seg_gate_monotonic | at least 0 | -0.41785 | mV | ss_bcs | -0.41785 | 0.034662 | missed on the schematic |
-| seg_loop_pm | at least 60 | 77.97 | deg | ss_bcs | 77.97 | 81.92 | met on the schematic |
-| startup | at most 3 | 1.5481 | ns | ff_hot_lv | 1.1726 | 1.5481 | met on the schematic |
-| boost_loop_gain | at most 0.25 | 0.25 |  | ff_wcs | 0.2162 | 0.25 | met |
-| b1_cin | at most 15 | 8.312 | fF | ff_wcs | 7.1551 | 8.312 | met on the schematic |
-| divider_ratio | at least 127.9, at most 128.1 | 128 |  | ss_bcs fin=26000000000.0 | 128 | 128 | met on the schematic |
-| hbt_vce | at most 1.5 | 1.4631 | V | ff_wcs fin=26000000000.0 | 1.2385 | 1.4631 | met on the schematic |
-| idle_hbt_vce | at most 1.5 | 1.392 | V | ff_wcs | 1.1835 | 1.392 | met on the schematic |
-| idle_lv_max | at most 1.32 | 1.3641 | V | ff_wcs | 1.0934 | 1.3641 | missed on the schematic |
+| seg_on_level | at least 0.9 | 0.87992 | V | ff_hot_lv | 0.87992 | 1.0225 | missed on the schematic |
+| seg_off_level | at most 0.25 | 0.16239 | V | ff_hot_lv | 0.095526 | 0.16239 | met on the schematic |
+| seg_gate_monotonic | at least 0 | -0.20283 | mV | ss_bcs | -0.20283 | 0.034734 | missed on the schematic |
+| seg_loop_pm | at least 60 | 77.97 | deg | ss_bcs | 77.97 | 81.88 | met on the schematic |
+| startup | at most 3 | 1.6312 | ns | ss_bcs | 1.0105 | 1.6312 | met on the schematic |
+| core_loop_gain | at least 1.8 | 1.4987 |  | ff_hot_lv | 1.4987 | 1.9924 | missed on the schematic |
+| core_tail_headroom | at least 0.25 | 0.26126 | V | ss_bcs | 0.26126 | 0.6087 | met on the schematic |
+| core_vds_max_startup | at most 1.32 | 1.2867 | V | ss_cold_hv | 1.0534 | 1.2867 | met on the schematic |
+| boost_loop_gain | at most 0.25 | 0.2187 |  | ss_cold_hv | 0.1891 | 0.2187 | met |
+| b1_cin | at most 15 | 7.5091 | fF | ff_wcs | 6.5452 | 7.5091 | met on the schematic |
+| divider_ratio | at least 127.9, at most 128.1 | 127.99 |  | ss_bcs fin=26000000000.0 | 127.99 | 128 | met on the schematic |
+| hbt_vce | at most 1.5 | 1.4629 | V | ff_wcs fin=26000000000.0 | 1.2378 | 1.4629 | met on the schematic |
+| idle_hbt_vce | at most 1.5 | 1.4228 | V | ff_wcs | 1.1914 | 1.4228 | met on the schematic |
+| idle_lv_max | at most 1.32 | 1.32 | V | ss_cold_hv | 1.0646 | 1.32 | met on the schematic |

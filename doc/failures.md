@@ -852,6 +852,10 @@ mirror into the primary's centre tap. Runs are `--samples 0`, on the schematic u
   a 5 uA bleed on enc (25 mV under en) and a 60 uA always-on share of B1's tail (loads 10 mV
   under vdd). En low, the IP draws about 0.2 mA more. The ff_cold sweep then reads
   lv_max_v 1.31987 V, which is vdd itself.
+- In test mode the same held for test_en: the top bench at ff_cold read 1.32036 V between
+  the pin (1.32 V from the bench) and kf_bias's tenb, which rings 0.4 mV under vss when the
+  divider's current switches on. test_en now enters through 5 kohm with a 5 uA bleed (25 mV
+  under the pin inside), and the inverter's NMOS is 2u: top at ff_cold 1.31943 V.
 
 ## Core loop gain at rest under 1.8 at the slow corners
 - Seen: loop_gain, least over the 19 tunings (at the s2-to-s3 hand-over, the lowest-Q

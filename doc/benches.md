@@ -7,7 +7,7 @@ so each one builds what it needs at its own corner.
 The mission-mode oscillator's wiring is written once, in ip/kf_osc.spice: kf_bias, kf_seg,
 kf_core, the enable resistor XRenc, kf_tank, kf_buf, the trim XCtrim and the cw_* wire
 loads, that is kemflux less its divider. ip/kemflux.spice instantiates it with the divider,
-and so do the benches that need the tank nodes brought out (startup, fine, noise,
+and so do the benches that need the tank nodes brought out (sweep, startup, fine, noise,
 noise_offset and the model bench's transistor deck, which meas/model_bench.py writes); like
 kf_div it is a parent, which signoff's leaf-cell netlist leaves out, so each deck
 `.include`s it (the model bench by its path). Its ports are
@@ -21,8 +21,11 @@ buffer: kemflux joins each pair by name (`vg1 vg2 vg3 vg1 vg2 vg3` and `en enc e
 no ideal source sits in the IP, and a bench may put its own between them. startup and the
 model bench join them as kemflux does; noise and noise_offset put 0 V probes Vp1..Vp3 from
 vs to vg and drive cen on its own; fine drives cen on its own. The divider is not in
-kf_osc: startup, noise and noise_offset add kf_div as kemflux does, while fine and the
-model bench have B2 loaded by a copy of the divider's input coupling instead. The mixer's
+kf_osc: noise and noise_offset add kf_div as kemflux does, while sweep, startup, fine and
+the model bench have B2 loaded by a copy of the divider's input network instead. In mission
+mode the divider's stages are idle but cost the simulator more than the oscillator, so
+leaving them out halves the sweep; div_idle holds their voltages and prints their idle draw
+(idle_vdd_ua, about 15 uA at tt) at every corner, and top runs the whole IP. The mixer's
 40 fF per side and the counter's 5 fF on div_out are the benches' own loads. When kf_core's
 ports change (its primary's centre tap `ct`, to which kf_tank's `ct` then connects instead
 of vdd), kf_osc is the one file to edit among the whole-IP decks; the model bench's table
@@ -31,8 +34,8 @@ deck (its tank side, core alone and load side, each scanned apart) and the block
 
 ## Whole IP
 
-**sweep** runs the whole IP in mission mode (en = 1, test_en = 0), so the divider's tails
-are off and only its input coupling loads B2. The mixer's inputs are 40 fF per side. vtune
+**sweep** runs the oscillator in mission mode (en = 1, test_en = 0), with the divider's
+input network on B2. The mixer's inputs are 40 fF per side. vtune
 comes from the loop filter as a staircase through 2 kohm with 100 ps ramps, 19 levels of
 4 ns (the first 8 ns, for start-up). The staircase is a behavioural source rather than a
 PWL, because a PWL breakpoint stopped the run at ss_cold while B2 was saturated.
@@ -40,7 +43,8 @@ meas/sweep_post.py measures frequency and swing over the last 2 ns of each level
 requires the two halves of that window to agree within 0.05% (settled). It also records
 the three gate drives at each level and reads the largest voltage across any sg13_lv device
 from ngspice's expanded netlist (meas/lvstress.py), so a device added to a cell is covered.
-The idle divider runs with selft = 0, which is exact with no current in its HBTs.
+Its power row therefore leaves out the idle divider's own draw from vdd (div_idle's
+idle_vdd_ua, about 0.02 mW at tt).
 
 **top** runs the whole IP in test mode at vtune 0.1, 0.55 and 1.0 V (0 to 29 ns, then
 21 ns each) and compares f_LO with div_out over the last 18 ns of each level. The first

@@ -166,3 +166,53 @@ counter fault 0.4). The benches that were there before the model came to 150 min
 The next CI run, on 627eb0c with the same benches, took 180.5 CPU-minutes (10740 s user and
 93 s system, 27 min 21 s), 0.5 over the 180; ci_budget stands in
 signoff/pending.
+
+## Second version: the idle divider out of the sweep
+
+The CI run of the second version's core (b2090d8) took 251 CPU-minutes, and a run of
+d486a49 beside other jobs 332. Each whole-IP run had grown: the top-biased core, kf_bias's
+cascodes and the extracted cells cost about twice the built design's per run. A 6 ns start
+of the tt sweep deck, run three ways beside other jobs, showed where the time goes:
+
+| variant | CPU s |
+|---|---|
+| as committed then (the whole IP, the divider idle) | 57.0 |
+| the divider's instance removed | 25.1 |
+| lvstress's saves and maxima removed | 52.8 |
+
+The idle divider (44 HBTs and its CML stages, none carrying current in mission mode) cost
+the simulator more than the oscillator. The sweep and the startup bench now load B2 with
+the divider's input network, as the fine bench and the model bench already did, and the
+divider's own voltages in mission mode are held by div_idle at every corner (idle_lv_max,
+idle_hbt_vce), where they always were. The sweep's power row leaves out the idle divider's
+own draw from vdd, which div_idle prints (idle_vdd_ua, 14.9 uA at tt, 0.02 mW against
+20.37 mW). No run with and without the divider on the same commit was made; against the
+CI run of b2090d8, which still had the divider and the earlier kf_bias and enable nodes, the
+tt sweep reads f 22.11 and 27.06 GHz both times, kvco_ratio 2.07 against 2.06 and the swing
+0.72 to 0.85 V against 0.72 to 0.86 V.
+
+Two cuts were tried on the committed tt sweep deck (e0c8447) and dropped, because neither
+saved time: reltol 2e-4 instead of 1e-4, 315 s against 310 s, figures within 0.02%; a
+1.25 ps largest step, 315 s with 14% fewer time points (each took more Newton iterations),
+f 0.07% lower. The transient's cost follows the circuit and its simulated time, not the
+step limit.
+
+The CI run of e0c8447 (clean clone, 8 cores, nothing else running) took 231 CPU-minutes
+(13760 s user, 104 s system) and 38 min 51 s of wall time. Its run folders, from each
+folder's first file to its last, with eight runs sharing eight cores:
+
+| bench | runs | each (min) | sum (min) |
+|---|---|---|---|
+| sweep (4 corners, 10 samples) | 14 | 4.3 to 7.0 | 73.2 |
+| top | 4 | 8.1 to 13.8 | 41.8 |
+| fine (4 corners, 10 samples) | 14 | 2.4 to 4.0 | 38.7 |
+| model | 4 | 5.7 to 8.5 | 26.8 |
+| divider | 20 | 0.7 to 1.4 | 17.4 |
+| planted faults (tank 10.7, divider 0.7, counter 0.5) | 3 | | 11.8 |
+| startup | 4 | 1.5 to 2.2 | 7.3 |
+| div_idle | 4 | 1.0 to 1.7 | 5.2 |
+| noise | 1 | 3.7 | 3.7 |
+| loop_gain, flow, seg_dc, seg_loop, counter and the rest | | | about 6 |
+
+The 190 CPU-minutes asked are not reached (ci_budget in signoff/pending). On a 2-core
+machine the run is about 116 minutes, just inside the 120-minute limit there.

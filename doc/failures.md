@@ -877,3 +877,17 @@ mirror into the primary's centre tap. Runs are `--samples 0`, on the schematic u
   vg2), which slowed vg2's driver after each step (vg2 moved 2 mV within the window), and
   f moves 8 GHz/V with vg2 there.
 - Fix: XMrb 4u/0.5u, the same W/L with a quarter of the gate: settle 0.029% at worst.
+
+## Tuning-gain ratio 3.72 under mismatch after the netlists changed (kvco_ratio_mc)
+- Seen: CI run of e0c8447, sweep at tt sample 2: kvco_ratio 3.72 against 3; the nine other
+  samples 1.83 to 2.86. The CI run of b2090d8 met the row in all ten.
+- Cause: the seeds are fixed, but the kit draws each device's mismatch in netlist order, and
+  the device list changed (new devices in kf_core, kf_bias, kf_buf and kf_osc, the idle
+  divider out of the sweep), so these are in effect ten new samples. In sample 2 s2's
+  window comes on late (f 1.3 to 1.8% under the nominal run's from vtune 0.50 to 0.65 V),
+  and 25.5 GHz falls inside the s2-to-s3 hand-over (11.2 GHz/V from 0.65 to 0.70 V), while
+  0.40 to 0.45 V gives 3.0 GHz/V. This is the hand-over placement near the band's top
+  (review finding R-7) and the ratio's spread at a hand-over under mismatch (B-2).
+- Fix: none in this version. Re-centring the tank upwards would move 25.5 GHz out of the
+  hand-over only by passing 22.5 GHz at vtune 0.1 V at ff_cold (22.25 GHz now). The row
+  stands in signoff/pending for the segmenter's second version.

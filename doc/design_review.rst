@@ -185,7 +185,7 @@ or document is wrong.
      - The tank nodes reached 1.56 to 1.84 V against the substrate, because the primary's centre tap was vdd.
      - high
      - Top-biased core: the pair's sources at vss, a PMOS tail mirror from vdd into the centre tap ct, which settles near the pair's Vgs (doc/core.md). B1's gates biased from a level near 1.05 V from ibuf (V-2).
-     - sweep and top at every corner: lv_max_mission 1.23 to 1.31 V at tt, ss_hot and ss_cold (the tank nodes and B1); at ff_cold the enable inverters' outputs blip 3 mV over the 1.32 V supply, and in test mode the divider's CML edges reach 1.35 V (idle_lv_max): both open in signoff/pending
+     - sweep, top and div_idle at every corner (CI run of e0c8447): lv_max_mission 1.23 to 1.31 V at tt, ss_hot and ss_cold (the tank nodes and B1) and 1.3199 V at ff_cold, lv_max_test 1.3194 V and idle_lv_max 1.3124 V at ff_cold, after the enable nodes were held inside the rails while en is low and the divider's vdd-domain stages moved to a switched local rail with 60 ohm above each CML latch's loads (doc/failures.md); crossings: idle_lv_max 1.32 V at ss_cold_hv
    * - V-1
      - With the coil's coefficient Rp rises 6.8% at ff_cold and falls 4.1% at ss_hot, so a tail that falls with temperature makes both ends of the swing window worse.
      - high
@@ -195,7 +195,7 @@ or document is wrong.
      - B1's gates sat at vdd plus half the coupled swing (1.52 V at ff_cold), and a large ct capacitor holds ct at its no-swing level while the swing grows.
      - high
      - B1's gates from a PMOS follower on the ibuf line (1.03 to 1.07 V), with 11 fF coupling caps; ct carries 0.5 pF of MIM, about 0.9 pF in all with the tail's drain and wiring; the tail's gate line gets 2 pF and a 0.2 pF kick compensation from enb. The PMOS tail keeps at least 0.25 V at rest (row core_tail_headroom).
-     - startup at every corner (t90 0.95 to 1.76 ns, pair from the en edge at most 1.21 V); loop_gain: tail headroom 0.27 V at ss_cold; sweep and top: lv_max
+     - startup at every corner (CI run of e0c8447: t90 0.95 to 2.09 ns, pair from the en edge at most 1.20 V) and at the six crossings (1.01 to 1.63 ns); loop_gain: tail headroom 0.27 V at ss_cold; sweep and top: lv_max
    * - V-4 (kf_bias)
      - iseg and icore moved with vdd, so the ladder top and the core's current pushed the frequency.
      - medium

@@ -41,7 +41,7 @@ kf_core and kf_seg are simulated from their drawn layout's extraction (Magic's c
 with each device's fingers merged back, `make extract`); every other block is a schematic
 with junction areas and estimated wire loads. The model row compares the Verilog-A model
 with those transistors at the same corner, and the counter's rows run on the model. Run:
-the CI run of 2026-12-23 on commit b2090d8, the second version's core (`bash .ci/run` on a
+the CI run of 2026-12-24 on commit e0c8447, the second version's core (`bash .ci/run` on a
 clean clone, which runs `make test`), read from its run folders in
 build/signoff/kemflux/spec; the rows not listed (power, divider, counter, flow and the
 project's own) are in that run's table.md. The transient benches use the trapezoidal
@@ -51,13 +51,14 @@ rule (doc/ci_time.md has why).
 |---|---|---|---|---|---|---|
 | f at vtune 0.1 V (coverage_low) | <= 22.5 GHz | 22.11 | 21.98 | 22.00 | 22.25 | met |
 | f at vtune 1.0 V (coverage_high) | >= 25.5 GHz | 27.06 | 26.45 | 26.83 | 27.44 | met |
-| tuning gain, largest over smallest (kvco_ratio) | <= 3 | 2.06 | 2.07 | 2.00 | 2.38 | met |
-| core swing, peak differential, in band | 0.4 to 0.9 V | 0.72 to 0.86 | 0.55 to 0.79 | 0.64 to 0.78 | 0.81 to 0.87 | met |
-| LO at the mixer, test mode, least of three tunings (function) | >= 300 mV | 495 | 376 | 463 | 543 | met |
-| f_LO / f_div - 128, largest (count) | <= 0.1 | 0.0052 | 0.0155 | 0.0082 | 0.0037 | met |
-| start-up t90, worst tuning (startup) | <= 3 ns | 1.12 | 1.71 | 2.13 | 0.96 | met |
-| model against the transistors, worst of 19 tuning levels (model) | <= 1 % | 0.113 | 0.075 | 0.161 | 0.232 | met |
-| phase noise at 10 MHz, core and tank, Leeson estimate (stretch) | <= -110 dBc/Hz | -112.9 (an estimate) | | | | met (stretch) |
+| tuning gain, largest over smallest (kvco_ratio) | <= 3 | 2.07 | 2.07 | 2.00 | 2.38 | met |
+| the same under mismatch, ten samples at tt (kvco_ratio_mc) | <= 3 | 1.83 to 3.72 | | | | missed in sample 2 (signoff/pending) |
+| core swing, peak differential, in band | 0.4 to 0.9 V | 0.72 to 0.85 | 0.55 to 0.79 | 0.64 to 0.78 | 0.81 to 0.86 | met |
+| LO at the mixer, test mode, least of three tunings (function) | >= 300 mV | 495 | 377 | 463 | 543 | met |
+| f_LO / f_div - 128, largest (count) | <= 0.1 | 0.0129 | 0.0089 | 0.0175 | 0.0047 | met |
+| start-up t90, worst tuning (startup) | <= 3 ns | 1.21 | 1.78 | 2.09 | 0.95 | met |
+| model against the transistors, worst of 19 tuning levels (model) | <= 1 % | 0.113 | 0.074 | 0.161 | 0.229 | met |
+| phase noise at 10 MHz, core and tank, Leeson estimate (stretch) | <= -110 dBc/Hz | -112.8 (an estimate) | | | | met (stretch) |
 
 Four planted faults stand in the configuration, each a patch applied to a copy, and the CI
 run caught each: the CML /2's slave clocked like its master (divider_ratio_tt), K1 of the
@@ -69,28 +70,31 @@ The startup bench starts the oscillator from a noise current of the density that
 gives across the tank, injected as 29 tones, and takes the later of the core's and the LO's
 t90 at both tuning ends and at the lowest-Q tuning; the lowest-Q point is the latest at
 every corner but ss_cold, where the LO at vtune 1.0 V is. The segmenter's own FM noise, stated apart from the core's Leeson estimate, is
--83.3 dBc/Hz at 10 MHz (an estimate), so the total is set by the segmenter; it is printed as
+-82.9 dBc/Hz at 10 MHz (an estimate), so the total is set by the segmenter; it is printed as
 a stretch row and gates nothing.
 
-The project's own rows (doc/design_review.rst): B1's input 7.5 to 7.9 fF per side on the
-tank (<= 15); segmenter on-level >= 0.92 V and off-level 0.18 V at ff_cold; the pair's Vds
-and Vgd from the en edge at most 1.14 V in the sweep and 1.12 V in the start-ups; least rise
-over 5 mV steps (.ac) 0.79 MHz at worst, 1.37 MHz under mismatch; the core's boost loop 0.20
-to 0.25 (<= 0.25); the divider's HBT tails at least 1.12 mA. Open, against the project's
-1.32 V: lv devices of the divider 1.353 V at ff_cold; between the gate, drain and source of
-every lv device of the IP 1.16 to 1.23 V at tt and the slow corners but 1.346 V at ff_cold,
-where vdd itself is 1.32 V and the buffer's enable line ens carries its tail switches'
-ripple; and up to 1.84 V against the substrate (the tank nodes, which swing above vdd).
+The project's own rows (doc/design_review.rst): B1's input 6.8 to 7.4 fF per side on the
+tank (<= 15); segmenter on-level >= 0.91 V and off-level 0.20 V at ff_cold; the pair's Vds
+and Vgd from the en edge at most 1.20 V in the sweep and in the start-ups; least rise over
+5 mV steps (.ac) 0.93 MHz at worst, 1.50 MHz under mismatch; the core's boost loop 0.19 to
+0.21 (<= 0.25); the divider's HBT tails at least 1.11 mA; kf_bias's iseg and icore within
+1.18 and 1.13 %/V of vdd (<= 2); the PMOS tail at least 0.27 V at rest. Every sg13_lv
+device stays within the project's 1.32 V: the oscillator over the sweep 1.16 to 1.31 V at
+tt and the slow corners and 1.3199 V at ff_cold, where vdd itself is 1.32 V; the whole IP
+in test mode 1.3194 V at ff_cold; the idle divider 1.3124 V at ff_cold (div_idle). The
+enable nodes sit a few mV inside the rails while en is low for this (doc/failures.md). Open:
+the core's loop gain at rest, 1.35 at ss_hot and 1.71 at ss_cold against 1.8.
 
-The sweep at typical on the drawn core (`make sim` makes it; this one is from the CI
-run's data): frequency, tuning gain, core swing and the three gate drives against vtune.
-At tt the band from 22.5 to 25.5 GHz spans vtune 0.23 to 0.68 V.
+The sweep at typical on the drawn core (`make sim` makes it; this one is from the CI run
+of e0c8447): frequency, tuning gain, core swing and the three gate drives against vtune.
+At tt the band from 22.5 to 25.5 GHz spans vtune 0.20 to 0.64 V.
 
 ![sweep at typical](doc/sweep_tt.png)
 
 What is not met stands in signoff/pending, which CI prints, with its best figure: the
-voltage rows above, the third HBT /2 (a departure), the part of review finding R-7 still
-open, and the crossings' misses.
+core's loop gain, the tuning-gain ratio in one mismatch sample, the third HBT /2 (a
+departure), the part of review finding R-7 still open, the crossings' misses and the CI
+time budget.
 
 ## Drawn core and segmenter
 
@@ -102,7 +106,7 @@ its gates on Metal2 tracks above the active, its drains on tracks over it, its s
 tracks below and a substrate or well tie along its whole length; Metal3 channels beside
 the rows join the tracks of a net, and the ports are labelled on them.
 
-- kf_core, from the bottom: the enable inverter (XMi2, then XMi1), the enable switch in
+- kf_core, from the bottom: the enable inverter (XMi2 with the enb leak XMl, then XMi1), the enable switch in
   two PMOS rows of four XMen blocks with five of its replica XMenr's ten fingers in the
   middle of each row, the tail mirror in two rows drawn the same way (XMtail blocks with
   five of XMref's fingers in the middle, so the replica sits under the reference and the
@@ -128,11 +132,12 @@ the rows join the tracks of a net, and the ports are labelled on them.
 `signoff run signoff/kf_core.toml` signs both cells: DRC clean, LVS matched, extracted,
 and one row each at tt, ss_cold and ff_cold. The planted layout fault (the pair's drain
 tracks overlapping) is caught by LVS. The figures below are from that command on commit
-b2090d8 (the second-version core) and from its extraction; kf_seg's are unchanged.
+e0c8447 (the second-version core, run by hand) and from its extraction; kf_seg's are
+unchanged.
 
 | cell | area | devices | Magic's wiring capacitance | row |
 |---|---|---|---|---|
-| kf_core | 11531 um2 | 18 | 394 fF | tail current into ct (0.7 V) over the 200 uA drawn out of icore, en high: 10.85 to 11.74 (8.7 to 14.5) |
+| kf_core | 11575 um2 | 19 | 397 fF | tail current into ct (0.7 V) over the 200 uA drawn out of icore, en high: 10.85 to 11.74 (8.7 to 14.5) |
 | kf_seg | 19937 um2 | 60 | 770 fF | least gate level at vtune 1.0 V: 0.917 to 0.954 V (at least 0.9 V) |
 
 Wiring capacitance of the nets that load the tank and the switch gates, each net's total to
@@ -163,74 +168,62 @@ through cmim caps. Band edges, worst corner, against the specification's 22.5 an
 | the same, 200 uA gate line, 96:10 tail, trapezoidal rule (CI run of 2026-12-23, 466b0c7) | 21.84 GHz (ff_cold) | 2.9% | 26.18 GHz (ss_hot) | 2.7% |
 | second version, top-biased core, 8.3 fF trim, extracted (CI run of 2026-12-23, b2090d8) | 22.25 GHz (ff_cold) | 1.1% | 26.45 GHz (ss_hot) | 3.7% |
 | second version, first drawn cut with a 6.0 fF trim, tt only: schematic / extracted (sweep runs on 5872ab6) | 21.70 / 22.59 GHz (tt) | | 26.45 / 27.77 GHz (tt) | |
+| second version as signed, 8.3 fF trim: schematic (sweep at tt, ss_hot and ff_cold by hand) / extracted (CI run of e0c8447) | 21.31 (ff_cold) / 22.25 GHz (ff_cold) | 5.3% / 1.1% | 25.28 (ss_hot) / 26.45 GHz (ss_hot) | -0.9% / 3.7% |
 
 On the second version the extraction reads the band 4 to 5% above the schematic, because the
-drawn pair and switches have less junction area than the schematic's estimate; no schematic
-sweep of the final trim was run. The noise bench's core-and-tank estimate at 10 MHz is
--112.9 dBc/Hz on the second version (CI run of b2090d8) against -112.2 on the built design
-(CI run of 6cde097); the run that would separate what the 0.5 pF on ct does was started
-without XCct but stopped unfinished, so its share is not known.
+drawn pair and switches have less junction area than the schematic's estimate; the trim is
+set for the extraction, which is what is signed, so the schematic's band top falls 0.9% under
+25.5 GHz at ss_hot. The noise bench's core-and-tank estimate at 10 MHz is -112.8 dBc/Hz on
+the second version (CI run of e0c8447) against -112.2 on the built design (CI run of
+6cde097). The 0.5 pF on ct does not improve it: on the schematic at tt (noise bench run by
+hand on 6b503df) it reads -111.72 dBc/Hz with XCct and -112.15 without. This estimate takes
+the noise across the tank at rest, where the tail's noise on ct is common mode, so it cannot
+show the tail noise that the pair mixes around 2 f0, which is what a tail capacitor is
+usually for; ngspice has no periodic noise analysis to show that.
 
 ## CI time
 
-The CI run of 2026-12-23 on commit b2090d8 (the second version's core; `bash .ci/run` on a
-clean clone, 8 cores, with other simulations sharing the machine) passed in 38 min 43 s of
-wall time and took 251 CPU-minutes (14940 s user, 114 s system). That is over the 190
-CPU-minutes budgeted, and about 125 minutes on a 2-core machine, past CI's 120-minute limit
-there; it stands in signoff/pending as ci_budget. Each bench's share was not measured for
-that run. The table below is the built design's, before the second version.
-
-
-The CI run of 2026-12-23 on commit 6cde097 (`bash .ci/run` on a clean clone, 8 cores, `make
-test`) took 26 min 5 s of wall time and 170 CPU-minutes (user and system time of the whole
-run), within the 180 CPU-minutes budgeted with the model and the logic. On a 2-core machine
-that is about 85 minutes, within CI's 120-minute limit. The CI run of 627eb0c, with the same
-benches, took 180.5 CPU-minutes (27 min 21 s), 0.5 over the budget, so it
-stands in signoff/pending as ci_budget. Each bench's runs, from the run
-folders' times (runs share the cores, so a run's wall time grows with the load; the run
-folders and the faults add up to 170 minutes):
+The CI run of 2026-12-24 on commit e0c8447 (`bash .ci/run` on a clean clone, 8 cores,
+nothing else running) took 38 min 51 s of wall time and 231 CPU-minutes (13760 s user and
+104 s system), over the 190 CPU-minutes budgeted for the second version's core, so it stands
+in signoff/pending as ci_budget. On a 2-core machine that is about 116 minutes, just inside
+CI's 120-minute limit there. Each bench's runs, from each run folder's first file to its
+last (eight runs sharing eight cores, so a folder's wall time is close to its CPU time):
 
 | bench | runs | each (min) | sum (min) | 2-core share (min) |
 |---|---|---|---|---|
-| sweep (4 corners, 10 mismatch samples) | 14 | 5.4 to 8.0 | 82 | 41 |
-| top | 4 | 4.8 to 7.6 | 24 | 12 |
-| fine (4 corners, 10 samples) | 14 | 1.1 to 1.4 | 17 | 8.5 |
-| model | 4 | 2.8 to 4.2 | 13.3 | 6.7 |
-| divider | 20 | 0.5 to 1.0 | 12.6 | 6.3 |
-| startup | 4 | 1.6 to 2.5 | 7.9 | 4 |
-| planted faults (tank 4.7, divider 0.5, counter 0.4) | 3 | 0.4 to 4.7 | 5.5 | 2.8 |
-| div_idle | 4 | 0.8 to 1.3 | 3.9 | 2 |
-| noise | 1 | 2.2 | 2.2 | 1.1 |
-| flow (the counter through ORFS, 2 threads) | 1 | 1.1 | 1.1 | 0.6 |
-| counter, reset | 2 | 0.4, under 0.1 | 0.4 | 0.2 |
-| seg_dc, seg_loop, buf_cin, boost_loop, kf_core.toml | 26 | under 0.2 | under 1 | under 1 |
+| sweep (4 corners, 10 mismatch samples) | 14 | 4.3 to 7.0 | 73.2 | 36.6 |
+| top | 4 | 8.1 to 13.8 | 41.8 | 20.9 |
+| fine (4 corners, 10 samples) | 14 | 2.4 to 4.0 | 38.7 | 19.4 |
+| model | 4 | 5.7 to 8.5 | 26.8 | 13.4 |
+| divider | 20 | 0.7 to 1.4 | 17.4 | 8.7 |
+| planted faults (tank 10.7, divider 0.7, counter 0.5) | 3 | 0.5 to 10.7 | 11.8 | 5.9 |
+| startup | 4 | 1.5 to 2.2 | 7.3 | 3.7 |
+| div_idle | 4 | 1.0 to 1.7 | 5.2 | 2.6 |
+| noise | 1 | 3.7 | 3.7 | 1.9 |
+| loop_gain | 4 | 0.3 to 0.6 | 1.8 | 0.9 |
+| flow (the counter through ORFS, 2 threads) | 1 | 1.5 | 1.5 | 0.8 |
+| seg_dc, seg_loop, counter, reset, bias_vdd, buf_cin, boost_loop | 23 | under 0.3 | about 2 | about 1 |
 
-Before the model and the logic came in, the same benches took 169 CPU-minutes on 466b0c7
-and 153 on c28f1d4, against the 150 that the design review asked for (R-9); in the run on
-6cde097 they took 150. The cuts measured before they were made, and those dropped, are in
-doc/ci_time.md. buf_tran, bias_dc, fine_tran, div_sens and noise_offset carry no row and are
-run by hand (`make bench B=buf_tran`, `make div_sens C=tt`, `make noise_offset`). The
-crossings run outside CI (`make crossings`, doc/crossings.md).
+The sweep and the startup bench load B2 with the divider's input network, because the
+idle divider's stages cost more than the oscillator per run (doc/ci_time.md, which also
+has the cuts measured and dropped). That run's SIGNOFF FAIL was kvco_ratio_mc in one
+mismatch sample, which now stands in signoff/pending; kf_core.toml did not run after it,
+and was run by hand on the same commit (SIGNOFF PASS). buf_tran, bias_dc, fine_tran,
+div_sens and noise_offset carry no row and are run by hand (`make bench B=buf_tran`, `make
+div_sens C=tt`, `make noise_offset`). The crossings run outside CI (`make crossings`,
+doc/crossings.md, 39 CPU-minutes).
 
 ## Release check
 
-`signoff run signoff/kemflux.toml --release` was last run on the built design before its
-second version, on a clean clone of commit 6cde097 after its CI run, on 2026-12-23, and has
-not been run on the second version: SIGNOFF FAIL kemflux,
-exit 1, 27 min 42 s. A release allows nothing open, and five rows of the specification stand
-unmet there, each in signoff/pending with its best figure and reason:
-
-| row | limit | best figure | why it stands |
-|---|---|---|---|
-| idle_lv_max | <= 1.32 V | 1.353 V at ff_cold, vtest 2.625 V | the divider's CML outputs overshoot the rails on their edges; three recorded attempts (1.336, 1.329, 1.321 V, doc/failures.md) |
-| lv_channel_max_mission | <= 1.32 V | 1.346 V at ff_cold | the buffer's enable line ens carries its tail switches' ripple where vdd itself is 1.32 V |
-| lv_channel_max_test | <= 1.32 V | 1.345 V at ff_cold | as above, in test mode |
-| lv_max_mission | <= 1.32 V | 1.56 to 1.84 V over the corners | the tank nodes swing above vdd against the substrate; no sizing meets it with the primary's centre tap at vdd |
-| lv_max_test | <= 1.32 V | 1.56 to 1.84 V | as above, in test mode |
-
-Every other row passed, and so did the three planted faults of that configuration. The
-departure of the third HBT /2, review finding R-7 in part and the crossings' misses stand
-open beside them as the project's own items.
+`signoff run signoff/kemflux.toml --release` was last run on the built design, on a clean
+clone of commit 6cde097 on 2026-12-23 (SIGNOFF FAIL, exit 1, 27 min 42 s), and has not been
+run on the second version. The five rows of the specification's review that stood unmet
+there (idle_lv_max, and lv_max and lv_channel_max in mission and test mode) are met on the
+second version (CI run of e0c8447). What a release would still find open is the list in
+signoff/pending: the core's loop gain at rest, kvco_ratio_mc in one mismatch sample, the
+third HBT /2 (a departure), review finding R-7 in part, the crossings' misses and the CI
+time budget.
 
 ## Tools
 

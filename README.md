@@ -168,7 +168,7 @@ through cmim caps. Band edges, worst corner, against the specification's 22.5 an
 | the same, 200 uA gate line, 96:10 tail, trapezoidal rule (CI run of 2026-12-23, 466b0c7) | 21.84 GHz (ff_cold) | 2.9% | 26.18 GHz (ss_hot) | 2.7% |
 | second version, top-biased core, 8.3 fF trim, extracted (CI run of 2026-12-23, b2090d8) | 22.25 GHz (ff_cold) | 1.1% | 26.45 GHz (ss_hot) | 3.7% |
 | second version, first drawn cut with a 6.0 fF trim, tt only: schematic / extracted (sweep runs on 5872ab6) | 21.70 / 22.59 GHz (tt) | | 26.45 / 27.77 GHz (tt) | |
-| second version as signed, 8.3 fF trim: schematic (sweep at tt, ss_hot and ff_cold by hand) / extracted (CI run of e0c8447) | 21.31 (ff_cold) / 22.25 GHz (ff_cold) | 5.3% / 1.1% | 25.28 (ss_hot) / 26.45 GHz (ss_hot) | -0.9% / 3.7% |
+| second version as signed, 8.3 fF trim: schematic (sweep at tt, ss_hot and ff_cold by hand on e0c8447's circuits) / extracted (CI run of e0c8447) | 21.31 (ff_cold) / 22.25 GHz (ff_cold) | 5.3% / 1.1% | 25.28 (ss_hot) / 26.45 GHz (ss_hot) | -0.9% / 3.7% |
 
 On the second version the extraction reads the band 4 to 5% above the schematic, because the
 drawn pair and switches have less junction area than the schematic's estimate; the trim is
@@ -187,7 +187,11 @@ The CI run of 2026-12-24 on commit e0c8447 (`bash .ci/run` on a clean clone, 8 c
 nothing else running) took 38 min 51 s of wall time and 231 CPU-minutes (13760 s user and
 104 s system), over the 190 CPU-minutes budgeted for the second version's core, so it stands
 in signoff/pending as ci_budget. On a 2-core machine that is about 116 minutes, just inside
-CI's 120-minute limit there. Each bench's runs, from each run folder's first file to its
+CI's 120-minute limit there. The next run, on 7fb256e with the same circuits and benches
+(only signoff/pending and documents changed), gave the same figures but took 274
+CPU-minutes (16293 s user, 132 s system, 43 min 36 s), every bench 5 to 40% slower, about
+137 minutes on 2 cores and past that limit: the machine's speed moves by about 20% between
+runs, and the run is too close to the limit to count on it. Each bench's runs, from each run folder's first file to its
 last (eight runs sharing eight cores, so a folder's wall time is close to its CPU time):
 
 | bench | runs | each (min) | sum (min) | 2-core share (min) |

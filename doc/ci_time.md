@@ -215,4 +215,9 @@ folder's first file to its last, with eight runs sharing eight cores:
 | loop_gain, flow, seg_dc, seg_loop, counter and the rest | | | about 6 |
 
 The 190 CPU-minutes asked are not reached (ci_budget in signoff/pending). On a 2-core
-machine the run is about 116 minutes, just inside the 120-minute limit there.
+machine the run is about 116 minutes, just inside the 120-minute limit there. The next CI
+run, on 7fb256e (same circuits and benches, documents and signoff/pending changed), read
+every figure the same but took 274 CPU-minutes (43 min 36 s): sweep 92.6, top 50.1, fine
+41.1, model 30.0, divider 24.4, faults 11.1, startup 8.5, div_idle 5.6, noise 4.2. Nothing
+else ran on the machine in either run, so its speed moves by about 20% between runs; at
+274 the run is about 137 minutes on 2 cores, past the limit.

@@ -211,17 +211,18 @@ wrdata model_tran.dat vd v(vg1) v(vg2) v(vg3)
 """
 
 
-def model_deck(env, params, levels):
+def model_deck(env, card, levels, out="model_lo.dat"):
+    """The model through the staircase; card is its .model line, or an .include of one."""
     stop = MODEL_LEVEL * len(levels)
     stair = staircase(levels, MODEL_LEVEL, MODEL_LEVEL, 0.05e-9).format(name="tune", node="vtune")
     return f"model: the Verilog-A model across vtune\n.include {env['header']}\n" + stair + f"""Nlo vtune lop lon div_out fmon 0 kfm lo_on=1 vdd={{vdd}}
-.include {params}
+{card}
 .options method=trap
 .tran 1p {stop:.6g} 0 1p
 .control
 run
 let vlo = v(lop) - v(lon)
-wrdata model_lo.dat vlo v(fmon) v(div_out)
+wrdata {out} vlo v(fmon) v(div_out)
 .endc
 .end
 """
@@ -400,23 +401,34 @@ def main(argv=None):
     if res.returncode != 0 or not os.path.exists(osdi):
         raise km.MeasError(f"openvaf failed: {res.stderr.strip()[:300]}")
     spiceinit(os.path.join(wd, ".spiceinit"), [osdi])
-    with open(os.path.join(wd, "model_run.sp"), "w") as fh:
-        fh.write(model_deck(env, params, LEVELS))
-    wait(run(["ngspice", "-b", "model_run.sp"], wd, "model_run.log"), wd, "model_run.log")
+
+    # with this corner's tables, and as shipped: a bare card, the typical tables of its source
+    runs = (("model_run", f".include {params}", "model_lo.dat"),
+            ("model_shipped", ".model kfm kemflux_model", "model_shipped_lo.dat"))
+    for name, card, out in runs:
+        with open(os.path.join(wd, f"{name}.sp"), "w") as fh:
+            fh.write(model_deck(env, card, LEVELS, out))
+    procs = [(run(["ngspice", "-b", f"{name}.sp"], wd, f"{name}.log"), f"{name}.log") for name, _, _ in runs]
+    for proc, log in procs:
+        wait(proc, wd, log)
     fmod = model_frequencies(os.path.join(wd, "model_lo.dat"), LEVELS)
+    f_shipped = np.array([m[0] for m in model_frequencies(os.path.join(wd, "model_shipped_lo.dat"), LEVELS)])
 
     f_lo = np.array([m[0] for m in fmod])
     f_mon = np.array([m[1] for m in fmod])
     f_tr = np.array([tran[v]["f"] for v in LEVELS])
     err, vt_err, signed = mm.worst_error(LEVELS, f_lo, f_tr)
+    shipped_err, shipped_vt, shipped_signed = mm.worst_error(LEVELS, f_shipped, f_tr)
     mon_err, _, _ = mm.worst_error(LEVELS, f_mon, f_lo)
     fig = km.tuning_figures(np.array(LEVELS), f_lo, BAND)
     fig_tr = km.tuning_figures(np.array(LEVELS), f_tr, BAND)
     with open(os.path.join(wd, "model_levels.csv"), "w") as fh:
-        fh.write("vtune_v,f_transistor_ghz,f_model_ghz,fmon_ghz,err_pct,swing_v,vg1_v,vg2_v,vg3_v\n")
-        for v, fm, fn, ft in zip(LEVELS, f_lo, f_mon, f_tr):
+        fh.write("vtune_v,f_transistor_ghz,f_model_ghz,fmon_ghz,err_pct,f_shipped_ghz,shipped_err_pct,"
+                 "swing_v,vg1_v,vg2_v,vg3_v\n")
+        for v, fm, fn, fs, ft in zip(LEVELS, f_lo, f_mon, f_shipped, f_tr):
             s = tran[v]
             fh.write(f"{v:.2f},{ft / 1e9:.5f},{fm / 1e9:.5f},{fn / 1e9:.5f},{(fm / ft - 1) * 100:.4f},"
+                     f"{fs / 1e9:.5f},{(fs / ft - 1) * 100:.4f},"
                      f"{s['swing']:.4f},{s['vg'][0]:.4f},{s['vg'][1]:.4f},{s['vg'][2]:.4f}\n")
     print(f"err_pct = {err * 100:.4f}")
     print(f"err_signed_pct = {signed * 100:.4f}")
@@ -426,6 +438,9 @@ def main(argv=None):
     print(f"kvco_ratio = {fig['kvco_ratio']:.4f}")
     print(f"kvco_ratio_transistors = {fig_tr['kvco_ratio']:.4f}")
     print(f"fmon_err_pct = {mon_err * 100:.4f}")
+    print(f"shipped_err_pct = {shipped_err * 100:.4f}")
+    print(f"shipped_err_signed_pct = {shipped_signed * 100:.4f}")
+    print(f"shipped_err_vt_v = {shipped_vt:.3f}")
     print(f"f_tran_low_ghz = {f_tr[0] / 1e9:.5f}")
     print(f"f_tran_high_ghz = {f_tr[-1] / 1e9:.5f}")
     print(f"settle_max_pct = {max(tran[v]['settle'] for v in stair) * 100:.5f}")

@@ -48,9 +48,10 @@ XCmn lon 0 cap_cmim w=5.16u l=5.16u
 * level, jolted the core's gate line through the tail's Cgd and slowed its settling by 8 ns
 .ic v(p)=0.05 v(n)=0
 
-* trap: gear at this step read f 0.5% and the swing 1.2% low (doc/ci_time.md)
+* trap at 0.5 ps: at 1 ps it read f 0.1 to 0.15% low, which moved a level across the
+* band's edge at ff_cold; gear reads f 0.5% low at 1 ps (doc/ci_time.md)
 .options method=trap
-.tran 1p 80n 0 1p
+.tran 0.5p 80n 0 0.5p
 .save v(p) v(n) v(lop) v(lon) i(vdd) i(vtst) v(vg1) v(vg2) v(vg3)
 .control
 

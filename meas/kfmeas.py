@@ -206,6 +206,22 @@ def tuning_figures(vt, f, band=(22.5e9, 25.5e9)):
                 kvco_ratio=ratio, n_band=int(np.count_nonzero(inb)))
 
 
+def at_frequency(f, y, f0):
+    """y where the rising tuning curve f passes f0, linear in f between the two points
+    around it (the sweep's swing at a band edge). Raises if f0 lies outside f."""
+    f = np.asarray(f, float)
+    y = np.asarray(y, float)
+    if f.shape != y.shape or f.ndim != 1 or len(f) < 2:
+        raise MeasError("curve needs at least 2 points of equal length")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(y))):
+        raise MeasError("non-finite point on the curve")
+    if np.any(np.diff(f) <= 0):
+        raise MeasError("frequency must rise along the curve")
+    if not f[0] <= f0 <= f[-1]:
+        raise MeasError(f"{f0:.6g} Hz outside the curve's {f[0]:.6g}..{f[-1]:.6g} Hz")
+    return float(np.interp(f0, f, y))
+
+
 def envelope(t, v, period):
     """Peak envelope of v: the largest |v| in each sliding window of one period,
     sampled at the window ends. Returns (te, env)."""

@@ -77,6 +77,20 @@ def main(argv=None):
     print(f"kvco_min_ghz_per_v = {fig['kvco_min'] / 1e9:.4f}")
     print(f"swing_min_v = {np.min(sw[inb]):.4f}")
     print(f"swing_max_v = {np.max(sw[inb]):.4f}")
+
+    # the swing at the band's edges themselves, between the levels around each; an edge
+    # outside the sweep's range prints no figure, so its rows fail
+    edges = {}
+    for name, fe in (("low", BAND[0]), ("high", BAND[1])):
+        try:
+            edges[name] = km.at_frequency(f, sw, fe)
+        except km.MeasError as exc:
+            print(f"sweep_post: no swing at the band's {name} edge: {exc}", file=sys.stderr)
+            continue
+        print(f"swing_edge_{name}_v = {edges[name]:.4f}")
+    if len(edges) == 2:
+        print(f"swing_edge_min_v = {min(edges.values()):.4f}")
+        print(f"swing_edge_max_v = {max(edges.values()):.4f}")
     print(f"p_mw = {max(pw) * 1e3:.4f}")
     print(f"lo_min_mv = {min(lo) * 1e3:.2f}")
     print(f"settle_max_pct = {max(dset) * 100:.5f}")

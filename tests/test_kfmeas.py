@@ -248,3 +248,28 @@ def test_fine_and_noise_take_the_same_c_eff():
     c_noise = npost.tank_at(f, z.real, z.imag, fosc)[0]
     assert c_fine == c_noise == km.c_eff(f, y, fosc)
     assert c_fine == pytest.approx(40e-15 * ((27e9 / fosc) ** 2 - 1), rel=1e-4)
+
+
+def test_at_frequency_reads_between_the_points_around_f0():
+    # swing falling then rising along a rising curve: the edge value is read between
+    # the two points that bracket it, not at the nearest one
+    f = np.array([22.27e9, 22.50e9, 22.86e9, 25.33e9, 25.66e9])
+    sw = np.array([0.98, 0.90, 0.86, 0.82, 0.81])
+    assert km.at_frequency(f, sw, 22.5e9) == pytest.approx(0.90)
+    assert km.at_frequency(f, sw, 22.68e9) == pytest.approx(0.88)
+    assert km.at_frequency(f, sw, 25.5e9) == pytest.approx(0.82 - 0.01 * 0.17 / 0.33)
+    # the same points in the other order of swing give the other values
+    assert km.at_frequency(f, sw[::-1], 22.5e9) == pytest.approx(0.82)
+    assert km.at_frequency(f, sw[::-1], 22.68e9) == pytest.approx(0.84)
+
+
+def test_at_frequency_fails_outside_or_on_a_falling_curve():
+    f = np.array([22.6e9, 23.0e9, 24.0e9])
+    with pytest.raises(km.MeasError):
+        km.at_frequency(f, np.ones(3), 22.5e9)
+    with pytest.raises(km.MeasError):
+        km.at_frequency(f[::-1], np.ones(3), 23.5e9)
+    with pytest.raises(km.MeasError):
+        km.at_frequency(f, np.array([1.0, np.nan, 1.0]), 23.5e9)
+    with pytest.raises(km.MeasError):
+        km.at_frequency(f, np.ones(2), 23.5e9)

@@ -222,6 +222,24 @@ def at_frequency(f, y, f0):
     return float(np.interp(f0, f, y))
 
 
+def settle_time(t, v, t0, tol):
+    """Time from t0 after which v stays within tol of its last value (0 if it already does
+    at t0). Raises if the record ends less than a tenth of its length after that."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.shape != v.shape or len(t) < 3 or not np.all(np.isfinite(v)):
+        raise MeasError("record needs at least 3 finite points")
+    if not t[0] <= t0 < t[-1]:
+        raise MeasError(f"start {t0:.4g} s outside the record")
+    out = np.nonzero((np.abs(v - v[-1]) > tol) & (t >= t0))[0]
+    if len(out) == 0:
+        return 0.0
+    ts = float(t[out[-1] + 1]) if out[-1] + 1 < len(t) else float(t[-1])
+    if t[-1] - ts < 0.1 * (t[-1] - t[0]):
+        raise MeasError(f"still moving {(t[-1] - ts) * 1e9:.3g} ns before the record ends")
+    return ts - t0
+
+
 def envelope(t, v, period):
     """Peak envelope of v: the largest |v| in each sliding window of one period,
     sampled at the window ends. Returns (te, env)."""

@@ -273,3 +273,25 @@ def test_at_frequency_fails_outside_or_on_a_falling_curve():
         km.at_frequency(f, np.array([1.0, np.nan, 1.0]), 23.5e9)
     with pytest.raises(km.MeasError):
         km.at_frequency(f, np.ones(2), 23.5e9)
+
+
+def test_settle_time_of_known_exponential():
+    t = np.linspace(0, 3e-6, 3001)
+    v = 0.5 + 0.2 * np.exp(-np.maximum(t - 100e-9, 0) / 50e-9)
+    # 0.2 exp(-x / 50 ns) falls to 1 mV at x = 50 ns ln(200) = 264.9 ns
+    assert km.settle_time(t, v, 100e-9, 1e-3) == pytest.approx(264.9e-9, abs=2e-9)
+    # falling towards the value or rising towards it read the same
+    assert km.settle_time(t, 1.0 - v, 100e-9, 1e-3) == pytest.approx(264.9e-9, abs=2e-9)
+    # a tighter tolerance takes longer
+    assert km.settle_time(t, v, 100e-9, 1e-4) > km.settle_time(t, v, 100e-9, 1e-3)
+    assert km.settle_time(t, np.full_like(t, 0.5), 100e-9, 1e-3) == 0.0
+
+
+def test_settle_time_fails_when_still_moving_or_garbled():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(km.MeasError):
+        km.settle_time(t, t * 1e6, 0.0, 1e-3)
+    with pytest.raises(km.MeasError):
+        km.settle_time(t, np.where(t > 5e-7, np.nan, 0.0), 0.0, 1e-3)
+    with pytest.raises(km.MeasError):
+        km.settle_time(t, np.zeros_like(t), 2e-6, 1e-3)

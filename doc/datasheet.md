@@ -33,19 +33,25 @@ from 22.5 to 25.5 GHz spans vtune 0.23 to 0.69 V, and at the other corners it st
 ## Blocks
 
 **kf_tank** is a lumped model of the transformer, since the kit has no inductor model. The
-primary is 1.0 nH differential with its centre tap at vdd, and each secondary is 0.40 nH with
-coupling 0.43, 0.32 and 0.24 to the primary (s1, s2, s3) and 0.04 between secondaries. Every
-coil has Q = 10 at 24 GHz. The secondaries' common centre tap is at vss, so every switch sits
-at 0 V DC. The technique follows "Magnetic-Tuning Millimeter-Wave CMOS Oscillators" (Liu,
-Huang, Yin, Luong), sections III.A and IV.
+primary is 0.9 nH differential, and each secondary is 0.40 nH with coupling 0.43, 0.32 and
+0.24 to the primary (s1, s2, s3) and 0.04 between secondaries. Every coil has Q = 10 at 24 GHz
+and 27 C, and its loss rises 0.2%/K, as a skin-limited top metal's does (Q about 11.6 at
+-40 C and 9.0 at 85 C). The primary's centre tap ct is fed by the core's tail. The
+secondaries' common centre tap is at vss, so every switch sits at 0 V DC. The technique
+follows "Magnetic-Tuning Millimeter-Wave CMOS Oscillators" (Liu, Huang, Yin, Luong),
+sections III.A and IV.
 
-**kf_core** is a cross-coupled sg13_lv NMOS pair (24u / 0.13u each) with a 96:10 tail mirror
-that copies kf_bias's 200 uA to about 1.9 mA. The mirror's gate stays biased while vdd is up,
-and en only closes a series switch under the mirror, so enabling the core recharges no large
-gate line and start-up is the growth of the oscillation alone. A capped boost adds up to a
-quarter of the tail current from mid-band up, where the loaded tank's Q is least. The cell
-also holds the three tuning switches (70u / 0.13u, 28 fingers). kf_core is drawn
-(layout/kf_core.py), and every bench simulates its extraction.
+**kf_core** is a cross-coupled sg13_lv NMOS pair (24u / 0.13u each) biased from the top. The
+pair's sources are at vss, and a PMOS tail mirror (116:10 from a reference drawn out of
+kf_bias's icore, about 2.3 mA at tt) feeds the primary's centre tap. ct then settles about
+one gate-source voltage above vss, so p and n stay under 1.32 V against the substrate. icore
+is half a copy of ibias and half a PTAT current, so the tail rises with temperature as the
+coils' loss does. The mirror's gate stays biased while vdd is up, and en closes a series
+PMOS switch above the tail, so enabling the core recharges no gate line and start-up is the
+growth of the oscillation. A capped boost adds up to a quarter of the tail current from
+mid-band up, where the loaded tank's Q is least. The cell also holds the three tuning
+switches (70u / 0.13u, 28 fingers). kf_core is drawn (layout/kf_core.py), and every bench
+simulates its extraction.
 
 **kf_seg** turns vtune into the gate drives vg1, vg2 and vg3. A copy of iseg runs through one
 rppd ladder, whose taps move with the resistor corner as vtune's windows must. Each stage is
@@ -115,6 +121,14 @@ resistors, capacitors and HBTs, ff_cold the best case.
 | 1 | 0 | mission. The LO drives the mixer. The divider's tails are off, but its input coupling still loads B2 |
 | 1 | 1 | test. The LO and div_out run together, and the counter reads f from div_out |
 | 0 | 1 | the divider is on with no input and may free-run. div_out is not read |
+
+The start-up time (below) is measured from an en edge once vdd and ibias have settled. The
+core starts only when kf_bias's lines have settled, so with en already high as vdd comes up
+it starts far later than that. After vdd reaches its level with en low, the core's gate
+line settles within 1 mV in 82 to 161 ns over the four corners, and kf_bias's other lines,
+the gate drives and the supply current sooner (powerup bench, vdd ramped over 100 ns, run by
+hand on commit e5764e4). en must therefore be raised at least 0.2 us after vdd and ibias are
+up.
 
 The divider's bias lines take about 20 ns to come on after test_en rises, so the tester sets
 test mode before it reads.

@@ -891,3 +891,23 @@ mirror into the primary's centre tap. Runs are `--samples 0`, on the schematic u
 - Fix: none in this version. Re-centring the tank upwards would move 25.5 GHz out of the
   hand-over only by passing 22.5 GHz at vtune 0.1 V at ff_cold (22.25 GHz now). The row
   stands in signoff/pending for the segmenter's second version.
+
+## The sweep's 1 ps step hid a swing above 0.9 V at the band's bottom (ff_cold)
+- Seen: at ff_cold the level at vtune 0.15 V read 22.481 GHz under the trapezoidal rule at
+  1 ps and so lay outside the band, with 0.905 V of swing; at 0.5 ps it reads 22.505 GHz.
+  The swing at 22.5 GHz itself is 0.906 V, against 0.9 V, while swing_max read 0.861 V.
+- Cause: at 1 ps the trapezoidal rule reads the frequency 0.09 to 0.15% low over the band
+  (sweep at ff_cold, 1 ps against 0.5 ps, same commit), and the in-band rows take only the
+  levels whose frequency is inside the band, so nothing read the band's edge.
+- Fix: the sweep runs at 0.5 ps (within 0.04% of 0.25 ps and of gear at 0.2 ps at that
+  level; 31% more CPU time at ff_cold) and reads the swing at 22.5 and 25.5 GHz between the
+  levels around each (rows swing_edge_max and swing_edge_min). The circuit's mend is below.
+
+## Model: the delivered tables were the first-version core's
+- Seen: model/kemflux.va with a bare card ran 1.1 to 2.0% under the transistors at tt over
+  the sweep's 19 levels (1.85% at worst in the model bench on 9139496).
+- Cause: its default tables had been written from a typical model-bench run before the
+  top-biased core was built, and the model bench only ran the model with the tables it had
+  just made, so no row ran the model as delivered.
+- Fix: the model bench also runs the model with a bare card (row model_shipped_tt, at most
+  1% at tt), and the default tables are written from a typical run of the delivered design.

@@ -20,8 +20,9 @@ XMbl enc vdd vss vss sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.1p as=0.1p pd=1.28u ps=
 xtank p n ct s1a s1b s2a s2b s3a s3b vss kf_tank
 xbuf  p n lop lon divp divn ibuf enc vdd vss kf_buf
 
-* tank trim 6.0 fF: the extraction and B1's coupling caps left less on p/n than planned
-XCtrim p n cap_cmim w=2.35u l=2.35u
+* tank trim 9.8 fF: besides centring the band on the drawn core, it sets how far into s1's
+* window 22.5 GHz falls, and the swing peaks where s1 enters (0.86 V at 22.5 GHz at ff_cold)
+XCtrim p n cap_cmim w=2.55u l=2.55u
 
 * estimated wire loads, 0.05 fF/um
 * core to the primary and B1, ~60 um

@@ -15,7 +15,7 @@ divide-by-128 gives the production tester the frequency at about 190 MHz.
                           +-----v---+  |  primary   |  primary + s1 s2 s3,
  ibias --[kf_bias]-icore->| kf_core |==|  s1 s2 s3  |  Q = 10 coils
  100 uA    |  |  |        | pair,   |  +-----+------+
- en -------+  |  |        | tail,   |        | p/n (8.3 fF trim MIM across them)
+ en -------+  |  |        | tail,   |        | p/n (9.8 fF trim MIM across them)
  test_en -----+  |        | 3 switches       v
                  |        +---------+  [kf_buf: B1 > B2 > B3] ==> lop/lon (mixer, 40 fF/side)
                  | ibuf, iseg                  |
@@ -83,11 +83,19 @@ device stays within the project's 1.32 V: the oscillator over the sweep 1.16 to 
 tt and the slow corners and 1.3199 V at ff_cold, where vdd itself is 1.32 V; the whole IP
 in test mode 1.3194 V at ff_cold; the idle divider 1.3124 V at ff_cold (div_idle). The
 enable nodes sit a few mV inside the rails while en is low for this (doc/failures.md). Open:
-the core's loop gain at rest, 1.35 at ss_hot and 1.71 at ss_cold against 1.8.
+the core's loop gain at rest, 1.33 at ss_hot and 1.68 at ss_cold against 1.8 (with the 9.8 fF
+trim below).
 
-The sweep at typical on the drawn core (`make sim` makes it; this one is from the CI run
-of e0c8447): frequency, tuning gain, core swing and the three gate drives against vtune.
-At tt the band from 22.5 to 25.5 GHz spans vtune 0.20 to 0.64 V.
+Since that CI run the tank trim has grown from 8.3 to 9.8 fF, because the swing at 22.5 GHz
+read 0.906 V at ff_cold once the sweep printed it at the band's edges (doc/core.md). Sweeps
+by hand on the drawn core, one corner each (tt, ss_hot, ss_cold, ff_cold): f(0.1 V) 21.69 to
+22.00 GHz, f(1.0 V) 26.03 to 27.09 GHz, tuning-gain ratio 2.04 to 2.39 (2.37 at tt), swing
+at 22.5 GHz 0.750 to 0.862 V and in band 0.532 to 0.854 V; ten mismatch samples at tt give a
+ratio of 1.82 to 3.70. Start-up takes 0.97 to 2.08 ns.
+
+The sweep at typical on the drawn core (`make sim` makes it; this one was run by hand with
+the 9.8 fF trim): frequency, tuning gain, core swing and the three gate drives against vtune.
+At tt the band from 22.5 to 25.5 GHz spans vtune 0.24 to 0.68 V.
 
 ![sweep at typical](doc/sweep_tt.png)
 
@@ -157,8 +165,9 @@ a device of its own, and the kit's model then counts each finger's outer fringe
 capacitance, which read the band about 7% low and ran the sweep three times slower. On
 the merged extraction the drawn core carries less capacitance on p/n than the schematic's
 per-device estimate, so a MIM across p/n in the top cell (XCtrim) brings the band back. It
-is 6.0 fF, because it also gives back what B1 no longer loads since its gates are coupled
-through cmim caps. Band edges, worst corner, against the specification's 22.5 and 25.5 GHz:
+is 9.8 fF, which also gives back what B1 no longer loads since its gates are coupled through
+cmim caps, and puts 22.5 GHz far enough into s1's window for the swing there (doc/core.md).
+Band edges, worst corner, against the specification's 22.5 and 25.5 GHz:
 
 | | f(0.1 V), worst | margin | f(1.0 V), worst | margin |
 |---|---|---|---|---|
@@ -169,6 +178,7 @@ through cmim caps. Band edges, worst corner, against the specification's 22.5 an
 | second version, top-biased core, 8.3 fF trim, extracted (CI run of 2026-12-23, b2090d8) | 22.25 GHz (ff_cold) | 1.1% | 26.45 GHz (ss_hot) | 3.7% |
 | second version, first drawn cut with a 6.0 fF trim, tt only: schematic / extracted (sweep runs on 5872ab6) | 21.70 / 22.59 GHz (tt) | | 26.45 / 27.77 GHz (tt) | |
 | second version as signed, 8.3 fF trim: schematic (sweep at tt, ss_hot and ff_cold by hand on e0c8447's circuits) / extracted (CI run of e0c8447) | 21.31 (ff_cold) / 22.25 GHz (ff_cold) | 5.3% / 1.1% | 25.28 (ss_hot) / 26.45 GHz (ss_hot) | -0.9% / 3.7% |
+| second version, 9.8 fF trim, extracted (sweep at each corner by hand) | 22.00 GHz (ff_cold) | 2.2% | 26.03 GHz (ss_hot) | 2.1% |
 
 On the second version the extraction reads the band 4 to 5% above the schematic, because the
 drawn pair and switches have less junction area than the schematic's estimate; the trim is

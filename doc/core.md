@@ -64,6 +64,43 @@ ratio at most 0.2 (boost_loop bench, row boost_loop_gain at most 0.25). XMcap si
 XMrb because icore is only about 0.4 V above vss at 1.08 V, and a follower under it gave
 almost no boost there.
 
+## The swing at the band's bottom
+
+The swing is largest where the band starts. There only s1 is part-way on, near the start of
+its window, where the loss that it reflects into the primary is still small, so the tank's
+Rp is at its highest and the tail has no boost yet. At ff_cold the swing falls from 0.98 V
+at vg1 = 0.47 V to 0.84 V at 0.61 V, and it follows vg1 (the tank's state), not the
+frequency: a larger trim moves the band and leaves the swing at each vg1 within a few mV.
+What sets the swing at 22.5 GHz is therefore how far into s1's window 22.5 GHz falls, and
+the trim across p/n in the top cell (XCtrim in ip/kf_osc.spice, 9.8 fF) places it. Each
+extra fF moves the band down by about 0.85% at its bottom and 1% at its top. The sweep
+prints the swing at both band edges (swing_edge_low_v and swing_edge_high_v, read between
+the levels around each edge).
+
+| corner | swing at 22.5 GHz | swing at 25.5 GHz | f at vtune 0.1 / 1.0 V | tuning-gain ratio |
+|---|---|---|---|---|
+| tt | 0.818 V | 0.681 V | 21.84 / 26.68 GHz | 2.37 |
+| ss_hot | 0.750 V | 0.550 V | 21.69 / 26.03 GHz | 2.04 |
+| ss_cold | 0.774 V | 0.622 V | 21.71 / 26.42 GHz | 2.25 |
+| ff_cold | 0.862 V | 0.792 V | 22.00 / 27.09 GHz | 2.39 |
+| ss_bcs (crossing) | 0.878 V | 0.678 V | 22.29 / 27.14 GHz | 1.58 |
+
+These are sweeps on the drawn core's extraction (`signoff sim signoff/kemflux.toml sweep
+--corner C --samples 0`, ss_bcs from signoff/crossings/kemflux_crossings.toml). With 8.3 fF
+the swing at 22.5 GHz was 0.906 V at ff_cold, and at ss_bcs the band started at 22.56 GHz
+with 0.951 V. The trim's cost is at the band's top. f(1.0 V) at ss_hot has 2.1% of margin,
+and at tt 25.5 GHz now falls at the start of the s2-to-s3 hand-over, so the sweep's 0.65 to
+0.70 V interval (10.3 GHz/V) counts in the band and the ratio at tt is 2.37. In ten mismatch
+samples at tt the ratio is 1.82 to 3.70.
+
+We kept the tail as it is. A replica of s1 on vg1, capped like the boost, would be a
+square-law device: at ff_cold a 4u/0.5u replica carries 93 uA at vg1 = 0.52 V (22.5 GHz)
+against 174 uA at 0.61 V (23.3 GHz), so a boost that gives the current back by 23.3 GHz is
+half on at 22.5 GHz already. A tail 3% lower at the band's bottom would take a base 6% lower,
+and with the vg2 boost on top the loop's return ratio would reach 0.26, past boost_loop_gain.
+A steeper temperature coefficient in icore would leave tt, where the swing at 22.5 GHz was
+0.87 V, and it costs tuning-gain ratio at ff_cold (section on temperature).
+
 ## Loop gain and headroom
 
 The loop_gain bench puts the oscillator at rest (no swing) at each of the 19 tuning levels and

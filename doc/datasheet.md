@@ -74,7 +74,7 @@ because no sg13_lv CML /2 toggled at 6.5 GHz at ss_cold and 1.08 V. With test_en
 tail of the divider is off and no HBT carries current.
 
 The top cell, ip/kemflux.spice, joins the oscillator (ip/kf_osc.spice: the blocks with
-estimated wire loads named cw_*, and a 6.0 fF MIM across p/n, XCtrim, that centres the band
+estimated wire loads named cw_*, and a 9.8 fF MIM across p/n, XCtrim, that centres the band
 on the drawn core) and the divider. The blocks other than
 kf_core and kf_seg are schematics.
 
@@ -383,7 +383,7 @@ from their extraction:
 2. Three .ac scans across p/n at each point, 15 to 35 GHz in 50 MHz steps: the tank with the
    core, the core alone (its pair biased, switches at the same gate drives), and the rest of
    what the top cell puts on p/n (kf_buf with the mixer caps and the divider's input
-   coupling, the 6 fF trim, the cw_* wires). Tank less core alone is the tank with its
+   coupling, the 9.8 fF trim, the cw_* wires). Tank less core alone is the tank with its
    three switches; core alone and the rest give C.
 3. The core's capacitance at its working swing differs from its small-signal one by -1.9 to
    +0.02 fF over the corners. This figure is taken from the transistor oscillator itself.

@@ -891,3 +891,24 @@ mirror into the primary's centre tap. Runs are `--samples 0`, on the schematic u
 - Fix: none in this version. Re-centring the tank upwards would move 25.5 GHz out of the
   hand-over only by passing 22.5 GHz at vtune 0.1 V at ff_cold (22.25 GHz now). The row
   stands in signoff/pending for the segmenter's second version.
+
+## Swing over 0.9 V at 22.5 GHz at ff_cold (swing_edge_max)
+- Seen: the sweep at 0.5 ps with the swing read at the band's edges, on the drawn core:
+  0.906 V at 22.5 GHz at ff_cold (vtune 0.15 V gave 0.905 V at 22.505 GHz), and at the
+  crossing ss_bcs 0.951 V at vtune 0.1 V (22.56 GHz), with f(0.1 V) 22.56 GHz there.
+- Cause: the band started where s1 had only just entered its window. The tank's Rp is
+  highest there and the tail has no boost yet, so the swing climbs as the frequency falls
+  towards 22.5 GHz (0.98 V at vg1 = 0.47 V, 0.84 V at 0.61 V, ff_cold). The swing follows
+  vg1, the tank's state, and 22.5 GHz fell at vg1 = 0.52 V.
+- Fix: the trim XCtrim from 2.35 um to 2.55 um (8.3 to 9.8 fF), which moves the band down by
+  1.2 to 1.3% at its bottom and 1.4 to 1.6% at its top, so 22.5 GHz falls further into s1's window. A
+  2.5 um trim (9.4 fF) gave 0.873 V at ff_cold; 2.55 um gives 0.862 V there, 0.878 V at
+  ss_bcs, and f(0.1 V) at ss_bcs 22.29 GHz. The figures at every corner are in doc/core.md.
+- Cost: 25.5 GHz now falls at the start of the s2-to-s3 hand-over at tt (tuning-gain ratio
+  2.06 -> 2.37), f(1.0 V) at ss_hot is 26.03 GHz (26.49 before), and the loop gain at rest is
+  2% lower (1.353 -> 1.326 at ss_hot, 1.712 -> 1.676 at ss_cold). In ten mismatch samples at
+  tt the gain ratio is 1.82 to 3.70 (sample 2; 3.72 before), and sample 3 now reads 3.30.
+- Not taken: a capped replica of s1 on vg1 with a lower base tail. A 4u/0.5u replica at
+  ff_cold carries 93 uA at vg1 = 0.52 V against 174 uA at 0.61 V, so a boost that restores
+  the current by 23.3 GHz is already half on at 22.5 GHz, and a 3% lower tail there needs
+  a 6% lower base, which with the vg2 boost puts the loop's return ratio near 0.26.

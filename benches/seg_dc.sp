@@ -58,9 +58,13 @@ wrdata seg_dc_gates.dat v(vg1) v(vg2) v(vg3)
 let vthv = v(vth)[0]
 let va = vthv + 0.04
 let vb = vthv + 0.39
-foreach nm x1_lo x1_hi x2_lo x2_hi x3_lo x3_hi w1_lo w1_hi w2_lo w2_hi w3_lo w3_hi off2 off3 on1 on2 on3
+foreach nm x1_half x2_half x3_half x1_lo x1_hi x2_lo x2_hi x3_lo x3_hi w1_lo w1_hi w2_lo w2_hi w3_lo w3_hi off2 off3 on1 on2 on3
   let $nm = -99
 end
+* where each drive passes 0.5 V, the windows' place in vtune
+meas dc x1_half when v(vg1)=0.5 rise=1
+meas dc x2_half when v(vg2)=0.5 rise=1
+meas dc x3_half when v(vg3)=0.5 rise=1
 meas dc x1_lo when v(vg1)=0.45 rise=1
 meas dc x1_hi when v(vg1)=0.80 rise=1
 meas dc x2_lo when v(vg2)=0.45 rise=1
@@ -311,6 +315,15 @@ let vth_v = vthv
 print vth_v off_max_v on_min_v x1_hi x2_hi x3_hi
 if x1_lo > -90
   print x1_lo
+end
+if x1_half > -90
+  print x1_half
+end
+if x2_half > -90
+  print x2_half
+end
+if x3_half > -90
+  print x3_half
 end
 if x2_lo > -90
   print x2_lo

@@ -7,12 +7,56 @@
 * Vgs ~0.48 V at ss, -40 C, which leaves kf_bias's PMOS its headroom
 XMbi iseg iseg vss vss sg13_lv_nmos w=20u l=1u ng=10 ad=6p as=6p pd=32u ps=32u
 
-* ladder current, 1:5 from 20 uA
-XMbo pb iseg vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=1.2p as=1.2p pd=6.4u ps=6.4u
-XMbp pb pb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=1.2p as=1.2p pd=6.4u ps=6.4u
+* ladder current: current-mode bandgap
+* The ladder carries 5 x (Vbe/R1 + dVbe/R0), so every tap is a resistor ratio times a
+* bandgap voltage and keeps its place across the resistor corner. R1 and R0 set about
+* 100 uA at tt and the taps' +210 ppm/K.
+XMra ra rg vdd vdd sg13_lv_pmos w=72u l=1u ng=4 ad=21.6p as=21.6p pd=115.2u ps=115.2u
+XMrb rb rg vdd vdd sg13_lv_pmos w=72u l=1u ng=4 ad=21.6p as=21.6p pd=115.2u ps=115.2u
 
-* the ladder's bias line feeds nothing else, so the gate steps never reach the taps
-XMbl lt pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 ad=6p as=6p pd=32u ps=32u
+* two and four devices, so that the 10 % area spread of each npn13G2 averages down
+XQ1a ra ra vss vss npn13G2 Nx=1 selft=0
+XQ1b ra ra vss vss npn13G2 Nx=1 selft=0
+XQ2a rq rq vss vss npn13G2 Nx=10 selft=0
+XQ2b rq rq vss vss npn13G2 Nx=10 selft=0
+XQ2c rq rq vss vss npn13G2 Nx=10 selft=0
+XQ2d rq rq vss vss npn13G2 Nx=10 selft=0
+XR0 rb rq vss rppd w=0.5u l=18.94u b=0
+XR1a1 ra r1a vss rppd w=0.5u l=53.86u b=0
+XR1a2 r1a vss vss rppd w=0.5u l=53.86u b=0
+XR1b1 rb r1b vss rppd w=0.5u l=53.86u b=0
+XR1b2 r1b vss vss rppd w=0.5u l=53.86u b=0
+
+* error amplifier
+* NMOS inputs at Vbe (0.65 to 0.80 V). The loads run at the mirror's current density, so od
+* sits at rg and the amplifier adds no offset of its own.
+XMot ot iseg vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMoa rg ra ot vss sg13_lv_nmos w=16u l=4u ng=4 ad=4.8p as=4.8p pd=25.6u ps=25.6u
+XMob od rb ot vss sg13_lv_nmos w=16u l=4u ng=4 ad=4.8p as=4.8p pd=25.6u ps=25.6u
+XMol od od vdd vdd sg13_lv_pmos w=18u l=2u ng=2 ad=5.4p as=5.4p pd=28.8u ps=28.8u
+XMok rg od vdd vdd sg13_lv_pmos w=18u l=2u ng=2 ad=5.4p as=5.4p pd=28.8u ps=28.8u
+
+* compensation, 2.4 pF with a 5.2 kohm zero, which buys the drawn loop about 25 degrees of
+* phase margin at the cold corners
+XRz rg rz vss rppd w=0.5u l=10u b=0
+XCc rz vdd cap_cmim w=40u l=40u
+
+* start-up
+* The loop also rests where every current is too small for the npn13G2s to conduct, with ra
+* and rb equal across R1 alone. sx rises there and XMsk pulls rg down until ra passes
+* XMsd's threshold, well under the Vbe of any corner.
+XMsw sx vss vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMsd sx ra vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMsk rg sx vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* ladder copy, 1:5
+* Its gate is filtered (52 kohm, 10 pF to vdd) and the ladder top holds 12 to 15 pF, so
+* the taps carry about 90 nV/rtHz at 1 MHz and 6.5 nV/rtHz at 10 MHz.
+XMrl lt rgl vdd vdd sg13_lv_pmos w=360u l=1u ng=20 ad=108p as=108p pd=576u ps=576u
+XRg1 rg rgm vss rppd w=0.5u l=50u b=0
+XRg2 rgm rgl vss rppd w=0.5u l=50u b=0
+XMcg vdd rgl vdd vdd sg13_lv_pmos w=128u l=6u ng=8 ad=38.4p as=38.4p pd=204.8u ps=204.8u
+XMcl vss lt vss vss sg13_lv_nmos w=320u l=5u ng=8 ad=96p as=96p pd=512u ps=512u
 
 * drivers' bias line, 600 fF: the gate steps couple in through MbN's Cgd by under 1 mV
 XMbo2 pd iseg vss vss sg13_lv_nmos w=12u l=1u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u

@@ -27,7 +27,7 @@ ROW_GAP = 1.6
 
 class Device:
     def __init__(self, name, nodes, model, params):
-        self.name, self.nodes, self.model = name, nodes, model
+        self.name, self.nodes, self.model, self.params = name, nodes, model, params
         self.w = params.get("w", 0.0)
         self.l = params.get("l", 0.0)
         self.ng = int(params.get("ng", 1))
@@ -118,14 +118,15 @@ class Sheet:
         return self.devices[name]
 
     # -- a row of MOS units: gates above, drains over the active, sources below, tap at the bottom
-    def mos_row(self, kind, units, dummies=True, wide=(), apart=False, turn=False):
+    def mos_row(self, kind, units, dummies=True, wide=(), apart=False, turn=False, spaced=False):
         """units: (instance, fingers) left to right; a device may be split over several units.
         (instances, None) is one active whose fingers belong to those instances in turn.
-        turn: the row is drawn in a subcell turned by 180 degrees about its centre."""
+        turn: the row is drawn in a subcell turned by 180 degrees about its centre.
+        spaced: source tracks 1.2 um apart, for a pair whose two sources must not couple."""
         if turn:
             outer, self.cell = self.cell, self.layout.create_cell("%s_turned%d" % (self.cell.name, len(self.rows)))
             marks = {net: len(tracks) for net, tracks in self.tracks.items()}
-            self.mos_row(kind, units, dummies, wide, apart)
+            self.mos_row(kind, units, dummies, wide, apart, spaced=spaced)
             inner, self.cell = self.cell, outer
             *_, bottom, top = self.rows[-1]
             middle = grid(bottom + top)
@@ -156,7 +157,7 @@ class Sheet:
         high = max(width for _, _, width, _ in plan)
         size = lambda net: WIDE if net in wide else TRACK
         tap_height = 0.78 if kind == "nmos" else 1.0
-        y_source = stack(sources, -0.6 if apart else -0.18, -1, size)
+        y_source = stack(sources, -0.6 if apart else -0.18, -1, size, 1.2 if spaced else 0.27)
         tap_top = (min(y_source.values()) - 0.6) if sources else -0.6
         y0 = grid(self.top - tap_top + tap_height + (0.4 if kind == "pmos" else 0.0))
         tap_top += y0
@@ -316,6 +317,65 @@ class Sheet:
         self.top = max(y_top.values()) + (1.2 if cap else 0.4) + ROW_GAP
         return self
 
+    # -- a row of diode-connected npn13G2: collector and base strapped on the left and taken
+    # down to their net's track, emitters up to theirs on Metal2, a substrate tie below
+    def npn_row(self, names, gap=0.6):
+        plan = []
+        for name in names:
+            device = self.device(name)
+            c, b, e, _ = device.nodes
+            assert c == b, "%s: only diode-connected npn13G2 are drawn" % name
+            plan.append((name, device, int(device.params.get("Nx", 1)), c, e))
+        bases = []
+        for *_, c, _ in plan:
+            bases += [c] if c not in bases else []
+        emitters = []
+        for *_, e in plan:
+            emitters += [e] if e not in emitters else []
+        size = lambda net: TRACK
+        y_base = stack(bases, -3.33 - 0.3, -1, size)
+        y_emitter = stack(emitters, 3.78 + 0.3, 1, size)
+        tap_height = 0.78
+        tap_top = min(y_base.values()) - 0.6
+        y0 = grid(self.top - tap_top + tap_height)
+        tap_top += y0
+        y_base = {net: y0 + y for net, y in y_base.items()}
+        y_emitter = {net: y0 + y for net, y in y_emitter.items()}
+
+        widths = [6.7 + (nx - 1) * 1.85 for _, _, nx, _, _ in plan]
+        length = sum(widths) + gap * (len(plan) - 1)
+        x = -length / 2
+        for (name, device, nx, c, e), width in zip(plan, widths):
+            x0 = grid(x + 3.35)
+            self.place(self.pcell("npn13G2", Nx=nx), x0, y0)
+            self.drawn.add(name)
+            right = x0 + 0.925 + (nx - 1) * 1.85
+            # collector strip (top) and base strip (bottom) joined by a strap left of the device
+            strap = x0 - 1.4
+            self.box(METAL1, strap - 0.2, y0 + 1.01, x0 - 0.9, y0 + 1.25)
+            self.box(METAL1, strap - 0.2, y0 - 1.26, x0 - 0.95, y0 - 1.02)
+            self.box(METAL1, strap - 0.2, y_base[c] - 0.2, strap + 0.2, y0 + 1.25)
+            self.hook(c, y_base[c], strap)
+            # emitters: the device's Metal2 up to the emitter net's track
+            middle = grid((x0 - 0.925 + right) / 2)
+            self.box(METAL2, middle - 0.25, y0 + 0.7, middle + 0.25, y_emitter[e])
+            self.hooks.setdefault((e, y_emitter[e], TRACK), []).append(middle)
+            x += width + gap
+        self.close_row()
+        left, right = -length / 2 - 0.2, length / 2 + 0.2
+
+        tap = self.pcell("ptap1", w="%gu" % round(length, 2), l="%gu" % tap_height)
+        self.place(tap, -length / 2, tap_top - tap_height)
+        y_tap = tap_top - tap_height / 2
+        steps = max(1, int(length / 2.0))
+        for k in range(steps + 1):
+            self.via("Metal1", "Metal2", -length / 2 + 0.6 + k * (length - 1.2) / steps, y_tap)
+        self.track("vss", y_tap, left, right, 0.6)
+        top = max(y_emitter.values()) + 0.4
+        self.rows.append((-length / 2 - 0.4, length / 2 + 0.4, self.top, top))
+        self.top = top + ROW_GAP
+        return self
+
     # -- wiring beside the rows
     def channels(self, left, right, wide=("vdd", "vss")):
         """Metal3 channels: each net of left beside the left ends of the rows it spans, of right beside the right."""
@@ -456,6 +516,32 @@ def draw_seg(layout):
     whole = lambda *names: [(name, ng(name)) for name in names]
     pair = lambda a, b: units(*centroid(a, b, ng(a))) if ng(a) == ng(b) else units(*spread(a, ng(a), b, ng(b)))
 
+    # bandgap first, below the stages' source resistors, so that the channels from those
+    # resistors to the stages stay short: run past its rows, s1's vtune side picked up 26 fF
+    # from s3's tap side
+    # npn13G2s in two rows, each unit device between two of the ten-emitter side's
+    sheet.npn_row(["XQ2a", "XQ1a", "XQ2b"])
+    sheet.npn_row(["XQ2c", "XQ1b", "XQ2d"])
+
+    # R1 halves interleaved, then R0, the compensation's zero and the ladder copy's gate filter
+    sheet.bar_row([(None, "vss", "XR1a1"), ("XR1a1", "ra"), ("XR1b1", "rb"), ("XR1a2", "vss"), ("XR1b2", "vss"),
+                   ("XR0", "rb"), ("XRz", "rg"), ("XRg1", "rg"), ("XRg2", "rgl"), (None, "vss", "XRg2")])
+
+    # the error amplifier's tail and the start-up, its pair, its loads
+    sheet.mos_row("nmos", whole("XMot", "XMsd", "XMsk"))
+    sheet.mos_row("nmos", pair("XMoa", "XMob"))
+    sheet.mos_row("pmos", pair("XMol", "XMok") + whole("XMsw"))
+
+    # the mirror: the two loop branches spread through the ladder copy
+    loop = [("XMra", "XMrb", "XMrb", "XMra")[k % 4] for k in range(ng("XMra") + ng("XMrb"))]
+    order = spread("loop", len(loop), "XMrl", ng("XMrl"))
+    sheet.mos_row("pmos", units(*[loop.pop(0) if name == "loop" else name for name in order]))
+
+    # the ladder copy's gate capacitor, the ladder top's and the compensation capacitor
+    sheet.mos_row("pmos", whole("XMcg"), dummies=False)
+    sheet.mos_row("nmos", whole("XMcl"), dummies=False)
+    sheet.bar_row([("XCc", "rz")])
+
     # the pairs' source resistors, each pair side by side with a grounded dummy between every
     # two bars: without it the tap side's source picked up 14 to 20 fF from the vtune side's
     # and relaxed through its own Rs after every tuning step (15 mV of gate drift)
@@ -468,30 +554,32 @@ def draw_seg(layout):
     sheet.bar_row(shielded, order=["s1t", "s3t", "s2pt", "s2t", "vss", "s1v", "s3v", "s2pv", "s2v"])
     sheet.bar_row([("XCpd", "pd")])
 
-    # bias: iseg's diode between its copies, then the PMOS diodes and the ladder's source
-    sheet.mos_row("nmos", whole("XMbo") + whole("XMbi") + whole("XMbo2"))
-    sheet.mos_row("pmos", whole("XMbp") + whole("XMbl") + whole("XMbd"))
+    # bias: iseg's diode beside its copy, then the drivers' PMOS diode
+    sheet.mos_row("nmos", whole("XMbi") + whole("XMbo2"))
+    sheet.mos_row("pmos", whole("XMbd"))
 
     # the ladder, one string with a dummy at each end
     sheet.bar_row([(None, "vss", "XRL1"), ("XRL1", "vss"), ("XRL2a", "t2p"), ("XRL2b", "t2p"),
                    ("XRL3", "lt"), (None, "vss", "XRL3")])
 
     # stage s3: pair with its keep-alive devices, then mirrors
-    sheet.mos_row("nmos", units("XK3t") + pair("XM3t", "XM3v") + units("XK3v"))
+    # each stage's pair with its source tracks apart: 5 to 9 fF between a pair's two sources
+    # left the gate drives drifting 2.7 mV in the last 2 ns of a tuning step
+    sheet.mos_row("nmos", units("XK3t") + pair("XM3t", "XM3v") + units("XK3v"), spaced=True)
     sheet.mos_row("pmos", pair("XM3vd", "XM3vc"))
     sheet.mos_row("nmos", pair("XM3nd", "XM3nk") + whole("XMc3"))
     sheet.mos_row("pmos", pair("XM3td", "XM3tk"))
 
     # stage s2: main pair, mirrors, foot pair
-    sheet.mos_row("nmos", units("XK2t") + pair("XM2t", "XM2v") + units("XK2v"))
+    sheet.mos_row("nmos", units("XK2t") + pair("XM2t", "XM2v") + units("XK2v"), spaced=True)
     sheet.mos_row("pmos", pair("XM2vd", "XM2vc"))
     sheet.mos_row("nmos", pair("XM2nd", "XM2nk") + pair("XM2pd", "XM2pk"))
-    sheet.mos_row("pmos", pair("XM2pt", "XM2pv"))
+    sheet.mos_row("pmos", pair("XM2pt", "XM2pv"), spaced=True)
     sheet.mos_row("pmos", pair("XM2td", "XM2tk"))
 
     # stage s1
     sheet.mos_row("nmos", pair("XM1d", "XM1k"))
-    sheet.mos_row("pmos", pair("XM1t", "XM1v"))
+    sheet.mos_row("pmos", pair("XM1t", "XM1v"), spaced=True)
 
     # gate drivers last, next to the stages' outputs: s2's drive leaves to the right, s1's
     # and s3's to the left, so that no two gate drives or driver inputs run side by side
@@ -503,8 +591,8 @@ def draw_seg(layout):
     # channels in order outwards: a quiet net that spans both lies between the gate drives,
     # and between the drivers' inputs; on the right the stages' tap sides are kept apart
     # from their vtune sides
-    loose = sheet.channels(left=["vg1", "vss", "vg3", "x1", "vdd", "x3", "pd", "iseg", "lt", "t2p", "pb",
-                                 "t1", "vtune", "t2"],
+    loose = sheet.channels(left=["vg1", "vss", "vg3", "x1", "vdd", "x3", "pd", "iseg", "lt", "t2p", "rg", "rz", "rgl",
+                                 "ra", "rb", "rq", "ot", "od", "sx", "t1", "vtune", "t2"],
                            right=["vg2", "x2", "d2pt", "s1t", "s2pt", "s2t", "s3t", "d1t", "d2t", "d3t",
                                   "s1v", "s2pv", "s2v", "s3v", "d2v", "n2", "d3v", "n3"])
     assert not loose, loose

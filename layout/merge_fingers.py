@@ -40,6 +40,8 @@ def subckt(path):
 
 
 def key(nodes, model, params):
+    if model.lower().startswith("npn"):
+        return model.lower(), int(params.get("Nx", params.get("nx", 1))), tuple(nodes)
     if "mos" in model:
         drain, gate, source, bulk = nodes
         return model, round(value(params["l"]), 9), frozenset((drain, source)), gate, bulk
@@ -48,9 +50,55 @@ def key(nodes, model, params):
     return model, round(value(params["w"]), 9), round(value(params["l"]), 9), tuple(nodes)
 
 
+def named(wanted, found, others):
+    """Magic's names for the middle nodes of series resistors, which LVS merges, replaced by the
+    schematic's: an extracted resistor with one known end takes the other from the one
+    schematic resistor of its size on that end whose other end Magic did not name."""
+    known = {node for _, nodes, _, _ in wanted for node in nodes}
+    seen = {node for _, nodes, _, _ in found for node in nodes}
+    size = lambda params: (round(value(params["w"]), 9), round(value(params["l"]), 9))
+    names, taken, changed = {}, set(), True
+    while changed:
+        changed = False
+        for _, nodes, model, params in found:
+            ends = [names.get(node, node) for node in nodes[:2]]
+            unknown = [node for node in ends if node not in known]
+            if model != "rppd" or len(unknown) != 1:
+                continue
+            fixed = next(node for node in ends if node in known)
+            choices = [(name, ends_w) for name, ends_w, model_w, params_w in wanted
+                       if model_w == "rppd" and name not in taken and fixed in ends_w[:2]
+                       and size(params_w) == size(params) and any(node not in seen for node in ends_w[:2])]
+            if len(choices) == 1:
+                name, ends_w = choices[0]
+                names[unknown[0]] = next(node for node in ends_w[:2] if node != fixed)
+                taken.add(name)
+                changed = True
+    rename = lambda words: [names.get(word, word) for word in words]
+    found = [(name, rename(nodes), model, params) for name, nodes, model, params in found]
+    others = [" ".join(rename(line.split())) for line in others]
+    return found, others
+
+
 def merge(schematic_path, extracted_path):
     _, wanted, _ = subckt(schematic_path)
     header, found, others = subckt(extracted_path)
+
+    # npn13G2s in parallel cannot be told apart: they are matched by count, and each keeps
+    # the schematic's line, whose instance parameters (selft) Magic does not write
+    bipolars = [device for device in wanted if device[2].lower().startswith("npn")]
+    wanted = [device for device in wanted if device not in bipolars]
+    counts = defaultdict(int)
+    for name, nodes, model, params in found:
+        if model.lower().startswith("npn"):
+            counts[key(nodes, model, params)] += 1
+    for name, nodes, model, params in bipolars:
+        counts[key(nodes, model, params)] -= 1
+    if any(counts.values()):
+        raise ValueError(f"npn13G2s in the extraction and the schematic differ: {dict(counts)}")
+    found = [device for device in found if not device[2].lower().startswith("npn")]
+
+    found, others = named(wanted, found, others)
     by_key = defaultdict(list)
     for name, nodes, model, params in wanted:
         by_key[key(nodes, model, params)].append(name)
@@ -89,6 +137,8 @@ def merge(schematic_path, extracted_path):
                                    f"ad={area[drain] * 1e12:.5g}p", f"as={area[source] * 1e12:.5g}p",
                                    f"pd={perimeter[drain] * 1e6:.5g}u", f"ps={perimeter[source] * 1e6:.5g}u"]
         lines.append(" ".join(fields + [f"{k}={v}" for k, v in extra.items()]))
+    lines += [" ".join([name] + nodes + [model] + [f"{k}={v}" for k, v in params.items()])
+              for name, nodes, model, params in bipolars]
     return "\n".join(lines + others + [".ends"]) + "\n"
 
 

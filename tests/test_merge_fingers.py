@@ -58,3 +58,41 @@ def test_short_device_fails(tmp_path):
     extracted = EXTRACTED.replace("ps=2.4u w=2u l=0.13u pre_layout=0\nX2", "ps=2.4u w=1u l=0.13u pre_layout=0\nX2")
     with pytest.raises(ValueError, match="drawn w"):
         merge_fingers.merge(*write(tmp_path, SCHEMATIC, extracted))
+
+
+BANDGAP = """* two npn13G2 in parallel and a resistor in two halves
+.subckt ref ra rq vss
+XQ1a ra ra vss vss npn13G2 Nx=1 selft=0
+XQ1b ra ra vss vss npn13G2 Nx=1 selft=0
+XQ2 rq rq vss vss npn13G2 Nx=10 selft=0
+XR1 ra r1 vss rppd w=0.5u l=50u b=0
+XR2 r1 vss vss rppd w=0.5u l=50u b=0
+.ends ref
+"""
+
+BANDGAP_EXTRACTED = """* ref, extracted by Magic
+.subckt ref ra rq vss
+X0 rq rq vss vss npn13g2 nx=10
+X1 ra ra vss vss npn13g2 nx=1
+X2 ra ra vss vss npn13g2 nx=1
+X3 ra net_2_75_194_69 vss rppd l=50u w=0.5u b=0
+X4 vss net_2_75_194_69 vss rppd l=50u w=0.5u b=0
+Cw0 net_2_75_194_69 vss 1e-15
+.ends ref
+"""
+
+
+def test_parallel_npn_and_series_halves(tmp_path):
+    lines = merge_fingers.merge(*write(tmp_path, BANDGAP, BANDGAP_EXTRACTED)).splitlines()
+    for name in ("XQ1a ra ra vss vss npn13G2 Nx=1 selft=0", "XQ1b ra ra vss vss npn13G2 Nx=1 selft=0",
+                 "XQ2 rq rq vss vss npn13G2 Nx=10 selft=0"):
+        assert name in lines
+    assert any(line.startswith("XR1 ra r1 vss rppd") for line in lines)
+    assert any(line.startswith("XR2 vss r1 vss rppd") for line in lines)
+    assert "Cw0 r1 vss 1e-15" in lines
+
+
+def test_npn_count_differs(tmp_path):
+    extracted = BANDGAP_EXTRACTED.replace("X2 ra ra vss vss npn13g2 nx=1\n", "")
+    with pytest.raises(ValueError, match="npn13G2s"):
+        merge_fingers.merge(*write(tmp_path, BANDGAP, extracted))

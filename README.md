@@ -120,11 +120,16 @@ the rows join the tracks of a net, and the ports are labelled on them.
   is common-centroid and n's routes are p's turned about its centre. The capacitor row
   lies under the pair and is as wide as the mirror, so the p and n channels run beside the
   pair's rows alone.
-- kf_seg, from the bottom: the pairs' source resistors (each pair side by side, a grounded
-  dummy between every two, tap sides' tracks apart from the vtune sides'), the bias
+- kf_seg, from the bottom: the ladder's bandgap (its npn13G2s in two rows, each unit device
+  between two of the ten-emitter side's, its resistors, error amplifier and start-up, the
+  mirror with both loop branches spread through the ladder copy, the gate and ladder-top
+  capacitors and the compensation), the pairs' source resistors (each pair side by side, a
+  grounded dummy between every two, tap sides' tracks apart from the vtune sides'), the bias
   capacitor, the bias rows, the ladder (one rppd string with a dummy segment at each end),
-  stages s3, s2 and s1 (each offset pair common-centroid in single fingers, its mirrors
-  interdigitated), then the gate drivers with Cf and Rf next to the stages' outputs.
+  stages s3, s2 and s1 (each offset pair common-centroid in single fingers with its two
+  source tracks 1.2 um apart, its mirrors interdigitated), then the gate drivers with Cf
+  and Rf next to the stages' outputs. The bandgap sits below the source resistors so that
+  their channels to the stages stay short.
 
 ![kf_core](doc/layout_kf_core.png)
 ![kf_seg](doc/layout_kf_seg.png)
@@ -132,13 +137,13 @@ the rows join the tracks of a net, and the ports are labelled on them.
 `signoff run signoff/kf_core.toml` signs both cells: DRC clean, LVS matched, extracted,
 and one row each at tt, ss_cold and ff_cold. The planted layout fault (the pair's drain
 tracks overlapping) is caught by LVS. The figures below are from that command on commit
-e0c8447 (the second-version core, run by hand) and from its extraction; kf_seg's are
-unchanged.
+e0c8447 (the second-version core, run by hand) and from its extraction; kf_seg's are from
+the same command on the segmenter with its ladder bandgap.
 
 | cell | area | devices | Magic's wiring capacitance | row |
 |---|---|---|---|---|
 | kf_core | 11575 um2 | 19 | 397 fF | tail current into ct (0.7 V) over the 200 uA drawn out of icore, en high: 10.85 to 11.74 (8.7 to 14.5) |
-| kf_seg | 19937 um2 | 60 | 770 fF | least gate level at vtune 1.0 V: 0.917 to 0.954 V (at least 0.9 V) |
+| kf_seg | 41566 um2 | 85 | 1582 fF | least gate level at vtune 1.0 V: 0.970 to 1.080 V (at least 0.9 V) |
 
 Wiring capacitance of the nets that load the tank and the switch gates, each net's total to
 every other net (Magic):
@@ -149,7 +154,7 @@ every other net (Magic):
 | ct | 68 fF | | mostly to the tail's own source xs and its gate line icore |
 | s1a, s2a, s3a | 9.8 to 9.9 fF | | about 8 fF to the switch's b side, mostly its fingers' Metal1 strips |
 | s1b, s2b, s3b | 11.5 fF | | |
-| vg1, vg2, vg3 | 5.8, 9.6, 5.8 fF | 18.5, 14.5, 37.9 fF | vg2 also runs to XMrb's gate |
+| vg1, vg2, vg3 | 5.8, 9.6, 5.8 fF | 18.5, 14.5, 39.2 fF | vg2 also runs to XMrb's gate |
 
 The benches simulate the extraction with each device's fingers merged back into the
 schematic's device (`make extract`, layout/merge_fingers.py): Magic writes every finger as

@@ -891,3 +891,73 @@ mirror into the primary's centre tap. Runs are `--samples 0`, on the schematic u
 - Fix: none in this version. Re-centring the tank upwards would move 25.5 GHz out of the
   hand-over only by passing 22.5 GHz at vtune 0.1 V at ff_cold (22.25 GHz now). The row
   stands in signoff/pending for the segmenter's second version.
+
+## Segmenter windows moved with the resistor corner (crossings ss_bcs and ff_wcs)
+- Seen: the crossings' whole-IP sweep (trapezoidal, 0.5 ps) on the drawn second version.
+  At ss_bcs f(0.1 V) was 22.57 GHz (at most 22.5) and the swing in band 0.951 V (at most
+  0.9); at ff_wcs kvco_ratio was 4.26 (at most 3), with s2 arriving late (2.3 to 2.9 GHz/V
+  from vtune 0.40 to 0.50 V against 9.9 GHz/V from 0.60 to 0.65 V). vg1, vg2 and vg3 passed
+  0.5 V at vtune 0.13, 0.445 and 0.64 V at ff_cold and at 0.175, 0.542 and 0.77 V at ff_wcs.
+- Cause: the ladder carried a copy of iseg, so its taps were 100 uA times rppd and moved
+  10 % with the resistor corner, while the switch thresholds and the gate drives follow
+  the transistor corner. The locked corners pair the two so that they cancel; the
+  crossings add them. The copy also moved with vdd: its single 1:5 mirrors (XMbo, XMbp,
+  XMbl) had their drains follow the supply, and the ladder top rose 0.38 V per V.
+- Fix: a current-mode bandgap inside kf_seg sets the ladder current, so the taps are
+  resistor ratios times Vbe and VT ln(20) (doc/segmenter.md). The 0.5 V crossings now agree
+  within 10 mV between ss_cold and ss_bcs and between ff_cold and ff_wcs, and the taps at
+  tt are the old ones within 0.1 mV.
+- The three drawn cuts and the crossings' sweep rows (seg_dc on each extraction at tt, then
+  `signoff sim signoff/crossings/kemflux_crossings.toml sweep --corner C --samples 0`):
+  1. The bandgap's rows between the stages' source resistors and the stages, 14 pF on the
+     ladder top: the sweep at ss_bcs, ff_wcs and tt stopped at the settle check, at the
+     level ending at 40 ns at ss_bcs (24.7479 against 24.7355 GHz) and at 36 ns at ff_wcs
+     (23.9818 against 23.9691 GHz), so no sweep row was measured. seg_dc's drift was
+     4.2 mV at tt (2.9 before). s1's vtune-side source picked up 25.7 fF from s3's tap side,
+     whose channels now ran about 200 um further side by side past the new rows.
+  2. The bandgap's rows moved below the source resistors (that coupling gone, drift
+     3.1 mV): the sweeps at tt, ss_bcs and ff_wcs still stopped at the level ending at 40
+     ns (tt: 24.4204 against 24.4064 GHz, 0.057 % with 0.05 % allowed). Each pair's two
+     sources still coupled by 5 to 9 fF in its own row, and vg2 relaxed by 2.7 mV in the
+     last 2 ns of a level. In the old cell the taps took a kick from every vtune step
+     through their channels and relaxed within the level the other way, which hid it; the
+     ladder top's 14 pF now holds the taps still. With those two capacitances taken out of
+     a copy of the extraction vg2 relaxed by under 0.5 mV.
+  3. The stages' pair rows drawn with their source tracks 1.2 um apart (s2's two sides
+     1.2 fF): every sweep settles (0.049 % at worst). ff_wcs meets every row (f(0.1 V)
+     21.84 GHz, kvco_ratio 2.56, swing 0.75 to 0.82 V). ss_bcs meets coverage_low (22.466
+     GHz), monotonic and kvco_ratio (2.916), but swing_max reads 0.952 V and swing_edge_max
+     1.008 V (both at most 0.9).
+- Left open: the swing rows at ss_bcs, which stand in signoff/pending with the crossings.
+  The swing against frequency near the band's bottom is the same as before the mend (0.95 V
+  at 22.6 GHz): with bcs capacitors the band sits higher, so 22.5 GHz lies where s1 is
+  barely on and the tank's Rp is at its highest. The windows there now sit as at ss_cold,
+  and moving s1 further on at vtune 0.1 V would pass 22.5 GHz (22.47 GHz now), so the
+  segmenter has no room left; the swing is the core's tail against the passive corner.
+
+## Segmenter bandgap: first cuts
+- Start-up. The first start-up copied the loop's current into a node pulled down by an
+  iseg-biased sink and injected into ra while that node was low. On a 100 us vdd ramp the
+  loop stopped with every current a few uA (ra = rb = 0.15 V across R1, the npn13G2s off),
+  where the copy still lifted the node: the ladder top sat at 0.10 V at tt, ss_cold, ff_cold
+  and ss_bcs. The start-up now compares ra with an NMOS threshold (XMsd) and pulls rg down
+  (XMsk) until ra passes it.
+- Mismatch. With one npn13G2 a side (Nx 1 against 8) the ladder top spread 19 mV (sigma,
+  12 samples at tt, the schematic) against 16.5 mV for the copy of iseg: the kit spreads
+  each npn13G2's area by 10 % whatever its emitter count, and the loop scales that dVbe
+  error about four times onto the ladder top. Two devices against four (Nx 1 and 10) give
+  11 mV in 15 samples.
+- Phase margin. With the mirror at 72u (for headroom) and 1.35 pF of compensation the loop
+  kept 51 to 57 degrees at the cold corners on the extraction. 2.4 pF with a 5.2 kohm zero
+  give 78 to 95 degrees.
+- Supply. The ladder top moves up to 6.3 %/V at fast-hot and 5.7 %/V at ss_hot at the bottom
+  of the supply range, where XMrl (drain at 0.79 V) has 0.14 V less across it than XMra
+  (drain at Vbe, 0.65 V when hot). Tried in the schematic at ss_hot: mirrors at L = 2u
+  (4.8 %/V), twice the W/L (4.8 %/V, kept at 1.8 times), 50 mV of source degeneration
+  (7.5 %/V: the devices lose their saturation margin, and the error amplifier's input pair
+  its drain voltage at ss_bcs), and PMOS cascodes biased from iseg (6.4 %/V: at 1.08 V and
+  0.8 V on the ladder top neither device of the pair keeps its saturation margin). At 1.2 V
+  and tt the ladder top moves 16 mV/V (2.1 %/V), 4.3 mV over the whole supply range.
+- Simulation time. Every operating point of a bench that holds kf_seg takes about twice as
+  long with the bandgap (the PMOS gate capacitor XMcg costs most of it): fine at ff_cold
+  took 5.4 CPU-minutes against 3.7, past its 5-minute limit, which is now 10.

@@ -20,9 +20,10 @@ XMbl enc vdd vss vss sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.1p as=0.1p pd=1.28u ps=
 xtank p n ct s1a s1b s2a s2b s3a s3b vss kf_tank
 xbuf  p n lop lon divp divn ibuf enc vdd vss kf_buf
 
-* tank trim 9.8 fF: besides centring the band on the drawn core, it sets how far into s1's
-* window 22.5 GHz falls, and the swing peaks where s1 enters (0.86 V at 22.5 GHz at ff_cold)
-XCtrim p n cap_cmim w=2.55u l=2.55u
+* tank trim 10.1 fF: besides centring the band on the drawn core, it sets how far into s1's
+* window 22.5 GHz falls, and the swing peaks where s1 enters (0.88 V at 22.5 GHz at ss with
+* fast passives, the worst case)
+XCtrim p n cap_cmim w=2.6u l=2.6u
 
 * estimated wire loads, 0.05 fF/um
 * core to the primary and B1, ~60 um

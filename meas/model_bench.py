@@ -79,7 +79,7 @@ def loads(p, n, tag=""):
     written here because the tables scan it apart (buffer on en, no enable resistor)."""
     t = tag
     return f"""xbuf{t} {p} {n} lop{t} lon{t} divp{t} divn{t} ibuf en vdd 0 kf_buf
-XCtrim{t} {p} {n} cap_cmim w=2.55u l=2.55u
+XCtrim{t} {p} {n} cap_cmim w=2.6u l=2.6u
 xcw_p{t} {p} 0 cparasitic c=3f
 xcw_n{t} {n} 0 cparasitic c=3f
 xcw_lop{t} lop{t} 0 cparasitic c=6f

@@ -920,7 +920,8 @@ mirror into the primary's centre tap. Runs are `--samples 0`, on the schematic u
   highest there and the tail has no boost yet, so the swing climbs as the frequency falls
   towards 22.5 GHz (0.98 V at vg1 = 0.47 V, 0.84 V at 0.61 V, ff_cold). The swing follows
   vg1, the tank's state, and 22.5 GHz fell at vg1 = 0.52 V.
-- Fix: the trim XCtrim from 2.35 um to 2.55 um (8.3 to 9.8 fF), which moves the band down by
+- Fix: the trim XCtrim from 2.35 um to 2.55 um (8.3 to 9.8 fF; 10.1 fF in the entry on
+  ss_bcs below), which moves the band down by
   1.2 to 1.3% at its bottom and 1.4 to 1.6% at its top, so 22.5 GHz falls further into s1's window. A
   2.5 um trim (9.4 fF) gave 0.873 V at ff_cold; 2.55 um gives 0.862 V there, 0.878 V at
   ss_bcs, and f(0.1 V) at ss_bcs 22.29 GHz. The figures at every corner are in doc/core.md.
@@ -969,12 +970,23 @@ mirror into the primary's centre tap. Runs are `--samples 0`, on the schematic u
      21.84 GHz, kvco_ratio 2.56, swing 0.75 to 0.82 V). ss_bcs meets coverage_low (22.466
      GHz), monotonic and kvco_ratio (2.916), but swing_max reads 0.952 V and swing_edge_max
      1.008 V (both at most 0.9).
-- Left open: the swing rows at ss_bcs, which stand in signoff/pending with the crossings.
-  The swing against frequency near the band's bottom is the same as before the mend (0.95 V
-  at 22.6 GHz): with bcs capacitors the band sits higher, so 22.5 GHz lies where s1 is
-  barely on and the tank's Rp is at its highest. The windows there now sit as at ss_cold,
-  and moving s1 further on at vtune 0.1 V would pass 22.5 GHz (22.47 GHz now), so the
-  segmenter has no room left; the swing is the core's tail against the passive corner.
+- The swing rows at ss_bcs were left to the tank: the swing against frequency near the
+  band's bottom was the same as before the mend (0.95 V at 22.6 GHz), because with bcs
+  capacitors the band sits higher and 22.5 GHz lies where s1 is barely on. The windows
+  there now sit as at ss_cold, and moving s1 further on at vtune 0.1 V would pass 22.5 GHz
+  (22.47 GHz with the 8.3 fF trim), so the segmenter had no room left (next entry).
+
+## Swing at 22.5 GHz at ss_bcs with the bandgap ladder and the 9.8 fF trim
+- Seen: the two mends above merged, sweeps on the extraction: every locked corner and
+  ff_wcs met every sweep row, but at ss_bcs the swing at 22.5 GHz read 0.905 V (swing_max
+  0.881 V, f(0.1 V) 22.19 GHz). The 9.8 fF trim alone, on the old ladder, had given 0.878 V
+  there.
+- Cause: on the old ladder the taps at ss_bcs sat 10% low, so s2's foot was further on
+  where the band reached 22.5 GHz; with the taps at their own place the tank state at
+  22.5 GHz is s1 alone, as at ss_cold but with bcs capacitors.
+- Fix: XCtrim 2.6 um (10.1 fF): 0.882 V at ss_bcs (2.65 um gave 0.869 V), 0.850 V at
+  ff_cold, f(1.0 V) at ss_hot 25.90 GHz, tuning-gain ratio at tt 2.37 (sweeps by hand, the
+  merged design with only the trim changed).
 
 ## Segmenter bandgap: first cuts
 - Start-up. The first start-up copied the loop's current into a node pulled down by an

@@ -1,4 +1,5 @@
-Kemflux power-up: vdd ramped with en low, until the bias lines and gate drives settle
+Kemflux power-up: vdd ramped with en low, until the bias lines and gate drives settle (the
+* segmenter's bandgap takes microseconds to start, so the record is 40 us)
 .include $ROOT/ip/kf_osc.spice
 
 * vdd from 0 over 100 ns; ibias follows it from the bench
@@ -26,7 +27,7 @@ XRV1 vtest vcb 0 rppd w=0.5u l=17.5u b=0
 XRV2 vcb 0 0 rppd w=0.5u l=20.2u b=0
 
 .options method=gear
-.tran 0.1n 3u 0 2n
+.tran 1n 40u 0 5n
 .save v(xosc.icore) v(xosc.xbias.gp) v(xosc.ibuf) v(vg1) v(vg2) v(vg3) i(vdd)
 .control
 run

@@ -15,7 +15,7 @@ divide-by-128 gives the production tester the frequency at about 190 MHz.
                           +-----v---+  |  primary   |  primary + s1 s2 s3,
  ibias --[kf_bias]-icore->| kf_core |==|  s1 s2 s3  |  Q = 10 coils
  100 uA    |  |  |        | pair,   |  +-----+------+
- en -------+  |  |        | tail,   |        | p/n (9.8 fF trim MIM across them)
+ en -------+  |  |        | tail,   |        | p/n (10.1 fF trim MIM across them)
  test_en -----+  |        | 3 switches       v
                  |        +---------+  [kf_buf: B1 > B2 > B3] ==> lop/lon (mixer, 40 fF/side)
                  | ibuf, iseg                  |

@@ -63,6 +63,11 @@ because an operating point solved from the previous transient's end left the cor
 floating tail node at 15 V. t90 is the later of the core's and the LO's time from the en
 edge to 90% of the settled swing.
 
+**powerup** (by hand, not in CI) ramps vdd from 0 over 100 ns with en low, vtune at 0.55 V
+and 100 uA into ibias from the start, records 40 us, and prints when each of kf_bias's lines, the three
+gate drives and the supply current settle (within 1 mV, or 1% of the current):
+`signoff sim signoff/kemflux.toml powerup --corner C --samples 0`.
+
 **fine_tran** (by hand, not in CI) steps vtune in 5 mV levels across one hand-over, 13
 levels of 3 ns after a 10 ns first one, and prints the least frequency rise:
 `signoff sim signoff/kemflux.toml fine_tran --corner C --at vt0=V`.

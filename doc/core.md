@@ -72,7 +72,7 @@ Rp is at its highest and the tail has no boost yet. At ff_cold the swing falls f
 at vg1 = 0.47 V to 0.84 V at 0.61 V, and it follows vg1 (the tank's state), not the
 frequency: a larger trim moves the band and leaves the swing at each vg1 within a few mV.
 What sets the swing at 22.5 GHz is therefore how far into s1's window 22.5 GHz falls, and
-the trim across p/n in the top cell (XCtrim in ip/kf_osc.spice, 9.8 fF) places it. Each
+the trim across p/n in the top cell (XCtrim in ip/kf_osc.spice, 10.1 fF) places it. Each
 extra fF moves the band down by about 0.85% at its bottom and 1% at its top. The sweep
 prints the swing at both band edges (swing_edge_low_v and swing_edge_high_v, read between
 the levels around each edge).

@@ -53,8 +53,9 @@ mid-band up, where the loaded tank's Q is least. The cell also holds the three t
 switches (70u / 0.13u, 28 fingers). kf_core is drawn (layout/kf_core.py), and every bench
 simulates its extraction.
 
-**kf_seg** turns vtune into the gate drives vg1, vg2 and vg3. A copy of iseg runs through one
-rppd ladder, whose taps move with the resistor corner as vtune's windows must. Each stage is
+**kf_seg** turns vtune into the gate drives vg1, vg2 and vg3. A current-mode bandgap inside
+the cell sets the current of one rppd ladder, so each tap is a resistor ratio times a bandgap
+voltage and vtune's windows keep their place across the resistor corner. Each stage is
 a source-degenerated pseudo-differential pair between vtune and its tap, summed into a
 shunt-feedback gate driver whose NMOS has the switch's length, so that each drive is
 referenced to the switch's threshold at every corner. Inside its window a drive runs from
@@ -80,8 +81,8 @@ because no sg13_lv CML /2 toggled at 6.5 GHz at ss_cold and 1.08 V. With test_en
 tail of the divider is off and no HBT carries current.
 
 The top cell, ip/kemflux.spice, joins the oscillator (ip/kf_osc.spice: the blocks with
-estimated wire loads named cw_*, and a 9.8 fF MIM across p/n, XCtrim, that centres the band
-on the drawn core) and the divider. The blocks other than
+estimated wire loads named cw_*, and a 10.1 fF MIM across p/n, XCtrim, that centres the band
+on the drawn core and sets how far into s1's window 22.5 GHz falls) and the divider. The blocks other than
 kf_core and kf_seg are schematics.
 
 ## Pins
@@ -397,7 +398,7 @@ from their extraction:
 2. Three .ac scans across p/n at each point, 15 to 35 GHz in 50 MHz steps: the tank with the
    core, the core alone (its pair biased, switches at the same gate drives), and the rest of
    what the top cell puts on p/n (kf_buf with the mixer caps and the divider's input
-   coupling, the 9.8 fF trim, the cw_* wires). Tank less core alone is the tank with its
+   coupling, the 10.1 fF trim, the cw_* wires). Tank less core alone is the tank with its
    three switches; core alone and the rest give C.
 3. The core's capacitance at its working swing differs from its small-signal one by -1.9 to
    +0.02 fF over the corners. This figure is taken from the transistor oscillator itself.

@@ -49,14 +49,15 @@ crossings: extract
 	    echo "Verdict: $$(tail -n 1 build/crossings.log) (exit $$status)."; echo; \
 	    cat build/signoff/kemflux_crossings/spec/table.md; } > doc/crossings.md
 
-# Datasheet plots. SPEC is a sign-off spec folder, SOURCE names the run that made it.
+# Datasheet plots. SPEC is a sign-off spec folder, SOURCE names the run that made it. The
+# divider's sensitivity plot is redrawn only from div_sens searches in $(DS) (make div_sens).
 SPEC ?= build/signoff/kemflux/spec
 SOURCE ?= sign-off run in $(SPEC)
 DS := build/datasheet
 DIV_SENS ?= $(filter-out %_runs.csv,$(wildcard $(DS)/div_sens_*.csv))
 
 datasheet:
-	$(PYTHON) doc/plot_datasheet.py $(SPEC) --source "$(SOURCE)" --div-sens $(DIV_SENS) \
+	$(PYTHON) doc/plot_datasheet.py $(SPEC) --source "$(SOURCE)" $(if $(DIV_SENS),--div-sens $(DIV_SENS)) \
 	  --noise-offset $(DS)/noise_offset --out doc
 
 # the divider's input sensitivity at corner C, 16 to 32 GHz (a search of 4 to 6 runs a frequency)

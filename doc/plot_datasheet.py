@@ -347,7 +347,8 @@ def main():
     ap = argparse.ArgumentParser(description="Kemflux datasheet plots")
     ap.add_argument("spec", help="sign-off spec folder")
     ap.add_argument("--source", required=True, help="the run that made SPEC, for the captions")
-    ap.add_argument("--div-sens", nargs="+", required=True, help="div_sens_<corner>.csv")
+    ap.add_argument("--div-sens", nargs="*", default=[],
+                    help="div_sens_<corner>.csv; with none, ds_div_sens.png is left as it stands")
     ap.add_argument("--noise-offset", required=True, help="folder of the noise_offset run's files")
     ap.add_argument("--out", default="doc")
     args = ap.parse_args()
@@ -363,7 +364,10 @@ def main():
     plot_gain(args.spec, values, args.source, o("ds_gain.png"))
     plot_swing(args.spec, values, args.source, o("ds_swing.png"))
     plot_startup(args.spec, args.source, o("ds_startup.png"))
-    plot_div_sens(args.div_sens, o("ds_div_sens.png"))
+    if args.div_sens:
+        plot_div_sens(args.div_sens, o("ds_div_sens.png"))
+    else:
+        print("plot_datasheet: no div_sens searches given, ds_div_sens.png not redrawn")
     plot_noise(args.spec, args.source, offset_dir, o("ds_phase_noise.png"))
 
 

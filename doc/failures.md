@@ -988,6 +988,35 @@ mirror into the primary's centre tap. Runs are `--samples 0`, on the schematic u
   ff_cold, f(1.0 V) at ss_hot 25.90 GHz, tuning-gain ratio at tt 2.37 (sweeps by hand, the
   merged design with only the trim changed).
 
+## Tuning-gain ratio under mismatch with the 10.1 fF trim (kvco_ratio_mc)
+- Seen: sweep at tt with 10 samples on 50432e1 (the ladder's bandgap, 10.1 fF): sample 2
+  reads 3.43 against 3, the other nine 1.79 to 2.73. On the ladder's bandgap with the
+  9.8 fF trim the same ten samples had read 1.79 to 2.88.
+- Cause: in sample 2 the s2-to-s3 hand-over climbs 11.0 GHz/V from vtune 0.65 to 0.70 V
+  (25.17 to 25.72 GHz), and 0.35 to 0.40 V, the s1-to-s2 hand-over, gives 3.2 GHz/V. The
+  sweep counts an interval whose mid frequency lies in the band: with 9.8 fF that mid
+  frequency was just above 25.5 GHz, with 10.1 fF it is 25.44 GHz. The gain at 25.5 GHz
+  itself is the same with either trim, so 2.88 was the 50 mV grid's luck.
+- Attempts: 8.3 fF 3.72 (CI run of e0c8447), 9.8 fF on the first ladder 3.70, 9.8 fF on
+  the bandgap 2.88 with the swing at 22.5 GHz at ss_bcs 0.905 V (against 0.9), 10.1 fF
+  3.43 with 0.882 V there. Between them the trim trades one row for the other (0.3 fF moves
+  the band about 0.3%), so the swing, a gain at every corner, is kept, and the ratio stands
+  in signoff/pending with 3.43. What would mend it is the hand-over's place and slope
+  (review findings R-7 and B-2), the segmenter's.
+
+## Power-up with the segmenter's bandgap
+- Seen: powerup bench at tt on 50432e1 (3 us record): the gate drives were still moving at
+  the record's end, vg1 to vg3 near 1.0 V at vtune 0.55 V.
+- Cause: the ladder's current now comes from kf_seg's bandgap, whose copy into the ladder
+  is filtered by 52 kohm and XMcg's 10 pF (0.52 us), so the ladder and the gate drives
+  settle microseconds after vdd; which part of the bandgap's start-up sets the rest was not
+  traced. The core's gate line also moves 6 to 10 mV after 0.3 us, as the segmenter's
+  currents come up.
+- Fix: none to the circuit; a PLL waits for lock at power-up anyway. The bench records
+  40 us: the gate drives settle within 1 mV 6.0 to 9.3 us after vdd reaches its level, the
+  core's gate line in 3.5 to 6.7 us (four corners). The datasheet asks for en to be raised
+  at least 20 us after vdd and ibias are up.
+
 ## Segmenter bandgap: first cuts
 - Start-up. The first start-up copied the loop's current into a node pulled down by an
   iseg-biased sink and injected into ra while that node was low. On a 100 us vdd ramp the

@@ -6,7 +6,8 @@ reading of the plan and the specification (C-1 to C-4), and the review of the fi
 at its four corners (R-1 to R-11); D-1 to D-4 were met while signing the drawn core. The
 review of the built design (B-1 to B-7) and of the second version's plan (V-1 to V-5)
 follow; the lines below cover the core's part of them (B-3, B-7, V-1, V-2 and kf_bias's part
-of V-4). Each finding was taken through a run of its own. The
+of V-4). S-1 to S-4 were found in the second version as built. Each finding was taken
+through a run of its own. The
 table gives the failing case in our words, its severity, what was changed (or why nothing
 was), and the run that covers it. Runs are ``signoff sim signoff/kemflux.toml BENCH
 --corner C`` or the CI run (``make test``). A figure "on the drawn core" was simulated with
@@ -201,3 +202,23 @@ or document is wrong.
      - medium
      - Every copy in kf_bias is a wide-swing cascode, the NMOS mirrors with L = 4u, the cascode line's own current cascoded too. icore's sink is a regulated cascode (a PMOS pair holds its main's drain at the reference's), because the pin follows vdd through the core's PMOS reference. bias_dc's 50 kohm source had itself added 20 uA/V to the built design's figure; bias_vdd feeds ibias as the whole-IP benches do.
      - bias_vdd at every corner, loaded by kf_seg, kf_buf and kf_core: iseg 0.99 to 1.18 %/V and icore 0.80 to 1.13 %/V (at most 2; 1.56 to 1.98 and 3.0 to 3.8 before the regulated sink)
+   * - S-1
+     - Crossed passives: the ladder's taps followed the resistors. ss_bcs: f(0.1 V) 22.57 GHz, swing 0.95 V; ff_wcs: gain ratio 4.26.
+     - high
+     - The ladder's current from a bandgap in kf_seg; trim 10.1 fF.
+     - make crossings: every sweep row met at both.
+   * - S-2
+     - The shipped model's tables were the first core's: 1.1 to 2.0% low at tt.
+     - high
+     - Tables regenerated from a model run at tt.
+     - model at tt, row model_shipped_tt: 0.10%.
+   * - S-3
+     - 0.907 V at 22.5 GHz at ff_cold, unseen: the sweep read only its levels, at 1 ps.
+     - high
+     - 0.5 ps step; swing read at both band edges; trim 8.3 to 10.1 fF.
+     - sweep, swing_edge_max: 0.85 V at ff_cold (CI run of 79136eb).
+   * - S-4
+     - The datasheet described the first core, and gave no delay from power-up to en.
+     - low
+     - Datasheet brought to the delivered design; en at least 20 us after vdd.
+     - powerup at four corners: 6.0 to 9.3 us.

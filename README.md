@@ -41,24 +41,23 @@ kf_core and kf_seg are simulated from their drawn layout's extraction (Magic's c
 with each device's fingers merged back, `make extract`); every other block is a schematic
 with junction areas and estimated wire loads. The model row compares the Verilog-A model
 with those transistors at the same corner, and the counter's rows run on the model. Run:
-the CI run of 2026-12-24 on commit e0c8447, the second version's core (`bash .ci/run` on a
-clean clone, which runs `make test`), read from its run folders in
-build/signoff/kemflux/spec; the rows not listed (power, divider, counter, flow and the
-project's own) are in that run's table.md. The transient benches use the trapezoidal
-rule (doc/ci_time.md has why).
+the CI run of 2026-12-25 on commit 79136eb (`bash .ci/run` on a clean clone, which runs `make test`), read from its run folders
+in build/signoff/kemflux/spec; the rows not listed (power, divider, counter, flow and the
+project's own) are in that run's table.md and in the datasheet. The transient benches use
+the trapezoidal rule, and the sweep a 0.5 ps step (doc/ci_time.md has why).
 
 | row (specification) | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| f at vtune 0.1 V (coverage_low) | <= 22.5 GHz | 22.11 | 21.98 | 22.00 | 22.25 | met |
-| f at vtune 1.0 V (coverage_high) | >= 25.5 GHz | 27.06 | 26.45 | 26.83 | 27.44 | met |
-| tuning gain, largest over smallest (kvco_ratio) | <= 3 | 2.07 | 2.07 | 2.00 | 2.38 | met |
-| the same under mismatch, ten samples at tt (kvco_ratio_mc) | <= 3 | 1.83 to 3.72 | | | | missed in sample 2 (signoff/pending) |
-| core swing, peak differential, in band | 0.4 to 0.9 V | 0.72 to 0.85 | 0.55 to 0.79 | 0.64 to 0.78 | 0.81 to 0.86 | met |
-| LO at the mixer, test mode, least of three tunings (function) | >= 300 mV | 495 | 377 | 463 | 543 | met |
-| f_LO / f_div - 128, largest (count) | <= 0.1 | 0.0129 | 0.0089 | 0.0175 | 0.0047 | met |
-| start-up t90, worst tuning (startup) | <= 3 ns | 1.21 | 1.78 | 2.09 | 0.95 | met |
-| model against the transistors, worst of 19 tuning levels (model) | <= 1 % | 0.113 | 0.074 | 0.161 | 0.229 | met |
-| phase noise at 10 MHz, core and tank, Leeson estimate (stretch) | <= -110 dBc/Hz | -112.8 (an estimate) | | | | met (stretch) |
+| f at vtune 0.1 V (coverage_low) | <= 22.5 GHz | 21.77 | 21.60 | 21.62 | 21.93 | met |
+| f at vtune 1.0 V (coverage_high) | >= 25.5 GHz | 26.57 | 25.90 | 26.29 | 26.99 | met |
+| tuning gain, largest over smallest (kvco_ratio) | <= 3 | 2.37 | 1.95 | 2.10 | 2.40 | met |
+| the same under mismatch, ten samples at tt (kvco_ratio_mc) | <= 3 | 1.79 to 3.43 | | | | missed in sample 2 (signoff/pending) |
+| core swing, peak differential, in band and at 22.5 and 25.5 GHz | 0.4 to 0.9 V | 0.68 to 0.81 | 0.53 to 0.74 | 0.61 to 0.77 | 0.78 to 0.85 | met |
+| LO at the mixer, test mode, least of three tunings (function) | >= 300 mV | 499 | 381 | 468 | 545 | met |
+| f_LO / f_div - 128, largest (count) | <= 0.1 | 0.0149 | 0.0231 | 0.0052 | 0.0148 | met |
+| start-up t90, worst tuning (startup) | <= 3 ns | 1.22 | 1.94 | 2.09 | 0.97 | met |
+| model against the transistors, worst of 19 tuning levels (model) | <= 1 % | 0.103 | 0.076 | 0.128 | 0.209 | met |
+| phase noise at 10 MHz, core and tank, Leeson estimate (stretch) | <= -110 dBc/Hz | -113.0 (an estimate) | | | | met (stretch) |
 
 Four planted faults stand in the configuration, each a patch applied to a copy, and the CI
 run caught each: the CML /2's slave clocked like its master (divider_ratio_tt), K1 of the
@@ -68,39 +67,36 @@ reference periods (counter).
 
 The startup bench starts the oscillator from a noise current of the density that .noise
 gives across the tank, injected as 29 tones, and takes the later of the core's and the LO's
-t90 at both tuning ends and at the lowest-Q tuning; the lowest-Q point is the latest at
-every corner but ss_cold, where the LO at vtune 1.0 V is. The segmenter's own FM noise, stated apart from the core's Leeson estimate, is
--82.9 dBc/Hz at 10 MHz (an estimate), so the total is set by the segmenter; it is printed as
-a stretch row and gates nothing.
+t90 at both tuning ends and at the lowest-Q tuning. The start-up time holds for an en edge
+once vdd and ibias have settled; at power-up the segmenter's bandgap and the gate drives
+settle 6.0 to 9.3 us after vdd (powerup bench, by hand), so en is raised at least 20 us
+after vdd and ibias (doc/datasheet.md, "Modes"). The segmenter's own FM noise, stated apart
+from the core's Leeson estimate, is -86.2 dBc/Hz at 10 MHz (an estimate), so the total is
+set by the segmenter; it is printed as a stretch row and gates nothing.
 
-The project's own rows (doc/design_review.rst): B1's input 6.8 to 7.4 fF per side on the
-tank (<= 15); segmenter on-level >= 0.91 V and off-level 0.20 V at ff_cold; the pair's Vds
-and Vgd from the en edge at most 1.20 V in the sweep and in the start-ups; least rise over
-5 mV steps (.ac) 0.93 MHz at worst, 1.50 MHz under mismatch; the core's boost loop 0.19 to
-0.21 (<= 0.25); the divider's HBT tails at least 1.11 mA; kf_bias's iseg and icore within
-1.18 and 1.13 %/V of vdd (<= 2); the PMOS tail at least 0.27 V at rest. Every sg13_lv
-device stays within the project's 1.32 V: the oscillator over the sweep 1.16 to 1.31 V at
-tt and the slow corners and 1.3199 V at ff_cold, where vdd itself is 1.32 V; the whole IP
-in test mode 1.3194 V at ff_cold; the idle divider 1.3124 V at ff_cold (div_idle). The
-enable nodes sit a few mV inside the rails while en is low for this (doc/failures.md). Open:
-the core's loop gain at rest, 1.33 at ss_hot and 1.68 at ss_cold against 1.8 (with the 9.8 fF
-trim below).
+The project's own rows (doc/design_review.rst), from the same run: the swing at 22.5 and
+25.5 GHz themselves 0.56 to 0.85 V; B1's input 6.8 to 7.4 fF per side on the tank
+(<= 15); segmenter on-level >= 0.905 V and off-level 0.20 V at ff_cold; the segmenter's
+bandgap starts from both ramps at every corner, with 80 to 95 degrees of phase margin; the
+pair's Vds and Vgd from the en edge at most 1.21 V in the sweep and in the start-ups; least
+rise over 5 mV steps (.ac) 1.17 MHz at worst, 1.87 MHz under mismatch; the core's boost
+loop 0.19 to 0.21 (<= 0.25); the divider's HBT tails at least 1.11 mA; kf_bias's iseg and
+icore within 1.18 and 1.12 %/V of vdd (<= 2); the PMOS tail at least 0.27 V at rest; the
+shipped model with no parameters on its card 0.103% from the transistors at tt
+(model_shipped_tt). Every sg13_lv device stays within the project's 1.32 V: the oscillator
+over the sweep 1.16 to 1.31 V at tt and the slow corners and 1.3199 V at ff_cold, where vdd
+itself is 1.32 V; the whole IP in test mode 1.3194 V at ff_cold; the idle divider 1.3124 V
+at ff_cold (div_idle). Open: the core's loop gain at rest, 1.32 at ss_hot and 1.66 at
+ss_cold against 1.8.
 
-Since that CI run the tank trim has grown from 8.3 to 9.8 fF, because the swing at 22.5 GHz
-read 0.906 V at ff_cold once the sweep printed it at the band's edges (doc/core.md). Sweeps
-by hand on the drawn core, one corner each (tt, ss_hot, ss_cold, ff_cold): f(0.1 V) 21.69 to
-22.00 GHz, f(1.0 V) 26.03 to 27.09 GHz, tuning-gain ratio 2.04 to 2.39 (2.37 at tt), swing
-at 22.5 GHz 0.750 to 0.862 V and in band 0.532 to 0.854 V; ten mismatch samples at tt give a
-ratio of 1.82 to 3.70. Start-up takes 0.97 to 2.08 ns.
-
-The sweep at typical on the drawn core (`make sim` makes it; this one was run by hand with
-the 9.8 fF trim): frequency, tuning gain, core swing and the three gate drives against vtune.
-At tt the band from 22.5 to 25.5 GHz spans vtune 0.24 to 0.68 V.
+The sweep at typical on the drawn core (`make sim` makes it; this one is the tt sweep of
+the same CI run): frequency, tuning gain, core swing and the three gate drives against
+vtune. At tt the band from 22.5 to 25.5 GHz spans vtune 0.25 to 0.69 V.
 
 ![sweep at typical](doc/sweep_tt.png)
 
 What is not met stands in signoff/pending, which CI prints, with its best figure: the
-core's loop gain, the tuning-gain ratio in one mismatch sample, the third HBT /2 (a
+tuning-gain ratio in one mismatch sample, the core's loop gain, the third HBT /2 (a
 departure), the part of review finding R-7 still open, the crossings' misses and the CI
 time budget.
 
@@ -144,9 +140,8 @@ the rows join the tracks of a net, and the ports are labelled on them.
 
 `signoff run signoff/kf_core.toml` signs both cells: DRC clean, LVS matched, extracted,
 and one row each at tt, ss_cold and ff_cold. The planted layout fault (the pair's drain
-tracks overlapping) is caught by LVS. The figures below are from that command on commit
-e0c8447 (the second-version core, run by hand) and from its extraction; kf_seg's are from
-the same command on the segmenter with its ladder bandgap.
+tracks overlapping) is caught by LVS. The figures below are from that command in the CI
+run of 79136eb (SIGNOFF PASS) and from its extraction.
 
 | cell | area | devices | Magic's wiring capacitance | row |
 |---|---|---|---|---|
@@ -170,7 +165,7 @@ a device of its own, and the kit's model then counts each finger's outer fringe
 capacitance, which read the band about 7% low and ran the sweep three times slower. On
 the merged extraction the drawn core carries less capacitance on p/n than the schematic's
 per-device estimate, so a MIM across p/n in the top cell (XCtrim) brings the band back. It
-is 9.8 fF, which also gives back what B1 no longer loads since its gates are coupled through
+is 10.1 fF, which also gives back what B1 no longer loads since its gates are coupled through
 cmim caps, and puts 22.5 GHz far enough into s1's window for the swing there (doc/core.md).
 Band edges, worst corner, against the specification's 22.5 and 25.5 GHz:
 
@@ -183,13 +178,14 @@ Band edges, worst corner, against the specification's 22.5 and 25.5 GHz:
 | second version, top-biased core, 8.3 fF trim, extracted (CI run of 2026-12-23, b2090d8) | 22.25 GHz (ff_cold) | 1.1% | 26.45 GHz (ss_hot) | 3.7% |
 | second version, first drawn cut with a 6.0 fF trim, tt only: schematic / extracted (sweep runs on 5872ab6) | 21.70 / 22.59 GHz (tt) | | 26.45 / 27.77 GHz (tt) | |
 | second version as signed, 8.3 fF trim: schematic (sweep at tt, ss_hot and ff_cold by hand on e0c8447's circuits) / extracted (CI run of e0c8447) | 21.31 (ff_cold) / 22.25 GHz (ff_cold) | 5.3% / 1.1% | 25.28 (ss_hot) / 26.45 GHz (ss_hot) | -0.9% / 3.7% |
-| second version, 9.8 fF trim, extracted (sweep at each corner by hand) | 22.00 GHz (ff_cold) | 2.2% | 26.03 GHz (ss_hot) | 2.1% |
+| second version, 9.8 fF trim, first ladder, extracted (sweep at each corner by hand) | 22.00 GHz (ff_cold) | 2.2% | 26.03 GHz (ss_hot) | 2.1% |
+| second version, ladder's bandgap, 10.1 fF trim, extracted (CI run of 79136eb) | 21.93 GHz (ff_cold) | 2.5% | 25.90 GHz (ss_hot) | 1.6% |
 
 On the second version the extraction reads the band 4 to 5% above the schematic, because the
 drawn pair and switches have less junction area than the schematic's estimate; the trim is
-set for the extraction, which is what is signed, so the schematic's band top falls 0.9% under
-25.5 GHz at ss_hot. The noise bench's core-and-tank estimate at 10 MHz is -112.8 dBc/Hz on
-the second version (CI run of e0c8447) against -112.2 on the built design (CI run of
+set for the extraction, which is what is signed, so the schematic's band top fell 0.9% under
+25.5 GHz at ss_hot with the 8.3 fF trim. The noise bench's core-and-tank estimate at 10 MHz
+is -113.0 dBc/Hz on the second version (CI run of 79136eb) against -112.2 on the built design (CI run of
 6cde097). The 0.5 pF on ct does not improve it: on the schematic at tt (noise bench run by
 hand on 6b503df) it reads -111.72 dBc/Hz with XCct and -112.15 without. This estimate takes
 the noise across the tank at rest, where the tail's noise on ct is common mode, so it cannot
@@ -198,40 +194,40 @@ usually for; ngspice has no periodic noise analysis to show that.
 
 ## CI time
 
-The CI run of 2026-12-24 on commit e0c8447 (`bash .ci/run` on a clean clone, 8 cores,
-nothing else running) took 38 min 51 s of wall time and 231 CPU-minutes (13760 s user and
-104 s system), over the 190 CPU-minutes budgeted for the second version's core, so it stands
-in signoff/pending as ci_budget. On a 2-core machine that is about 116 minutes, just inside
-CI's 120-minute limit there. The next run, on 7fb256e with the same circuits and benches
-(only signoff/pending and documents changed), gave the same figures but took 274
-CPU-minutes (16293 s user, 132 s system, 43 min 36 s), every bench 5 to 40% slower, about
-137 minutes on 2 cores and past that limit: the machine's speed moves by about 20% between
-runs, and the run is too close to the limit to count on it. Each bench's runs, from each run folder's first file to its
-last (eight runs sharing eight cores, so a folder's wall time is close to its CPU time):
+The CI run of 2026-12-25 on commit 79136eb (`bash .ci/run` on a clean clone with a copy of
+the shared folder beside it, 8 cores, nothing else running) took 52 min 19 s of wall time
+and 332 CPU-minutes (19797 s user and 136 s system), over the 190 CPU-minutes budgeted for
+the second version's core, so it stands in signoff/pending as ci_budget. On a 2-core
+machine that is about 166 minutes, past CI's 120-minute limit there. Most of the growth
+since the 231 CPU-minutes of e0c8447 is the sweep's 0.5 ps step, which the frequency near
+22.5 GHz needs, and kf_seg's bandgap, with which every operating point takes about twice as
+long to find. Each bench's runs, from each run folder's first file to its last (eight runs
+sharing eight cores, so a folder's wall time is close to its CPU time):
 
 | bench | runs | each (min) | sum (min) | 2-core share (min) |
 |---|---|---|---|---|
-| sweep (4 corners, 10 mismatch samples) | 14 | 4.3 to 7.0 | 73.2 | 36.6 |
-| top | 4 | 8.1 to 13.8 | 41.8 | 20.9 |
-| fine (4 corners, 10 samples) | 14 | 2.4 to 4.0 | 38.7 | 19.4 |
-| model | 4 | 5.7 to 8.5 | 26.8 | 13.4 |
-| divider | 20 | 0.7 to 1.4 | 17.4 | 8.7 |
-| planted faults (tank 10.7, divider 0.7, counter 0.5) | 3 | 0.5 to 10.7 | 11.8 | 5.9 |
-| startup | 4 | 1.5 to 2.2 | 7.3 | 3.7 |
-| div_idle | 4 | 1.0 to 1.7 | 5.2 | 2.6 |
-| noise | 1 | 3.7 | 3.7 | 1.9 |
-| loop_gain | 4 | 0.3 to 0.6 | 1.8 | 0.9 |
-| flow (the counter through ORFS, 2 threads) | 1 | 1.5 | 1.5 | 0.8 |
-| seg_dc, seg_loop, counter, reset, bias_vdd, buf_cin, boost_loop | 23 | under 0.3 | about 2 | about 1 |
+| sweep (4 corners, 10 mismatch samples) | 14 | 9.3 to 11.4 | 141.1 | 70.6 |
+| fine (4 corners, 10 samples) | 14 | 3.3 to 5.5 | 57.4 | 28.7 |
+| top | 4 | 9.0 to 14.7 | 45.5 | 22.7 |
+| model | 4 | 7.2 to 9.5 | 32.7 | 16.3 |
+| divider | 20 | 0.7 to 1.5 | 16.7 | 8.4 |
+| planted faults (tank, divider, counter; the check's own time) | 3 | | 10.8 | 5.4 |
+| startup | 4 | 2.0 to 2.9 | 9.4 | 4.7 |
+| div_idle | 4 | 0.9 to 1.8 | 5.0 | 2.5 |
+| noise | 1 | 4.5 | 4.5 | 2.3 |
+| loop_gain | 4 | 0.6 to 0.8 | 2.8 | 1.4 |
+| flow (the counter through ORFS, 2 threads) | 1 | 1.4 | 1.4 | 0.7 |
+| seg_ref, seg_dc, seg_loop, counter, reset, bias_vdd, buf_cin, boost_loop, kf_core.toml | 27 | under 0.3 | about 3 | about 1.5 |
 
 The sweep and the startup bench load B2 with the divider's input network, because the
 idle divider's stages cost more than the oscillator per run (doc/ci_time.md, which also
-has the cuts measured and dropped). That run's SIGNOFF FAIL was kvco_ratio_mc in one
-mismatch sample, which now stands in signoff/pending; kf_core.toml did not run after it,
-and was run by hand on the same commit (SIGNOFF PASS). buf_tran, bias_dc, fine_tran,
-div_sens and noise_offset carry no row and are run by hand (`make bench B=buf_tran`, `make
-div_sens C=tt`, `make noise_offset`). The crossings run outside CI (`make crossings`,
-doc/crossings.md, 39 CPU-minutes).
+has the cuts measured and dropped). The run's verdicts are SIGNOFF OPEN for kemflux.toml
+(kvco_ratio_mc and core_loop_gain, both on the pending list) and SIGNOFF PASS for
+kf_core.toml, and .ci/run exits 0. buf_tran, bias_dc, fine_tran, div_sens, noise_offset and
+powerup carry no row and are run by hand (`make bench B=buf_tran`, `make div_sens C=tt`,
+`make noise_offset`, `signoff sim signoff/kemflux.toml powerup --corner C --samples 0`).
+The crossings run outside CI (`make crossings`, doc/crossings.md, 57 CPU-minutes and
+17 min 22 s on 50432e1).
 
 ## Release check
 
@@ -239,8 +235,8 @@ doc/crossings.md, 39 CPU-minutes).
 clone of commit 6cde097 on 2026-12-23 (SIGNOFF FAIL, exit 1, 27 min 42 s), and has not been
 run on the second version. The five rows of the specification's review that stood unmet
 there (idle_lv_max, and lv_max and lv_channel_max in mission and test mode) are met on the
-second version (CI run of e0c8447). What a release would still find open is the list in
-signoff/pending: the core's loop gain at rest, kvco_ratio_mc in one mismatch sample, the
+second version (CI run of 79136eb). What a release would still find open is the list in
+signoff/pending: kvco_ratio_mc in one mismatch sample, the core's loop gain at rest, the
 third HBT /2 (a departure), review finding R-7 in part, the crossings' misses and the CI
 time budget.
 

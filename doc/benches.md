@@ -40,7 +40,10 @@ comes from the loop filter as a staircase through 2 kohm with 100 ps ramps, 19 l
 4 ns (the first 8 ns, for start-up). The staircase is a behavioural source rather than a
 PWL, because a PWL breakpoint stopped the run at ss_cold while B2 was saturated.
 meas/sweep_post.py measures frequency and swing over the last 2 ns of each level and
-requires the two halves of that window to agree within 0.05% (settled). It also records
+requires the two halves of that window to agree within 0.05% (settled). The step is
+0.5 ps, where the frequency has converged (at 1 ps the trapezoidal rule read it about 0.14%
+low near 22.5 GHz). Besides the levels, it reads the swing at 22.5 and 25.5 GHz themselves,
+interpolated along the curve between the two levels around each edge. It also records
 the three gate drives at each level and reads the largest voltage across any sg13_lv device
 from ngspice's expanded netlist (meas/lvstress.py), so a device added to a cell is covered.
 Its power row therefore leaves out the idle divider's own draw from vdd (div_idle's

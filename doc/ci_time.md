@@ -221,3 +221,28 @@ every figure the same but took 274 CPU-minutes (43 min 36 s): sweep 92.6, top 50
 41.1, model 30.0, divider 24.4, faults 11.1, startup 8.5, div_idle 5.6, noise 4.2. Nothing
 else ran on the machine in either run, so its speed moves by about 20% between runs; at
 274 the run is about 137 minutes on 2 cores, past the limit.
+
+## Second version: the sweep at 0.5 ps and the segmenter's bandgap
+
+Under the trapezoidal rule at 1 ps the sweep read the frequency about 0.14% low near
+22.5 GHz, which decided whether a level counted in the band, so it now runs at 0.5 ps
+(doc/failures.md). kf_seg's bandgap makes every operating point about twice as slow to
+find. The CI run of 79136eb (clean clone, 8 cores, nothing else running) took 332
+CPU-minutes (19797 s user, 136 s system) and 52 min 19 s of wall time. Its run folders,
+from each folder's first file to its last:
+
+| bench | runs | each (min) | sum (min) |
+|---|---|---|---|
+| sweep (4 corners, 10 samples) | 14 | 9.3 to 11.4 | 141.1 |
+| fine (4 corners, 10 samples) | 14 | 3.3 to 5.5 | 57.4 |
+| top | 4 | 9.0 to 14.7 | 45.5 |
+| model | 4 | 7.2 to 9.5 | 32.7 |
+| divider | 20 | 0.7 to 1.5 | 16.7 |
+| planted faults (the check's own time) | 3 | | 10.8 |
+| startup | 4 | 2.0 to 2.9 | 9.4 |
+| div_idle | 4 | 0.9 to 1.8 | 5.0 |
+| noise | 1 | 4.5 | 4.5 |
+| loop_gain, flow, seg_ref, seg_dc, seg_loop, counter and the rest | | | about 7 |
+
+The 190 CPU-minutes asked are not reached (ci_budget in signoff/pending). On a 2-core
+machine the run is about 166 minutes, past the 120-minute limit there.

@@ -79,19 +79,21 @@ the levels around each edge).
 
 | corner | swing at 22.5 GHz | swing at 25.5 GHz | f at vtune 0.1 / 1.0 V | tuning-gain ratio |
 |---|---|---|---|---|
-| tt | 0.818 V | 0.681 V | 21.84 / 26.68 GHz | 2.37 |
-| ss_hot | 0.750 V | 0.550 V | 21.69 / 26.03 GHz | 2.04 |
-| ss_cold | 0.774 V | 0.622 V | 21.71 / 26.42 GHz | 2.25 |
-| ff_cold | 0.862 V | 0.792 V | 22.00 / 27.09 GHz | 2.39 |
-| ss_bcs (crossing) | 0.878 V | 0.678 V | 22.29 / 27.14 GHz | 1.58 |
+| tt | 0.808 V | 0.677 V | 21.77 / 26.57 GHz | 2.37 |
+| ss_hot | 0.742 V | 0.556 V | 21.60 / 25.90 GHz | 1.95 |
+| ss_cold | 0.771 V | 0.620 V | 21.62 / 26.29 GHz | 2.10 |
+| ff_cold | 0.850 V | 0.785 V | 21.93 / 26.99 GHz | 2.40 |
+| ss_bcs (crossing) | 0.882 V | 0.696 V | 22.12 / 26.92 GHz | 1.91 |
+| ff_wcs (crossing) | 0.786 V | 0.733 V | 21.45 / 26.33 GHz | 2.57 |
 
-These are sweeps on the drawn core's extraction (`signoff sim signoff/kemflux.toml sweep
---corner C --samples 0`, ss_bcs from signoff/crossings/kemflux_crossings.toml). With 8.3 fF
-the swing at 22.5 GHz was 0.906 V at ff_cold, and at ss_bcs the band started at 22.56 GHz
-with 0.951 V. The trim's cost is at the band's top. f(1.0 V) at ss_hot has 2.1% of margin,
-and at tt 25.5 GHz now falls at the start of the s2-to-s3 hand-over, so the sweep's 0.65 to
-0.70 V interval (10.3 GHz/V) counts in the band and the ratio at tt is 2.37. In ten mismatch
-samples at tt the ratio is 1.82 to 3.70.
+These are the sweeps on the drawn core's extraction in the CI run of 79136eb (the four
+locked corners) and in `make crossings` on 50432e1 (ss_bcs and ff_wcs), with the same
+circuits. ss_bcs sets the trim: with bcs capacitors the band sits highest, so 22.5 GHz
+falls nearest the start of s1's window. The trim's cost is at the band's top: f(1.0 V) at
+ss_hot has 1.6% of margin, and at tt 25.5 GHz falls at the start of the s2-to-s3
+hand-over, so the sweep's 0.65 to 0.70 V interval (10.1 GHz/V) counts in the band and the
+ratio at tt is 2.37. In ten mismatch samples at tt the ratio is 1.79 to 3.43 (row
+kvco_ratio_mc, in signoff/pending).
 
 We kept the tail as it is. A replica of s1 on vg1, capped like the boost, would be a
 square-law device: at ff_cold a 4u/0.5u replica carries 93 uA at vg1 = 0.52 V (22.5 GHz)

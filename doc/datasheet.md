@@ -13,8 +13,9 @@ primary's inductance, so the frequency rises. The segmenter turns vtune into thr
 drives that close the switches one at a time, the largest-range secondary (s1) first and the
 smallest (s3) last, so that the tank's Q stays highest at the top of the band, where it
 matters most. Each secondary takes over from the last without a band switch. At tt the band
-from 22.5 to 25.5 GHz spans vtune 0.23 to 0.69 V, and at the other corners it starts between
-0.21 and 0.27 V and ends between 0.67 and 0.72 V (read between the sweep's 50 mV levels).
+from 22.5 to 25.5 GHz spans vtune 0.25 to 0.69 V, and at the other corners it starts between
+0.20 and 0.32 V and ends between 0.63 and 0.79 V (interpolated between the sweep's 50 mV
+levels, CI run of 79136eb).
 
 ```
  vtune --[kf_seg]--vg1,vg2,vg3--+      +------------+
@@ -123,51 +124,51 @@ resistors, capacitors and HBTs, ff_cold the best case.
 | 1 | 1 | test. The LO and div_out run together, and the counter reads f from div_out |
 | 0 | 1 | the divider is on with no input and may free-run. div_out is not read |
 
-The start-up time (below) is measured from an en edge once vdd and ibias have settled. The
-core starts only when kf_bias's lines have settled, so with en already high as vdd comes up
-it starts far later than that. After vdd reaches its level with en low, the core's gate
-line settles within 1 mV in 82 to 161 ns over the four corners, and kf_bias's other lines,
-the gate drives and the supply current sooner (powerup bench, vdd ramped over 100 ns, run by
-hand on commit e5764e4). en must therefore be raised at least 0.2 us after vdd and ibias are
-up.
+The start-up time (below) holds for an en edge once vdd and ibias have settled. With en
+already high as vdd comes up, the core starts only once kf_bias has settled, far later than
+that, so en is raised afterwards. After vdd reaches its level with en low, kf_bias's own
+gate line and the buffer's bias line settle within 1 mV in 36 to 98 ns, but the segmenter's
+bandgap takes longer: the gate drives
+settle within 1 mV 6.0 to 9.3 us after vdd, and the core's gate line, which moves a few mV
+as the segmenter's currents come up, in 3.5 to 6.7 us (powerup bench over the four
+corners, vdd ramped over 100 ns, run by hand on commit 2e41dd9). en is therefore raised at
+least 20 us after vdd and ibias are up.
 
 The divider's bias lines take about 20 ns to come on after test_en rises, so the tester sets
 test mode before it reads.
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of c28f1d4 (`bash .ci/run` on a clean clone,
-2026-12-23), which runs `signoff run signoff/kemflux.toml`. The table it left is
-build/signoff/kemflux/spec/table.md, with every row at every corner in values.csv beside it.
-The column "netlist" gives what was simulated. "Extracted" means kf_core and kf_seg from
-their layout's extraction with the other blocks as schematics, and "schematic" means
-schematics only, and "model" the Verilog-A model with its tables made at that corner. The
-model, counter and flow rows come from the CI run of 6cde097 (the same design, with the
-model and the counter added), which repeated every other figure below exactly. The verdict
-of both runs is SIGNOFF OPEN, because the rows in "Not met" below stand on the pending list.
+Every figure below comes from the CI run of 2026-12-25 on commit 79136eb (`bash .ci/run` on a clean clone), which runs
+`signoff run signoff/kemflux.toml`. The table it left is build/signoff/kemflux/spec/table.md,
+with every row at every corner in values.csv beside it. The column "netlist" gives what was
+simulated. "Extracted" means kf_core and kf_seg from their layout's extraction with the
+other blocks as schematics, "schematic" means schematics only, and "model" the Verilog-A
+model with its tables made at that corner. The run's verdict is SIGNOFF OPEN: what it
+missed is the list in "Not met" below, which stands on the pending list.
 
 | row (specification) | limit | tt | ss_hot | ss_cold | ff_cold | netlist | bench |
 |---|---|---|---|---|---|---|---|
-| frequency at vtune 0.1 V (coverage_low) | at most 22.5 GHz | 21.84 | 21.81 | 21.77 | 21.84 | extracted | sweep |
-| frequency at vtune 1.0 V (coverage_high) | at least 25.5 GHz | 26.57 | 26.18 | 26.25 | 26.66 | extracted | sweep |
-| least rise between adjacent 50 mV levels (monotonic) | at least 0 MHz | 27.96 | 21.67 | 13.36 | 26.13 | extracted | sweep |
-| tuning gain, largest over smallest, in band (kvco_ratio) | at most 3 | 2.33 | 2.11 | 2.19 | 2.60 | extracted | sweep |
-| coverage_low under mismatch, 10 samples | at most 22.5 GHz | 21.77 to 21.93 | | | | extracted | sweep |
-| coverage_high under mismatch, 10 samples | at least 25.5 GHz | 26.50 to 26.70 | | | | extracted | sweep |
-| monotonic under mismatch, least of 10 samples | at least 0 MHz | 23.35 | | | | extracted | sweep |
-| kvco_ratio under mismatch, 10 samples | at most 3 | 1.87 to 2.77 | | | | extracted | sweep |
-| core swing, peak differential, least in band (swing_min) | at least 0.4 V | 0.670 | 0.491 | 0.566 | 0.805 | extracted | sweep |
-| core swing, peak differential, greatest in band (swing_max) | at most 0.9 V | 0.808 | 0.695 | 0.720 | 0.885 | extracted | sweep |
-| mission-mode power, test path off (power) | at most 30 mW at tt | 20.52 | (15.42) | (15.10) | (26.37) | extracted | sweep |
-| start-up, en to 90% of settled swing, worst tuning (startup) | at most 3 ns | 1.40 | 2.01 | 1.95 | 1.13 | extracted | startup |
-| LO at the mixer, test mode, least of three tunings (function, function_tt) | at least 300 mV | 499.6 | 370.4 | 448.3 | 554.9 | extracted | top |
-| largest \|f_LO / f_div - 128\| over three tunings (count, count_tt) | at most 0.1 | 0.0017 | 0.0031 | 0.0092 | 0.0016 | extracted | top |
-| segmenter drivers' least phase margin (seg_loop_pm) | at least 60 deg | 80.73 | 82.62 | 80.89 | 78.96 | extracted | seg_loop |
-| divider ratio, 0.3 V input at 22, 24 and 26 GHz, vtest 2.375 V (divider_ratio) | 127.9 to 128.1 | 127.997 | 127.996 to 127.997 | 127.997 | 127.997 | schematic | divider |
-| largest HBT collector-emitter voltage, 22 and 26 GHz, vtest 2.625 V (hbt_vce) | at most 1.5 V | 1.342 | 1.320 | 1.341 | 1.384 | schematic | divider |
-| phase noise at 10 MHz, core and tank, Leeson estimate (phase_noise, stretch) | at most -110 dBc/Hz at tt | -112.2 | | | | extracted | noise |
-| model frequency against the transistors', worst of 19 levels (model) | at most 1% | 0.148 | 0.098 | 0.149 | 0.153 | model and extracted | model |
-| counter's frequency against the model's (counter) | at most 0.5% | 0.032 | | | | model | counter |
+| frequency at vtune 0.1 V (coverage_low) | at most 22.5 GHz | 21.77 | 21.60 | 21.62 | 21.93 | extracted | sweep |
+| frequency at vtune 1.0 V (coverage_high) | at least 25.5 GHz | 26.57 | 25.90 | 26.29 | 26.99 | extracted | sweep |
+| least rise between adjacent 50 mV levels (monotonic) | at least 0 MHz | 29.99 | 27.77 | 19.11 | 27.66 | extracted | sweep |
+| tuning gain, largest over smallest, in band (kvco_ratio) | at most 3 | 2.37 | 1.95 | 2.10 | 2.40 | extracted | sweep |
+| coverage_low under mismatch, 10 samples | at most 22.5 GHz | 21.73 to 21.90 | | | | extracted | sweep |
+| coverage_high under mismatch, 10 samples | at least 25.5 GHz | 26.45 to 26.69 | | | | extracted | sweep |
+| monotonic under mismatch, least of 10 samples | at least 0 MHz | 24.39 | | | | extracted | sweep |
+| kvco_ratio under mismatch, 10 samples | at most 3 | 1.79 to **3.43**, missed in sample 2 | | | | extracted | sweep |
+| core swing, peak differential, least in band (swing_min) | at least 0.4 V | 0.682 | 0.529 | 0.612 | 0.797 | extracted | sweep |
+| core swing, peak differential, greatest in band (swing_max) | at most 0.9 V | 0.796 | 0.731 | 0.773 | 0.853 | extracted | sweep |
+| mission-mode power, test path off (power) | at most 30 mW at tt | 20.38 | (16.16) | (15.96) | (24.84) | extracted | sweep |
+| start-up, en to 90% of settled swing, worst tuning (startup) | at most 3 ns | 1.22 | 1.94 | 2.09 | 0.97 | extracted | startup |
+| LO at the mixer, test mode, least of three tunings (function, function_tt) | at least 300 mV | 498.9 | 380.6 | 468.5 | 544.8 | extracted | top |
+| largest \|f_LO / f_div - 128\| over three tunings (count, count_tt) | at most 0.1 | 0.0149 | 0.0231 | 0.0052 | 0.0148 | extracted | top |
+| segmenter drivers' least phase margin (seg_loop_pm) | at least 60 deg | 80.74 | 82.77 | 80.97 | 79.13 | extracted | seg_loop |
+| divider ratio, 0.3 V input at 22, 24 and 26 GHz, vtest 2.375 V (divider_ratio) | 127.9 to 128.1 | 127.995 to 127.997 | 127.994 to 127.996 | 127.995 to 127.996 | 127.996 to 127.997 | schematic | divider |
+| largest HBT collector-emitter voltage, 22 and 26 GHz, vtest 2.625 V (hbt_vce) | at most 1.5 V | 1.342 | 1.320 | 1.341 | 1.383 | schematic | divider |
+| phase noise at 10 MHz, core and tank, Leeson estimate (phase_noise, stretch) | at most -110 dBc/Hz at tt | -112.98 | | | | extracted | noise |
+| model frequency against the transistors', worst of 19 levels (model) | at most 1% | 0.103 | 0.076 | 0.128 | 0.209 | model and extracted | model |
+| counter's frequency against the model's (counter) | at most 0.5% | 0.097 | | | | model | counter |
 | failed checks of the counter's bench (counter_failures) | 0 | 0 | | | | model | counter |
 | output bits unknown after reset (reset) | 0 | 0 | | | | RTL (Icarus) | reset |
 | routing and DRC violations of the counter's flow (route) | 0 | 0 | | | | stock flow | flow |
@@ -176,43 +177,54 @@ of both runs is SIGNOFF OPEN, because the rows in "Not met" below stand on the p
 Rows left blank at a corner are held at tt alone by the specification. The power in
 parentheses is printed by the sweep at the other corners but is not a row there. The
 mismatch rows take 10 samples with fixed seeds at tt. The swing rows count only the levels
-whose frequency is inside 22.5 to 25.5 GHz, and outside the band the swing reaches 0.98 V at
-vtune 0.1 V at tt and 1.02 V at ff_cold (see the swing plot below).
+whose frequency is inside 22.5 to 25.5 GHz; the project's rows swing_edge_max and
+swing_edge_min read the swing at 22.5 and 25.5 GHz themselves. Outside the band the swing
+reaches 0.97 to 0.99 V at vtune 0.1 V (see the swing plot below).
 
 The project adds rows of its own from its design reviews (doc/design_review.rst). They come
 from the same CI run.
 
 | project row | limit | tt | ss_hot | ss_cold | ff_cold | netlist | bench |
 |---|---|---|---|---|---|---|---|
-| segmenter off-level, vg2 and vg3 at vtune 0.1 V (seg_off_level) | at most 0.25 V | | | | 0.178 | extracted | seg_dc |
-| segmenter on-level, least gate at vtune 1.0 V (seg_on_level) | at least 0.9 V | 1.001 | 0.920 | 0.967 | 1.020 | extracted | seg_dc |
-| s2's drive slope across its window (seg_s2_continuous) | at least 1 uA/V | 76.9 | 50.9 | 45.9 | 97.7 | extracted | seg_dc |
-| least gate step over 5 mV steps (seg_gate_monotonic) | at least 0 mV | 0.016 | 0.003 | 0.000 | 0.003 | extracted | seg_dc |
-| least rise of the resonance over 5 mV steps, .ac (fine_monotonic) | at least 0 MHz | 2.28 | 1.53 | 0.79 | 2.28 | extracted | fine |
-| fine_monotonic under mismatch, least of 10 samples | at least 0 MHz | 1.37 | | | | extracted | fine |
-| gain ratio from .ac over 25 mV spans (fine_kvco_ratio, stretch) | at most 3 | 3.87 | 2.81 | 3.38 | 6.05 | extracted | fine |
-| segmenter's FM at 10 MHz, estimate (seg_pn_fm, stretch) | at most -110 dBc/Hz | -83.3 | | | | extracted | noise |
-| core and tank plus segmenter FM at 10 MHz, estimate (seg_pn_total, stretch) | at most -110 dBc/Hz | -83.3 | | | | extracted | noise |
-| B1's input capacitance per side (b1_cin) | at most 15 fF | 7.61 | 7.67 | 7.86 | 7.51 | schematic | buf_cin |
-| core pair's Vds and Vgd over the sweep (core_vds_max) | at most 1.32 V | 1.114 | 1.093 | 1.120 | 1.134 | extracted | sweep |
-| core pair's Vds and Vgd over three start-ups (core_vds_max_startup) | at most 1.32 V | 1.105 | 1.072 | 1.091 | 1.122 | extracted | startup |
-| tail boost's loop return ratio (boost_loop_gain) | at most 0.25 | 0.228 | 0.200 | 0.217 | 0.250 | extracted (kf_core) | boost_loop |
-| divider ratio at tt, 24 GHz, the planted fault's row (divider_ratio_tt) | 127.9 to 128.1 | 127.997 | | | | schematic | divider |
-| model's frequency at vtune 1.0 V, tables at tt, the planted tank fault's row (model_f_high_tt) | at least 25.5 GHz | 26.557 | | | | model | model |
-| divider's least HBT tail current, vtest 2.375 V (div_hbt_tail) | at least 1 mA | 1.401 | 1.272 | 1.115 | 1.491 | schematic | divider |
-| divider's HBT Vce in mission mode and on test_en edges (idle_hbt_vce) | at most 1.5 V | 1.287 | 1.299 | 1.360 | 1.314 | schematic | div_idle |
-| divider's sg13_lv devices, any two terminals (idle_lv_max) | at most 1.32 V | 1.229 | 1.117 | 1.134 | **1.353** | schematic | div_idle |
-| every sg13_lv device, gate, drain and source, mission mode (lv_channel_max_mission) | at most 1.32 V | 1.216 | 1.164 | 1.165 | **1.346** | extracted | sweep |
-| the same in test mode (lv_channel_max_test) | at most 1.32 V | 1.232 | 1.163 | 1.164 | **1.345** | extracted | top |
-| every sg13_lv device, bulk included, mission mode (lv_max_mission) | at most 1.32 V | **1.704** | **1.559** | **1.577** | **1.841** | extracted | sweep |
-| the same in test mode (lv_max_test) | at most 1.32 V | **1.704** | **1.558** | **1.577** | **1.841** | extracted | top |
+| swing at 22.5 and 25.5 GHz, the larger (swing_edge_max) | at most 0.9 V | 0.808 | 0.742 | 0.771 | 0.850 | extracted | sweep |
+| swing at 22.5 and 25.5 GHz, the smaller (swing_edge_min) | at least 0.4 V | 0.677 | 0.556 | 0.620 | 0.785 | extracted | sweep |
+| core loop gain at rest, least over 19 tunings (core_loop_gain) | at least 1.8 | | **1.32** | **1.66** | | extracted | loop_gain |
+| PMOS tail's least source-drain voltage at rest (core_tail_headroom) | at least 0.25 V | 0.445 | 0.287 | 0.271 | 0.599 | extracted | loop_gain |
+| segmenter off-level, vg2 and vg3 at vtune 0.1 V (seg_off_level) | at most 0.25 V | | | | 0.198 | extracted | seg_dc |
+| segmenter on-level, least gate at vtune 1.0 V (seg_on_level) | at least 0.9 V | 1.002 | 0.905 | 0.962 | 1.052 | extracted | seg_dc |
+| s2's drive slope across its window (seg_s2_continuous) | at least 1 uA/V | 76.9 | 47.4 | 45.7 | 97.8 | extracted | seg_dc |
+| least gate step over 5 mV steps (seg_gate_monotonic) | at least 0 mV | 0.016 | 0.003 | 0.000 | 0.004 | extracted | seg_dc |
+| segmenter's bandgap, ladder top 40 us after a 1 us and a 100 us ramp (seg_ref_startup) | at most 0.5% | 0 | 0 | 0 | 0 | extracted | seg_ref |
+| segmenter's bandgap loop, phase margin (seg_ref_pm) | at least 60 deg | 89.5 | 95.3 | 82.5 | 80.3 | extracted | seg_ref |
+| least rise of the resonance over 5 mV steps, .ac (fine_monotonic) | at least 0 MHz | 2.30 | 2.07 | 1.17 | 1.83 | extracted | fine |
+| fine_monotonic under mismatch, least of 10 samples | at least 0 MHz | 1.87 | | | | extracted | fine |
+| gain ratio from .ac over 25 mV spans (fine_kvco_ratio, stretch) | at most 3 | 3.63 | 2.78 | 3.85 | 4.98 | extracted | fine |
+| segmenter's FM at 10 MHz, estimate (seg_pn_fm, stretch) | at most -110 dBc/Hz | -86.2 | | | | extracted | noise |
+| core and tank plus segmenter FM at 10 MHz, estimate (seg_pn_total, stretch) | at most -110 dBc/Hz | -86.2 | | | | extracted | noise |
+| B1's input capacitance per side (b1_cin) | at most 15 fF | 6.97 | 7.12 | 7.35 | 6.79 | schematic | buf_cin |
+| core pair's Vds and Vgd over the sweep (core_vds_max) | at most 1.32 V | 1.147 | 1.160 | 1.201 | 1.135 | extracted | sweep |
+| core pair's Vds and Vgd over three start-ups (core_vds_max_startup) | at most 1.32 V | 1.153 | 1.165 | 1.203 | 1.143 | extracted | startup |
+| tail boost's loop return ratio (boost_loop_gain) | at most 0.25 | 0.207 | 0.186 | 0.208 | 0.213 | extracted (kf_core) | boost_loop |
+| kf_bias: iseg against vdd (bias_iseg_vdd) | at most 2 %/V | 1.03 | 1.18 | 1.04 | 0.99 | extracted | bias_vdd |
+| kf_bias: icore against vdd (bias_icore_vdd) | at most 2 %/V | 0.85 | 1.12 | 0.95 | 0.80 | extracted | bias_vdd |
+| divider ratio at tt, 24 GHz, the planted fault's row (divider_ratio_tt) | 127.9 to 128.1 | 127.996 | | | | schematic | divider |
+| model's frequency at vtune 1.0 V, tables at tt, the planted tank fault's row (model_f_high_tt) | at least 25.5 GHz | 26.502 | | | | model | model |
+| the shipped model, no parameters on its card, against the transistors (model_shipped_tt) | at most 1% | 0.103 | | | | model and extracted | model |
+| divider's least HBT tail current, vtest 2.375 V (div_hbt_tail) | at least 1 mA | 1.399 | 1.269 | 1.114 | 1.489 | schematic | divider |
+| divider's HBT Vce in mission mode and on test_en edges (idle_hbt_vce) | at most 1.5 V | 1.287 | 1.299 | 1.386 | 1.343 | schematic | div_idle |
+| divider's sg13_lv devices, any two terminals (idle_lv_max) | at most 1.32 V | 1.191 | 1.076 | 1.099 | 1.312 | schematic | div_idle |
+| every sg13_lv device, gate, drain and source, mission mode (lv_channel_max_mission) | at most 1.32 V | 1.200 | 1.160 | 1.201 | 1.3199 | extracted | sweep |
+| the same in test mode (lv_channel_max_test) | at most 1.32 V | 1.199 | 1.159 | 1.197 | 1.3194 | extracted | top |
+| every sg13_lv device, bulk included, mission mode (lv_max_mission) | at most 1.32 V | 1.226 | 1.229 | 1.306 | 1.3199 | extracted | sweep |
+| the same in test mode (lv_max_test) | at most 1.32 V | 1.225 | 1.228 | 1.305 | 1.3194 | extracted | top |
 
-seg_off_level is held at ff_cold alone and the noise rows at tt. Figures in bold miss
-their limit. The stretch rows fine_kvco_ratio (at tt, ss_cold and
-ff_cold), seg_pn_fm and seg_pn_total miss too, but they gate nothing.
+seg_off_level is held at ff_cold alone, core_loop_gain at the slow corners and the noise
+rows at tt. Figures in bold miss their limit. The stretch rows fine_kvco_ratio (at tt,
+ss_cold and ff_cold), seg_pn_fm and seg_pn_total miss too, but they gate nothing. At
+ff_cold vdd itself is 1.32 V, so the lv rows there are met by less than 1 mV.
 
-In test mode the whole IP draws 51.4 to 52.1 mW at tt over the three tunings of the top
-bench, and kf_div alone 34.6 mW at 24 GHz (divider bench, tt).
+In test mode the whole IP draws 52.2 to 52.8 mW at tt over the three tunings of the top
+bench, and kf_div alone 34.5 mW at 24 GHz (divider bench, tt).
 
 ## Plots
 
@@ -221,21 +233,24 @@ folder and from the runs named under each. Each caption names its input.
 
 ![frequency against vtune](ds_frequency.png)
 
-Frequency against vtune at the four corners. Every corner covers the band with at least
-0.66 GHz to spare at each end, and the frequency rises at every 50 mV level.
+Frequency against vtune at the four corners. Every corner covers the band, with at least
+0.57 GHz to spare at its bottom (ff_cold) and 0.40 GHz at its top (ss_hot), and the
+frequency rises at every 50 mV level.
 
 ![tuning gain against vtune](ds_gain.png)
 
 Tuning gain between adjacent levels. Filled points lie inside the band and set kvco_ratio.
-Inside the band the gain lies between 3.5 and 9.8 GHz/V at the four corners. Above the band
-it falls below 1 GHz/V as the last switch turns fully on.
+Inside the band the gain lies between 4.1 and 10.1 GHz/V at the four corners, the largest
+at the start of the s2-to-s3 hand-over near 25.5 GHz. Above the band it falls below
+1 GHz/V as the last switch turns fully on.
 
 ![core swing across the band](ds_swing.png)
 
-Core swing against frequency. Inside the band it stays between 0.49 V (ss_hot, 25.3 GHz)
-and 0.89 V (ff_cold, 23.4 GHz). Below the band, where only s1 is part-way on and the
-tank's parallel resistance is highest, it passes 0.9 V, which the specification does not
-hold there.
+Core swing against frequency. At the sweep's levels inside the band it stays between
+0.53 V (ss_hot, 24.9 GHz) and 0.85 V (ff_cold, 23.5 GHz), and at the band's edges
+themselves between 0.56 V (ss_hot, 25.5 GHz) and 0.85 V (ff_cold, 22.5 GHz). Below the
+band, where only s1 is part-way on and the tank's parallel resistance is highest, it
+passes 0.9 V, which the specification does not hold there.
 
 ![start-up at tt](ds_startup.png)
 
@@ -243,8 +258,7 @@ Start-up at tt, from the startup bench's own records of that CI run (startup_*.d
 the bench writes for its post script). The core's envelope (p-n) and the LO's at the mixer
 (lop-lon) are shown at vtune 0.1 V, 1.0 V and the lowest-Q tuning that the bench finds at
 its corner (0.70 V at tt). The later of the two t90s at the worst tuning is the startup row,
-1.40 ns at tt. The LO's envelope peaks 1.3 to 1.4 ns after en and then sags by about 12%,
-and its t90 is taken against its mean after 5.5 ns, as the core's is.
+1.22 ns at tt. Each t90 is taken against the envelope's mean after 5.5 ns.
 
 ![divider input sensitivity](ds_div_sens.png)
 
@@ -270,51 +284,48 @@ ngspice has no periodic noise analysis. The core-and-tank term is Leeson's, from
 the core and tank at the running frequency with the loaded Q, and it is drawn as the
 formula's 1/f^2 line. The segmenter's FM term is the gate drives' noise, with their
 correlation, times df/dvg of each gate. The gate noise against offset comes from
-benches/noise_offset.sp (`make noise_offset`, tt, the same circuit as the noise bench), and
+benches/noise_offset.sp (`make noise_offset`, tt, the same circuit as the noise bench, run
+by hand on daceddd), and
 df/dvg from the noise bench in the CI run. At 10 MHz both agree with the noise bench's own
 figures, which the script checks.
 
 | phase noise at tt, estimate (dBc/Hz) | offset | vtune 0.1 V | vtune 0.50 V | vtune 1.0 V |
 |---|---|---|---|---|
-| core and tank (Leeson) | 1 MHz | -97.4 | -92.2 | -93.0 |
-| core and tank (Leeson) | 10 MHz | -117.4 | -112.2 | -113.0 |
-| segmenter FM | 1 MHz | -76.1 | -59.5 | -79.5 |
-| segmenter FM | 10 MHz | -99.6 | -83.3 | -103.8 |
+| core and tank (Leeson) | 1 MHz | -97.8 | -93.0 | -93.5 |
+| core and tank (Leeson) | 10 MHz | -117.8 | -113.0 | -113.5 |
+| segmenter FM | 1 MHz | -76.9 | -61.1 | -81.1 |
+| segmenter FM | 10 MHz | -100.7 | -86.2 | -107.3 |
 
 The core and tank meet the stretch goal of -110 dBc/Hz at 10 MHz at every tuning. The
-segmenter's FM lies 9 to 29 dB above them at 10 MHz, most at mid-band, where s2's gate tunes
-7.5 GHz/V, so it sets the oscillator's phase noise. Below a few MHz its gate noise rises as flicker noise, so the
-FM term falls faster than 1/f^2 with offset there.
+segmenter's FM lies 6 to 27 dB above them at 10 MHz, most at mid-band, where s2's gate tunes
+7.3 GHz/V, so it sets the oscillator's phase noise. Below a few MHz its gate noise rises as
+flicker noise, so the FM term falls faster than 1/f^2 with offset there.
 
 ## Not met
 
 These stand in signoff/pending, each with its best figure. A release needs every one closed, or set out of reach by the specification's owner after three recorded attempts.
 
-- **Voltage on sg13_lv devices against the substrate (lv_max_mission, lv_max_test).** The tank
-  nodes p and n swing above vdd, because the primary's centre tap is at vdd, and they reach
-  1.56 to 1.84 V against the substrate over the corners (the bulk of the pair and of B1),
-  against the project's 1.32 V. No sizing meets it. It needs another tank bias, which is not
-  in this design.
-- **Voltage between gate, drain and source at ff_cold (lv_channel_max_mission,
-  lv_channel_max_test).** 1.346 V in mission mode and 1.345 V in test mode, both at ff_cold, on
-  ens, the buffer's enable inverter output that carries about 25 mV of its tail switches'
-  ripple. vdd itself is 1.32 V at that corner, so a node held at a rail has no margin. The
-  other corners are 1.16 to 1.23 V.
-- **The divider's lv devices (idle_lv_max).** 1.353 V at ff_cold with vtest 2.625 V, where the
-  CML latch outputs, div_out and kf_cml2cmos's inner nodes overshoot the rails on their
-  edges through gate-drain feed-through. Three recorded attempts reached 1.336, 1.329 and
-  1.321 V (doc/failures.md). In mission mode alone the largest is 1.320 V.
+- **Tuning-gain ratio under mismatch (kvco_ratio_mc).** 3.43 in one of ten samples at tt
+  (sample 2), against 3; the other nine read 1.79 to 2.73. In that sample the s2-to-s3
+  hand-over climbs 11.0 GHz/V just inside the band's top, while the s1-to-s2 hand-over
+  gives 3.2 GHz/V. Its cure is the hand-overs' place and slope in the segmenter.
+- **Core loop gain at rest (core_loop_gain).** 1.32 at ss_hot and 1.66 at ss_cold, against
+  1.8, after three recorded attempts (1.49 at fast-hot 1.08 V, a crossing). The pair would
+  need a gm/I near 10 at the least swing of the window. Start-up meets its row at every
+  corner all the same (0.97 to 2.09 ns).
 - **The third HBT /2 stage.** A departure from the two that the specification names, kept
   because no sg13_lv CML /2 toggled at 6.5 GHz at ss_cold and 1.08 V.
-- **Window placement (review finding R-7, in part).** The band spans 0.45 V of vtune at tt
-  (0.23 to 0.69 V), and the hand-over from s2 to s3 stays near 25.5 GHz. Moving it into the
+- **Window placement (review finding R-7, in part).** The band spans 0.44 V of vtune at tt
+  (0.25 to 0.69 V), and the hand-over from s2 to s3 stays near 25.5 GHz. Moving it into the
   band needs a tank split that raises the parallel resistance at the bottom of the band past
-  the swing limit at ff_cold.
-- **Crossings outside CI.** `make crossings` misses seg_on_level at ff_wcs (0.836 V) and at
-  fast-hot 1.08 V (0.881 V), seg_gate_monotonic at ss_bcs (-0.42 mV) and idle_lv_max at
-  ff_wcs (1.364 V), as doc/crossings.md records.
+  the swing limit.
+- **Crossings outside CI.** `make crossings` misses seg_on_level at fast-hot 1.08 V
+  (0.834 V against 0.9 V, where vg1 stops at its driver's own clamp) and core_loop_gain
+  there (1.49), as doc/crossings.md records. Every sweep row holds at ss_bcs and ff_wcs.
+- **CI time (ci_budget).** The project's CI run costs more CPU time than its budget, and
+  more than a 2-core machine gives in 120 minutes (README, "CI time").
 
-The segmenter's FM noise, about -83 dBc/Hz at 10 MHz, is a stretch row and blocks nothing,
+The segmenter's FM noise, about -86 dBc/Hz at 10 MHz, is a stretch row and blocks nothing,
 but it sets the oscillator's phase noise today.
 
 ## Model
@@ -333,7 +344,7 @@ Compile it and load the result before the netlist is read, for example from .spi
     echo "osdi $PWD/kemflux.osdi" >> .spiceinit
 
 Instantiate it as an N element with a model card. With no parameters on the card it holds
-the typical tables:
+the typical tables of the delivered design:
 
     N1 vtune lop lon div_out fmon 0 kfm lo_on=1 vdd=1.2
     .model kfm kemflux_model
@@ -400,8 +411,8 @@ from their extraction:
    what the top cell puts on p/n (kf_buf with the mixer caps and the divider's input
    coupling, the 10.1 fF trim, the cw_* wires). Tank less core alone is the tank with its
    three switches; core alone and the rest give C.
-3. The core's capacitance at its working swing differs from its small-signal one by -1.9 to
-   +0.02 fF over the corners. This figure is taken from the transistor oscillator itself.
+3. The core's capacitance at its working swing differs from its small-signal one by -0.7 to
+   +1.0 fF over the corners (CI run below). This figure is taken from the transistor oscillator itself.
    At seven calibration levels (vtune 0.125, 0.225, 0.325, 0.425, 0.525, 0.625 and 0.775 V,
    none of them a comparison level) the running oscillator's frequency is measured, and the
    excess is -Im(Y_p/n(f_osc)) / (2 pi f_osc) there, Y_p/n being the sum of the three scans.
@@ -411,7 +422,9 @@ from their extraction:
    read there.
 
 The tables in model/kemflux.va are the typical ones, written into its generated block by
-`python3 meas/model_bench.py --defaults RUN_FOLDER` from a typical run.
+`python3 meas/model_bench.py --defaults RUN_FOLDER` from a model-bench run at tt on the
+delivered circuits (those of commit 50432e1). The model bench at tt also runs the model
+with those shipped tables against the same transistor runs (row model_shipped_tt).
 
 ### Accuracy
 
@@ -421,24 +434,24 @@ mission-mode oscillator as the top cell builds it without the divider (segmenter
 core, tank, whole buffer with its loads, trim and wires), through a vtune staircase like
 the sweep's, with the sweep's settle check. The model's frequency is read from its own LO.
 
-Each corner is one run of `signoff sim signoff/kemflux.toml model --corner C --samples 0`
-on commit 69f3842 (run folders build/model_runs/C). CPU is the user and system time of
-that command, measured with /usr/bin/time, with at most one other of these runs alongside.
+Each corner is the model bench's run in the CI run of 2026-12-25 on commit 79136eb (run folders
+build/signoff/kemflux/spec/model/C). The time is each run folder's span from its first
+file to its last, one ngspice thread a run, so close to its CPU time. At tt the shipped
+tables and the bench's own are the same tables, so both read 0.103%.
 
-| corner | worst error | at vtune | f(0.1 V) model / transistors | f(1.0 V) model / transistors | kvco_ratio model / transistors | CPU |
+| corner | worst error | at vtune | f(0.1 V) model / transistors | f(1.0 V) model / transistors | kvco_ratio model / transistors | time |
 |---|---|---|---|---|---|---|
-| tt | 0.148% | 0.70 V | 21.853 / 21.837 GHz | 26.557 / 26.573 GHz | 2.59 / 2.33 | 228 s |
-| ss_hot | 0.098% | 0.70 V | 21.813 / 21.809 GHz | 26.158 / 26.175 GHz | 2.23 / 2.10 | 190 s |
-| ss_cold | 0.149% | 0.70 V | 21.766 / 21.771 GHz | 26.220 / 26.244 GHz | 2.34 / 2.19 | 228 s |
-| ff_cold | 0.153% | 0.70 V | 21.850 / 21.837 GHz | 26.657 / 26.660 GHz | 2.91 / 2.59 | 310 s |
+| tt | 0.103% | 1.00 V | 21.746 / 21.748 GHz | 26.502 / 26.530 GHz | 2.60 / 2.34 | 7.8 min |
+| ss_hot | 0.076% | 0.15 V | 21.583 / 21.584 GHz | 25.846 / 25.856 GHz | 2.14 / 1.91 | 9.2 min |
+| ss_cold | 0.128% | 0.25 V | 21.600 / 21.602 GHz | 26.215 / 26.248 GHz | 2.48 / 2.07 | 9.4 min |
+| ff_cold | 0.209% | 1.00 V | 21.889 / 21.909 GHz | 26.897 / 26.954 GHz | 2.81 / 2.38 | 11.0 min |
 
-The worst level is vtune 0.70 V at every corner, where s3's window is steepest and the
-core's swing capacitance lies furthest from the straight line between the calibration
-levels at 0.625 and 0.775 V. The model's frequency is within 0.16% everywhere, but its
-tuning gain over a 50 mV step can be off by up to about a tenth, because a 0.15% error in
-f is 0.04 GHz against steps of 0.2 to 0.5 GHz. Its kvco_ratio therefore reads 0.14 to 0.33 above
-the transistors' own and should not stand in for the sweep's. The fmon output and the
-frequency read from the model's own LO agree within 0.0003%.
+The model's frequency is within 0.21% everywhere, but its tuning gain over a 50 mV step can
+be off by up to about a tenth, because a 0.2% error in f is 0.05 GHz against steps of 0.2
+to 0.5 GHz. Its kvco_ratio therefore reads 0.23 to 0.43 above the transistors' own and
+should not stand in for the sweep's. The fmon output and the frequency read from the
+model's own LO agree within 0.0004%. The shipped tables hold at tt alone: at the other
+corners they are 1.3 to 3.1% off, and that corner's own tables are to be used.
 
 ![model against the transistors at typical](model_tt.png)
 
@@ -553,18 +566,22 @@ The plots need two kinds of run beside the CI run, neither of which is part of C
 
 | run | command | corner | result | CPU |
 |---|---|---|---|---|
-| gate noise against offset | `make noise_offset SPEC=build/ci_c28f1d4/spec`, which runs `signoff sim signoff/kemflux.toml noise_offset --corner tt --samples 0 --at vtlow=0.5` | tt | at 10 MHz the gate noise equals the noise bench's (59.6, 108.3 and 31.4 nV/rtHz on vg1, vg2 and vg3 at vtune 0.1 V) | 6 s |
+| gate noise against offset | `make noise_offset SPEC=...` with the spec folder of the CI run of 9afd852 (the circuits of 79136eb), which runs `signoff sim signoff/kemflux.toml noise_offset --corner tt --samples 0 --at vtlow=0.5` | tt | at 10 MHz the gate noise equals the noise bench's (54.0, 76.6 and 20.3 nV/rtHz on vg1, vg2 and vg3 at vtune 0.1 V) | under 1 min |
 | divider sensitivity | `python3 meas/div_sens.py --corner tt --out build/datasheet/div_sens_tt.csv` (what `make div_sens C=tt` runs), 42 runs of `signoff sim signoff/kemflux.toml div_sens --corner tt --samples 0 --at fin=F --at vpk=A` | tt | 66 to 80 mV, 16 to 32 GHz | 1383 s |
 | the same | `make div_sens C=ss_hot` in the same way, 43 runs | ss_hot | 26 to 89 mV | 1607 s |
 | the same | `make div_sens C=ss_cold` in the same way, 44 runs | ss_cold | 40 to 66 mV | 1647 s |
 | the same | `make div_sens C=ff_cold` in the same way, 42 runs | ff_cold | 66 to 73 mV | 2600 s |
 
-These runs were made on the design of c28f1d4, which this datasheet's commits leave
-unchanged (they add decks and scripts, no cell). The start-up plot needs no run of its own,
-because the startup bench writes its waveforms for its post script and the CI run kept them.
+The divider sensitivity runs were made on the design of c28f1d4; kf_div and the blocks
+that drive it in that bench have not changed since, and ds_div_sens.png is the one they made.
+The start-up plot needs no run of its own, because the startup bench writes its waveforms
+for its post script and the CI run kept them.
 
 `make datasheet` remakes the PNGs from a spec folder (SPEC, by default
 build/signoff/kemflux/spec, and SOURCE, the run's name for the captions) with the data of
-`make div_sens` (every corner whose csv is in build/datasheet/) and `make noise_offset`. The
-committed PNGs were made by `make datasheet SPEC=build/ci_c28f1d4/spec SOURCE="CI run of
-c28f1d4"`, with the CI run's spec folder copied to build/ci_c28f1d4/spec.
+`make div_sens` (every corner whose csv is in build/datasheet/; with none, ds_div_sens.png
+is left as it stands) and `make noise_offset`. The committed PNGs other than
+ds_div_sens.png were made by `make datasheet SOURCE="CI run of 79136eb"`, with that CI
+run's spec folder copied to build/signoff/kemflux/spec; doc/sweep_tt.png and
+doc/model_tt.png by doc/plot_sweep.py and doc/plot_model.py from its tt sweep and model
+folders.

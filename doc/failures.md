@@ -1017,6 +1017,20 @@ mirror into the primary's centre tap. Runs are `--samples 0`, on the schematic u
   core's gate line in 3.5 to 6.7 us (four corners). The datasheet asks for en to be raised
   at least 20 us after vdd and ibias are up.
 
+## fine bench: the bandgap's operating point lost in one mismatch sample
+- Seen: CI run of 9afd852: the fine bench at tt sample 10 ran past its 10-minute limit, so
+  fine_monotonic_mc had no value and the run failed. From vtune 0.735 V on, every .ac's
+  operating point failed (gmin and source stepping, then the transient operating point
+  "timestep too small" at the bandgap's npn13G2) and each later point read NaN.
+- Cause: each .ac solves its operating point from scratch, and kf_seg's bandgap also rests
+  with every current near zero; every point needed gmin stepping to leave it, and in that
+  sample it failed there.
+- Fix: nodesets on the bandgap's nodes (ra, rb, the mirror's gate lines, the ladder top) at
+  its working point at tt, in benches/fine.sp. Run on that sample from vtune 0.72 V, every
+  point solved, and the points solved both ways agree within 2e-5; the fine bench at tt
+  with ten samples and at the other three corners then read 1.87 MHz at worst under
+  mismatch and the nominal figures unchanged.
+
 ## Segmenter bandgap: first cuts
 - Start-up. The first start-up copied the loop's current into a node pulled down by an
   iseg-biased sink and injected into ra while that node was low. On a 100 us vdd ramp the

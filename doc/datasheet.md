@@ -267,12 +267,12 @@ kf_div divides by exactly 128, against input frequency. Each point is a search o
 benches/div_sens.sp, the divider bench's fixture with the amplitude free (kf_div alone,
 schematic, through B2's 200 ohm and 10 fF, vtest at the corner's value). A run passes when
 the three output periods after 5 ns of settling are each 128 input cycles within 0.25 and
-their mean within 0.1. The search stops once its passing and failing amplitudes are within
+their mean within 0.1 (searches run by hand on c7711e5, the divider of 79136eb). The search stops once its passing and failing amplitudes are within
 20%, and the bar reaches down to the failing one. From 16 to 32 GHz the least amplitude is 66 to 80 mV at tt, 26 to 89 mV at ss_hot, 40 to
 66 mV at ss_cold and 66 to 73 mV at ff_cold, and at most 80 mV anywhere in 22 to 26 GHz, so
 the specification's 0.3 V is at least 3.4 times the threshold at every corner. Below its threshold the
-divider does not stop. Every failing run still gave four output edges, at ratios of 56 to
-127 instead of 128 (85 at 16 GHz and 73 mV, tt), so a weak input would be read by the
+divider does not stop. Every failing run still gave four output edges, at ratios of 43 to
+127.7 instead of 128 (85 at 16 GHz and 73 mV, tt), so a weak input would be read by the
 counter as a wrong frequency, not as a missing one. The search assumes one threshold and does not look for a failing band
 below the passing amplitudes.
 
@@ -567,21 +567,21 @@ The plots need two kinds of run beside the CI run, neither of which is part of C
 | run | command | corner | result | CPU |
 |---|---|---|---|---|
 | gate noise against offset | `make noise_offset SPEC=...` with the spec folder of the CI run of 9afd852 (the circuits of 79136eb), which runs `signoff sim signoff/kemflux.toml noise_offset --corner tt --samples 0 --at vtlow=0.5` | tt | at 10 MHz the gate noise equals the noise bench's (54.0, 76.6 and 20.3 nV/rtHz on vg1, vg2 and vg3 at vtune 0.1 V) | under 1 min |
-| divider sensitivity | `python3 meas/div_sens.py --corner tt --out build/datasheet/div_sens_tt.csv` (what `make div_sens C=tt` runs), 42 runs of `signoff sim signoff/kemflux.toml div_sens --corner tt --samples 0 --at fin=F --at vpk=A` | tt | 66 to 80 mV, 16 to 32 GHz | 1383 s |
-| the same | `make div_sens C=ss_hot` in the same way, 43 runs | ss_hot | 26 to 89 mV | 1607 s |
-| the same | `make div_sens C=ss_cold` in the same way, 44 runs | ss_cold | 40 to 66 mV | 1647 s |
-| the same | `make div_sens C=ff_cold` in the same way, 42 runs | ff_cold | 66 to 73 mV | 2600 s |
+| divider sensitivity | `python3 meas/div_sens.py --corner tt --out build/datasheet/div_sens_tt.csv` (what `make div_sens C=tt` runs), 42 runs of `signoff sim signoff/kemflux.toml div_sens --corner tt --samples 0 --at fin=F --at vpk=A` | tt | 66 to 80 mV, 16 to 32 GHz | 1719 s |
+| the same | the same command at ss_hot, 43 runs | ss_hot | 26 to 89 mV | 1922 s |
+| the same | the same command at ss_cold, 44 runs | ss_cold | 40 to 66 mV | 2026 s |
+| the same | the same command at ff_cold, 42 runs | ff_cold | 66 to 73 mV | 2873 s |
 
-The divider sensitivity runs were made on the design of c28f1d4; kf_div and the blocks
-that drive it in that bench have not changed since, and ds_div_sens.png is the one they made.
-The start-up plot needs no run of its own, because the startup bench writes its waveforms
-for its post script and the CI run kept them.
+The divider's searches were made by hand on c7711e5 and the gate-noise run on daceddd, both
+with the circuits of the CI run of 79136eb; the four searches ran side by side, so each
+figure of CPU carries some load error. The start-up plot needs no run of its own, because
+the startup bench writes its waveforms for its post script and the CI run kept them.
 
 `make datasheet` remakes the PNGs from a spec folder (SPEC, by default
 build/signoff/kemflux/spec, and SOURCE, the run's name for the captions) with the data of
 `make div_sens` (every corner whose csv is in build/datasheet/; with none, ds_div_sens.png
-is left as it stands) and `make noise_offset`. The committed PNGs other than
-ds_div_sens.png were made by `make datasheet SOURCE="CI run of 79136eb"`, with that CI
-run's spec folder copied to build/signoff/kemflux/spec; doc/sweep_tt.png and
+is left as it stands) and `make noise_offset`. The committed PNGs were made by `make
+datasheet SOURCE="CI run of 79136eb"`, with that CI run's spec folder copied to
+build/signoff/kemflux/spec; doc/sweep_tt.png and
 doc/model_tt.png by doc/plot_sweep.py and doc/plot_model.py from its tt sweep and model
 folders.

@@ -1,5 +1,5 @@
-Kemflux power-up: vdd ramped with en low, until the bias lines and gate drives settle (the
-* segmenter's bandgap takes microseconds to start, so the record is 40 us)
+Kemflux power-up: vdd ramped with en low, until the bias lines and gate drives settle
+* the segmenter's bandgap takes microseconds to start, so the record is 40 us
 .include $ROOT/ip/kf_osc.spice
 
 * vdd from 0 over 100 ns; ibias follows it from the bench

@@ -43,11 +43,9 @@ XRV2 vcb 0 0 rppd w=0.5u l=20.2u b=0
 * AC probe: 1 A into n, out of p; Z_pn = v(n) - v(p)
 Iac p n dc 0 ac 1
 .ic v(p)=0.05 v(n)=0
-* The segmenter's bandgap also rests with every current near zero, and an operating point
-* solved from scratch (each .ac's) needs gmin stepping to leave that state. In one mismatch
-* sample at tt (10) it failed from vtune 0.735 V on, and every later point went to NaN. These
-* nodesets, its working point at tt rounded (the mirror's gate 0.42 V under vdd), only start
-* the solver near it: in that sample the points solved both ways agree within 2e-5.
+* Each .ac solves its operating point; these nodesets, the segmenter's bandgap at its working
+* point at tt rounded (the mirror's gate 0.42 V under vdd), start the solver near it rather
+* than from scratch (doc/failures.md, the fine bench's entry).
 .nodeset v(xosc.xseg.ra)=0.7 v(xosc.xseg.rb)=0.7 v(xosc.xseg.rg)={vdd-0.42} v(xosc.xseg.rgl)={vdd-0.42} v(xosc.xseg.lt)=0.79
 
 * trap: gear at this step read f 0.5% and the swing 1.2% low (doc/ci_time.md)

@@ -48,7 +48,7 @@ XCmn lon 0 cap_cmim w=5.16u l=5.16u
 .ic v(xosc.xseg.ra)={ic_ra} v(xosc.xseg.rb)={ic_rb} v(xosc.xseg.rq)={ic_rq}
 + v(xosc.xseg.r1a)={ic_r1a} v(xosc.xseg.r1b)={ic_r1b} v(xosc.xseg.rg)={ic_rg}
 + v(xosc.xseg.rz)={ic_rz} v(xosc.xseg.od)={ic_od} v(xosc.xseg.ot)={ic_ot}
-+ v(xosc.xseg.sx)={ic_sx} v(xosc.xseg.rgm)={ic_rgm}
++ v(xosc.xseg.sx)={ic_sx} v(xosc.xseg.sc)={ic_sc} v(xosc.xseg.rgm)={ic_rgm}
 + v(xosc.xseg.rgl)={ic_rgl} v(xosc.xseg.lt)={ic_lt}
 + v(p)={icp} v(n)=0
 
@@ -74,7 +74,7 @@ let vg1_pu = v(vg1)[last]
 let vg2_pu = v(vg2)[last]
 let vg3_pu = v(vg3)[last]
 print lt_pu vg1_pu vg2_pu vg3_pu
-foreach node ra rb rq r1a r1b rg rz od ot sx rgm rgl lt
+foreach node ra rb rq r1a r1b rg rz od ot sx sc rgm rgl lt
   let icv = v(xosc.xseg.$node)[last]
   alterparam ic_$node = $&icv
 end

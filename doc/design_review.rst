@@ -6,7 +6,7 @@ reading of the plan and the specification (C-1 to C-4), and the review of the fi
 at its four corners (R-1 to R-11); D-1 to D-4 were met while signing the drawn core. The
 review of the built design (B-1 to B-7) and of the second version's plan (V-1 to V-5)
 follow; the lines below cover the core's part of them (B-3, B-7, V-1, V-2 and kf_bias's part
-of V-4). S-1 to S-4 were found in the second version as built. Each finding was taken
+of V-4). S-1 to S-5 were found in the second version as built. Each finding was taken
 through a run of its own. The
 table gives the failing case in our words, its severity, what was changed (or why nothing
 was), and the run that covers it. Runs are ``signoff sim signoff/kemflux.toml BENCH
@@ -221,4 +221,9 @@ or document is wrong.
      - The datasheet described the first core, and gave no delay from power-up to en.
      - low
      - Datasheet brought to the delivered design; en at least 20 us after vdd.
-     - powerup at four corners: 6.0 to 9.3 us.
+     - powerup at four corners: gate drives settle 4.8 to 5.5 us after vdd.
+   * - S-5
+     - Bandgap stuck after power-up in 5 of 10 tt samples: f(0.1 V) 23.7 GHz.
+     - high
+     - Start-up senses an npn13G2 copy of Q1a.
+     - powerup_band and seg_ref, 10 samples: all met.

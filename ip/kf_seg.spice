@@ -42,12 +42,19 @@ XRz rg rz vss rppd w=0.5u l=10u b=0
 XCc rz vdd cap_cmim w=40u l=40u
 
 * start-up
-* The loop also rests where every current is too small for the npn13G2s to conduct, with ra
-* and rb equal across R1 alone. sx rises there and XMsk pulls rg down until ra passes
-* XMsd's threshold, well under the Vbe of any corner.
-XMsw sx vss vdd vdd sg13_lv_pmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMsd sx ra vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMsk rg sx vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* The loop also rests wherever the npn13G2s carry no current: each branch is then R1 alone,
+* ra equals rb at any current, and the amplifier's offset decides. XQs copies Q1a's current
+* density and XMsp/XMsq mirror it 1:3 onto sx against XMsn's sink. Until XQs carries a
+* third of that sink, sx stays low and XMsk pulls rg down; by then Q2's branch takes far
+* more than Q1's, so the loop regenerates by itself up to its operating point.
+XQs sc ra vss vss npn13G2 Nx=1 selft=0
+XMsp sc sc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMsq sx sc vdd vdd sg13_lv_pmos w=6u l=1u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
+
+* about 1 to 3 uA, which the copy of XQs's 2.9 to 4.4 uA at the operating point passes
+* three times over, so sx then sits near vdd
+XMsn sx vdd vss vss sg13_lv_nmos w=0.4u l=40u ng=1 ad=0.14p as=0.14p pd=1.48u ps=1.48u
+XMsk vss sx rg vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ladder copy, 1:5
 * Its gate is filtered (52 kohm, 10 pF to vdd) and the ladder top holds 12 to 15 pF, so

@@ -324,11 +324,10 @@ class Sheet:
         for name in names:
             device = self.device(name)
             c, b, e, _ = device.nodes
-            assert c == b, "%s: only diode-connected npn13G2 are drawn" % name
-            plan.append((name, device, int(device.params.get("Nx", 1)), c, e))
+            plan.append((name, device, int(device.params.get("Nx", 1)), c, b, e))
         bases = []
-        for *_, c, _ in plan:
-            bases += [c] if c not in bases else []
+        for *_, c, b, _ in plan:
+            bases += [net for net in dict.fromkeys((c, b)) if net not in bases]
         emitters = []
         for *_, e in plan:
             emitters += [e] if e not in emitters else []
@@ -342,20 +341,27 @@ class Sheet:
         y_base = {net: y0 + y for net, y in y_base.items()}
         y_emitter = {net: y0 + y for net, y in y_emitter.items()}
 
-        widths = [6.7 + (nx - 1) * 1.85 for _, _, nx, _, _ in plan]
+        widths = [6.7 + (nx - 1) * 1.85 for _, _, nx, _, _, _ in plan]
         length = sum(widths) + gap * (len(plan) - 1)
         x = -length / 2
-        for (name, device, nx, c, e), width in zip(plan, widths):
+        for (name, device, nx, c, b, e), width in zip(plan, widths):
             x0 = grid(x + 3.35)
             self.place(self.pcell("npn13G2", Nx=nx), x0, y0)
             self.drawn.add(name)
             right = x0 + 0.925 + (nx - 1) * 1.85
-            # collector strip (top) and base strip (bottom) joined by a strap left of the device
+            # collector strip (top) down a strap left of the device; a diode's base strip
+            # (bottom) joins that strap, any other base leaves by a strap on the right
             strap = x0 - 1.4
             self.box(METAL1, strap - 0.2, y0 + 1.01, x0 - 0.9, y0 + 1.25)
-            self.box(METAL1, strap - 0.2, y0 - 1.26, x0 - 0.95, y0 - 1.02)
             self.box(METAL1, strap - 0.2, y_base[c] - 0.2, strap + 0.2, y0 + 1.25)
             self.hook(c, y_base[c], strap)
+            if b == c:
+                self.box(METAL1, strap - 0.2, y0 - 1.26, x0 - 0.95, y0 - 1.02)
+            else:
+                base_strap = grid(right + 0.475)
+                self.box(METAL1, right + 0.05, y0 - 1.26, base_strap + 0.2, y0 - 1.02)
+                self.box(METAL1, base_strap - 0.2, y_base[b] - 0.2, base_strap + 0.2, y0 - 1.02)
+                self.hook(b, y_base[b], base_strap)
             # emitters: the device's Metal2 up to the emitter net's track
             middle = grid((x0 - 0.925 + right) / 2)
             self.box(METAL2, middle - 0.25, y0 + 0.7, middle + 0.25, y_emitter[e])
@@ -527,10 +533,18 @@ def draw_seg(layout):
     sheet.bar_row([(None, "vss", "XR1a1"), ("XR1a1", "ra"), ("XR1b1", "rb"), ("XR1a2", "vss"), ("XR1b2", "vss"),
                    ("XR0", "rb"), ("XRz", "rg"), ("XRg1", "rg"), ("XRg2", "rgl"), (None, "vss", "XRg2")])
 
-    # the error amplifier's tail and the start-up, its pair, its loads
-    sheet.mos_row("nmos", whole("XMot", "XMsd", "XMsk"))
+    # the start-up's sense device, in a row of its own
+    sheet.npn_row(["XQs"])
+
+    # the error amplifier's tail, its pair, its loads
+    sheet.mos_row("nmos", whole("XMot"))
     sheet.mos_row("nmos", pair("XMoa", "XMob"))
-    sheet.mos_row("pmos", pair("XMol", "XMok") + whole("XMsw"))
+    sheet.mos_row("pmos", pair("XMol", "XMok"))
+
+    # the start-up: its long sink alone (a dummy of it would double the row), then the mirror
+    # and the pull-down on rg
+    sheet.mos_row("nmos", whole("XMsn"), dummies=False)
+    sheet.mos_row("pmos", whole("XMsp", "XMsq", "XMsk"))
 
     # the mirror: the two loop branches spread through the ladder copy
     loop = [("XMra", "XMrb", "XMrb", "XMra")[k % 4] for k in range(ng("XMra") + ng("XMrb"))]
@@ -592,7 +606,7 @@ def draw_seg(layout):
     # and between the drivers' inputs; on the right the stages' tap sides are kept apart
     # from their vtune sides
     loose = sheet.channels(left=["vg1", "vss", "vg3", "x1", "vdd", "x3", "pd", "iseg", "lt", "t2p", "rg", "rz", "rgl",
-                                 "ra", "rb", "rq", "ot", "od", "sx", "t1", "vtune", "t2"],
+                                 "ra", "rb", "rq", "ot", "od", "sx", "sc", "t1", "vtune", "t2"],
                            right=["vg2", "x2", "d2pt", "s1t", "s2pt", "s2t", "s3t", "d1t", "d2t", "d3t",
                                   "s1v", "s2pv", "s2v", "s3v", "d2v", "n2", "d3v", "n3"])
     assert not loose, loose

@@ -115,11 +115,14 @@ def ramp_deck(env, ramp_us):
     """vdd and ibias ramped up together from zero; lt written out."""
     stop = ramp_us + HOLD_US
     step = max(ramp_us, 1.0) / 200
+    # the start-up hands over to the loop in well under a microsecond: with 0.5 us steps on
+    # the 100 us ramp the solver lost the npn13G2s there (timestep too small)
+    tmax = min(step, 0.02)
     return (f"seg_ref: start-up over a {ramp_us:g} us ramp\n.include {env['header']}\n.include {env['netlist']}\n"
             + BENCH.format(supply=f"pwl(0 0 {ramp_us:g}u {{vdd}})", bias=f"pwl(0 0 {ramp_us:g}u 100u)") + f"""
 .control
 save v(xdut.lt) v(xdut.ra) v(xdut.sx)
-tran {step:g}u {stop:g}u uic
+tran {step:g}u {stop:g}u 0 {tmax:g}u uic
 wrdata seg_ref_ramp{ramp_us:g}.dat v(xdut.lt)
 .endc
 .end

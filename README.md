@@ -69,7 +69,7 @@ The startup bench starts the oscillator from a noise current of the density that
 gives across the tank, injected as 29 tones, and takes the later of the core's and the LO's
 t90 at both tuning ends and at the lowest-Q tuning. The start-up time holds for an en edge
 once vdd and ibias have settled; at power-up the segmenter's bandgap and the gate drives
-settle 6.0 to 9.3 us after vdd (powerup bench, by hand), so en is raised at least 20 us
+settle 4.8 to 5.5 us after vdd (powerup bench, by hand), so en is raised at least 20 us
 after vdd and ibias (doc/datasheet.md, "Modes"). The segmenter's own FM noise, stated apart
 from the core's Leeson estimate, is -86.2 dBc/Hz at 10 MHz (an estimate), so the total is
 set by the segmenter; it is printed as a stretch row and gates nothing.

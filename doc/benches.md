@@ -109,7 +109,8 @@ no change of the circuit.
 | seg_dc | kf_seg from kf_bias, loaded by three switch replicas, .dc of vtune from -0.3 V so that a crossing just below the range is found. Vth is a one-finger replica at 1 uA/um. Windows where vgN crosses 0.45 and 0.80 V, and Vth + 0.04 and Vth + 0.39 V. Stage currents probe the schematic's device names, so those figures need `--schematic`. A transient of the sweep's staircase gives the gates' lag and drift. |
 | seg_loop | Bode's return ratio of each gate driver's MaN from the 2 x 2 impedance matrix of (vgN, xN), two .ac runs with 1 A injected, at the bottom, middle and top of each window. The loop closes inside the cell through no wire a series probe could break. Checked once against Middlebrook's double injection on a scratch copy: margins within 1.4 deg. |
 | seg_on | kf_seg on-levels at vtune 1.0 V, DC. |
-| seg_ref | A command bench (meas/seg_ref_bench.py) on kf_seg and kf_bias, both on one vdd, vtune at 0.5 V. The ladder's taps and the error amplifier's offset at the operating point; the ladder top over a .dc of vdd from 1.08 to 1.32 V (largest slope over 10 mV steps, in %/V of its value at the corner's own vdd); the ladder top 40 us after vdd and ibias ramp up together from zero in 1 us and in 100 us, against its operating point; the bandgap's loop gain by Tian's double injection, with a 0 V source and a 0 A current source put between the error amplifier's output drains (XMoa, XMok) and the rest of net rg in the bench's own copy of the netlist. |
+| seg_ref | A command bench (meas/seg_ref_bench.py) on kf_seg and kf_bias, both on one vdd, vtune at 0.5 V. The ladder's taps and the error amplifier's offset at the operating point; the ladder top over a .dc of vdd from 1.08 to 1.32 V (largest slope over 10 mV steps, in %/V of its value at the corner's own vdd); the ladder top 40 us after vdd and ibias ramp up together from zero in 1 us and in 100 us (steps of at most 20 ns), against its operating point; the bandgap's loop gain by Tian's double injection, with a 0 V source and a 0 A current source put between the error amplifier's output drains (XMoa, XMok) and the rest of net rg in the bench's own copy of the netlist. |
+| powerup_band | The whole IP as in the sweep, three runs of one deck in one mismatch sample (alterparam and reset keep it): the operating point from scratch; a power-up with vdd and ibias from zero together over 100 ns, en low, vtune 0.55 V, 25 us at steps of at most 5 ns (gear); then the oscillator with kf_seg's bandgap nodes held by .ic (without uic) at the values the power-up left, en rising at 0.5 ns, vtune 0.1 V to 8 ns and 1.0 V to 16 ns, trap at 0.5 ps. The frequency over the last 2 ns of each level, as the sweep reads its levels (the two halves agree within 0.05%), and the ladder top after the power-up against its operating point. |
 | bias_dc | kf_bias's outputs in each mode, each loaded as its block loads it, from a transient (not .op), and the idiv turn-on time. |
 | bias_vdd | kf_bias's outputs over a .dc of vdd from 1.08 to 1.32 V, ibias as in the whole-IP benches (100 uA with 10 Mohm), iseg into kf_seg, ibuf into kf_buf, icore into a copy of the core's PMOS reference and its enable replica. Prints each output's largest slope over 10 mV steps in %/V of its current at the corner's own vdd, and the currents there (icore_ua gives the temperature slope across the corners). |
 | boost_loop | kf_core's capped tail boost, seen from the icore pin at DC: T = 1 - Y_pin / g_diode, with g_diode from vg2 = 0. |

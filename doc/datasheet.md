@@ -127,12 +127,13 @@ resistors, capacitors and HBTs, ff_cold the best case.
 The start-up time (below) holds for an en edge once vdd and ibias have settled. With en
 already high as vdd comes up, the core starts only once kf_bias has settled, far later than
 that, so en is raised afterwards. After vdd reaches its level with en low, kf_bias's own
-gate line and the buffer's bias line settle within 1 mV in 36 to 98 ns, but the segmenter's
-bandgap takes longer: the gate drives
-settle within 1 mV 6.0 to 9.3 us after vdd, and the core's gate line, which moves a few mV
-as the segmenter's currents come up, in 3.5 to 6.7 us (powerup bench over the four
-corners, vdd ramped over 100 ns, run by hand on commit 2e41dd9). en is therefore raised at
-least 20 us after vdd and ibias are up.
+gate line and the buffer's bias line settle within 1 mV in 36 to 97 ns, but the segmenter's
+bandgap takes longer: the gate drives settle within 1 mV 4.8 to 5.5 us after vdd, and the
+core's gate line, which moves a few mV as the segmenter's currents come up, in 2.2 to
+2.8 us (powerup bench over the four corners, vdd ramped over 100 ns, run by hand on the
+design of the CI run named below). en is therefore raised at least 20 us after vdd and
+ibias are up. The band holds from the state that the power-up reaches, in ten mismatch
+samples at tt too (powerup_band; the figures are in the project's rows below).
 
 The divider's bias lines take about 20 ns to come on after test_en rises, so the tester sets
 test mode before it reads.

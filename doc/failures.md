@@ -1031,6 +1031,33 @@ mirror into the primary's centre tap. Runs are `--samples 0`, on the schematic u
   with ten samples and at the other three corners then read 1.87 MHz at worst under
   mismatch and the nominal figures unchanged.
 
+## Segmenter bandgap: the second state after power-up, under mismatch
+- Seen: powered up from vdd = 0 (vdd and ibias together, en low), kf_seg's bandgap rested
+  with the ladder top at 0.26 to 0.27 V instead of 0.78 to 0.80 V in 5 of 10 samples at tt
+  (powerup_band on 8cd9990), and the gate drives sat near 1.0 V at vtune 0.55 V; from
+  there f(0.1 V) read 23.06 to 23.67 GHz, against 22.5. The seg_ref ramps showed it in 5 of
+  40 samples over the four corners. Every operating point solved from scratch, and every
+  nominal power-up, landed on the right state, so no bench had shown it.
+- Cause: the start-up (XMsd sensing ra, XMsk pulling rg) let go once ra passed an NMOS
+  threshold, about 0.39 V. Between that level and the Vbe at which the npn13G2s conduct
+  each branch is R1 alone, ra equals rb at any current, and the error amplifier's offset
+  decides: with one sign it held rg up against the start-up's partial pull (sx at 0.13 V).
+- Fix: the start-up now senses the npn13G2s themselves. XQs, a copy of Q1a on ra, drives a
+  1:3 PMOS mirror onto sx against a 1 to 3 uA sink (XMsn, 0.4u/40u with its gate at vdd),
+  and a PMOS (XMsk) pulls rg down while sx is low. It lets go only once XQs carries a third
+  of the sink, where Q2's branch takes far more current than Q1's and the loop regenerates
+  by itself; at the operating point XQs carries 2.9 to 4.4 uA and sx sits within 0.04 V of
+  vdd. A sink tied to iseg was not used: with ibias late it would leave sx floating. The
+  first cut (1:2 mirror, 0.15u/40u sink) left sx at 0.49 to 0.63 V at ff_cold, where the
+  sink is strongest and Q1's current least, so XMsk half conducted (ladder top 43 %/V on
+  vdd in one sample). The seg_ref bench's 100 us ramp now takes steps of at most 20 ns:
+  at 0.5 us the solver lost the npn13G2s at the start-up's hand-over (timestep too small).
+- Runs after the fix (kf_seg redrawn and extracted): powerup_band at tt with 10 samples,
+  f(0.1 V) 21.69 to 21.85 GHz, f(1.0 V) 26.48 to 26.69 GHz, ladder top equal to its
+  operating point in all; seg_ref with 10 samples at each locked corner, start_err 0 in
+  all 40. The gate drives now settle 4.8 to 5.5 us after vdd (powerup bench, four
+  corners), against 6.0 to 9.3 us before.
+
 ## Segmenter bandgap: first cuts
 - Start-up. The first start-up copied the loop's current into a node pulled down by an
   iseg-biased sink and injected into ra while that node was low. On a 100 us vdd ramp the

@@ -52,18 +52,26 @@ drivers' PMOS line.
 | R1, R0 | 2 x 53.86u and 18.94u at w = 0.5u | the taps and their temperature slope |
 | error amplifier | 16u/4u pair, 18u/2u loads, 5 uA tail from iseg | the loads run at the mirror's density, so the amplifier adds no offset of its own |
 | compensation | XCc 2.4 pF with XRz 5.2 kohm | phase margin above 80 degrees on the drawn loop |
-| start-up | XMsw, XMsd, XMsk | pulls rg down while ra is below an NMOS threshold |
+| start-up | XQs (npn13G2, Nx=1, on ra), XMsp:XMsq 1:3, XMsn 0.4u/40u, XMsk | pulls rg down until a copy of Q1a carries a third of XMsn's 1 to 3 uA |
 
-The loop has a second resting point: with every current too small for the npn13G2s to
-conduct, ra and rb sit equal across R1 alone (about 0.15 V) and the amplifier is satisfied.
-The start-up compares ra with XMsd's threshold, which lies well under Vbe at every corner,
-and pulls rg down through XMsk until ra passes it. In normal running sx sits within 20 mV
-of vss, so XMsk is off.
+The loop has a second resting point: wherever the npn13G2s carry no current, each branch
+is R1 alone, ra equals rb at any current, and the amplifier's offset decides where it
+rests. The start-up therefore senses the npn13G2s themselves: XQs, a copy of Q1a on ra,
+drives a 1:3 PMOS mirror onto sx against XMsn's sink, and while sx is low XMsk pulls rg
+down. It lets go once XQs carries a third of the sink, about 0.3 to 1 uA; there Q2's branch
+already takes far more current than Q1's, so ra stands above rb and the loop regenerates by
+itself up to its operating point. At the operating point XQs carries 2.9 to 4.4 uA, sx sits
+within 0.04 V of vdd and XMsk is off; XQs's base current moves the ladder top by under
+0.03 % at tt. XMsn's gate is at vdd rather than on iseg, so that with ibias late
+sx still returns low.
 
 The seg_ref bench checks the reference on the drawn cell: the taps, the start-up after vdd
 and ibias ramp up together in 1 us and in 100 us (row seg_ref_startup), and the loop gain
-from Tian's double injection at the error amplifier's output (row seg_ref_pm). The results
-at the locked corners and the crossings:
+from Tian's double injection at the error amplifier's output (row seg_ref_pm); row
+seg_ref_startup_mc repeats the ramps in 10 mismatch samples at each locked corner and
+crossing. The powerup_band bench powers the whole IP up from vdd = 0 and reads the band's
+ends from the state that it reaches (rows powerup_coverage_low and _high, and their _mc
+twins with 10 samples at tt). The results at the locked corners and the crossings:
 
 | | tt | ss_hot | ss_cold | ff_cold | ss_bcs | ff_wcs | ff_hot_lv | ss_cold_hv |
 |---|---|---|---|---|---|---|---|---|

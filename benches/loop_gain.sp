@@ -24,6 +24,12 @@ XCdn divn 0 cap_cmim w=3.16u l=3.16u
 * AC probe: 1 A into n, out of p
 Iac p n dc 0 ac 1
 
+* Each op and .ac solves the operating point; these nodesets, the segmenter's bandgap at its
+* working point at tt rounded (the mirror's gate 0.42 V under vdd), start the solver near it
+* rather than from scratch, where gmin and source stepping failed at vtune 1.0 V at
+* ss_cold_hv with the core on (doc/failures.md)
+.nodeset v(xosc.xseg.ra)=0.7 v(xosc.xseg.rb)=0.7 v(xosc.xseg.rg)={vdd-0.42} v(xosc.xseg.rgl)={vdd-0.42} v(xosc.xseg.lt)=0.79
+
 .csparam vtop = {vdd}
 .control
 setplot const

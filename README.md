@@ -125,7 +125,8 @@ the rows join the tracks of a net, and the ports are labelled on them.
   lies under the pair and is as wide as the mirror, so the p and n channels run beside the
   pair's rows alone.
 - kf_seg, from the bottom: the ladder's bandgap (its npn13G2s in two rows, each unit device
-  between two of the ten-emitter side's, its resistors, error amplifier and start-up, the
+  between two of the ten-emitter side's, its resistors, the start-up's sense npn13G2 in a
+  row of its own, the error amplifier, the start-up's long sink, its mirror and pull-down, the
   mirror with both loop branches spread through the ladder copy, the gate and ladder-top
   capacitors and the compensation), the pairs' source resistors (each pair side by side, a
   grounded dummy between every two, tap sides' tracks apart from the vtune sides'), the bias

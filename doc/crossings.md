@@ -5,16 +5,19 @@ Verdict: SIGNOFF FAIL kemflux_crossings (not signed off): 1 passed; failed: spec
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| seg_on_level | at least 0.9 | 0.83373 | V | ff_hot_lv | 0.83373 | 1.131 | missed on the schematic |
-| seg_off_level | at most 0.25 | 0.19797 | V | ff_wcs | 0.12146 | 0.19797 | met on the schematic |
-| seg_gate_monotonic | at least 0 | 0 | mV | ss_cold_hv | 0 | 0.036976 | met on the schematic |
+| seg_on_level | at least 0.9 | 0.83571 | V | ff_hot_lv | 0.83571 | 1.1311 | missed on the schematic |
+| seg_off_level | at most 0.25 | 0.19799 | V | ff_wcs | 0.12293 | 0.19799 | met on the schematic |
+| seg_gate_monotonic | at least 0 | 0 | mV | ss_cold_hv | 0 | 0.036911 | met on the schematic |
 | seg_loop_pm | at least 60 | 77.61 | deg | ss_bcs | 77.61 | 82.17 | met on the schematic |
 | seg_ref_startup | at most 0.5 | 0 | % | ss_cold_hv | 0 | 0 | met on the schematic |
-| seg_ref_pm | at least 60 | 80.17 | deg | ff_wcs | 80.17 | 92.63 | met on the schematic |
+| seg_ref_startup_mc | at most 0.5 | 0 | % | vt_low sample 1 | 0 | 0 | met on the schematic |
+| powerup_coverage_low | at most 22.5 | 22.122 | GHz | ss_bcs | 21.453 | 22.122 | met on the schematic |
+| powerup_coverage_high | at least 25.5 | 26.338 | GHz | ff_wcs | 26.338 | 26.932 | met on the schematic |
+| seg_ref_pm | at least 60 | 80.09 | deg | ff_wcs | 80.09 | 92.72 | met on the schematic |
 | startup | at most 3 | 1.6246 | ns | ss_bcs | 1.0397 | 1.6246 | met on the schematic |
-| core_loop_gain | at least 1.8 | 1.4893 |  | ff_hot_lv | 1.4893 | 1.8851 | missed on the schematic |
+| core_loop_gain | at least 1.8 | 1.4902 |  | ff_hot_lv | 1.4902 | 1.8851 | missed on the schematic |
 | core_tail_headroom | at least 0.25 | 0.26189 | V | ss_bcs | 0.26189 | 0.60805 | met on the schematic |
-| core_vds_max_startup | at most 1.32 | 1.2634 | V | ss_cold_hv | 1.0677 | 1.2634 | met on the schematic |
+| core_vds_max_startup | at most 1.32 | 1.2634 | V | ss_cold_hv | 1.067 | 1.2634 | met on the schematic |
 | boost_loop_gain | at most 0.25 | 0.2187 |  | ss_cold_hv | 0.1891 | 0.2187 | met |
 | b1_cin | at most 15 | 7.5091 | fF | ff_wcs | 6.5452 | 7.5091 | met on the schematic |
 | divider_ratio | at least 127.9, at most 128.1 | 127.99 |  | ss_bcs fin=26000000000.0 | 127.99 | 128 | met on the schematic |
@@ -23,9 +26,9 @@ Verdict: SIGNOFF FAIL kemflux_crossings (not signed off): 1 passed; failed: spec
 | idle_lv_max | at most 1.32 | 1.32 | V | ss_cold_hv | 1.0646 | 1.32 | met on the schematic |
 | coverage_low | at most 22.5 | 22.122 | GHz | ss_bcs | 21.453 | 22.122 | met on the schematic |
 | coverage_high | at least 25.5 | 26.334 | GHz | ff_wcs | 26.334 | 26.922 | met on the schematic |
-| monotonic | at least 0 | 22.839 | MHz | ss_bcs | 22.839 | 23.797 | met on the schematic |
-| kvco_ratio | at most 3 | 2.5709 |  | ff_wcs | 1.9107 | 2.5709 | met on the schematic |
-| swing_min | at least 0.4 | 0.7054 | V | ss_bcs | 0.7054 | 0.7156 | met on the schematic |
+| monotonic | at least 0 | 22.829 | MHz | ss_bcs | 22.829 | 23.796 | met on the schematic |
+| kvco_ratio | at most 3 | 2.5706 |  | ff_wcs | 1.9106 | 2.5706 | met on the schematic |
+| swing_min | at least 0.4 | 0.7053 | V | ss_bcs | 0.7053 | 0.7156 | met on the schematic |
 | swing_max | at most 0.9 | 0.8795 | V | ss_bcs | 0.8062 | 0.8795 | met on the schematic |
-| swing_edge_max | at most 0.9 | 0.8824 | V | ss_bcs | 0.7861 | 0.8824 | met on the schematic |
+| swing_edge_max | at most 0.9 | 0.8825 | V | ss_bcs | 0.7861 | 0.8825 | met on the schematic |
 | swing_edge_min | at least 0.4 | 0.6958 | V | ss_bcs | 0.6958 | 0.7334 | met on the schematic |

@@ -1057,6 +1057,15 @@ mirror into the primary's centre tap. Runs are `--samples 0`, on the schematic u
   operating point in all; seg_ref with 10 samples at each locked corner, start_err 0 in
   all 40. The gate drives now settle 4.8 to 5.5 us after vdd (powerup bench, four
   corners), against 6.0 to 9.3 us before.
+- Operating point: with this start-up the loop_gain bench's operating point at vtune 1.0 V
+  at ss_cold_hv, core on, failed from scratch (gmin stepping, source stepping, then the
+  transient operating point "timestep too small" at Q1a; make crossings on 083b63b). A
+  capacitor on sx, which DC does not see, let the same point converge, so this is the
+  solver's path and not a second state; the power-up benches find none. loop_gain now
+  carries the fine bench's nodesets on the bandgap and solves every tuning: core_loop_gain
+  1.32 at ss_hot, 1.66 at ss_cold, 1.49 at ff_hot_lv and 1.86 at ss_cold_hv, the first three
+  as before. The noise and model benches solved every point without them (tt, and the
+  four locked corners).
 
 ## Segmenter bandgap: first cuts
 - Start-up. The first start-up copied the loop's current into a node pulled down by an

@@ -226,4 +226,4 @@ or document is wrong.
      - Bandgap stuck after power-up in 5 of 10 tt samples: f(0.1 V) 23.7 GHz.
      - high
      - Start-up senses an npn13G2 copy of Q1a.
-     - powerup_band and seg_ref, 10 samples: all met.
+     - powerup_band, seg_ref: all samples met (CI run of 0dcea5d).

@@ -246,3 +246,30 @@ from each folder's first file to its last:
 
 The 190 CPU-minutes asked are not reached (ci_budget in signoff/pending). On a 2-core
 machine the run is about 166 minutes, past the 120-minute limit there.
+
+## Second version: the power-up rows
+
+The rows on the state that a power-up reaches add the powerup_band bench (the whole IP
+powered up for 25 us, then the band's two ends at 0.5 ps; 4 corners and 10 samples at tt)
+and ten mismatch samples of seg_ref at each locked corner. The CI run of 0dcea5d (clean
+clone, 8 cores, nothing else running) took 415 CPU-minutes (24705 s user, 168 s system)
+and 62 min 28 s of wall time. Its run folders, from each folder's first file to its last:
+
+| bench | runs | each (min) | sum (min) |
+|---|---|---|---|
+| sweep (4 corners, 10 samples) | 14 | 9.8 to 12.0 | 147.9 |
+| fine (4 corners, 10 samples) | 14 | 4.2 to 6.7 | 68.8 |
+| top | 4 | 9.7 to 15.5 | 48.6 |
+| model | 4 | 8.4 to 11.2 | 37.7 |
+| powerup_band (4 corners, 10 samples) | 14 | 2.2 to 2.8 | 34.8 |
+| divider | 20 | 0.6 to 1.6 | 19.0 |
+| seg_ref (4 corners, 10 samples at each) | 44 | 0.3 to 0.6 | 18.3 |
+| planted faults (the check's own time) | 3 | | 11.4 |
+| startup | 4 | 1.8 to 3.1 | 8.8 |
+| div_idle | 4 | 1.1 to 2.1 | 6.4 |
+| noise | 1 | 4.7 | 4.7 |
+| loop_gain, flow, seg_dc, seg_loop, counter and the rest | | | about 7 |
+
+The divider, which did not change, took 14% longer than in the run of 79136eb, so part of
+the growth of the other benches is the machine. On a 2-core machine the run is about 207
+minutes, past the 120-minute limit there (ci_budget in signoff/pending).

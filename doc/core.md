@@ -92,8 +92,9 @@ circuits. ss_bcs sets the trim: with bcs capacitors the band sits highest, so 22
 falls nearest the start of s1's window. The trim's cost is at the band's top: f(1.0 V) at
 ss_hot has 1.6% of margin, and at tt 25.5 GHz falls at the start of the s2-to-s3
 hand-over, so the sweep's 0.65 to 0.70 V interval (10.1 GHz/V) counts in the band and the
-ratio at tt is 2.37. In ten mismatch samples at tt the ratio is 1.79 to 3.43 (row
-kvco_ratio_mc, in signoff/pending).
+ratio at tt is 2.37. Under mismatch (row kvco_ratio_mc, ten samples at tt) it was 1.79 to
+3.43 in that run; in the CI run of 0dcea5d, whose draws differ because kf_seg's device list
+changed with its start-up, it is 2.07 to 2.68, so the row is met on those draws alone.
 
 We kept the tail as it is. A replica of s1 on vg1, capped like the boost, would be a
 square-law device: at ff_cold a 4u/0.5u replica carries 93 uA at vg1 = 0.52 V (22.5 GHz)

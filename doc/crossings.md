@@ -10,7 +10,7 @@ Verdict: SIGNOFF FAIL kemflux_crossings (not signed off): 1 passed; failed: spec
 | seg_gate_monotonic | at least 0 | 0 | mV | ss_cold_hv | 0 | 0.036911 | met on the schematic |
 | seg_loop_pm | at least 60 | 77.61 | deg | ss_bcs | 77.61 | 82.17 | met on the schematic |
 | seg_ref_startup | at most 0.5 | 0 | % | ss_cold_hv | 0 | 0 | met on the schematic |
-| seg_ref_startup_mc | at most 0.5 | 0 | % | vt_low sample 1 | 0 | 0 | met on the schematic |
+| seg_ref_startup_mc | at most 0.5 | 0 | % | ss_cold_hv sample 1 | 0 | 0 | met on the schematic |
 | powerup_coverage_low | at most 22.5 | 22.122 | GHz | ss_bcs | 21.453 | 22.122 | met on the schematic |
 | powerup_coverage_high | at least 25.5 | 26.338 | GHz | ff_wcs | 26.338 | 26.932 | met on the schematic |
 | seg_ref_pm | at least 60 | 80.09 | deg | ff_wcs | 80.09 | 92.72 | met on the schematic |

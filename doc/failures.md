@@ -1066,6 +1066,12 @@ mirror into the primary's centre tap. Runs are `--samples 0`, on the schematic u
   1.32 at ss_hot, 1.66 at ss_cold, 1.49 at ff_hot_lv and 1.86 at ss_cold_hv, the first three
   as before. The noise and model benches solved every point without them (tt, and the
   four locked corners).
+- Mismatch samples: kf_seg's device list changed, so every mismatch sample draws afresh.
+  In the CI run of 0dcea5d kvco_ratio_mc read 2.07 to 2.68 in all ten samples, and that
+  run failed only because signoff/pending still held the row (a pending row under which
+  nothing fails is an error); the row was removed. The steep s2-to-s3 hand-over near the
+  band's top that gave 3.43 in the earlier draws is unchanged (review finding R-7 stays in
+  pending), so this row's margin rests on the present ten draws.
 
 ## Segmenter bandgap: first cuts
 - Start-up. The first start-up copied the loop's current into a node pulled down by an

@@ -71,16 +71,18 @@ from Tian's double injection at the error amplifier's output (row seg_ref_pm); r
 seg_ref_startup_mc repeats the ramps in 10 mismatch samples at each locked corner and
 crossing. The powerup_band bench powers the whole IP up from vdd = 0 and reads the band's
 ends from the state that it reaches (rows powerup_coverage_low and _high, and their _mc
-twins with 10 samples at tt). The results at the locked corners and the crossings:
+twins with 10 samples at tt). The results at the locked corners (CI run of 0dcea5d) and the
+crossings (`make crossings`, doc/crossings.md):
 
 | | tt | ss_hot | ss_cold | ff_cold | ss_bcs | ff_wcs | ff_hot_lv | ss_cold_hv |
 |---|---|---|---|---|---|---|---|---|
-| ladder top (V) | 0.789 | 0.801 | 0.782 | 0.776 | 0.785 | 0.773 | 0.792 | 0.782 |
+| ladder top (V) | 0.789 | 0.800 | 0.782 | 0.776 | 0.785 | 0.773 | 0.789 | 0.782 |
 | after either ramp, from its operating point (%) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| phase margin (deg) | 89.5 | 95.3 | 82.5 | 80.3 | 82.1 | 80.2 | 92.6 | 81.0 |
-| crossover (MHz) | 7.2 | 5.0 | 11.8 | 11.4 | 10.7 | 12.6 | 5.2 | 12.7 |
-| loop gain at 10 Hz (dB) | 38.3 | 36.1 | 39.0 | 41.0 | 38.3 | 41.7 | 35.7 | 41.3 |
-| ladder top against vdd, steepest (%/V) | 3.8 | 5.7 | 0.03 | 0.3 | 0.2 | 0.1 | 6.3 | 0.03 |
+| the same, worst of 10 mismatch samples (%) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| phase margin (deg) | 89.6 | 95.4 | 82.5 | 80.3 | 82.2 | 80.1 | 92.7 | 80.9 |
+| crossover (MHz) | 7.2 | 5.0 | 11.9 | 11.4 | 10.8 | 12.7 | 5.2 | 12.8 |
+| loop gain at 10 Hz (dB) | 38.3 | 36.1 | 39.0 | 41.0 | 38.3 | 41.7 | 35.9 | 41.3 |
+| ladder top against vdd, steepest (%/V) | 3.7 | 5.6 | 0.03 | 0.3 | 0.2 | 0.1 | 5.5 | 0.03 |
 
 The supply figure is the steepest 10 mV step between 1.08 and 1.32 V, and at the hot corners
 it lies at the bottom of that range. There XMrl, with its drain at the ladder top (0.79 V),

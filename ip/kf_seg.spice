@@ -54,6 +54,8 @@ XMsq sx sc vdd vdd sg13_lv_pmos w=6u l=1u ng=3 ad=1.8p as=1.8p pd=9.6u ps=9.6u
 * about 1 to 3 uA, which the copy of XQs's 2.9 to 4.4 uA at the operating point passes
 * three times over, so sx then sits near vdd
 XMsn sx vdd vss vss sg13_lv_nmos w=0.4u l=40u ng=1 ad=0.14p as=0.14p pd=1.48u ps=1.48u
+* 3.5 to 16 uA with rg 0.45 V under vdd and sx at vss (ss_cold to tt), which started the
+* loop in every sample and corner of seg_ref and powerup_band
 XMsk vss sx rg vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ladder copy, 1:5

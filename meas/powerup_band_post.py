@@ -2,25 +2,17 @@
 state that the power-up reached, measured as the sweep measures its levels."""
 import argparse
 import os
-import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kfmeas as km  # noqa: E402
+from seg_ref_bench import printed  # noqa: E402
 from sweep_post import SETTLE_TOL, WINDOW  # noqa: E402
 
 # benches/powerup_band.sp: vtune 0.1 V to 8 ns, then 1.0 V to 16 ns
 LEVELS = (("low", 8e-9), ("high", 16e-9))
-
-
-def printed(log, name):
-    """A value that the deck printed as 'name = value'."""
-    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-    if not match:
-        raise km.MeasError(f"{name} was not printed")
-    return float(match.group(1))
 
 
 def main(argv=None):

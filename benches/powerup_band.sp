@@ -44,7 +44,8 @@ XCmp lop 0 cap_cmim w=5.16u l=5.16u
 XCmn lon 0 cap_cmim w=5.16u l=5.16u
 
 * the state of kf_seg's bandgap, all zero for the power-up, which starts at vdd = 0; the
-* sweep's 50 mV kick on p for the oscillator's run
+* sweep's 50 mV kick on p for the oscillator's run; the bandgap's nodes here, the ic_ params
+* above and the foreach list below name the same nodes and move together
 .ic v(xosc.xseg.ra)={ic_ra} v(xosc.xseg.rb)={ic_rb} v(xosc.xseg.rq)={ic_rq}
 + v(xosc.xseg.r1a)={ic_r1a} v(xosc.xseg.r1b)={ic_r1b} v(xosc.xseg.rg)={ic_rg}
 + v(xosc.xseg.rz)={ic_rz} v(xosc.xseg.od)={ic_od} v(xosc.xseg.ot)={ic_ot}

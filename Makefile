@@ -22,6 +22,7 @@ pytest:
 
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/kf_core.py build/layout doc
+	for c in kf_core kf_seg; do $(PYTHON_EXE) layout/latchup.py build/layout/$$c.gds $$c || exit 1; done
 
 extract: layout
 	signoff extract signoff/kf_core.toml kf_core kf_seg

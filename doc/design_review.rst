@@ -6,7 +6,7 @@ reading of the plan and the specification (C-1 to C-4), and the review of the fi
 at its four corners (R-1 to R-11); D-1 to D-4 were met while signing the drawn core. The
 review of the built design (B-1 to B-7) and of the second version's plan (V-1 to V-5)
 follow; the lines below cover the core's part of them (B-3, B-7, V-1, V-2 and kf_bias's part
-of V-4). S-1 to S-5 were found in the second version as built. Each finding was taken
+of V-4). S-1 to S-6 were found in the second version as built. Each finding was taken
 through a run of its own. The
 table gives the failing case in our words, its severity, what was changed (or why nothing
 was), and the run that covers it. Runs are ``signoff sim signoff/kemflux.toml BENCH
@@ -227,3 +227,8 @@ or document is wrong.
      - high
      - Start-up senses an npn13G2 copy of Q1a.
      - powerup_band, seg_ref: all samples met (CI run of 0dcea5d).
+   * - S-6
+     - kf_seg's ladder-top capacitor XMcl: the middle of its 40 um fingers lay 20.6 um from the substrate tie (LU.b), which the kit's deck as the sign-off runs it does not flag.
+     - medium
+     - XMcl in 16 um fingers (ng 20), drawn as two rows of ten, each on its own tie; ``make layout`` runs layout/latchup.py, which finds every part of an active more than 20 um from its tie (LU.a, LU.b).
+     - make layout: no part found in kf_core or kf_seg; planted fault layout_seg_cap_fingers caught as LU.b (tests/test_latchup.py).

@@ -65,7 +65,9 @@ XMrl lt rgl vdd vdd sg13_lv_pmos w=360u l=1u ng=20 ad=108p as=108p pd=576u ps=57
 XRg1 rg rgm vss rppd w=0.5u l=50u b=0
 XRg2 rgm rgl vss rppd w=0.5u l=50u b=0
 XMcg vdd rgl vdd vdd sg13_lv_pmos w=128u l=6u ng=8 ad=38.4p as=38.4p pd=204.8u ps=204.8u
-XMcl vss lt vss vss sg13_lv_nmos w=320u l=5u ng=8 ad=96p as=96p pd=512u ps=512u
+* XMcl in 16 um fingers, drawn as two rows of ten, each on its own substrate tie, so no part
+* of its active is more than 20 um from a tie (LU.b)
+XMcl vss lt vss vss sg13_lv_nmos w=320u l=5u ng=20 ad=96p as=96p pd=512u ps=512u
 
 * drivers' bias line, 600 fF: the gate steps couple in through MbN's Cgd by under 1 mV
 XMbo2 pd iseg vss vss sg13_lv_nmos w=12u l=1u ng=6 ad=3.6p as=3.6p pd=19.2u ps=19.2u

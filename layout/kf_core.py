@@ -553,7 +553,9 @@ def draw_seg(layout):
 
     # the ladder copy's gate capacitor, the ladder top's and the compensation capacitor
     sheet.mos_row("pmos", whole("XMcg"), dummies=False)
-    sheet.mos_row("nmos", whole("XMcl"), dummies=False)
+    # the ladder-top capacitor in two rows of half its fingers, each over its own tie
+    for _ in range(2):
+        sheet.mos_row("nmos", [("XMcl", ng("XMcl") // 2)], dummies=False)
     sheet.bar_row([("XCc", "rz")])
 
     # the pairs' source resistors, each pair side by side with a grounded dummy between every

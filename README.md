@@ -112,7 +112,11 @@ its schematic by instance name when the script runs, so a resize needs no edit; 
 added to or removed from a schematic stops the script with the names. Each MOS row carries
 its gates on Metal2 tracks above the active, its drains on tracks over it, its sources on
 tracks below and a substrate or well tie along its whole length; Metal3 channels beside
-the rows join the tracks of a net, and the ports are labelled on them.
+the rows join the tracks of a net, and the ports are labelled on them. No part of an active
+lies more than 20 um from its tie (the kit's rules LU.a and LU.b): `make layout` runs
+layout/latchup.py on both cells and stops on a find. That is the project's own check,
+because the kit's KLayout deck, as signoff runs it, flags only an active that no tie reaches
+at all, and passes a long active whose tie reaches one end.
 
 - kf_core, from the bottom: the enable inverter (XMi2 with the enb leak XMl, then XMi1), the enable switch in
   two PMOS rows of four XMen blocks with five of its replica XMenr's ten fingers in the
@@ -131,8 +135,9 @@ the rows join the tracks of a net, and the ports are labelled on them.
 - kf_seg, from the bottom: the ladder's bandgap (its npn13G2s in two rows, each unit device
   between two of the ten-emitter side's, its resistors, the start-up's sense npn13G2 in a
   row of its own, the error amplifier, the start-up's long sink, its mirror and pull-down, the
-  mirror with both loop branches spread through the ladder copy, the gate and ladder-top
-  capacitors and the compensation), the pairs' source resistors (each pair side by side, a
+  mirror with both loop branches spread through the ladder copy, the gate capacitor, the
+  ladder-top capacitor in two rows of 16 um fingers, each over its own tie, and the
+  compensation), the pairs' source resistors (each pair side by side, a
   grounded dummy between every two, tap sides' tracks apart from the vtune sides'), the bias
   capacitor, the bias rows, the ladder (one rppd string with a dummy segment at each end),
   stages s3, s2 and s1 (each offset pair common-centroid in single fingers with its two
@@ -145,7 +150,9 @@ the rows join the tracks of a net, and the ports are labelled on them.
 
 `signoff run signoff/kf_core.toml` signs both cells: DRC clean, LVS matched, extracted,
 and one row each at tt, ss_cold and ff_cold. The planted layout fault (the pair's drain
-tracks overlapping) is caught by LVS. The figures below are from that command in the CI
+tracks overlapping) is caught by LVS. A second planted layout fault, the ladder-top
+capacitor back in 40 um fingers, passes signoff's DRC and is caught as LU.b by
+layout/latchup.py (tests/test_latchup.py). The figures below are from that command in the CI
 run of 0dcea5d (SIGNOFF PASS, run by hand in that clone after kemflux.toml stopped `make`)
 and from its extraction.
 
@@ -259,9 +266,10 @@ time budget.
   every bench at the specification's corners and holds each figure to its row. Its last
   line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all
   that failed stands on the pending list (signoff/pending).
-- ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, GNU make, Python 3 with numpy, scipy,
-  pytest and matplotlib, and the EDA Python ($PYTHON_EXE) with its klayout module for the
-  layout script.
+- ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, GNU make, GNU patch (the planted
+  layout fault's test), Python 3 with numpy, scipy, pytest, matplotlib and klayout (the
+  latch-up check and its tests), and the EDA Python ($PYTHON_EXE) with its klayout module
+  for the layout script.
 - OpenVAF, which the model bench calls to compile the Verilog-A model (model/kemflux.va).
 - Icarus Verilog (iverilog, vvp) and ngspice's d_cosim with its ivlng library for the
   counter's benches, and OpenROAD-flow-scripts in $FLOW_HOME (Yosys, OpenROAD, KLayout) with
@@ -285,8 +293,9 @@ time budget.
   kf_div, kf_osc (the mission-mode oscillator's wiring, written once: the blocks, the enable
   resistor, the trim and the estimated wire loads cw_*) and kemflux (the top: kf_osc and
   kf_div). The whole-IP benches instantiate kf_osc (doc/benches.md).
-- `layout/` the script that draws kf_core and kf_seg (kf_core.py) and the one that merges
-  the fingers of their extraction (merge_fingers.py).
+- `layout/` the script that draws kf_core and kf_seg (kf_core.py), the latch-up reach check
+  that `make layout` runs on them (latchup.py), and the script that merges the fingers of
+  their extraction (merge_fingers.py).
 - `model/` the Verilog-A model (kemflux.va); the datasheet describes it and its accuracy.
 - `rtl/` the test-mode counter (kf_counter.sv); `flow/` the script that takes it through the
   stock OpenROAD flow and times it at the slow and fast corners.

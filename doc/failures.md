@@ -1073,6 +1073,21 @@ mirror into the primary's centre tap. Runs are `--samples 0`, on the schematic u
   band's top that gave 3.43 in the earlier draws is unchanged (review finding R-7 stays in
   pending), so this row's margin rests on the present ten draws.
 
+## kf_seg: the ladder-top capacitor's active out of a substrate tie's reach (LU.b)
+- Seen: the kit's rule LU.b bounds the space from any part of N+Activ outside NWell to a
+  substrate tie at 20 um. XMcl (320u/5u, 8 fingers of 40 um) had its tie along the row's
+  bottom only, so the upper half of each finger lay up to 20.6 um from it (the middle of the
+  row, at (0, 222.71) in kf_seg). `signoff run signoff/kf_core.toml` passed it: the kit's
+  KLayout deck flags only an active that no grown tie reaches at all.
+- Cause: a finger taller than 20 um less the 0.6 um gap to the tie; a tie above the row
+  would sit past the gate contacts and tracks, still over 20 um from the finger's middle.
+- Fix: XMcl in 16 um fingers (ng 20, the same 1600 um2 of gate), drawn as two rows of ten,
+  each over its own tie; every part now lies within 16.6 um of a tie, and kf_seg is 3.8 um
+  shorter. `make layout` runs layout/latchup.py on both cells, which grows the ties by the
+  deck's own measure and reports every part of an active left outside 20 um (LU.a and
+  LU.b); the planted fault tests/faults/layout_seg_cap_fingers.patch (ng 8 again) is found
+  as LU.b by tests/test_latchup.py, and signoff's DRC still passes that copy.
+
 ## Segmenter bandgap: first cuts
 - Start-up. The first start-up copied the loop's current into a node pulled down by an
   iseg-biased sink and injected into ra while that node was low. On a 100 us vdd ramp the

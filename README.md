@@ -43,7 +43,10 @@ with junction areas and estimated wire loads. The model row compares the Verilog
 with those transistors at the same corner, and the counter's rows run on the model. Run:
 the CI run of 2026-12-25 on commit 0dcea5d (`bash .ci/run` on a clean clone, which runs `make test`), read from its run folders
 in build/signoff/kemflux/spec; the rows not listed (power, divider, counter, flow and the
-project's own) are in that run's table.md and in the datasheet. The transient benches use
+project's own) are in that run's table.md and in the datasheet. The CI run of 2026-12-26 on
+commit 5d2d7c4, with kf_seg's ladder-top capacitor redrawn in shorter fingers, gave the same
+figures, to the digits shown, in every row of the table below and in the project's own rows
+further down. The transient benches use
 the trapezoidal rule, and the sweep a 0.5 ps step (doc/ci_time.md has why).
 
 | row (specification) | limit | tt | ss_hot | ss_cold | ff_cold | status |
@@ -153,13 +156,12 @@ and one row each at tt, ss_cold and ff_cold. The planted layout fault (the pair'
 tracks overlapping) is caught by LVS. A second planted layout fault, the ladder-top
 capacitor back in 40 um fingers, passes signoff's DRC and is caught as LU.b by
 layout/latchup.py (tests/test_latchup.py). The figures below are from that command in the CI
-run of 0dcea5d (SIGNOFF PASS, run by hand in that clone after kemflux.toml stopped `make`)
-and from its extraction.
+run of 5d2d7c4 (SIGNOFF PASS) and from its extraction.
 
 | cell | area | devices | Magic's wiring capacitance | row |
 |---|---|---|---|---|
 | kf_core | 11575 um2 | 19 | 397 fF | tail current into ct (0.7 V) over the 200 uA drawn out of icore, en high: 10.85 to 11.74 (8.7 to 14.5) |
-| kf_seg | 43202 um2 | 87 | 1611 fF | least gate level at vtune 1.0 V: 0.970 to 1.080 V (at least 0.9 V) |
+| kf_seg | 42938 um2 | 87 | 1632 fF | least gate level at vtune 1.0 V: 0.970 to 1.080 V (at least 0.9 V) |
 
 Wiring capacitance of the nets that load the tank and the switch gates, each net's total to
 every other net (Magic):
@@ -206,6 +208,13 @@ show the tail noise that the pair mixes around 2 f0, which is what a tail capaci
 usually for; ngspice has no periodic noise analysis to show that.
 
 ## CI time
+
+The CI run of 2026-12-26 on commit 5d2d7c4 (`bash .ci/run` on a clean clone, 8 cores,
+nothing else running) took 49 min 37 s of wall time and 327 CPU-minutes (19515 s user and
+130 s system), about 164 minutes on 2 cores, still past CI's 120-minute limit there; it
+exited 0, with kemflux.toml at SIGNOFF OPEN (core_loop_gain alone) and kf_core.toml at
+SIGNOFF PASS. It ran the same benches as the run below, whose shares the table gives; the
+shares of this run were not measured.
 
 The CI run of 2026-12-25 on commit 0dcea5d (`bash .ci/run` on a clean clone with a copy of
 the shared folder beside it, 8 cores, nothing else running) took 62 min 28 s of wall time

@@ -145,7 +145,10 @@ test mode before it reads.
 
 Every figure below comes from the CI run of 2026-12-25 on commit 0dcea5d (`bash .ci/run` on a clean clone), which runs
 `signoff run signoff/kemflux.toml`. The table it left is build/signoff/kemflux/spec/table.md,
-with every row at every corner in values.csv beside it. The column "netlist" gives what was
+with every row at every corner in values.csv beside it. The CI run of 2026-12-26 on commit 5d2d7c4, with kf_seg's
+ladder-top capacitor redrawn in shorter fingers, gave the same figures, to the digits shown,
+in every row of the README's table of results and in the project's own rows that it lists;
+the rest of this datasheet was not compared with that run. The column "netlist" gives what was
 simulated. "Extracted" means kf_core and kf_seg from their layout's extraction with the
 other blocks as schematics, "schematic" means schematics only, and "model" the Verilog-A
 model with its tables made at that corner. The run's verdict was SIGNOFF FAIL for one

@@ -58,6 +58,8 @@ def report(layout, cell):
 
 
 def main():
+    if len(sys.argv) < 3:
+        sys.exit("usage: latchup.py GDS CELL [CELL ...]")
     layout = db.Layout()
     layout.read(sys.argv[1])
     lines = []

@@ -33,7 +33,8 @@ def test_active_within_reach_passes():
 
 
 def test_long_active_with_its_tie_at_one_end_is_found():
-    # the kit's deck passes this active, which the grown tie touches; its far end is not reached
+    # the grown tie touches this active, which is all that the kit deck's LU.b asks (its code
+    # flags an active not interacting with the grown tie); the far end is not reached
     layout, cell = cell_with(nmos(40.0))
     found = latchup.far_parts(layout, cell)
     assert [rule for rule, _ in found] == ["LU.b"]
@@ -61,23 +62,33 @@ def test_substrate_tie_does_not_serve_a_pmos_in_nwell():
     assert [rule for rule, _ in latchup.far_parts(layout, cell)] == ["LU.a"]
 
 
-def test_command_names_the_place_and_fails(tmp_path):
-    layout, cell = cell_with(nmos(40.0))
-    path = str(tmp_path / "far.gds")
+def run_command(tmp_path, boxes, *cells):
+    layout, _ = cell_with(boxes)
+    path = str(tmp_path / "cell.gds")
     layout.write(path)
-    run = subprocess.run([PYTHON, os.path.join(ROOT, "layout", "latchup.py"), path, "top"],
-                         capture_output=True, text=True)
+    return subprocess.run([PYTHON, os.path.join(ROOT, "layout", "latchup.py"), path, *cells],
+                          capture_output=True, text=True)
+
+
+def test_command_names_the_place_and_fails(tmp_path):
+    run = run_command(tmp_path, nmos(40.0), "top")
     assert run.returncode == 1
     assert "top: LU.b: N+Activ outside NWell more than 20 um from a tie" in run.stdout
 
 
+def test_command_passes_a_cell_within_reach(tmp_path):
+    run = run_command(tmp_path, nmos(16.0), "top")
+    assert run.returncode == 0 and "every active within 20 um of its tie in top" in run.stdout
+
+
 def test_command_fails_on_a_missing_cell(tmp_path):
-    layout, _ = cell_with(nmos(16.0))
-    path = str(tmp_path / "near.gds")
-    layout.write(path)
-    run = subprocess.run([PYTHON, os.path.join(ROOT, "layout", "latchup.py"), path, "nocell"],
-                         capture_output=True, text=True)
+    run = run_command(tmp_path, nmos(16.0), "nocell")
     assert run.returncode != 0 and "no cell nocell" in run.stderr
+
+
+def test_command_fails_with_no_cell_named(tmp_path):
+    run = run_command(tmp_path, nmos(16.0))
+    assert run.returncode != 0 and "usage" in run.stderr
 
 
 def test_planted_long_fingers_in_the_segmenter_are_found(tmp_path):

@@ -14,6 +14,7 @@ import klayout.db as db
 
 REACH = 20.0   # LU_a and LU_b, um
 STEP = 0.5     # the deck's sizing step, um
+OCTAGON = 1    # Region.sized mode 1, the deck's octagon_limit (2, the default, grows square corners)
 
 ACTIV, NSD_BLOCK, PSD, NWELL, PWELL_BLOCK = (1, 0), (7, 21), (14, 0), (31, 0), (46, 21)
 
@@ -28,7 +29,7 @@ def region(layout, cell, layer):
 def grown(ties, dbu):
     out = ties.dup()
     for _ in range(int(round(REACH / STEP))):
-        out = out.sized(int(round(STEP / dbu)), 2)
+        out = out.sized(int(round(STEP / dbu)), OCTAGON)
     return out
 
 

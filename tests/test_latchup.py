@@ -42,6 +42,20 @@ def test_long_active_with_its_tie_at_one_end_is_found():
     assert 19.5 < box.bottom < 21.0 and abs(box.top - 40.6) < 1e-6
 
 
+def diagonal(offset):
+    """A 1 um N+ active offset um up and right of a 1 um substrate tie, corner to corner."""
+    return [(1, 0, 0, 0, 1, 1), (14, 0, -0.1, -0.1, 1.1, 1.1),
+            (1, 0, 1 + offset, 1 + offset, 2 + offset, 2 + offset)]
+
+
+def test_reach_is_measured_across_a_corner():
+    # 14.5 um along each axis is 20.5 um corner to corner: a square growth would reach it
+    layout, cell = cell_with(diagonal(14.5))
+    assert [rule for rule, _ in latchup.far_parts(layout, cell)] == ["LU.b"]
+    layout, cell = cell_with(diagonal(13.0))
+    assert latchup.far_parts(layout, cell) == []
+
+
 def test_active_with_no_tie_is_found():
     layout, cell = cell_with([(1, 0, 0, 0, 5, 5)])
     assert [rule for rule, _ in latchup.far_parts(layout, cell)] == ["LU.b"]
